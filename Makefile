@@ -1,0 +1,52 @@
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+IVERILOG ?= iverilog
+SIGNOFF ?= signoff
+
+.PHONY: all setup unit test loop loop-behavioural signoff clean
+
+TESTS = build/tests/test_mash build/tests/test_mash_rtl build/tests/test_lockmeasure build/tests/test_edgephase
+
+MODELS = build/benches/vl/loop_mash.so build/benches/vl/loop_swap.so
+
+all: build/bin/loopmeasure build/bin/phasealign build/benches/loop_mash.vvp build/benches/loop_behavioural.vvp $(MODELS) $(TESTS)
+
+include mk/measure.mk
+include mk/mash.mk
+
+build/benches/loop_behavioural.vvp: benches/loop_behavioural.sv rtl/haifrac_mash.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s loop_behavioural -o $@ $^
+
+# Verilated modulator for d_cosim in the transistor loops. The Icarus shim stops with a time
+# reversal error when ngspice rejects an analog step after an input edge, so these use Verilator.
+# vlnggen names its output after the first .v file, hence the link.
+build/benches/vl/%.so: benches/%.sv rtl/haifrac_mash.sv
+	@mkdir -p $(@D)
+	cd $(@D) && ln -sf ../../../benches/$*.sv $*.v && rm -rf $*_obj_dir && \
+	    ngspice vlnggen -- -sv --top-module $* $*.v ../../../rtl/haifrac_mash.sv > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -f $@ || { cat $(@D)/$*.log; echo "error: vlnggen made no $@"; exit 1; }
+
+# the tools that the benches and tests use
+setup:
+	@bash scripts/setup.sh
+
+unit: all
+	@status=0; for test in $(TESTS); do $$test || status=1; done; exit $$status
+
+# transistor loop at typical
+loop: setup all
+	$(SIGNOFF) sim signoff/haifrac.toml loop --corner tt
+
+loop-behavioural: setup all
+	benches/loop_behavioural.sh build/loop_behavioural
+
+signoff: all
+	$(SIGNOFF) run signoff/haifrac.toml
+
+test: setup
+	$(MAKE) unit
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,109 @@
+.subckt bias VDD VSS EN IB_CP IB_RING IB_AMP VREF VMID
+
+* enable
+XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* beta multiplier, about 2.7 uA
+XM3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4x for the multiplier ratio
+XM4 VBP VBN BETAS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XR1 BETAS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
+XM5 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM6 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* beta multiplier start-up
+* weak pull-up, well under the sensing current
+XM7 KICK1 ENB VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM8 KICK1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM9 VBP KICK1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 KICK1 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* disable. Every switch on a high-impedance gate is 1 um long, because a minimum-length
+* switch leaks enough at 125 C to offset the amplifiers by millivolts.
+XM11 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM23 VGC EN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM33 VGV EN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bandgap amplifier, inputs at mid-arm so that an nmos pair has headroom at 125 C
+XM13 LOAD1 ARMB TAIL1 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM14 VGC ARMA TAIL1 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM15 LOAD1 LOAD1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM16 VGC LOAD1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM17 TAIL1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC1 VGC VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* bandgap core, 4 uA an arm, 8:1 emitters
+* wide for a low drop at -40 C and 1.71 V
+XM18 VBG VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=80 nf=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XR2 VBG ARMA VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
+XR3 ARMA EA VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
+XR4 VBG ARMB VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
+XR5 ARMB EB VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
+* sets the ptat slope, trimmed for equal ends at -40 and 125 C
+XR6 EB EC VSS sky130_fd_pr__res_high_po w=1.41 l=60.75
+XQ1 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ4 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ5 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ6 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ7 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ8 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ9 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* core start-up
+XM19 KICK2 ENB VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM20 KICK2 VBG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM21 VGC KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22 KICK2 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* string follower. The amplifier compares 0.8 of the bandgap with 0.8 of the string top,
+* because at the full 1.23 V its pair runs out of headroom in the slow corner at -40 C.
+XR12 VBG VBGDIV VSS sky130_fd_pr__res_high_po w=1.41 l=106.75
+XR13 VBGDIV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=433.0
+XM24 LOAD2 VTOPDIV TAIL2 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM25 VGV VBGDIV TAIL2 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM26 LOAD2 LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM27 VGV LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM28 TAIL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* current outputs, 25 uA a 200 um
+* 2 um long so that the outputs track the string branch within about 1 %
+XM29 VTOP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=200 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XM30 IB_CP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=200 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XM31 IB_RING VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM32 IB_AMP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* reference string, 1.41 um like the loop filter's R1. The 48 kohm below VREFRAW sets
+* IB_CP = VREF/48k, and the top resistor trims VREF to 1.2 V.
+XR7 VTOP VREFRAW VSS sky130_fd_pr__res_high_po w=1.41 l=4.05
+XR8 VREFRAW VTOPDIV VSS sky130_fd_pr__res_high_po w=1.41 l=36.08
+XR11 VTOPDIV MIDTAP VSS sky130_fd_pr__res_high_po w=1.41 l=17.87
+XR9 MIDTAP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=150.53
+
+* reference filter, 160 kHz
+XR10 VREFRAW VREF VSS sky130_fd_pr__res_high_po w=0.69 l=210.9
+XC2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* vmid follower, symmetric ota with 8x outputs, about 1.8 kohm
+XM34 MIDA MIDTAP TAIL3 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM35 MIDB VMID TAIL3 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM36 MIDA MIDA VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM37 MIDB MIDB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM38 VMID MIDA VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM39 MIDN MIDB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM40 MIDN MIDN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* short of 8x, cancels the offset from the unequal drain voltages
+XM41 VMID MIDN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM42 TAIL3 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM43 VMID ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire
+C1 VBN VSS 2f
+C2 VGV VSS 5f
+C3 VBG VSS 2f
+C4 VREF VSS 5f
+C5 MIDTAP VSS 2f
+.ends bias

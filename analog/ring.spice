@@ -1,0 +1,84 @@
+.subckt ring VREG VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 CKR
+
+* fixed tail, mirrored from IB
+* 20 um2 against flicker
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 20.2x, sets the band centre
+XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=404 nf=1 ad=117.16 as=117.16 pd=808.58 ps=808.58
+
+* tuned tail
+* The control device is degenerated so that its current is nearly linear in VCTRL, and it is low-vt so
+* that the lower end of the window (0.45 V) is not lost in subthreshold. Its current reaches the tail
+* through its own mirror rather than through IB, whose 2 pF of gate would slow the tuning path.
+XMNC CTLP VCTRL DEGEN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* about 41 kohm, sets kvco
+XRD DEGEN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
+* low vsg leaves headroom for mnc
+XMPC CTLP CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPC2 CTLN CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMND CTLN CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 5x
+XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* wire
+C1 RAIL VSS 5f
+C2 CTLN VSS 2f
+
+* ring
+* The three stages share one starved rail. The pfet_01v8 has |vt| near 0.95 V at L = 0.3 um, which leaves
+* no overdrive at 1.4 V, so the stage devices are low-vt (the pfet at its minimum length of 0.35 um).
+XMP1 STAGE1 STAGE3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN1 STAGE1 STAGE3 RAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMP2 STAGE2 STAGE1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2 STAGE2 STAGE1 RAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMP3 STAGE3 STAGE2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN3 STAGE3 STAGE2 RAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* fixed load, sets the band ratio
+XCF1 STAGE1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCF2 STAGE2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCF3 STAGE3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* wire
+C3 STAGE1 VSS 1f
+C4 STAGE2 VSS 1f
+C5 STAGE3 VSS 1f
+
+* band bank, stage 1
+* Switch widths scale with their capacitors, so every bit has the same on time constant, and are kept
+* small because their off drains stay in series with the bank in band 0.
+XC10 STAGE1 BANK10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMS10 BANK10 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XC11 STAGE1 BANK11 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+XMS11 BANK11 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XC12 STAGE1 BANK12 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMS12 BANK12 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XC13 STAGE1 BANK13 sky130_fd_pr__cap_mim_m3_1 w=4 l=8
+XMS13 BANK13 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+
+* band bank, stage 2
+XC20 STAGE2 BANK20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMS20 BANK20 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XC21 STAGE2 BANK21 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+XMS21 BANK21 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XC22 STAGE2 BANK22 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMS22 BANK22 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XC23 STAGE2 BANK23 sky130_fd_pr__cap_mim_m3_1 w=4 l=8
+XMS23 BANK23 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+
+* band bank, stage 3
+XC30 STAGE3 BANK30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMS30 BANK30 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XC31 STAGE3 BANK31 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+XMS31 BANK31 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XC32 STAGE3 BANK32 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMS32 BANK32 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XC33 STAGE3 BANK33 sky130_fd_pr__cap_mim_m3_1 w=4 l=8
+XMS33 BANK33 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+
+* tap
+* A replica of a stage on the same rail, so that CKR switches at the middle of the ring swing.
+XMPTAP CKR STAGE3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNTAP CKR STAGE3 RAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wire
+C6 CKR VSS 2f
+
+.ends ring

@@ -1,0 +1,231 @@
+#!/usr/bin/env bash
+# The whole transistor loop at one corner, with the modulator rtl in d_cosim. Run by signoff as a
+# command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
+set -euo pipefail
+# the body is one block, so that bash has read all of it before it runs (the file may change under a long run)
+{
+root=$(pwd)
+source "$root/benches/loop_common.sh"
+enable_at=$release_ns
+
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+folder=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+kit_cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+model_file=$root/build/benches/vl/loop_mash.so
+for tool in loopmeasure phasealign; do
+    [ -x "$root/build/bin/$tool" ] || die "build/bin/$tool is missing; run make first"
+done
+[ -f "$model_file" ] || die "$model_file is missing; run make first"
+cd "$folder"
+
+ln -sf "$model_file" loop_mash.so
+
+# the kit cells that buffer the logic's outputs
+awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' "$kit_cells" > kit_cells.spice
+grep -q '^\.ends' kit_cells.spice || die "sky130_fd_sc_hd__buf_2 not found in $kit_cells"
+
+band_nodes() {
+    local bits="" bit
+    for bit in 3 2 1 0; do
+        if (( ($1 >> bit) & 1 )); then bits+=" vdd"; else bits+=" 0"; fi
+    done
+    echo "$bits"
+}
+
+# ring sweep ------------------------------------------------------------------------------
+# The oscillator is loaded as in the core (lshift, outbuf into 100 fF) with the divider's input
+# as a capacitor, since lshift keeps that load off the ring.
+sweep() {
+    local name=$1 point band vctrl bit half
+    shift
+    half=$(awk -v v="$vdd" 'BEGIN{print v/2}')
+    {
+        echo "ring sweep at ${SIGNOFF_CORNER:-the corner}"
+        echo ".include \"$header\""
+        echo ".include \"$netlist\""
+        echo "vdd vdd 0 {vdd}"
+        echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid bias"
+        echo "xldo vdd 0 vdd vref ib_amp vreg ldo"
+        echo "xring vreg 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
+        echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
+        echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
+        echo "cint ckint 0 10f"
+        echo "cout ckout 0 100f"
+        echo "* pump bias sink"
+        echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+        echo "vctrl vctrl 0 0.875"
+        for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
+        echo ".ic v(xring.stage1)=0"
+        echo ".control"
+        echo "set num_threads=1"
+        for point in "$@"; do
+            band=${point%:*}
+            vctrl=${point#*:}
+            for bit in 3 2 1 0; do
+                if (( (band >> bit) & 1 )); then echo "alter vb$bit dc=$vdd"; else echo "alter vb$bit dc=0"; fi
+            done
+            echo "alter vctrl dc=$vctrl"
+            echo "tran 10p 40n 0 10p"
+            echo "meas tran period_${band}_${vctrl/./p} trig v(ckint) val=$half rise=10 targ v(ckint) val=$half rise=30"
+            echo "destroy all"
+        done
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ring sweep failed" "$name.log"
+    check_log "$name.log"
+}
+
+# frequency in MHz at a band and a control voltage, empty where the ring did not run
+sweep_mhz() {
+    awk -v key="period_${1}_${2/./p}" '$1 == key && $2 == "=" {printf "%.4f\n", 20e-6 / $3}' "$3" | tail -n 1
+}
+
+# band search at the preset level, most significant bit first as the logic does it, keeping
+# the nearer of the last two bands
+band=0
+tried=()
+for bit in 3 2 1 0; do
+    trial=$(( band | (1 << bit) ))
+    sweep "search_$trial" "$trial:0.875"
+    f=$(sweep_mhz "$trial" 0.875 "search_$trial.log")
+    [ -n "$f" ] || die "the ring did not run in band $trial" "search_$trial.log"
+    tried+=("$trial $f")
+    # a higher band is slower, so keep the bit while the band is still too fast
+    if awk -v f="$f" 'BEGIN {exit !(f > 819.2)}'; then band=$trial; fi
+done
+if [ "$band" = 0 ]; then
+    sweep search_0 "0:0.875"
+    f=$(sweep_mhz 0 0.875 search_0.log)
+    [ -n "$f" ] || die "the ring did not run in band 0" search_0.log
+    tried+=("0 $f")
+fi
+read -r band f_band < <(printf '%s\n' "${tried[@]}" | awk '{d = $2 - 819.2; if (d < 0) d = -d; print d, $1, $2}' \
+    | sort -g | head -n 1 | awk '{print $2, $3}')
+
+# control voltage for the target, linear between the nearest points of the band
+sweep sweep_band "$band:0.45" "$band:0.65" "$band:1.1" "$band:1.3"
+table=$(for v in 0.45 0.65 1.1 1.3; do
+    f=$(sweep_mhz "$band" "$v" sweep_band.log)
+    if [ -n "$f" ]; then echo "$v $f"; fi
+done; echo "0.875 $f_band")
+preset_v=$(echo "$table" | sort -n | awk -v target=819.2 '
+    NF == 2 { v[n] = $1; f[n] = $2; n++ }
+    END {
+        for (i = 0; i + 1 < n; i++)
+            if ((f[i] - target) * (f[i + 1] - target) <= 0 && f[i + 1] != f[i]) {
+                printf "%.4f\n", v[i] + (target - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
+                exit
+            }
+    }')
+[ -n "$preset_v" ] || die "band $band does not reach 819.2 MHz between 0.45 and 1.30 V: $(echo $table)"
+kvco=$(echo "$table" | sort -n | awk 'NR == 2 {v = $1; f = $2} NR == 4 {printf "%.2f\n", ($2 - f) / ($1 - v)}')
+
+# whole loop ------------------------------------------------------------------------------
+# deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
+loop_deck() {
+    local stop=$2 first=$3 vectors=$4 extra=${5:-} bits half
+    bits=$(band_nodes "$band")
+    half=$(awk -v v="$vdd" 'BEGIN{print v/2}')
+    cat > "$1.sp" <<DECK
+transistor loop at ${SIGNOFF_CORNER:-the corner}, band ${band}, preset ${preset_v} V
+.include "${header}"
+.include "${netlist}"
+.include "${root}/analog/divider.spice"
+.include "${root}/analog/haifrac_core.spice"
+.include "kit_cells.spice"
+vdd vdd 0 {vdd}
+
+* reference through 50 ohm
+vref refsource 0 pwl
+$(reference_pwl "$vdd" "$first")
+rref refsource ref 50
+
+* pfd enable ahead of the first divided edge after release, through a kit buffer
+venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {print t + 0.2}')n ${vdd})
+xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
+
+xcore vdd 0 vdd pfden 0 ref ${bits} p4 p3 p2 p1 p0 ckdiv ckq ckout haifrac_core
+cout ckout 0 100f
+
+* modulator rtl on the divided clock, its ratio through kit buffers
+vstart startsource 0 pwl(0 0 ${start_ns}n 0 ${start_ns}.2n ${vdd})
+aadc [startsource ckdiv] [start clock] adc
+.model adc adc_bridge in_low=${half} in_high=${half} rise_delay=1p fall_delay=1p
+amash [start clock] [q4 q3 q2 q1 q0] null mash
+* the default output delay of 1 ns would eat the divider's P window
+.model mash d_cosim simulation="./loop_mash.so" delay=10p
+adac [q4 q3 q2 q1 q0] [d4 d3 d2 d1 d0] dac
+.model dac dac_bridge out_low=0 out_high=${vdd} t_rise=100p t_fall=100p
+xp4 d4 0 0 vdd vdd p4 sky130_fd_sc_hd__buf_2
+xp3 d3 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
+xp2 d2 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
+xp1 d1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
+xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
+
+* preset from the sweep, and a kick for the ring
+.ic v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v} v(xcore.xring.stage1)=0
+
+.control
+set num_threads=1
+save v(ref) v(ckdiv) i(vdd) v(xcore.ckint)
+stop when time > 100n
+tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
+rusage tranpoints trantime
+delete all
+resume
+rusage tranpoints trantime
+wrdata $1.txt ${vectors}
+${extra}
+.endc
+.end
+DECK
+}
+
+# pre-run to release: the oscillator's frequency at the preset, measured in the whole core
+pre_run() {
+    loop_deck "$1" "$release_ns" "$ref_period_ns" "v(ckdiv)" \
+        "meas tran ckint_period trig v(xcore.ckint) val=$(awk -v v="$vdd" 'BEGIN{print v/2}') rise=30 targ v(xcore.ckint) val=$(awk -v v="$vdd" 'BEGIN{print v/2}') rise=130"
+    ngspice -b "$1.sp" > "$1.log" 2>&1 || die "ngspice exited non-zero" "$1.log"
+    check_log "$1.log"
+    awk '$1 == "ckint_period" && $2 == "=" {printf "%.6f\n", 100e-6 / $3}' "$1.log" | tail -n 1
+}
+
+# The sweep ran the oscillator without the rest of the core, so the preset is corrected once by
+# the frequency that the core itself gives before release.
+f_first=$(pre_run pre_first)
+[ -n "$f_first" ] || die "no oscillator frequency in the first pre-run" pre_first.log
+first_100ns_s=$(awk -F'= *' '/^Transient analysis time/ {print $2; exit}' pre_first.log)
+[ -n "$first_100ns_s" ] || die "no timing of the first 100 ns" pre_first.log
+preset_v=$(awk -v v="$preset_v" -v f="$f_first" -v k="$kvco" 'BEGIN {printf "%.5f\n", v + (819.2 - f) / k}')
+awk -v v="$preset_v" 'BEGIN {exit !(v >= 0.45 && v <= 1.30)}' || die "corrected preset $preset_v V is outside 0.45 to 1.30 V"
+
+# divided-clock phase before release, at the corrected preset
+f_preset=$(pre_run pre)
+[ -n "$f_preset" ] || die "no oscillator frequency in the pre-run" pre.log
+"$root/build/bin/phasealign" pre.txt $(phase_arguments "$(awk -v v="$vdd" 'BEGIN{print v/2}')") \
+    > phase.log 2> phase.err || die "no divided-clock phase before release" phase.err
+first=$(reference_first_ns phase.log)
+enable_at=$(enable_ns phase.log)
+
+# locked run
+loop_deck loop "$stop_ns" "$first" "v(ref) v(ckdiv) i(vdd)"
+ngspice -b loop.sp > loop.log 2>&1 || die "ngspice exited non-zero" loop.log
+check_log loop.log
+"$root/build/bin/loopmeasure" loop.txt --fout "$fout" --cycles 100 --vdd "$vdd" --columns ref,divr,ivdd \
+    > measure.log 2> measure.err || die "loop measurement failed" measure.err
+
+echo "band = $band"
+echo "preset_vctrl_v = $preset_v"
+awk -v f="$f_preset" 'BEGIN {printf "preset_error_ppm = %.1f\n", (f / 819.2 - 1) * 1e6}'
+echo "kvco_mhz_v = $kvco"
+cat measure.log
+# input edges that reached the rtl up to one rejected time step early (see doc/loop.md)
+echo "cosim_early_edges = $(grep -c 'XSPICE time is behind' loop.log || true)"
+echo "tran_points = $(tran_points loop.log)"
+echo "tran_cpu_s = $(tran_seconds loop.log)"
+awk -v t="$first_100ns_s" -v stop="$stop_ns" 'BEGIN {printf "projection_min = %.2f\n", t * stop / 100 / 60}'
+exit
+}

@@ -1,0 +1,69 @@
+# shared timeline and stimulus of the loop benches (sourced)
+
+fout=819.2e6
+ref_period_ns=20
+# The modulator runs from start_ns. The pre-run stops at release_ns, and the divided clock's
+# edges after fit_from_ns predict its first edge after release_ns + margin_ns. The pfd is
+# enabled margin_ns before that edge, and the reference rises step_ns after it, so the first
+# edge that the pfd sees is the divided clock's.
+start_ns=20
+fit_from_ns=60
+release_ns=200
+margin_ns=3
+step_ns=5
+stop_ns=5000
+edge_ps=200
+# 50 steps a cycle of the output
+max_step_ps=24
+
+# reference with 200 ps edges, rising at first_ns + k 20 ns
+reference_pwl() {
+    awk -v vdd="$1" -v first="$2" -v period="$ref_period_ns" -v stop="$stop_ns" -v edge="$edge_ps" 'BEGIN {
+        while (first > period) first -= period
+        printf "+ 0 0"
+        for (rise = first; rise + period / 2 + edge / 1000 < stop; rise += period)
+            printf "\n+ %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", rise, rise + edge / 1000, vdd, rise + period / 2, vdd, rise + period / 2 + edge / 1000
+        printf "\n"
+    }'
+}
+
+# predicted first divided-clock edge after release
+next_edge_ns() {
+    local next
+    next=$(awk -F' = ' '$1 == "next_edge_ns" {print $2}' "$1")
+    [ -n "$next" ] || die "no divided-clock phase in $1" "$1"
+    echo "$next"
+}
+
+# first reference edge after release, the step behind that edge
+reference_first_ns() {
+    awk -v next_edge="$(next_edge_ns "$1")" -v step="$step_ns" 'BEGIN { printf "%.4f\n", next_edge + step }'
+}
+
+# pfd enable, the margin ahead of that edge
+enable_ns() {
+    awk -v next_edge="$(next_edge_ns "$1")" -v margin="$margin_ns" 'BEGIN { printf "%.4f\n", next_edge - margin }'
+}
+
+# phasealign's arguments for a run whose edges are at threshold volts
+phase_arguments() {
+    echo "--period ${ref_period_ns}e-9 --from ${fit_from_ns}e-9 --release $(( release_ns + margin_ns ))e-9 --threshold $1"
+}
+
+# fail with the last lines of a log
+die() {
+    echo "error: $1" >&2
+    if [ -n "${2:-}" ] && [ -f "$2" ]; then tail -n 20 "$2" >&2; fi
+    exit 1
+}
+
+# ngspice errors that void a run
+check_log() {
+    if grep -Eq '^(Error|ERROR|Fatal)|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN:|Unable to open' "$1"; then
+        die "ngspice failed in $(basename "$1")" "$1"
+    fi
+}
+
+# ngspice's own accounting
+tran_points() { awk -F'= *' '/^Transient timepoints/ {print $2}' "$1" | tail -n 1; }
+tran_seconds() { awk -F'= *' '/^Transient analysis time/ {print $2}' "$1" | tail -n 1; }

@@ -1,0 +1,26 @@
+# modulator reference, its tests and the d_cosim image
+
+MASH_RTL := rtl/haifrac_mash.sv
+MASH_MODEL := model/mash.cpp model/mash.hpp
+MASH_CXXFLAGS := -std=c++20 -O2 -Wall -Wextra
+MASH_NARROW := build/verilator/mash_narrow/Vhaifrac_mash_narrow__ALL.a
+
+build/tests/test_mash: tests/test_mash.cpp tests/check.hpp $(MASH_MODEL)
+	@mkdir -p $(@D)
+	$(CXX) $(MASH_CXXFLAGS) -o $@ tests/test_mash.cpp model/mash.cpp
+
+# the 6-bit instance is a second verilated model, linked into the same test
+$(MASH_NARROW): $(MASH_RTL)
+	@mkdir -p build/verilator
+	verilator --cc --build -j 0 -Wall --top-module haifrac_mash -GWIDTH=6 --prefix Vhaifrac_mash_narrow \
+	    -Mdir build/verilator/mash_narrow -CFLAGS "-std=c++20 -O2" $(MASH_RTL)
+
+build/tests/test_mash_rtl: tests/test_mash_rtl.cpp tests/check.hpp $(MASH_MODEL) $(MASH_RTL) $(MASH_NARROW)
+	@mkdir -p $(@D) build/verilator
+	verilator --cc --exe --build -j 0 -Wall --top-module haifrac_mash -Mdir build/verilator/mash \
+	    -o $(CURDIR)/$@ -CFLAGS "-std=c++20 -O2 -I$(CURDIR)/build/verilator/mash_narrow" \
+	    $(MASH_RTL) tests/test_mash_rtl.cpp model/mash.cpp $(CURDIR)/$(MASH_NARROW)
+
+build/benches/loop_mash.vvp: benches/loop_mash.sv $(MASH_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s loop_mash -o $@ benches/loop_mash.sv $(MASH_RTL)

@@ -1,0 +1,78 @@
+#include "edgephase.hpp"
+#include "waveform.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <stdexcept>
+#include <string>
+
+namespace {
+
+const char *usage =
+    "usage: phasealign --period 20e-9 --from 60e-9 --release 200e-9 [--threshold 0.9] FILE\n"
+    "FILE is written by ngspice wrdata with the divided clock as its only vector. Prints the\n"
+    "divided clock's first edge at or after release, predicted from its edges\n"
+    "before release.\n";
+
+double parse_number(const std::string &option, const std::string &text) {
+    char *end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error(option + " takes a number, not '" + text + "'");
+    return value;
+}
+
+int run(int argc, char **argv) {
+    double period = NAN, from = NAN, release = NAN, threshold = 0.9, hysteresis = 0.1;
+    std::string path;
+    for (int i = 1; i < argc; ++i) {
+        std::string argument = argv[i];
+        if (argument == "--help" || argument == "-h") {
+            std::fputs(usage, stdout);
+            return 0;
+        }
+        if (argument.rfind("--", 0) != 0) {
+            if (!path.empty())
+                throw std::runtime_error("more than one input file");
+            path = argument;
+            continue;
+        }
+        if (i + 1 >= argc)
+            throw std::runtime_error(argument + " needs a value");
+        double value = parse_number(argument, argv[++i]);
+        if (argument == "--period")
+            period = value;
+        else if (argument == "--from")
+            from = value;
+        else if (argument == "--release")
+            release = value;
+        else if (argument == "--threshold")
+            threshold = value;
+        else
+            throw std::runtime_error("unknown option " + argument);
+    }
+    if (path.empty() || std::isnan(period) || std::isnan(from) || std::isnan(release))
+        throw std::runtime_error(std::string("missing arguments\n") + usage);
+
+    measure::Table table = measure::read_wrdata(path);
+    if (table.columns.size() != 1)
+        throw std::runtime_error(path + " must hold one vector, not " + std::to_string(table.columns.size()));
+    measure::EdgePhase phase = measure::edge_phase(
+        measure::rising_edges(table.time, table.columns[0], threshold, hysteresis), from, release, period);
+
+    std::printf("pre_edges = %d\n", phase.edges);
+    std::printf("next_edge_ns = %.6f\n", phase.next_edge * 1e9);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    try {
+        return run(argc, argv);
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "error: %s\n", error.what());
+        return 1;
+    }
+}

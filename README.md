@@ -1,0 +1,93 @@
+# Haifrac
+
+Haifrac is a fractional-N clock synthesizer IP for SKY130 at 1.8 V. It multiplies a 50 MHz
+reference by N.f = 12.8 to 19.2 and delivers 640 to 960 MHz in steps of 47.68 Hz into a 100 fF
+load. A charge-pump loop with a 1 MHz bandwidth drives a three-stage current-starved ring on its
+own regulated supply, tuned coarsely by a 4-bit switched MIM bank. The feedback divider is an
+extended-range 2/3 chain whose ratio is set every divided cycle by a Hosseini-Kennedy MASH 1-1-1,
+whose three 20-bit stages feed back a = 3 so that every constant word has a period of exactly
+(M - a)^3 = 1048573^3 without dither.
+
+```
+ REF (50 ohm) --> pfd --UP/DN--> cp --VCP--> lpf --VCTRL--> ring --CKR--> lshift --CKBUF--> outbuf --> CKOUT (100 fF)
+                   ^ PFDEN                   ^ PRESET,VMID   ^  ^ BAND[3:0]    |
+                   | DIVR = CKDIV            |               |  +-- VREG <-- ldo <-- VREF --- bias (IB_*, VREF, VMID)
+                   +-- divider + retimer <---------- CKINT ---------------------+
+                          ^ P[4:0]
+                          +-- haifrac_mash (rtl, clocked by CKDIV)
+```
+
+## Results
+
+Every figure below comes from schematic transistors (hand-written SPICE with junction areas and
+estimated wire loads, no layout yet) simulated in ngspice 45 with the kit's models, unless the
+source column says otherwise. Each names the run that made it.
+
+RESULTS_TABLE
+
+The rows of the specification that are not met or not built yet are listed, each with its reason,
+in `signoff/pending`. The design review's findings and their tests are in `doc/design_review.rst`,
+and the failures met during design in `doc/failures.md`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the project's machines. It judges
+the benches against the locked limits in `signoff/haifrac.limits.toml`. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list.
+
+## Use
+
+Two commands do all the set-up on a fresh machine, each from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make loop` | installs what is missing, builds, and runs the whole transistor loop at the typical corner (`signoff sim signoff/haifrac.toml loop --corner tt`), printing its figures |
+| `make test` | installs what is missing, builds, runs the unit tests, then `signoff run signoff/haifrac.toml` |
+
+`make loop-behavioural` runs the loop with a behavioural oscillator, divider and phase detector
+around the same modulator RTL, in seconds.
+
+## Core ports
+
+`analog/haifrac_core.spice` holds the leaves. Its ports are:
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| EN | input | bias, regulator and output buffer on |
+| PFDEN | input | phase detector enabled; low holds both flops in reset so the pump is idle |
+| PRESET | input | ties VCP, VCTRL and the R1-C1 node to VMID |
+| REF | input | 50 MHz reference, through 50 ohm |
+| BAND3..BAND0 | input | band code, 0 fastest, 15 slowest |
+| P4..P0 | input | division ratio, 8 to 31, from the modulator |
+| CKDIV | output | retimed divided clock (DIVR), which clocks the modulator |
+| CKQ | output | CKINT / 8 while P = 16, counted by the band search |
+| CKOUT | output | synthesizer output |
+
+The leaves and their ports are listed in `signoff/haifrac.toml` and documented in their files.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one SPICE subcircuit a block, and the levels `divider.spice` and `haifrac_core.spice` |
+| `rtl/` | synthesisable SystemVerilog |
+| `model/` | the C++ modulator reference and the measurement tools of the loop benches |
+| `benches/` | ngspice decks and command benches |
+| `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, failures |
+
+## Tools
+
+ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with libvvp for d_cosim), Verilator 5, g++ and
+GNU make, the SKY130 kit in `$PDK_ROOT`, and `signoff`. `scripts/setup.sh` installs the Debian
+packages that are missing and checks that the EDA tools are on the PATH.
+
+## References
+
+- K. Hosseini and M. P. Kennedy, Hardware Efficient Maximum Sequence Length Digital MASH Delta
+  Sigma Modulator (talk slides, 2006).
+- X. Fan, P. Shi, Y. Liao and J. Tao, Spur-Free and Stable Digital Delta-Sigma Modulator via Using
+  HK-EFM, WWIC 2017, section 2.1.

@@ -1,0 +1,142 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by block, in the order in
+which they were met.
+
+## Bias and regulator
+
+- **String follower out of headroom.** At ss, -40 C and 1.71 V, VREF came out 16 mV low and the
+  regulator's rejection fell to 7.6 dB at 100 kHz. The pfet_01v8 threshold is 1.0 to 1.15 V at
+  L of 0.5 um or more, too much for a follower comparing 1.23 V nodes. Fix: compare 0.8 of the
+  bandgap with 0.8 of the string top.
+- **Mirror ratios off by 20 %.** Mirrors from W = 4 to W = 32 suffered the narrow-width effect and
+  put a 17 mV offset on VMID. Fix: unit widths of at least 8 um, and the NMOS output trimmed to
+  W = 27 for its drain-voltage offset.
+- **Disable switches leaking at 125 C.** Minimum-length PMOS switches leaked into high-impedance
+  amplifier outputs, moving the bandgap by 6 mV and cutting its supply rejection to 22 dB. Fix:
+  L = 1 um switches.
+- **Second pole on the VREF tap.** A 4 pF capacitor on the tap put a pole near 0.8 MHz in the
+  follower loop, so VREF overshot to 1.44 V at start-up and passed -18 dB of 5 MHz ripple. Fix: a
+  100 kohm and 10 pF filter behind the tap.
+- **Regulator error amplifier crossing at 3 MHz.** Its inductive output admittance cancelled the
+  output capacitor at 5 MHz (22 to 26 dB rejection). Fix: a 20 kohm degenerated pair with 20 pF,
+  crossing near 400 kHz.
+- **Asymmetric fast pair.** One drain sat at VDD and one at the moving pass gate, so drain
+  conductance turned ripple into pass current. Fix: a dummy diode on the VDD-side drain (+3 dB).
+- **Ripple on the bias current.** Supply ripple on IB was multiplied by the 40x tail into the pass
+  current (27 dB at ss_hot, 125 C). Fix: a 200 kohm and 2 pF filter, then four pass sections in
+  place of three (34 dB).
+- **Error amplifier load in triode.** A PMOS diode load with about 1.2 V of VSG at ss, -40 C put
+  VREG 5 to 7 mV low. Fix: W = 64, L = 1 loads and the 20 kohm degeneration.
+- **Current copies 2 to 3.5 % high.** Channel-length modulation at L = 1 against the 0.54 V string
+  branch. Fix: L = 2 copies, now within about 1 %.
+- **Fatal model check at ss.** A pfet_01v8 of W = 0.42, L = 20 falls in a bin with negative pclm.
+  Fix: W = 0.5, L = 8.
+- **No model bin above about 1010 um.** A single wide pass device stopped ngspice with "could not
+  find a valid modelname". Fix: the pass device split into 600 um instances.
+- **Bench reading a lost vector.** `$&vector` from the operating point was gone after the AC run.
+  Fix: values kept in string variables. The sign of the bias power was also corrected.
+
+## Oscillator
+
+- **No tuning with standard PMOS.** pfet_01v8 has a threshold of 0.95 to 1.0 V at L of 0.3 um or
+  more, which left the control device no headroom on a 1.4 V supply (0.4 %/V). Fix: low-threshold
+  PMOS in the stages and the control mirror.
+- **Charge sharing on separate rails.** Starving devices of 20 um^2 put about 100 fF on each
+  stage's rail, and the tuning fell to 3 %/V. Fix: one shared starved rail for the three stages.
+- **Control device in triode.** In the tail, with the rail near 0.3 V, the VCTRL device gave
+  2 %/V. Fix: a degenerated device feeding a PMOS mirror, then its own NMOS mirror into the tail.
+- **Compressed gain at high VCTRL.** Standard NMOS stages let the rail reach only 0.2 V. Fix:
+  low-threshold NMOS at L = 0.3 um.
+- **Half gain at the bottom of the window.** A standard control device was in subthreshold from
+  0.45 to 0.6 V. Fix: a low-threshold control device with degeneration.
+- **Frequency read 8 % high.** About 2 pF of gate on the fixed tail's IB node settles over 30 ns.
+  Fix: figures from 40 ns on, and the control current on a mirror of its own.
+- **Duty cycle of 59 %.** A tap inverter returned to VSS read a swing from 0.3 V to VREG. Fix: a
+  copy of a stage as the tap, on the same rail (47 to 48 %).
+- **Corner coverage.** The first bank covered 622 to 1033 MHz at tt but reached only 886 MHz at
+  ss_hot and 725 MHz at ff_cold. Fix: a 2.0 um bank unit and a smaller fixed capacitor.
+- **ngspice deck traps.** A `*` after a device on the same line is not a comment, a `.meas from=`
+  cannot take another measure, and `.meas param=` results are not seen in a `.control` loop.
+
+## Phase detector, pump and filter
+
+- **Up current falling at the top of the window.** 46.7 uA at VCP = 1.30 V at ss_hot. The
+  regular PMOS needed about 1.25 V of gate drive. Fix: low-threshold source of W = 240, L = 4 and
+  W = 10 switches (49.4 uA).
+- **Amplifier input range.** A regular PMOS pair works only below about 0.45 V and an NMOS pair
+  only above about 0.8 V. Fix: low-threshold pairs, NMOS and PMOS halves in parallel.
+- **Sink drift of 3 to 4 %.** A plain L = 4 NMOS sink across the window. Fix: a low-voltage
+  cascode, now flat within 0.3 %.
+- **Pump bench mis-measured.** Holding only UP or only DN rails the steering node, which disturbs
+  the mirror gates for about 100 ns. Fix: 1 us phases averaged over the last 300 ns.
+- **Abort at ff_cold.** An nfet with 3 um fingers (W = 6, nf = 2) stops with "u0 at current
+  temperature is not positive". Fix: W = 5, nf = 1 for the C1 preset switch.
+- **Timestep too small** at a DIVR source edge with a 2 ps print step. Fix: 5 ps.
+- **Reset overlap of 546 ps.** L = 0.5 delay inverters. Fix: a minimum-length pair (263 ps at tt).
+- **Bench comparison redirected to a file.** `let x = a > b` redirects in ngspice. Fix: `gt` and
+  `lt`.
+- **Preset bench passing with a dead bias.** It printed 1.4 mV with VMID at 7 mV. Fix: the figure
+  is printed only with VMID between 0.8 and 0.95 V.
+- **Preset bench window before the bias settled.** The first count was placed 1 us after
+  power-up, when VMID was still near 0 V. The bias needs 2 to 4 us. Fix: the count is placed after
+  the sequence's 2 us start-up and 1 us preset. The slow bias start-up itself stays listed.
+
+## Divider
+
+- **Cell 4 running free in bypass.** With the usual range-extension OR (MODIN3 = MODOUT4 or not
+  P4), cell 4 keeps dividing while bypassed and comes back at an arbitrary phase, so a change from
+  8..15 to 16..31 could give a wrong first period (128 such pairs in a cycle model). Fix: P4 drives
+  cell 4's MODIN and its modulus flop holds while MODIN is low, so cell 4 parks and resumes in
+  step. No separate extension gate is needed.
+- **Old and new words mixed.** Retiming cell 1's MODOUT put the CKDIV edge on the same CKINT edge
+  on which cell 1 reads P0, so P0 of the old word met P1..P4 of the new one. Fix: the retimer
+  samples cell 3's MODOUT, which leads every P read by three CKINT cycles.
+- **Modulus master as an enabled latch.** It was open while CK was low and MODIN high, and latched
+  the state bit when P4 fell with CKQ low. Cell 4 parked low and P = 8, 9 and 15/17 gave no CKDIV.
+  Fix: the master is a mux (AOI22) of the state and MODOUT, an edge-triggered flop in effect.
+- **Keepers too strong at ff_cold.** L = 1 um keepers held cell 3's node at 0.75 V against its
+  three-high PMOS stack. Fix: keepers of L = 2 (PMOS) and L = 4 (NMOS).
+- **Falling-edge clocking.** Clocking each cell on the falling edge of the previous cell's state
+  broke the ratios in the cycle model. Fix: cells clock on OUT rising.
+- **Sequence check miscounting.** The bench counted a -2 uV flop reading as a failed measure. Fix:
+  the guard is at -0.5 V.
+
+## Modulator
+
+- **Icarus syntax errors.** `'{default: '0}` on unpacked arrays in `always_ff`, and part-selects
+  of a local in `always_comb`. Fix: `for` loops, and the stages as continuous assigns.
+- **One-bit carries break the HK stage.** With a = 3, stages 2 and 3 take a residue of up to
+  M - 1, so the sum reaches 2M + 1 and the carry can be 2. Period and mean failed at 4 to 8 bits.
+  Fix: two-bit carries with a feedback of 3 times the carry.
+- **RTL test blind to the carry of 2.** A one-bit-carry mutant passed, because the event comes
+  about once a period at 20 bits. Fix: a 6-bit instance run over whole periods.
+- **Conventional MASH never back at its start state.** The zero carries are off the cycle. Fix:
+  the period is counted from a state taken after a transient.
+- **Cosim bench sampling P at its clock edge.** A race read P one cycle late. Fix: P read at the
+  falling edges.
+
+## Loop benches
+
+- **Reset of the modulator never applied.** A reset that is low from time zero gives the
+  asynchronous flops no edge, so P stayed unknown and the divider stopped. Fix: the wrapper drives
+  a reset edge at 1 ps.
+- **Vector order of d_cosim.** The first node of a bridge vector is the most significant bit of
+  the Verilog port. The behavioural divider first counted the start input. Fix: vectors listed
+  most significant first.
+- **Phase offset of 0.9 UI in the behavioural loop.** d_cosim delays its outputs by 1 ns unless
+  told otherwise, and the measured DIVR came late by that much. Fix: `delay` set on the model.
+- **Divider stalled before the modulator's first clock.** The Verilated wrapper gives P = 0 until
+  the first CKDIV edge, and the divider chain can stall when it starts with P4 low, so that edge
+  might never come. Fix: the wrapper holds its output at 16 until that edge.
+- **Operating point of the intermediate loop.** With the ring's output on an adc bridge and a kick
+  of `.ic` on a ring node, gmin and source stepping failed and the transient operating point did
+  not finish in minutes. Fix: no kick there (the ring starts by itself), and a 0.3 to 1.5 V window
+  on that bridge.
+- **A long bench edited while it ran.** bash reads a script as it goes, so an edit during a 40
+  minute run broke the end of that run. Fix: the bench bodies are one block, read whole before
+  they start.
+- **Frequency error near 100 ppm.** With the reference step applied 1.3 us after release, the
+  R1-C1 tail (about 1.2 us) was still settling in the final 100 cycles. Fix: the modulator runs
+  from the start, the divided clock's phase is measured before release, and the reference is
+  placed 5 ns behind it, so the step is the release itself.
