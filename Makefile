@@ -14,7 +14,7 @@ all: build/bin/loopmeasure build/bin/phasealign build/benches/loop_mash.vvp buil
 include mk/measure.mk
 include mk/mash.mk
 
-build/benches/loop_behavioural.vvp: benches/loop_behavioural.sv rtl/haifrac_mash.sv
+build/benches/loop_behavioural.vvp: benches/loop_behavioural.sv benches/loop_counter.sv rtl/haifrac_mash.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s loop_behavioural -o $@ $^
 
@@ -24,8 +24,11 @@ build/benches/loop_behavioural.vvp: benches/loop_behavioural.sv rtl/haifrac_mash
 build/benches/vl/%.so: benches/%.sv rtl/haifrac_mash.sv
 	@mkdir -p $(@D)
 	cd $(@D) && ln -sf ../../../benches/$*.sv $*.v && rm -rf $*_obj_dir && \
-	    ngspice vlnggen -- -sv --top-module $* $*.v ../../../rtl/haifrac_mash.sv > $*.log 2>&1 || { cat $*.log; exit 1; }
+	    ngspice vlnggen -- -sv --top-module $* $*.v $(addprefix ../../../,$(filter-out benches/$*.sv,$^)) > $*.log 2>&1 \
+	    || { cat $*.log; exit 1; }
 	@test -f $@ || { cat $(@D)/$*.log; echo "error: vlnggen made no $@"; exit 1; }
+
+build/benches/vl/loop_swap.so: benches/loop_counter.sv
 
 # the tools that the benches and tests use
 setup:

@@ -6,7 +6,7 @@ set -euo pipefail
 {
 root=$(pwd)
 source "$root/benches/loop_common.sh"
-enable_at=$release_ns
+enable_at=$never_ns
 
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
@@ -36,7 +36,8 @@ band_nodes() {
 
 # ring sweep ------------------------------------------------------------------------------
 # The oscillator is loaded as in the core (lshift, outbuf into 100 fF) with the divider's input
-# as a capacitor, since lshift keeps that load off the ring.
+# as a capacitor, since lshift keeps that load off the ring. The ring's bias node settles for
+# some 30 ns after the operating point, so 40 periods are counted from 70 ns.
 sweep() {
     local name=$1 point band vctrl bit half
     shift
@@ -67,8 +68,8 @@ sweep() {
                 if (( (band >> bit) & 1 )); then echo "alter vb$bit dc=$vdd"; else echo "alter vb$bit dc=0"; fi
             done
             echo "alter vctrl dc=$vctrl"
-            echo "tran 10p 40n 0 10p"
-            echo "meas tran period_${band}_${vctrl/./p} trig v(ckint) val=$half rise=10 targ v(ckint) val=$half rise=30"
+            echo "tran 10p 160n 0 10p"
+            echo "meas tran period_${band}_${vctrl/./p} trig v(ckint) val=$half rise=1 td=70n targ v(ckint) val=$half rise=41 td=70n"
             echo "destroy all"
         done
         echo ".endc"
@@ -80,7 +81,7 @@ sweep() {
 
 # frequency in MHz at a band and a control voltage, empty where the ring did not run
 sweep_mhz() {
-    awk -v key="period_${1}_${2/./p}" '$1 == key && $2 == "=" {printf "%.4f\n", 20e-6 / $3}' "$3" | tail -n 1
+    awk -v key="period_${1}_${2/./p}" '$1 == key && $2 == "=" {printf "%.4f\n", 40e-6 / $3}' "$3" | tail -n 1
 }
 
 # band search at the preset level, most significant bit first as the logic does it, keeping
@@ -144,7 +145,7 @@ $(reference_pwl "$vdd" "$first")
 rref refsource ref 50
 
 * pfd enable ahead of the first divided edge after release, through a kit buffer
-venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {print t + 0.2}')n ${vdd})
+venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
 xcore vdd 0 vdd pfden 0 ref ${bits} p4 p3 p2 p1 p0 ckdiv ckq ckout haifrac_core
@@ -170,7 +171,7 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(ref) v(ckdiv) i(vdd) v(xcore.ckint)
+save v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(xcore.vctrl) v(xcore.vcp)
 stop when time > 100n
 tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
 rusage tranpoints trantime
@@ -178,6 +179,7 @@ delete all
 resume
 rusage tranpoints trantime
 wrdata $1.txt ${vectors}
+wrdata $1_filter.txt v(xcore.vctrl) v(xcore.vcp)
 ${extra}
 .endc
 .end
@@ -186,7 +188,7 @@ DECK
 
 # pre-run to release: the oscillator's frequency at the preset, measured in the whole core
 pre_run() {
-    loop_deck "$1" "$release_ns" "$ref_period_ns" "v(ckdiv)" \
+    loop_deck "$1" "$pre_stop_ns" "$never_ns" "v(ckdiv)" \
         "meas tran ckint_period trig v(xcore.ckint) val=$(awk -v v="$vdd" 'BEGIN{print v/2}') rise=30 targ v(xcore.ckint) val=$(awk -v v="$vdd" 'BEGIN{print v/2}') rise=130"
     ngspice -b "$1.sp" > "$1.log" 2>&1 || die "ngspice exited non-zero" "$1.log"
     check_log "$1.log"

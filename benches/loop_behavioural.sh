@@ -8,7 +8,7 @@ set -euo pipefail
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/loop_common.sh"
-enable_at=$release_ns
+enable_at=$never_ns
 
 folder=${1:?run folder}
 preset_v=${2:-0.875}
@@ -34,7 +34,7 @@ behavioural loop at ${f_preset_hz} Hz preset
 vref refa 0 pwl
 $(reference_pwl "$vdd" "$first")
 vstart starta 0 pwl(0 0 ${start_ns}n 0 ${start_ns}.2n ${vdd})
-venable enablea 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {print t + 0.2}')n ${vdd})
+venable enablea 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 aadc [enablea starta refa] [enable start refd] adc
 .model adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 avco vctrl vcod vco
@@ -68,7 +68,7 @@ DECK
 }
 
 # divided-clock phase before release
-deck "$release_ns" "$ref_period_ns" "v(divra)" > pre.sp
+deck "$pre_stop_ns" "$never_ns" "v(divra)" > pre.sp
 ngspice -b pre.sp > pre.log 2>&1 || die "ngspice exited non-zero" pre.log
 check_log pre.log
 mv run.txt pre.txt

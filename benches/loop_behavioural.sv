@@ -21,22 +21,12 @@ module loop_behavioural #(
     end
 
     logic [4:0] p;
-    logic divr = 1'b0;
+    logic divr;
     haifrac_mash mash (
         .clk(divr), .rst_n(rst_n), .start(start), .nint(5'(NINT)), .frac(20'(FRAC)), .p(p)
     );
 
-    // programmable counter, reloaded from p once per divided cycle
-    logic [4:0] count = 5'd1;
-    always @(posedge vco) begin
-        if (count == 5'd1) begin
-            count <= p;
-            divr <= 1'b1;
-        end else begin
-            count <= count - 5'd1;
-            if (count == 5'd4) divr <= 1'b0;
-        end
-    end
+    loop_counter counter (.vco(vco), .p(p), .divr(divr));
 
     // tri-state pfd with a reset delay against the dead zone
     logic up = 1'b0, dn = 1'b0, reset;

@@ -2,35 +2,37 @@
 
 fout=819.2e6
 ref_period_ns=20
-# The modulator runs from start_ns. The pre-run stops at release_ns, and the divided clock's
-# edges after fit_from_ns predict its first edge after release_ns + margin_ns. The pfd is
-# enabled margin_ns before that edge, and the reference rises step_ns after it, so the first
-# edge that the pfd sees is the divided clock's.
+# The modulator runs from start_ns. The pre-run holds the reference low and the pfd disabled,
+# and runs past release_ns far enough to show the divided clock's first edge after
+# release_ns + margin_ns. Up to that edge the locked run is the same circuit, so the edge is the
+# same. The pfd is enabled margin_ns before it and the reference rises step_ns after it, so the
+# first edge that the pfd sees is the divided clock's.
 start_ns=20
 fit_from_ns=60
 release_ns=200
 margin_ns=3
+pre_stop_ns=$(( release_ns + margin_ns + 25 ))
+never_ns=1000000
 step_ns=5
 stop_ns=5000
 edge_ps=200
 # 50 steps a cycle of the output
 max_step_ps=24
 
-# reference with 200 ps edges, rising at first_ns + k 20 ns
+# reference with 200 ps edges, low until first_ns, then rising every 20 ns
 reference_pwl() {
     awk -v vdd="$1" -v first="$2" -v period="$ref_period_ns" -v stop="$stop_ns" -v edge="$edge_ps" 'BEGIN {
-        while (first > period) first -= period
         printf "+ 0 0"
         for (rise = first; rise + period / 2 + edge / 1000 < stop; rise += period)
             printf "\n+ %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", rise, rise + edge / 1000, vdd, rise + period / 2, vdd, rise + period / 2 + edge / 1000
-        printf "\n"
+        printf "\n+ %.4fn 0\n", (first > stop ? first : stop) + 1
     }'
 }
 
-# predicted first divided-clock edge after release
+# first divided-clock edge after release in the pre-run
 next_edge_ns() {
     local next
-    next=$(awk -F' = ' '$1 == "next_edge_ns" {print $2}' "$1")
+    next=$(awk -F' = ' '$1 == "actual_next_edge_ns" {print $2}' "$1")
     [ -n "$next" ] || die "no divided-clock phase in $1" "$1"
     echo "$next"
 }

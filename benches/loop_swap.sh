@@ -9,7 +9,7 @@ set -euo pipefail
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/loop_common.sh"
-enable_at=$release_ns
+enable_at=$never_ns
 
 stage=${1:?stage 1 or 2}
 folder=${2:?run folder}
@@ -71,7 +71,7 @@ vdd vdd 0 {vdd}
 vref refsource 0 pwl
 $(reference_pwl "$vdd" "$3")
 rref refsource ref 50
-venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {print t + 0.2}')n ${vdd})
+venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
 xbias vdd 0 vdd ibcp ibring ibamp vref vmid bias
@@ -106,7 +106,7 @@ wrdata $1.txt ${4}
 DECK
 }
 
-deck pre "$release_ns" "$ref_period_ns" "v(divr)"
+deck pre "$pre_stop_ns" "$never_ns" "v(divr)"
 ngspice -b pre.sp > pre.log 2>&1 || die "ngspice exited non-zero" pre.log
 check_log pre.log
 "$root/build/bin/phasealign" pre.txt $(phase_arguments 0.9) > phase.log 2> phase.err \

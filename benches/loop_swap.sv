@@ -6,7 +6,7 @@ module loop_swap #(
     input  logic [1:0] in,
     output logic [0:0] out
 );
-    logic vco, start;
+    logic vco, start, divr;
     assign {start, vco} = in;
 
     // power-on reset on the first divided edge, as in loop_mash
@@ -14,22 +14,11 @@ module loop_swap #(
     always @(posedge divr) rst_n <= 1'b1;
 
     logic [4:0] p;
-    logic divr = 1'b0;
     haifrac_mash mash (
         .clk(divr), .rst_n(rst_n), .start(start), .nint(5'(NINT)), .frac(20'(FRAC)), .p(p)
     );
 
-    // programmable counter, reloaded from p once per divided cycle
-    logic [4:0] count = 5'd1;
-    always @(posedge vco) begin
-        if (count == 5'd1) begin
-            count <= p;
-            divr <= 1'b1;
-        end else begin
-            count <= count - 5'd1;
-            if (count == 5'd4) divr <= 1'b0;
-        end
-    end
+    loop_counter counter (.vco(vco), .p(p), .divr(divr));
 
     assign out = divr;
 endmodule

@@ -4,7 +4,7 @@ MEASURE_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imodel
 MEASURE_SOURCES = model/waveform.cpp model/lockmeasure.cpp
 MEASURE_HEADERS = model/waveform.hpp model/lockmeasure.hpp
 
-build/bin/loopmeasure: model/loopmeasure.cpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
+build/bin/loopmeasure: model/loopmeasure.cpp model/cli.hpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ model/loopmeasure.cpp $(MEASURE_SOURCES)
 
@@ -14,7 +14,7 @@ build/tests/test_lockmeasure: tests/test_lockmeasure.cpp tests/check.hpp $(MEASU
 	$(CXX) $(MEASURE_FLAGS) -Itests -DLOOPMEASURE='"$(abspath build/bin/loopmeasure)"' -o $@ tests/test_lockmeasure.cpp $(MEASURE_SOURCES)
 
 # divided-clock phase before release, for the loop benches
-build/bin/phasealign: model/phasealign.cpp model/edgephase.cpp model/edgephase.hpp model/waveform.cpp model/waveform.hpp
+build/bin/phasealign: model/phasealign.cpp model/cli.hpp model/edgephase.cpp model/edgephase.hpp model/waveform.cpp model/waveform.hpp
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ model/phasealign.cpp model/edgephase.cpp model/waveform.cpp
 

@@ -39,6 +39,14 @@ EdgePhase edge_phase(const std::vector<double> &edges, double from, double relea
     phase.first = (sum_t - expected_period * sum_k) / n;
     phase.next_edge = phase.first + expected_period * std::ceil((release - phase.first) / expected_period);
     phase.error_ppm = (expected_period / phase.period - 1.0) * 1e6;
+
+    // a run that reaches past release gives its own next edge
+    phase.actual_next_edge = NAN;
+    for (double edge : edges)
+        if (edge >= release) {
+            phase.actual_next_edge = edge;
+            break;
+        }
     return phase;
 }
 

@@ -12,6 +12,8 @@ struct EdgePhase {
     double period = 0.0;
     // first edge at the expected period at or after release
     double next_edge = 0.0;
+    // first edge of the run itself at or after release
+    double actual_next_edge = 0.0;
     // frequency error of the edges against the expected period
     double error_ppm = 0.0;
 };

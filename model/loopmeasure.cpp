@@ -1,3 +1,4 @@
+#include "cli.hpp"
 #include "lockmeasure.hpp"
 #include "waveform.hpp"
 
@@ -18,14 +19,6 @@ const char *usage =
     "Names other than ref, divr and ivdd mark vectors to skip, and power is printed only with\n"
     "an ivdd vector. A current sign of -1 reads a\n"
     "supplying source as negative, which is ngspice's convention.\n";
-
-double parse_number(const std::string &option, const std::string &text) {
-    char *end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value))
-        throw std::runtime_error(option + " takes a number, not '" + text + "'");
-    return value;
-}
 
 std::vector<std::string> split_names(const std::string &text) {
     std::vector<std::string> names;
@@ -57,40 +50,31 @@ std::size_t find_column(const std::vector<std::string> &names, const std::string
 int run(int argc, char **argv) {
     measure::LockSettings settings;
     std::string columns = "ref,divr,ivdd";
-    std::string path;
     bool threshold_given = false;
 
-    for (int i = 1; i < argc; ++i) {
-        std::string argument = argv[i];
-        if (argument == "--help" || argument == "-h") {
-            std::fputs(usage, stdout);
-            return 0;
-        }
-        if (argument.rfind("--", 0) != 0) {
-            if (!path.empty())
-                throw std::runtime_error("more than one input file");
-            path = argument;
-            continue;
-        }
-        if (i + 1 >= argc)
-            throw std::runtime_error(argument + " needs a value");
-        std::string value = argv[++i];
+    cli::Arguments arguments = cli::parse_arguments(argc, argv);
+    if (arguments.help) {
+        std::fputs(usage, stdout);
+        return 0;
+    }
+    const std::string &path = arguments.path;
+    for (const auto &[argument, value] : arguments.options) {
         if (argument == "--fout")
-            settings.fout = parse_number(argument, value);
+            settings.fout = cli::parse_number(argument, value);
         else if (argument == "--cycles") {
-            double cycles = parse_number(argument, value);
+            double cycles = cli::parse_number(argument, value);
             if (cycles != std::floor(cycles) || cycles < 2 || cycles > 1e6)
                 throw std::runtime_error("--cycles takes a whole number from 2");
             settings.cycles = static_cast<int>(cycles);
         } else if (argument == "--vdd")
-            settings.vdd = parse_number(argument, value);
+            settings.vdd = cli::parse_number(argument, value);
         else if (argument == "--threshold") {
-            settings.threshold = parse_number(argument, value);
+            settings.threshold = cli::parse_number(argument, value);
             threshold_given = true;
         } else if (argument == "--hysteresis")
-            settings.hysteresis = parse_number(argument, value);
+            settings.hysteresis = cli::parse_number(argument, value);
         else if (argument == "--current-sign") {
-            settings.current_sign = parse_number(argument, value);
+            settings.current_sign = cli::parse_number(argument, value);
             if (settings.current_sign != 1.0 && settings.current_sign != -1.0)
                 throw std::runtime_error("--current-sign takes 1 or -1");
         } else if (argument == "--columns")
@@ -129,10 +113,5 @@ int run(int argc, char **argv) {
 }  // namespace
 
 int main(int argc, char **argv) {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception &error) {
-        std::fprintf(stderr, "error: %s\n", error.what());
-        return 1;
-    }
+    return cli::guarded([&] { return run(argc, argv); });
 }

@@ -1,3 +1,4 @@
+#include "cli.hpp"
 #include "edgephase.hpp"
 #include "waveform.hpp"
 
@@ -13,34 +14,18 @@ const char *usage =
     "usage: phasealign --period 20e-9 --from 60e-9 --release 200e-9 [--threshold 0.9] FILE\n"
     "FILE is written by ngspice wrdata with the divided clock as its only vector. Prints the\n"
     "divided clock's first edge at or after release, predicted from its edges\n"
-    "before release.\n";
-
-double parse_number(const std::string &option, const std::string &text) {
-    char *end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value))
-        throw std::runtime_error(option + " takes a number, not '" + text + "'");
-    return value;
-}
+    "before release, and its first edge at or after release in the run itself.\n";
 
 int run(int argc, char **argv) {
     double period = NAN, from = NAN, release = NAN, threshold = 0.9, hysteresis = 0.1;
-    std::string path;
-    for (int i = 1; i < argc; ++i) {
-        std::string argument = argv[i];
-        if (argument == "--help" || argument == "-h") {
-            std::fputs(usage, stdout);
-            return 0;
-        }
-        if (argument.rfind("--", 0) != 0) {
-            if (!path.empty())
-                throw std::runtime_error("more than one input file");
-            path = argument;
-            continue;
-        }
-        if (i + 1 >= argc)
-            throw std::runtime_error(argument + " needs a value");
-        double value = parse_number(argument, argv[++i]);
+    cli::Arguments arguments = cli::parse_arguments(argc, argv);
+    if (arguments.help) {
+        std::fputs(usage, stdout);
+        return 0;
+    }
+    const std::string &path = arguments.path;
+    for (const auto &[argument, text] : arguments.options) {
+        double value = cli::parse_number(argument, text);
         if (argument == "--period")
             period = value;
         else if (argument == "--from")
@@ -63,16 +48,14 @@ int run(int argc, char **argv) {
 
     std::printf("pre_edges = %d\n", phase.edges);
     std::printf("next_edge_ns = %.6f\n", phase.next_edge * 1e9);
+    if (std::isnan(phase.actual_next_edge))
+        throw std::runtime_error("the run has no edge at or after release");
+    std::printf("actual_next_edge_ns = %.6f\n", phase.actual_next_edge * 1e9);
     return 0;
 }
 
 }  // namespace
 
 int main(int argc, char **argv) {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception &error) {
-        std::fprintf(stderr, "error: %s\n", error.what());
-        return 1;
-    }
+    return cli::guarded([&] { return run(argc, argv); });
 }

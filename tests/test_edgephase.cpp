@@ -1,6 +1,7 @@
 #include "check.hpp"
 #include "edgephase.hpp"
 
+#include <cmath>
 #include <stdexcept>
 #include <vector>
 
@@ -34,6 +35,10 @@ int main() {
     check::near(phase.next_edge, 3e-9 + 19.5e-9 * 5 + 20e-9 * 5, 1e-15, "next edge after release");
     check::near(phase.error_ppm, (20.0 / 19.5 - 1.0) * 1e6, 1e-3, "fast edges read positive");
     check::expect(phase.edges == 11, "only edges before release are used");
+
+    check::near(phase.actual_next_edge, 3e-9 + 19.5e-9 * 11, 1e-15, "actual next edge");
+    phase = edge_phase(edges(3e-9, 19.5e-9, 8), 0.0, 200e-9, 20e-9);
+    check::expect(std::isnan(phase.actual_next_edge), "no actual edge after a short run");
 
     // slow edges read negative
     phase = edge_phase(edges(1e-9, 20.02e-9, 10), 0.0, 200e-9, 20e-9);

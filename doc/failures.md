@@ -136,6 +136,21 @@ which they were met.
 - **A long bench edited while it ran.** bash reads a script as it goes, so an edit during a 40
   minute run broke the end of that run. Fix: the bench bodies are one block, read whole before
   they start.
+- **Release on a divided edge.** In one intermediate run the predicted CKDIV edge fell 0.1 ns
+  after the enable, so the phase detector missed it and saw the reference first: a 15 ns up pulse
+  in place of the 5 ns step, and a slipped cycle. Fix: the enable is placed 3 ns before the first
+  CKDIV edge after release, and the reference 5 ns after it.
+- **Whole loop never locked.** The ring sweep counted periods from 10 to 35 ns, while the ring's
+  bias node was still settling from the operating point, and read 7.4 % fast. Band 7 at 0.89 V
+  was chosen for 819.2 MHz, but the core ran at 759 MHz there and would have needed 1.49 V, above
+  the control window, so the loop slipped cycles for the whole run (0.4 % slow, 9 UI). Fix: the
+  sweep counts 40 periods from 70 ns, and the preset is corrected once by the frequency that the
+  core itself gives before release, and refused outside 0.45 to 1.30 V.
+- **Predicted edge 7 ns off.** In the first whole transistor loop the CKDIV edge after release came
+  7 ns away from the one predicted by the pre-run, because the reference's edges before release
+  gave the two runs different time steps. Fix: the reference is held low until the step, so the
+  locked run repeats the pre-run up to that edge (within 1 ps in the intermediate loop), and the
+  pre-run runs past release to give the edge itself.
 - **Frequency error near 100 ppm.** With the reference step applied 1.3 us after release, the
   R1-C1 tail (about 1.2 us) was still settling in the final 100 cycles. Fix: the modulator runs
   from the start, the divided clock's phase is measured before release, and the reference is

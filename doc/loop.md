@@ -7,29 +7,36 @@ d_cosim. The lock word is 819.2 MHz (N = 16, X = 402652).
 
 ## Sequence
 
-1. **Ring sweep.** bias, ldo, ring, lshift and outbuf (into 100 fF) run with VCTRL from a source.
+1. **Ring sweep.** bias, ldo, ring, lshift and outbuf (into 100 fF) run with VCTRL from a source,
+   and 40 periods are counted from 70 ns, after the ring's bias node has settled.
    The band is searched at VCTRL = 0.875 V most significant bit first, as the band search does,
    and the nearer of the bands on either side of 819.2 MHz is kept. The chosen band is then run at
    0.45, 0.65, 1.1 and 1.3 V, and the preset is the control voltage that gives 819.2 MHz by linear
    interpolation. A band that does not reach the target inside 0.45 to 1.30 V fails the bench.
-2. **Pre-run to release.** The whole core starts from its operating point with VCP, VCTRL and the
-   R1-C1 node at the preset (`.ic`) and the phase detector disabled. The modulator is started at
-   20 ns. The divided clock's edges from 60 to 200 ns give its phase at the reference period. The
-   transient time of the first 100 ns gives the projection of the whole run.
-3. **Locked run.** The same deck is run again for 5 us with the reference rising 5 ns after the
-   divided clock's predicted first edge after release. The phase detector is enabled at 200 ns,
-   so the loop is released with a 5 ns reference step.
+2. **Pre-runs.** The whole core starts from its operating point with VCP, VCTRL and the R1-C1
+   node at the preset (`.ic`), the phase detector disabled and the reference held low. The
+   modulator is started at 20 ns. The first pre-run measures CKINT over 100 cycles and corrects
+   the preset once by the swept gain, because the sweep ran the oscillator without the rest of
+   the core. Its first 100 ns give the projection of the whole run. The second pre-run, at the
+   corrected preset, runs to 228 ns and gives the first CKDIV edge after 203 ns.
+3. **Locked run.** The same deck runs for 5 us. Up to that CKDIV edge it is the same circuit as
+   the second pre-run, so the edge falls at the same time. The phase detector is enabled 3 ns
+   before it, and the reference rises 5 ns after it and every 20 ns from then on, so the loop is
+   released with a 5 ns reference step and the first edge that the phase detector sees is
+   CKDIV's.
 
 The release and the step coincide because the R1-C1 zero gives the step response a tail with a
 time constant of about 1.2 us. With the step applied 1.3 us after release, that tail alone moved
-the frequency figure near 100 ppm.
+the frequency figure near 100 ppm. The reference is held low until the step because a predicted
+edge was 7 ns off in the first transistor run: with reference edges in the pre-run, the two runs
+took different time steps and their divided clocks drifted apart before release.
 
 ## Stimulus and loads
 
 | Signal | Source |
 |---|---|
-| REF | piecewise-linear source with 200 ps edges, through 50 ohm |
-| PFDEN | step at release through a sky130_fd_sc_hd__buf_2 |
+| REF | piecewise-linear source with 200 ps edges, low until the step, through 50 ohm |
+| PFDEN | step 3 ns before the first CKDIV edge after release, through a sky130_fd_sc_hd__buf_2 |
 | P4..P0 | modulator outputs through dac bridges (100 ps edges) and sky130_fd_sc_hd__buf_2 cells |
 | CKDIV to the modulator | adc bridge at VDD/2 |
 | CKOUT | 100 fF |
@@ -41,7 +48,8 @@ The time step is at most 24 ps, at least 50 steps a cycle of the output.
 
 | Figure | Meaning |
 |---|---|
-| band, preset_vctrl_v, kvco_mhz_v | result of the ring sweep |
+| band, preset_vctrl_v, kvco_mhz_v | result of the ring sweep, the preset after its correction |
+| preset_error_ppm | oscillator frequency at the corrected preset against 819.2 MHz, before release |
 | phase_error_ui | largest PFD phase error over the final 100 reference cycles, in periods of 819.2 MHz |
 | phase_mean_ui | its mean |
 | freq_error_ppm | frequency error of the divided clock from the least-squares slope of the phase error, positive when fast |
