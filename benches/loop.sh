@@ -37,7 +37,8 @@ band_nodes() {
 # ring sweep ------------------------------------------------------------------------------
 # The oscillator is loaded as in the core (lshift, outbuf into 100 fF) with the divider's input
 # as a capacitor, since lshift keeps that load off the ring. The ring's bias node settles for
-# some 30 ns after the operating point, so 40 periods are counted from 70 ns.
+# some 30 ns after the operating point, so 40 periods are counted from 70 ns. The ring starts by
+# itself; a kick of .ic on one of its nodes stopped the operating point at ff_cold.
 sweep() {
     local name=$1 point band vctrl bit half
     shift
@@ -58,9 +59,9 @@ sweep() {
         echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
         echo "vctrl vctrl 0 0.875"
         for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
-        echo ".ic v(xring.stage1)=0"
         echo ".control"
         echo "set num_threads=1"
+        echo "$optran"
         for point in "$@"; do
             band=${point%:*}
             vctrl=${point#*:}
@@ -166,11 +167,14 @@ xp2 d2 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 xp1 d1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
 xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 
-* preset from the sweep, and a kick for the ring
-.ic v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v} v(xcore.xring.stage1)=0
+* preset from the sweep
+* The ring gets no kick here: with one, and the divided clock on a bridge, the operating point did
+* not converge. It starts by itself within 10 ns.
+.ic v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}
 
 .control
 set num_threads=1
+${optran}
 save v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(xcore.vctrl) v(xcore.vcp)
 stop when time > 100n
 tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
@@ -195,18 +199,12 @@ pre_run() {
     awk '$1 == "ckint_period" && $2 == "=" {printf "%.6f\n", 100e-6 / $3}' "$1.log" | tail -n 1
 }
 
-# The sweep ran the oscillator without the rest of the core, so the preset is corrected once by
-# the frequency that the core itself gives before release.
-f_first=$(pre_run pre_first)
-[ -n "$f_first" ] || die "no oscillator frequency in the first pre-run" pre_first.log
-first_100ns_s=$(awk -F'= *' '/^Transient analysis time/ {print $2; exit}' pre_first.log)
-[ -n "$first_100ns_s" ] || die "no timing of the first 100 ns" pre_first.log
-preset_v=$(awk -v v="$preset_v" -v f="$f_first" -v k="$kvco" 'BEGIN {printf "%.5f\n", v + (819.2 - f) / k}')
-awk -v v="$preset_v" 'BEGIN {exit !(v >= 0.45 && v <= 1.30)}' || die "corrected preset $preset_v V is outside 0.45 to 1.30 V"
-
-# divided-clock phase before release, at the corrected preset
+# divided-clock phase before release, the timing of the first 100 ns, and the oscillator's
+# frequency at the preset in the whole core
 f_preset=$(pre_run pre)
 [ -n "$f_preset" ] || die "no oscillator frequency in the pre-run" pre.log
+first_100ns_s=$(awk -F'= *' '/^Transient analysis time/ {print $2; exit}' pre.log)
+[ -n "$first_100ns_s" ] || die "no timing of the first 100 ns" pre.log
 "$root/build/bin/phasealign" pre.txt $(phase_arguments "$(awk -v v="$vdd" 'BEGIN{print v/2}')") \
     > phase.log 2> phase.err || die "no divided-clock phase before release" phase.err
 first=$(reference_first_ns phase.log)

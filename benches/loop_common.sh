@@ -59,8 +59,16 @@ die() {
     exit 1
 }
 
+# ngspice falls back to a transient operating point where gmin and source stepping fail. Its
+# default run takes over ten minutes on these decks and can leave the bias unsettled, so it is
+# cut to 2 ns and a run that needed it fails.
+optran="optran 0 1 1 100p 2n 0"
+
 # ngspice errors that void a run
 check_log() {
+    if grep -q '^Note: Transient op started' "$1"; then
+        die "the operating point of $(basename "$1" .log) did not converge by gmin or source stepping" "$1"
+    fi
     if grep -Eq '^(Error|ERROR|Fatal)|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN:|Unable to open' "$1"; then
         die "ngspice failed in $(basename "$1")" "$1"
     fi

@@ -23,7 +23,25 @@ Every figure below comes from schematic transistors (hand-written SPICE with jun
 estimated wire loads, no layout yet) simulated in ngspice 45 with the kit's models, unless the
 source column says otherwise. Each names the run that made it.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Source and run |
+|---|---|---|---|
+| PFD phase error, final 100 cycles, tt | LOOP_PHASE UI | at most 2.5 UI (lock_phase_tt) | schematic transistors, loop bench, CI_RUN |
+| Frequency error, final 100 cycles, tt | LOOP_FREQ ppm | at most 100 ppm (lock_frequency_tt) | schematic transistors, loop bench, CI_RUN |
+| Supply power, locked, tt | LOOP_POWER mW | at most 25 mW (power) | schematic transistors, loop bench, CI_RUN |
+| Loop bench CPU time (tt, ss_hot, ff_cold) | LOOP_CPU | none (design review finding 9) | ngspice's transient analysis time, loop bench, CI_RUN |
+| VREF over corners and -40 to 125 C | 1.1940 to 1.2017 V | 1.176 to 1.224 V (bias_vref) | schematic transistors, `signoff sim signoff/haifrac.toml biasreg` at each corner and temperature |
+| Icp times R1 over corners and temperature | 1.0529 to 1.0622 V | 0.9975 to 1.1025 V (bias_icp_r1) | schematic transistors, biasreg as above |
+| VREG at 2 mA over corners and temperature | 1.3883 to 1.4031 V | 1.372 to 1.428 V (ldo_vreg) | schematic transistors, biasreg as above |
+| Regulator rejection at 5 MHz, 2 mA | 34.1 to 55.7 dB | at least 30 dB (ldo_psrr) | schematic transistors, biasreg as above |
+| Ring, band 5 at VCTRL 0.45 / 0.875 / 1.30 V, tt | 783.0 / 823.8 / 869.0 MHz | none | schematic transistors, `signoff sim signoff/haifrac.toml ring --corner tt` with an ideal 1.40 V VREG and 20 uA IB |
+| Ring coverage over the 16 bands, tt | 524.8 to 1151.5 MHz | 640 to 960 MHz with 10 % overlap (range rows, vco bench not built) | schematic transistors, ring bench as above, every band |
+| Pump current at VCP 0.45 / 0.875 / 1.30 V, tt | up 50.67 / 50.37 / 49.65 uA, down 49.96 / 50.00 / 50.01 uA | none | schematic transistors, `signoff sim signoff/haifrac.toml pump --corner tt` |
+| PFD reset overlap, tt / ss_hot / ff_cold | 262.5 / 351.5 / 208.4 ps | 200 to 300 ps (plan) | schematic transistors, `signoff sim signoff/haifrac.toml pfd` at each corner |
+| Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic transistors, `signoff sim signoff/haifrac.toml lpfz --corner tt` |
+| VCTRL from VMID during preset, tt | 0.009 mV | at most 20 mV (preset_hold) | schematic transistors, `signoff sim signoff/haifrac.toml presethold --corner tt` |
+| Divider ratios for P = 8, 9, 16, 23, 31 at 960 MHz | 8, 9, 16, 23, 31 at tt, ss_hot and ff_cold | exact | schematic transistors, `signoff sim signoff/haifrac.toml divider` at each corner |
+| Modulator against its C++ reference | bit-exact over 1.5e5 cycles for 8 words | bit-exact | RTL in Verilator, `make unit` |
+
 
 The rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`. The design review's findings and their tests are in `doc/design_review.rst`,

@@ -129,10 +129,19 @@ which they were met.
 - **Divider stalled before the modulator's first clock.** The Verilated wrapper gives P = 0 until
   the first CKDIV edge, and the divider chain can stall when it starts with P4 low, so that edge
   might never come. Fix: the wrapper holds its output at 16 until that edge.
-- **Operating point of the intermediate loop.** With the ring's output on an adc bridge and a kick
-  of `.ic` on a ring node, gmin and source stepping failed and the transient operating point did
-  not finish in minutes. Fix: no kick there (the ring starts by itself), and a 0.3 to 1.5 V window
-  on that bridge.
+- **Preset correction dropped.** A second pre-run at the preset corrected by the core's own
+  frequency fell back to the transient operating point at tt (band 5, 0.836 V) and ran for over
+  20 minutes, while the first had converged by gmin stepping. Fix: one pre-run at the swept preset;
+  its frequency error is printed, and the loop pulls in from it.
+- **Oscillator sweep at ff_cold.** Gmin and source stepping fail there, with or without a kick,
+  with nodesets on the ring and the references, or with a shunt on every node, and the transient
+  operating point took about 12 minutes a sweep point. Not mended: the fallback is cut to 2 ns,
+  and the bench fails at ff_cold with that message.
+- **Operating point of the loops.** With a kick of `.ic` on a ring node and a clock on an adc
+  bridge, gmin and source stepping failed, and the transient operating point did not finish in
+  ten minutes (the intermediate loop, and the whole loop at tt in band 5). Fix: no kick in the
+  loop decks, since the ring starts by itself within 10 ns, and a 0.3 to 1.5 V window on the
+  intermediate loop's bridge.
 - **A long bench edited while it ran.** bash reads a script as it goes, so an edit during a 40
   minute run broke the end of that run. Fix: the bench bodies are one block, read whole before
   they start.
@@ -144,8 +153,7 @@ which they were met.
   bias node was still settling from the operating point, and read 7.4 % fast. Band 7 at 0.89 V
   was chosen for 819.2 MHz, but the core ran at 759 MHz there and would have needed 1.49 V, above
   the control window, so the loop slipped cycles for the whole run (0.4 % slow, 9 UI). Fix: the
-  sweep counts 40 periods from 70 ns, and the preset is corrected once by the frequency that the
-  core itself gives before release, and refused outside 0.45 to 1.30 V.
+  sweep counts 40 periods from 70 ns. The pre-run prints the core's own frequency at the preset.
 - **Predicted edge 7 ns off.** In the first whole transistor loop the CKDIV edge after release came
   7 ns away from the one predicted by the pre-run, because the reference's edges before release
   gave the two runs different time steps. Fix: the reference is held low until the step, so the

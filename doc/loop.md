@@ -13,14 +13,13 @@ d_cosim. The lock word is 819.2 MHz (N = 16, X = 402652).
    and the nearer of the bands on either side of 819.2 MHz is kept. The chosen band is then run at
    0.45, 0.65, 1.1 and 1.3 V, and the preset is the control voltage that gives 819.2 MHz by linear
    interpolation. A band that does not reach the target inside 0.45 to 1.30 V fails the bench.
-2. **Pre-runs.** The whole core starts from its operating point with VCP, VCTRL and the R1-C1
+2. **Pre-run.** The whole core starts from its operating point with VCP, VCTRL and the R1-C1
    node at the preset (`.ic`), the phase detector disabled and the reference held low. The
-   modulator is started at 20 ns. The first pre-run measures CKINT over 100 cycles and corrects
-   the preset once by the swept gain, because the sweep ran the oscillator without the rest of
-   the core. Its first 100 ns give the projection of the whole run. The second pre-run, at the
-   corrected preset, runs to 228 ns and gives the first CKDIV edge after 203 ns.
+   modulator is started at 20 ns. The run measures CKINT over 100 cycles, which gives the
+   preset's frequency error in the core (`preset_error_ppm`), runs to 228 ns, and gives the first
+   CKDIV edge after 203 ns. Its first 100 ns give the projection of the whole run.
 3. **Locked run.** The same deck runs for 5 us. Up to that CKDIV edge it is the same circuit as
-   the second pre-run, so the edge falls at the same time. The phase detector is enabled 3 ns
+   the pre-run, so the edge falls at the same time. The phase detector is enabled 3 ns
    before it, and the reference rises 5 ns after it and every 20 ns from then on, so the loop is
    released with a 5 ns reference step and the first edge that the phase detector sees is
    CKDIV's.
@@ -48,8 +47,8 @@ The time step is at most 24 ps, at least 50 steps a cycle of the output.
 
 | Figure | Meaning |
 |---|---|
-| band, preset_vctrl_v, kvco_mhz_v | result of the ring sweep, the preset after its correction |
-| preset_error_ppm | oscillator frequency at the corrected preset against 819.2 MHz, before release |
+| band, preset_vctrl_v, kvco_mhz_v | result of the ring sweep |
+| preset_error_ppm | oscillator frequency in the core at the preset against 819.2 MHz, before release |
 | phase_error_ui | largest PFD phase error over the final 100 reference cycles, in periods of 819.2 MHz |
 | phase_mean_ui | its mean |
 | freq_error_ppm | frequency error of the divided clock from the least-squares slope of the phase error, positive when fast |
@@ -62,6 +61,16 @@ The time step is at most 24 ps, at least 50 steps a cycle of the output.
 The phase error is measured from the REF pin of the core (after 50 ohm) to CKDIV, both at VDD/2,
 by `build/bin/loopmeasure`. The modulator's own excursion is within about 2 UI for this word, so
 the lock rows leave about 0.5 UI for settling and static offset.
+
+## Operating point
+
+Every deck starts from a DC operating point. Where ngspice's gmin and source stepping both fail,
+it falls back to a transient operating point, which took over ten minutes on these decks and can
+leave the bias unsettled. The decks cut that fallback to 2 ns (`optran`), and a run that needed it
+fails with a message that names the deck. This is the case at ff_cold for the oscillator sweep,
+whose operating point does not converge with or without a kick on a ring node, with nodesets on
+the ring and the references, or with a shunt resistance on every node. A correction of the preset
+by a second pre-run was dropped because that run's operating point did not converge at tt.
 
 ## Co-simulation
 
