@@ -25,11 +25,14 @@ source column says otherwise. Each names the run that made it.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PFD phase error, final 100 cycles, tt | LOOP_PHASE UI | at most 2.5 UI (lock_phase_tt) | schematic transistors, loop bench, CI_RUN |
-| Frequency error, final 100 cycles, tt | LOOP_FREQ ppm | at most 100 ppm (lock_frequency_tt) | schematic transistors, loop bench, CI_RUN |
-| Supply power, locked, tt | LOOP_POWER mW | at most 25 mW (power) | schematic transistors, loop bench, CI_RUN |
-| Loop bench CPU time (tt, ss_hot, ff_cold) | LOOP_CPU | none (design review finding 9) | ngspice's transient analysis time, loop bench, CI_RUN |
-| VREF over corners and -40 to 125 C | 1.1940 to 1.2017 V | 1.176 to 1.224 V (bias_vref) | schematic transistors, `signoff sim signoff/haifrac.toml biasreg` at each corner and temperature |
+| PFD phase error, final 100 cycles, tt / ss_hot | 1.69 / 1.69 UI | at most 2.5 UI (lock_phase_tt, lock_phase) | schematic transistors, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
+| Frequency error, final 100 cycles, tt / ss_hot | -3.9 / -61.2 ppm | at most 100 ppm (lock_frequency_tt, lock_frequency) | schematic transistors, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
+| Supply power, locked, tt | 3.00 mW | at most 25 mW (power) | schematic transistors, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
+| Band and preset for 819.2 MHz, tt / ss_hot | band 5 at 0.838 V / band 1 at 1.152 V | 0.45 to 1.30 V | schematic transistors, the loop bench's own ring sweep, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
+| Loop bench transient time, tt / ss_hot | 1553 / 1327 s (projections from the first 100 ns: 25.3 / 21.5 min) | 30 minutes a corner (plan) | ngspice's own accounting, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
+| Loop at ff_cold | no figure: the oscillator decks reach no operating point | lock rows | `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21; listed in `signoff/pending` |
+| VREF over corners and -40 to 125 C | 1.1940 to 1.2017 V | 1.176 to 1.224 V (bias_vref) | schematic transistors, bench biasreg at each corner and temperature, `signoff run signoff/haifrac.toml` in `.ci/run`, 2026-12-21 |
+| VMID over corners and temperature | 0.8683 to 0.8781 V | 0.8575 to 0.8925 V (bias_vmid) | schematic transistors, biasreg as above |
 | Icp times R1 over corners and temperature | 1.0529 to 1.0622 V | 0.9975 to 1.1025 V (bias_icp_r1) | schematic transistors, biasreg as above |
 | VREG at 2 mA over corners and temperature | 1.3883 to 1.4031 V | 1.372 to 1.428 V (ldo_vreg) | schematic transistors, biasreg as above |
 | Regulator rejection at 5 MHz, 2 mA | 34.1 to 55.7 dB | at least 30 dB (ldo_psrr) | schematic transistors, biasreg as above |
@@ -37,14 +40,15 @@ source column says otherwise. Each names the run that made it.
 | Ring coverage over the 16 bands, tt | 524.8 to 1151.5 MHz | 640 to 960 MHz with 10 % overlap (range rows, vco bench not built) | schematic transistors, ring bench as above, every band |
 | Pump current at VCP 0.45 / 0.875 / 1.30 V, tt | up 50.67 / 50.37 / 49.65 uA, down 49.96 / 50.00 / 50.01 uA | none | schematic transistors, `signoff sim signoff/haifrac.toml pump --corner tt` |
 | PFD reset overlap, tt / ss_hot / ff_cold | 262.5 / 351.5 / 208.4 ps | 200 to 300 ps (plan) | schematic transistors, `signoff sim signoff/haifrac.toml pfd` at each corner |
-| Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic transistors, `signoff sim signoff/haifrac.toml lpfz --corner tt` |
-| VCTRL from VMID during preset, tt | 0.009 mV | at most 20 mV (preset_hold) | schematic transistors, `signoff sim signoff/haifrac.toml presethold --corner tt` |
+| Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic transistors, bench lpfz, `signoff run signoff/haifrac.toml` in `.ci/run`, 2026-12-21 |
+| VCTRL from VMID during preset, DIVR 5 % fast, three corners | 0.003 to 0.23 mV | at most 20 mV (preset_hold) | schematic transistors, bench presethold, `signoff run signoff/haifrac.toml` in `.ci/run`, 2026-12-21 |
 | Divider ratios for P = 8, 9, 16, 23, 31 at 960 MHz | 8, 9, 16, 23, 31 at tt, ss_hot and ff_cold | exact | schematic transistors, `signoff sim signoff/haifrac.toml divider` at each corner |
 | Modulator against its C++ reference | bit-exact over 1.5e5 cycles for 8 words | bit-exact | RTL in Verilator, `make unit` |
 
-
-The rows of the specification that are not met or not built yet are listed, each with its reason,
-in `signoff/pending`. The design review's findings and their tests are in `doc/design_review.rst`,
+The loop figures come from the whole transistor loop (379 MOSFETs) with the modulator RTL in
+d_cosim; `doc/loop.md` describes the bench. The CI run of 2026-12-21 ended in `SIGNOFF OPEN` after
+1776 s. The rows of the specification that are not met or not built yet are listed, each with its
+reason, in `signoff/pending`. The design review's findings and their tests are in `doc/design_review.rst`,
 and the failures met during design in `doc/failures.md`.
 
 ## Sign-off
