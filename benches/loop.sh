@@ -12,6 +12,7 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 folder=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
+half=$(awk -v v="$vdd" 'BEGIN{print v/2}')
 kit_cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 model_file=$root/build/benches/vl/loop_mash.so
 for tool in loopmeasure phasealign; do
@@ -40,9 +41,8 @@ band_nodes() {
 # some 30 ns after the operating point, so 40 periods are counted from 70 ns. The ring starts by
 # itself; a kick of .ic on one of its nodes stopped the operating point at ff_cold.
 sweep() {
-    local name=$1 point band vctrl bit half
+    local name=$1 point band vctrl bit
     shift
-    half=$(awk -v v="$vdd" 'BEGIN{print v/2}')
     {
         echo "ring sweep at ${SIGNOFF_CORNER:-the corner}"
         echo ".include \"$header\""
@@ -128,9 +128,8 @@ kvco=$(echo "$table" | sort -n | awk 'NR == 2 {v = $1; f = $2} NR == 4 {printf "
 # whole loop ------------------------------------------------------------------------------
 # deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
 loop_deck() {
-    local stop=$2 first=$3 vectors=$4 extra=${5:-} bits half
+    local stop=$2 first=$3 vectors=$4 extra=${5:-} bits
     bits=$(band_nodes "$band")
-    half=$(awk -v v="$vdd" 'BEGIN{print v/2}')
     cat > "$1.sp" <<DECK
 transistor loop at ${SIGNOFF_CORNER:-the corner}, band ${band}, preset ${preset_v} V
 .include "${header}"
@@ -175,7 +174,7 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 ${optran}
-save v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(xcore.vctrl) v(xcore.vcp)
+save v(ref) v(ckdiv) i(vdd) v(xcore.ckint)
 stop when time > 100n
 tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
 rusage tranpoints trantime
@@ -183,7 +182,6 @@ delete all
 resume
 rusage tranpoints trantime
 wrdata $1.txt ${vectors}
-wrdata $1_filter.txt v(xcore.vctrl) v(xcore.vcp)
 ${extra}
 .endc
 .end
@@ -193,7 +191,7 @@ DECK
 # pre-run to release: the oscillator's frequency at the preset, measured in the whole core
 pre_run() {
     loop_deck "$1" "$pre_stop_ns" "$never_ns" "v(ckdiv)" \
-        "meas tran ckint_period trig v(xcore.ckint) val=$(awk -v v="$vdd" 'BEGIN{print v/2}') rise=30 targ v(xcore.ckint) val=$(awk -v v="$vdd" 'BEGIN{print v/2}') rise=130"
+        "meas tran ckint_period trig v(xcore.ckint) val=$half rise=30 targ v(xcore.ckint) val=$half rise=130"
     ngspice -b "$1.sp" > "$1.log" 2>&1 || die "ngspice exited non-zero" "$1.log"
     check_log "$1.log"
     awk '$1 == "ckint_period" && $2 == "=" {printf "%.6f\n", 100e-6 / $3}' "$1.log" | tail -n 1
@@ -205,7 +203,7 @@ f_preset=$(pre_run pre)
 [ -n "$f_preset" ] || die "no oscillator frequency in the pre-run" pre.log
 first_100ns_s=$(awk -F'= *' '/^Transient analysis time/ {print $2; exit}' pre.log)
 [ -n "$first_100ns_s" ] || die "no timing of the first 100 ns" pre.log
-"$root/build/bin/phasealign" pre.txt $(phase_arguments "$(awk -v v="$vdd" 'BEGIN{print v/2}')") \
+"$root/build/bin/phasealign" pre.txt $(phase_arguments "$half") \
     > phase.log 2> phase.err || die "no divided-clock phase before release" phase.err
 first=$(reference_first_ns phase.log)
 enable_at=$(enable_ns phase.log)
