@@ -1,12 +1,12 @@
 # measurement tools of the loop bench
 
-MEASURE_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imodel
-MEASURE_SOURCES = model/waveform.cpp model/lockmeasure.cpp
-MEASURE_HEADERS = model/waveform.hpp model/lockmeasure.hpp
+MEASURE_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imeasure
+MEASURE_SOURCES = measure/waveform.cpp measure/lockmeasure.cpp
+MEASURE_HEADERS = measure/waveform.hpp measure/lockmeasure.hpp
 
-build/bin/loopmeasure: model/loopmeasure.cpp model/cli.hpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
+build/bin/loopmeasure: measure/loopmeasure.cpp measure/cli.hpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(MEASURE_FLAGS) -o $@ model/loopmeasure.cpp $(MEASURE_SOURCES)
+	$(CXX) $(MEASURE_FLAGS) -o $@ measure/loopmeasure.cpp $(MEASURE_SOURCES)
 
 # the test runs the tool, so it is built first and its path compiled in
 build/tests/test_lockmeasure: tests/test_lockmeasure.cpp tests/check.hpp $(MEASURE_SOURCES) $(MEASURE_HEADERS) build/bin/loopmeasure
@@ -14,10 +14,10 @@ build/tests/test_lockmeasure: tests/test_lockmeasure.cpp tests/check.hpp $(MEASU
 	$(CXX) $(MEASURE_FLAGS) -Itests -DLOOPMEASURE='"$(abspath build/bin/loopmeasure)"' -o $@ tests/test_lockmeasure.cpp $(MEASURE_SOURCES)
 
 # divided-clock phase before release, for the loop benches
-build/bin/phasealign: model/phasealign.cpp model/cli.hpp model/edgephase.cpp model/edgephase.hpp model/waveform.cpp model/waveform.hpp
+build/bin/phasealign: measure/phasealign.cpp measure/cli.hpp measure/edgephase.cpp measure/edgephase.hpp measure/waveform.cpp measure/waveform.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(MEASURE_FLAGS) -o $@ model/phasealign.cpp model/edgephase.cpp model/waveform.cpp
+	$(CXX) $(MEASURE_FLAGS) -o $@ measure/phasealign.cpp measure/edgephase.cpp measure/waveform.cpp
 
-build/tests/test_edgephase: tests/test_edgephase.cpp tests/check.hpp model/edgephase.cpp model/edgephase.hpp
+build/tests/test_edgephase: tests/test_edgephase.cpp tests/check.hpp measure/edgephase.cpp measure/edgephase.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(MEASURE_FLAGS) -Itests -o $@ tests/test_edgephase.cpp model/edgephase.cpp
+	$(CXX) $(MEASURE_FLAGS) -Itests -o $@ tests/test_edgephase.cpp measure/edgephase.cpp

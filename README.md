@@ -95,7 +95,8 @@ The leaves and their ports are listed in `signoff/haifrac.toml` and documented i
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the levels `divider.spice` and `haifrac_core.spice` |
 | `rtl/` | synthesisable SystemVerilog |
-| `model/` | the C++ modulator reference and the measurement tools of the loop benches |
+| `model/` | the C++ modulator reference |
+| `measure/` | the waveform measurement tools of the loop benches |
 | `benches/` | ngspice decks and command benches |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
