@@ -5,14 +5,15 @@ SIGNOFF ?= signoff
 
 .PHONY: all setup unit test loop loop-behavioural signoff clean
 
-TESTS = build/tests/test_mash build/tests/test_mash_rtl build/tests/test_lockmeasure build/tests/test_edgephase
+.DEFAULT_GOAL := all
 
-MODELS = build/benches/vl/loop_mash.so build/benches/vl/loop_swap.so
+# each mk/*.mk adds its own programs to ALL and its tests to TESTS
+ALL = build/benches/loop_behavioural.vvp build/benches/vl/loop_mash.so build/benches/vl/loop_swap.so
+TESTS =
 
-all: build/bin/loopmeasure build/bin/phasealign build/benches/loop_mash.vvp build/benches/loop_behavioural.vvp $(MODELS) $(TESTS)
+include $(sort $(wildcard mk/*.mk))
 
-include mk/measure.mk
-include mk/mash.mk
+all: $(ALL) $(TESTS)
 
 build/benches/loop_behavioural.vvp: benches/loop_behavioural.sv benches/loop_counter.sv rtl/haifrac_mash.sv
 	@mkdir -p $(dir $@)

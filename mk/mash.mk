@@ -1,5 +1,8 @@
 # modulator reference, its tests and the d_cosim image
 
+ALL += build/benches/loop_mash.vvp
+TESTS += build/tests/test_mash build/tests/test_mash_rtl
+
 MASH_RTL := rtl/haifrac_mash.sv
 MASH_MODEL := model/mash.cpp model/mash.hpp
 MASH_CXXFLAGS := -std=c++20 -O2 -Wall -Wextra

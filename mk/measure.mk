@@ -1,5 +1,8 @@
 # measurement tools of the loop bench
 
+ALL += build/bin/loopmeasure build/bin/phasealign
+TESTS += build/tests/test_lockmeasure build/tests/test_edgephase
+
 MEASURE_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imeasure
 MEASURE_SOURCES = measure/waveform.cpp measure/lockmeasure.cpp
 MEASURE_HEADERS = measure/waveform.hpp measure/lockmeasure.hpp
