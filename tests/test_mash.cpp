@@ -1,9 +1,11 @@
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdint>
 #include <numbers>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "../model/mash.hpp"
 #include "check.hpp"
@@ -41,6 +43,79 @@ Cycle measure(Mash &mash, std::uint64_t x, std::uint64_t limit, std::uint64_t se
 }
 
 std::string word(const char *label, std::uint64_t x) { return std::string(label) + " X=" + std::to_string(x); }
+
+// The reference with its third stage dropped (mash 1-1), to show that the shaping test below
+// catches a second-order modulator. It is a copy, never built into the product.
+class TwoStageMash {
+public:
+    TwoStageMash(int bits, int feedback) : bits_(bits), feedback_(feedback), modulus_(std::uint64_t{1} << bits) {}
+
+    int step(std::uint64_t x) {
+        std::array<int, 2> carry{};
+        std::uint64_t input = x;
+        for (int i = 0; i < 2; ++i) {
+            std::uint64_t sum = input + residue_[i] + std::uint64_t(feedback_) * carry_[i];
+            carry[i] = int(sum >> bits_);
+            residue_[i] = sum & (modulus_ - 1);
+            input = residue_[i];
+        }
+        int y = carry[0] + (carry[1] - carry_[1]);
+        carry_ = carry;
+        return y;
+    }
+
+private:
+    int bits_;
+    int feedback_;
+    std::uint64_t modulus_;
+    std::array<std::uint64_t, 2> residue_{};
+    std::array<int, 2> carry_{};
+};
+
+// Largest excursion of the triple running sum of y - X/(M - a) over one period of the steady
+// state. Each sum has its mean over the period taken out, which sets its starting value so
+// that a third-order shaped sequence gives a periodic, bounded result.
+double triple_sum_excursion(const std::vector<int> &y, double mean) {
+    std::vector<double> sum(y.size());
+    for (std::size_t k = 0; k < y.size(); ++k)
+        sum[k] = y[k] - mean;
+    for (int level = 0; level < 3; ++level) {
+        double running = 0.0;
+        for (double &value : sum)
+            value = running += value;
+        double average = 0.0;
+        for (double value : sum)
+            average += value;
+        average /= double(sum.size());
+        for (double &value : sum)
+            value -= average;
+    }
+    double worst = 0.0;
+    for (double value : sum)
+        worst = std::max(worst, std::fabs(value));
+    return worst;
+}
+
+// words 1..M-a-1 whose triple sum leaves M/(M - a), the bound of the third stage's residue
+// through the hk pole
+template <typename Modulator>
+int words_not_third_order(int bits, int feedback) {
+    const std::uint64_t modulus = std::uint64_t{1} << bits;
+    const std::uint64_t cycle_length = modulus - feedback;
+    const std::uint64_t full = cycle_length * cycle_length * cycle_length;
+    const double bound = double(modulus) / double(cycle_length);
+    int outside = 0;
+    for (std::uint64_t x = 1; x < cycle_length; ++x) {
+        Modulator modulator(bits, feedback);
+        for (std::uint64_t k = 0; k < 4 * modulus; ++k)
+            modulator.step(x);
+        std::vector<int> y;
+        for (std::uint64_t k = 0; k < full; ++k)
+            y.push_back(modulator.step(x));
+        outside += triple_sum_excursion(y, double(x) / double(cycle_length)) > bound;
+    }
+    return outside;
+}
 
 }  // namespace
 
@@ -91,6 +166,10 @@ int main() {
         check::expect(wrong_mean == 0, label + "mean X/(M-a)");
         check::expect(wrong_range == 0, label + "y in -3..+4");
     }
+
+    // third-order shaping at 6 bits, which a mash 1-1 must fail
+    check::expect(words_not_third_order<Mash>(6, 3) == 0, "6-bit hk mash, every word: triple sum of y - X/(M-a) bounded");
+    check::expect(words_not_third_order<TwoStageMash>(6, 3) > 0, "6-bit copy without the third stage fails the shaping test");
 
     // X = M - a shortens the period to (M - a)^2, so the word is refused
     {
