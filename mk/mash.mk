@@ -27,3 +27,17 @@ build/tests/test_mash_rtl: tests/test_mash_rtl.cpp tests/check.hpp $(MASH_MODEL)
 build/benches/loop_mash.vvp: benches/loop_mash.sv $(MASH_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s loop_mash -o $@ benches/loop_mash.sv $(MASH_RTL)
+
+# period of the rtl at 9 bits for several words, about 100 s, so it stays out of make unit.
+# Public access to the stage arrays makes Verilator see the stage chain as one loop (UNOPTFLAT).
+MASH_NINE := build/verilator/mash_nine
+
+build/tests/test_mash_period: tests/test_mash_period.cpp tests/check.hpp $(MASH_RTL)
+	@mkdir -p $(@D)
+	verilator --cc --exe --build -j 2 -Wall -Wno-UNOPTFLAT --public-flat-rw --top-module haifrac_mash -GWIDTH=9 \
+	    --prefix Vhaifrac_mash_nine -Mdir $(MASH_NINE) -o $(CURDIR)/$@ -CFLAGS "-std=c++20 -O2 -I$(CURDIR)/tests" \
+	    $(MASH_RTL) tests/test_mash_period.cpp
+
+.PHONY: mash-period
+mash-period: build/tests/test_mash_period
+	build/tests/test_mash_period
