@@ -11,14 +11,49 @@ namespace measure {
 
 namespace {
 
-double nearest(const std::vector<double> &edges, double at) {
-    auto after = std::lower_bound(edges.begin(), edges.end(), at);
-    if (after == edges.begin())
-        return *after;
-    if (after == edges.end())
-        return edges.back();
-    double before = *(after - 1);
-    return (at - before <= *after - at) ? before : *after;
+std::size_t nearest(const std::vector<double> &edges, double at) {
+    std::size_t after = std::lower_bound(edges.begin(), edges.end(), at) - edges.begin();
+    if (after == 0)
+        return 0;
+    if (after == edges.size())
+        return edges.size() - 1;
+    return (at - edges[after - 1] <= edges[after] - at) ? after - 1 : after;
+}
+
+double value_at(const std::vector<double> &time, const std::vector<double> &value, double at) {
+    auto upper = std::upper_bound(time.begin(), time.end(), at);
+    if (upper == time.begin())
+        return value.front();
+    if (upper == time.end())
+        return value.back();
+    std::size_t i = upper - time.begin();
+    double fraction = (at - time[i - 1]) / (time[i] - time[i - 1]);
+    return value[i - 1] + fraction * (value[i] - value[i - 1]);
+}
+
+struct Line {
+    double slope = 0.0;
+    double intercept = 0.0;
+};
+
+Line fit(const std::vector<double> &x, const std::vector<double> &y) {
+    const double count = double(x.size());
+    double mean_x = 0.0, mean_y = 0.0;
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        mean_x += x[k];
+        mean_y += y[k];
+    }
+    mean_x /= count;
+    mean_y /= count;
+    double covariance = 0.0, variance = 0.0;
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        covariance += (x[k] - mean_x) * (y[k] - mean_y);
+        variance += (x[k] - mean_x) * (x[k] - mean_x);
+    }
+    Line line;
+    line.slope = covariance / variance;
+    line.intercept = mean_y - line.slope * mean_x;
+    return line;
 }
 
 double median_period(const std::vector<double> &edges) {
@@ -68,34 +103,107 @@ PhaseFigures measure_phase(const std::vector<double> &ref, const std::vector<dou
     if (figures.divr_edges == 0)
         throw std::runtime_error("too few edges in the window: no divr edge");
 
-    std::vector<double> times;
-    std::vector<double> errors;
+    std::vector<double> &times = figures.times;
+    std::vector<double> &errors = figures.errors_ui;
     for (std::size_t k = first; k < usable.size(); ++k) {
+        std::size_t index = nearest(divr, usable[k]);
         times.push_back(usable[k]);
-        errors.push_back((nearest(divr, usable[k]) - usable[k]) * fout);
+        errors.push_back((divr[index] - usable[k]) * fout);
+        figures.nearest.push_back(index);
     }
 
     // worst, mean and least-squares slope of e(t)
-    double sum_time = 0.0;
     double sum_error = 0.0;
     for (std::size_t k = 0; k < count; ++k) {
         figures.phase_error_ui = std::max(figures.phase_error_ui, std::fabs(errors[k]));
-        sum_time += times[k];
         sum_error += errors[k];
     }
-    const double mean_time = sum_time / count;
     figures.phase_mean_ui = sum_error / count;
 
-    double covariance = 0.0;
-    double variance = 0.0;
-    for (std::size_t k = 0; k < count; ++k) {
-        covariance += (times[k] - mean_time) * (errors[k] - figures.phase_mean_ui);
-        variance += (times[k] - mean_time) * (times[k] - mean_time);
-    }
-    const double slope = covariance / variance;
-
     // e = -(df/f) fout t when divr runs fast by df/f
-    figures.freq_error_ppm = -slope / fout * 1e6;
+    figures.freq_error_ppm = -fit(times, errors).slope / fout * 1e6;
+    return figures;
+}
+
+std::vector<EdgeError> edge_errors(const std::vector<double> &ref, const std::vector<double> &divr) {
+    if (divr.empty())
+        throw std::runtime_error("too few edges: no divr edge in the run");
+    std::vector<EdgeError> errors;
+    for (double edge : ref) {
+        std::size_t index = nearest(divr, edge);
+        errors.push_back({edge, divr[index] - edge, index});
+    }
+    return errors;
+}
+
+double output_error_ppm(const std::vector<double> &output_edges, double start, double stop, int cycles,
+                        double ratio) {
+    if (!(ratio > 0.0) || cycles < 1 || !(stop > start))
+        throw std::runtime_error("output error needs a positive ratio and a window");
+    std::vector<double> index, times;
+    for (double edge : output_edges)
+        if (edge >= start && edge <= stop) {
+            index.push_back(double(times.size()));
+            times.push_back(edge);
+        }
+    // fewer than a tenth of the expected edges is a dead or stalled output, not a figure
+    if (times.size() < 3 || double(times.size()) < 0.1 * cycles * ratio)
+        throw std::runtime_error("too few output edges in the window: " + std::to_string(times.size()));
+
+    const double reference_period = (stop - start) / cycles;
+    const double period = fit(index, times).slope;
+    return (reference_period / (ratio * period) - 1.0) * 1e6;
+}
+
+std::vector<int> cycle_words(const std::vector<double> &time, const std::array<const std::vector<double> *, 5> &p,
+                             const std::vector<double> &divr_edges, double vdd) {
+    for (const std::vector<double> *column : p)
+        if (column == nullptr || column->size() != time.size())
+            throw std::runtime_error("every P bit needs a column on the time grid");
+    std::vector<int> words;
+    for (std::size_t i = 0; i + 1 < divr_edges.size(); ++i) {
+        const double middle = 0.5 * (divr_edges[i] + divr_edges[i + 1]);
+        int word = 0;
+        for (int bit = 0; bit < 5; ++bit) {
+            const double level = value_at(time, *p[bit], middle);
+            if (level >= 0.3 * vdd && level <= 0.7 * vdd)
+                throw std::runtime_error("P bit " + std::to_string(4 - bit) + " between logic levels at " +
+                                         std::to_string(middle * 1e9) + " ns");
+            word = 2 * word + (level > 0.7 * vdd);
+        }
+        words.push_back(word);
+    }
+    return words;
+}
+
+ResidualFigures measure_residual(const PhaseFigures &phase, const std::vector<int> &words, double ratio) {
+    const std::size_t count = phase.errors_ui.size();
+    if (count < 2 || phase.nearest.size() != count)
+        throw std::runtime_error("the residual needs the phase errors of the window");
+
+    // e_k - (sum of words over the divided cycles from the first edge - k ratio)
+    std::vector<double> residual;
+    const std::size_t origin = phase.nearest.front();
+    double modulator = 0.0;
+    std::size_t cycle = origin;
+    for (std::size_t k = 0; k < count; ++k) {
+        const std::size_t edge = phase.nearest[k];
+        if (edge < cycle)
+            throw std::runtime_error("divr edges out of order in the window");
+        for (; cycle < edge; ++cycle) {
+            if (cycle >= words.size())
+                throw std::runtime_error("no word for divided cycle " + std::to_string(cycle));
+            modulator += words[cycle];
+        }
+        residual.push_back(phase.errors_ui[k] - (modulator - double(k) * ratio));
+    }
+
+    ResidualFigures figures;
+    for (double value : residual)
+        figures.residual_mean_ui += value;
+    figures.residual_mean_ui /= double(count);
+    for (double value : residual)
+        figures.residual_ui = std::max(figures.residual_ui, std::fabs(value - figures.residual_mean_ui));
     return figures;
 }
 
