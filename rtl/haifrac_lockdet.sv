@@ -80,7 +80,8 @@ module haifrac_lockdet (
     logic [7:0] qualified;
 
     assign clear = state == DISARMED || (state == SETTLING && timer == SETTLE_CYCLES - 10'd1);
-    assign lock = state == LOCKED;
+    // lock falls with released, a cycle ahead of the state
+    assign lock = state == LOCKED && released;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin

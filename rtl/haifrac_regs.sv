@@ -42,6 +42,7 @@ module haifrac_regs (
     logic write_ctrl, write_frac, write_status, frac_refused;
 
     assign write_ctrl = reg_write && reg_addr == CTRL;
+    assign start = write_ctrl && reg_wdata[1];
     assign write_frac = reg_write && reg_addr == FRAC;
     assign write_status = reg_write && reg_addr == STATUS;
     assign frac_refused = write_frac && reg_wdata >= FRAC_LIMIT;
@@ -50,7 +51,6 @@ module haifrac_regs (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             enable <= 1'b0;
-            start <= 1'b0;
             manual_band <= 1'b0;
             modulator_enable <= 1'b0;
             nint <= 5'd16;
@@ -59,7 +59,6 @@ module haifrac_regs (
             icp <= 3'd4;
             band_tolerance <= 3'd3;
         end else begin
-            start <= write_ctrl && reg_wdata[1];
             if (write_ctrl) begin
                 enable <= reg_wdata[0];
                 manual_band <= reg_wdata[2];
@@ -74,8 +73,8 @@ module haifrac_regs (
         end
 
     // sticky flags
-    // A start clears lost lock and the calibration error, and a new event in the same cycle as a
-    // clear wins so that it is never lost.
+    // A start clears lost lock and the calibration error on its own write, so that no status read
+    // after it shows the old ones. An event in the same cycle as a clear wins.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             lost_lock <= 1'b0;

@@ -43,10 +43,8 @@ module haifrac_seq (
             cal_error_set <= 1'b0;
             timer <= timer + 7'd1;
 
-            if (!enable) begin
-                state <= IDLE;
-                released <= 1'b0;
-            end else if (start) begin
+            // start is decoded from its write, a cycle before enable shows the same write
+            if (start) begin
                 // the held word feeds the search and the modulator until the next start
                 state <= STARTUP;
                 timer <= '0;
@@ -54,6 +52,9 @@ module haifrac_seq (
                 word_frac <= frac;
                 released <= 1'b0;
                 cal_done <= 1'b0;
+            end else if (!enable) begin
+                state <= IDLE;
+                released <= 1'b0;
             end else
                 case (state)
                     STARTUP:

@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# The logic's bench: the Icarus reset test, then the self-checking cases around the loop model.
+# Run by signoff as a command bench in SIGNOFF_DIR; both programs are built by make.
+set -euo pipefail
+root=$(pwd)
+folder=${SIGNOFF_DIR:?}
+reset_test=$root/build/benches/logic_reset.vvp
+bench=$root/build/bin/logic_bench
+parameters=$root/tests/cases/logic.params
+
+die() {
+    echo "error: $*" >&2
+    exit 1
+}
+
+for file in "$reset_test" "$bench" "$parameters"; do
+    [ -f "$file" ] || die "$file is missing; run make first"
+done
+cd "$folder"
+
+# reset test
+# It stops with a non-zero status on any unknown output, after printing the count, which is
+# then judged as a figure. A missing count fails the bench.
+vvp -n "$reset_test" > reset.log 2>&1 || true
+unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { print $3 }' reset.log)
+[ -n "$unknowns" ] || { cat reset.log; die "the reset test printed no reset_unknowns"; }
+grep -v '^reset_' reset.log || true
+
+# cases around the model
+"$bench" "$parameters" > bench.log 2>&1 || { cat bench.log; die "logic_bench stopped"; }
+cat bench.log
+grep -qE '^failures = [0-9]+$' bench.log || die "logic_bench printed no failures"
+grep -qE '^cases = [0-9]+$' bench.log || die "logic_bench printed no cases"
+echo "reset_unknowns = $unknowns"
