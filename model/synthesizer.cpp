@@ -126,6 +126,13 @@ void Synthesizer::settle_sample(double divided_time) {
     pending_reference_ = -1.0;
 }
 
+void Synthesizer::divided_edge_now(int ratio) {
+    completed_cycles_ += static_cast<long long>(std::llround(cycles_));
+    cycles_ = 0.0;
+    ratio_ = ratio;
+    divided_rise(time_);
+}
+
 void Synthesizer::run_until(double stop, Listener &listener) {
     while (true) {
         // next event other than the oscillator's

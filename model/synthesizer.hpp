@@ -40,7 +40,8 @@ public:
     void set_frequency_error(double fraction) { frequency_error_ = fraction; }
     void set_pump_scale(double scale) { pump_scale_ = scale; }
     void set_nodes(double vctrl) { filter_.set_nodes(vctrl, vctrl, vctrl); }
-    void set_ratio(int ratio) { ratio_ = ratio; }
+    // a divided edge at the present time, which starts a cycle of ratio
+    void divided_edge_now(int ratio);
 
     double now() const { return time_; }
     double vctrl() const { return filter_.vctrl(); }
