@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Oscillator range, overlap, gain and search reach at one corner. Run by signoff as a command bench,
+# which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
+set -euo pipefail
+{
+root=$(pwd)
+source "$root/benches/vco_common.sh"
+tool=$root/build/bin/vcomeasure
+[ -x "$tool" ] || { echo "error: $tool is missing; run make first" >&2; exit 1; }
+cd "${SIGNOFF_DIR:?}"
+
+vco_table bands.txt points.txt
+"$tool" points.txt --current > measure.log 2> measure.err || { cat measure.err >&2; exit 1; }
+cat measure.log
+
+# ngspice's own accounting, and the processor time of the whole bench
+awk -F'= *' '/^Transient analysis time/ {sum += $2; n++} END {if (n == 2) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' \
+    vco_fast.log vco_table.log || { echo "error: no transient time in the logs" >&2; exit 1; }
+times | awk 'NR == 2 {split($1, user, "m"); split($2, system, "m");
+    printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + system[1] * 60 + system[2]}'
+exit
+}

@@ -1,0 +1,138 @@
+# Band table of the oscillator at the signoff corner (sourced). vco_table OUTFILE [POINTS] runs in
+# the caller's folder with SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf),
+# writes OUTFILE as 'band vctrl_v freq_mhz' lines and POINTS, if given, with the ring's supply
+# current in mA as a fourth column. Needs build/bin/vcoperiods.
+
+vco_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+
+# control points, ascending
+vco_vctrl_points=(0.45 0.50 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.25 1.30)
+vco_warmup_ns=100
+vco_settle_ns=18
+vco_window_ns=14
+
+vco_fail() {
+    echo "error: $1" >&2
+    if [ -n "${2:-}" ] && [ -f "$2" ]; then tail -n 20 "$2" >&2; fi
+    return 1
+}
+
+# ngspice errors that void a run
+vco_check_log() {
+    if grep -q '^Note: Transient op started' "$1"; then
+        vco_fail "the operating point of $(basename "$1" .log) did not converge by gmin or source stepping" "$1"
+        return 1
+    fi
+    if grep -Eq '^(Error|ERROR|Fatal)|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN:|Unable to open' "$1"; then
+        vco_fail "ngspice failed in $(basename "$1")" "$1"
+        return 1
+    fi
+}
+
+# vco_deck NAME STOP_NS MAX_STEP_PS PLAN CONTROL_LINES
+# PLAN holds 'band vctrl_v start_ns' lines: the band and control voltage applied from start_ns.
+vco_deck() {
+    local name=$1 stop=$2 step=$3 plan=$4 extra=$5 vdd=${SIGNOFF_VDD:?}
+    {
+        echo "oscillator band table at ${SIGNOFF_CORNER:-the corner}"
+        echo ".include \"${SIGNOFF_HEADER:?}\""
+        echo ".include \"${SIGNOFF_NETLIST:?}\""
+        echo "vdd vdd 0 {vdd}"
+        echo
+        echo "* blocks as in the core"
+        echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid bias"
+        echo "xldo vdd 0 vdd vref ib_amp vreg ldo"
+        echo "* ammeter for the regulator's output current"
+        echo "viring vreg vreg_ring 0"
+        echo "xring vreg_ring 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
+        echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
+        echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
+        echo
+        echo "* loads: the gates of the first divider cell and the retimer on ckint, 100 fF on ckout"
+        echo "cint ckint 0 20f"
+        echo "cout ckout 0 100f"
+        echo "* pump bias sink"
+        echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+        echo
+        echo "* control through the filter's 10 kohm, band bits through 1 kohm with 200 ps edges"
+        awk -v vdd="$vdd" -v n=0 '
+            { band[n] = $1; vctrl[n] = $2; start[n] = $3; n++ }
+            END {
+                printf "vctrlsource vctrlsource 0 pwl(0 %s", vctrl[0]
+                for (i = 1; i < n; i++)
+                    if (vctrl[i] != vctrl[i - 1])
+                        printf "\n+ %.3fn %s %.3fn %s", start[i], vctrl[i - 1], start[i] + 1, vctrl[i]
+                printf ")\n"
+                for (bit = 3; bit >= 0; bit--) {
+                    level = int(band[0] / 2 ^ bit) % 2
+                    printf "vb%dsource b%dsource 0 pwl(0 %s", bit, bit, level * vdd
+                    for (i = 1; i < n; i++) {
+                        next_level = int(band[i] / 2 ^ bit) % 2
+                        if (next_level != level)
+                            printf "\n+ %.3fn %s %.3fn %s", start[i], level * vdd, start[i] + 0.2, next_level * vdd
+                        level = next_level
+                    }
+                    printf ")\n"
+                    printf "rb%d b%dsource b%d 1k\n", bit, bit, bit
+                }
+            }' "$plan"
+        echo "rctrl vctrlsource vctrl 10k"
+        echo
+        echo ".options method=trap"
+        echo ".control"
+        echo "set num_threads=1"
+        echo "* a run that falls back to a transient operating point fails, so that one is cut short"
+        echo "optran 0 1 1 100p 2n 0"
+        echo "save v(ckint) i(viring)"
+        echo "tran ${step}p ${stop}n 0 ${step}p"
+        echo "rusage trantime"
+        echo "$extra"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+}
+
+vco_table() {
+    local outfile=${1:?vco_table needs an output file} points=${2:-} vdd=${SIGNOFF_VDD:?}
+    local half band order vctrl start=0 stop settle from fast_mhz step_ps index
+    local tool=$vco_root/build/bin/vcoperiods
+    [ -x "$tool" ] || { vco_fail "$tool is missing; run make first"; return 1; }
+    half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
+
+    # fastest point first, to set the time step at 50 a cycle
+    echo "0 1.30 0" > vco_fast.plan
+    vco_deck vco_fast 80 10 vco_fast.plan \
+        "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=21 td=50n"
+    ngspice -b vco_fast.sp > vco_fast.log 2>&1 || { vco_fail "ngspice exited non-zero" vco_fast.log; return 1; }
+    vco_check_log vco_fast.log || return 1
+    fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 20e-6 / $3}' vco_fast.log | tail -n 1)
+    [ -n "$fast_mhz" ] || { vco_fail "band 0 did not run at 1.30 V" vco_fast.log; return 1; }
+    # 5 % below the bound, since the bias is still settling in that short run
+    step_ps=$(awk -v f="$fast_mhz" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * 1.05)) / 10}')
+
+    # every band in one run, the control swept up and down in turn so that a band change keeps it
+    : > vco_table.plan
+    : > vco_table.schedule
+    for band in $(seq 0 15); do
+        if (( band % 2 == 0 )); then order=("${vco_vctrl_points[@]}"); else
+            order=(); for (( index = ${#vco_vctrl_points[@]} - 1; index >= 0; index-- )); do
+                order+=("${vco_vctrl_points[index]}"); done
+        fi
+        for vctrl in "${order[@]}"; do
+            echo "$band $vctrl $start" >> vco_table.plan
+            if (( start == 0 )); then settle=$vco_warmup_ns; else settle=$vco_settle_ns; fi
+            from=$(( start + settle ))
+            start=$(( from + vco_window_ns ))
+            echo "$band $vctrl ${from}e-9 ${start}e-9" >> vco_table.schedule
+        done
+    done
+    stop=$start
+    vco_deck vco_table "$stop" "$step_ps" vco_table.plan "wrdata vco_table.txt v(ckint) i(viring)"
+    ngspice -b vco_table.sp > vco_table.log 2>&1 || { vco_fail "ngspice exited non-zero" vco_table.log; return 1; }
+    vco_check_log vco_table.log || return 1
+
+    "$tool" vco_table.txt --schedule vco_table.schedule --vdd "$vdd" --columns ckint,iring \
+        > vco_points.txt 2> vco_points.err || { vco_fail "no band table" vco_points.err; return 1; }
+    sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
+    if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
+}

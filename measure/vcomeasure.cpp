@@ -1,0 +1,90 @@
+#include "cli.hpp"
+#include "vcotable.hpp"
+
+#include <cstdio>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char *usage =
+    "usage: vcomeasure TABLE [--current]\n"
+    "TABLE holds one line a point, 'band vctrl_v freq_mhz', for bands 0 (fastest) to 15 on the same\n"
+    "ascending control points from 0.45 to 1.30 V. With --current a fourth column, the ring's supply\n"
+    "current in mA, must be present. Frequencies between points are linear. The search is modelled at\n"
+    "VMID = 0.875 V: successive approximation from the most significant bit keeps a bit while the\n"
+    "trial band is faster than the target, then the nearer of the last fast and first slow band is\n"
+    "kept, so either one can end the search. Targets run from 640 to 960 MHz in 0.1 MHz steps.\n"
+    "\n"
+    "f_low_mhz              lowest frequency of any band at 0.45 V\n"
+    "f_high_mhz             highest frequency of any band at 1.30 V\n"
+    "overlap_pct            worst over adjacent codes b and b+1: band b+1 at 1.30 V less band b at\n"
+    "                       0.45 V, as a share of the larger of the two tuning spans (1.30 V less\n"
+    "                       0.45 V). Where band b+1 is not slower than band b at VMID, the pair\n"
+    "                       is out of order and counts as minus the largest excess of band b+1 over\n"
+    "                       band b at any point. A pair\n"
+    "                       counts when the frequencies from band b at 0.45 V to band b+1 at 1.30 V\n"
+    "                       reach into 640 to 960 MHz, or when both bands do\n"
+    "overlap_band           faster code of that pair\n"
+    "kvco_n_low_mhz_v       lowest Kvco/N, N = f / 50 MHz, between neighbouring points from 0.55 to\n"
+    "                       1.20 V, over the bands that the search can keep for some target\n"
+    "kvco_n_high_mhz_v      highest of the same\n"
+    "reach_margin_pct       worst over targets of: the lesser move of the kept band from VMID to\n"
+    "                       0.55 V or to 1.20 V, less half the step between the two bands that can\n"
+    "                       end the search (or the whole distance from VMID beyond an end band), less\n"
+    "                       one count of the search (1/(8 N.f), 6.25 MHz), less 1.5 % of drift, as a\n"
+    "                       share of the target. Of the two bands, the one with the lesser move counts\n"
+    "reach_target_mhz       target of that worst case\n"
+    "reach_band             band of that worst case\n"
+    "vco_fastest_search_mhz highest frequency of any band at VMID, the fastest that the search meets\n"
+    "ring_current_ma        highest supply current of the ring over the table (with --current)\n"
+    "ring_current_low_ma    lowest of the same\n";
+
+int run(int argc, char **argv) {
+    // --current takes no value, so it is taken out before the options are read
+    bool need_current = false;
+    std::vector<char *> rest;
+    for (int i = 0; i < argc; ++i) {
+        if (i > 0 && std::string(argv[i]) == "--current")
+            need_current = true;
+        else
+            rest.push_back(argv[i]);
+    }
+    cli::Arguments arguments = cli::parse_arguments(static_cast<int>(rest.size()), rest.data());
+    if (arguments.help) {
+        std::fputs(usage, stdout);
+        return 0;
+    }
+    if (!arguments.options.empty())
+        throw std::runtime_error("unknown option " + arguments.options.front().first);
+    if (arguments.path.empty())
+        throw std::runtime_error("no table\n" + std::string(usage));
+
+    measure::VcoTable table = measure::read_vco_table(arguments.path);
+    if (need_current && table.current_ma[0].empty())
+        throw std::runtime_error(arguments.path + " has no current column");
+    measure::VcoFigures figures = measure::measure_vco(table);
+
+    std::printf("f_low_mhz = %.3f\n", figures.f_low_mhz);
+    std::printf("f_high_mhz = %.3f\n", figures.f_high_mhz);
+    std::printf("overlap_pct = %.3f\n", figures.overlap_pct);
+    std::printf("overlap_band = %d\n", figures.overlap_band);
+    std::printf("kvco_n_low_mhz_v = %.4f\n", figures.kvco_n_low_mhz_v);
+    std::printf("kvco_n_high_mhz_v = %.4f\n", figures.kvco_n_high_mhz_v);
+    std::printf("reach_margin_pct = %.3f\n", figures.reach_margin_pct);
+    std::printf("reach_target_mhz = %.1f\n", figures.reach_target_mhz);
+    std::printf("reach_band = %d\n", figures.reach_band);
+    std::printf("vco_fastest_search_mhz = %.3f\n", figures.fastest_search_mhz);
+    if (need_current) {
+        std::printf("ring_current_ma = %.4f\n", figures.ring_current_ma);
+        std::printf("ring_current_low_ma = %.4f\n", figures.ring_current_low_ma);
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    return cli::guarded([&] { return run(argc, argv); });
+}

@@ -1,0 +1,238 @@
+#include "vcotable.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace measure {
+
+namespace {
+
+bool parse_number(const std::string &token, double &value) {
+    char *end = nullptr;
+    value = std::strtod(token.c_str(), &end);
+    return end != token.c_str() && *end == '\0' && std::isfinite(value);
+}
+
+std::string band_name(int band) { return "band " + std::to_string(band); }
+
+}  // namespace
+
+double VcoTable::frequency(int band, double vctrl) const {
+    const std::vector<double> &freq = freq_mhz.at(band);
+    if (vctrl < vctrl_v.front() - 1e-9 || vctrl > vctrl_v.back() + 1e-9)
+        throw std::runtime_error(std::to_string(vctrl) + " V is outside the table");
+    std::size_t i = std::upper_bound(vctrl_v.begin(), vctrl_v.end(), vctrl) - vctrl_v.begin();
+    i = std::clamp<std::size_t>(i, 1, vctrl_v.size() - 1);
+    double fraction = (vctrl - vctrl_v[i - 1]) / (vctrl_v[i] - vctrl_v[i - 1]);
+    return freq[i - 1] + fraction * (freq[i] - freq[i - 1]);
+}
+
+VcoTable read_vco_table(std::istream &input, const std::string &name) {
+    struct Row {
+        double freq;
+        double current;
+    };
+    std::array<std::map<double, Row>, band_count> bands;
+    std::size_t width = 0;
+    std::string line;
+    int line_number = 0;
+
+    auto fail = [&](const std::string &what) {
+        throw std::runtime_error(name + ":" + std::to_string(line_number) + ": " + what);
+    };
+
+    while (std::getline(input, line)) {
+        ++line_number;
+        std::istringstream stream(line);
+        std::vector<std::string> tokens;
+        for (std::string token; stream >> token;)
+            tokens.push_back(token);
+        if (tokens.empty())
+            continue;
+        if (tokens.size() != 3 && tokens.size() != 4)
+            fail("expected 'band vctrl_v freq_mhz [ring_current_ma]'");
+        if (width == 0)
+            width = tokens.size();
+        if (tokens.size() != width)
+            fail("column count changes");
+
+        std::vector<double> values(tokens.size());
+        for (std::size_t i = 0; i < tokens.size(); ++i)
+            if (!parse_number(tokens[i], values[i]))
+                fail("not a number: '" + tokens[i] + "'");
+        if (values[0] != std::floor(values[0]) || values[0] < 0 || values[0] >= band_count)
+            fail("band is not 0 to 15");
+        if (!(values[2] > 0))
+            fail("frequency is not positive");
+        int band = static_cast<int>(values[0]);
+        Row row{values[2], width == 4 ? values[3] : 0.0};
+        if (!bands[band].emplace(values[1], row).second)
+            fail(band_name(band) + " repeats " + tokens[1] + " V");
+    }
+    if (input.bad())
+        throw std::runtime_error(name + ": read failed");
+
+    VcoTable table;
+    for (int band = 0; band < band_count; ++band) {
+        if (bands[band].empty())
+            throw std::runtime_error(name + ": " + band_name(band) + " is missing");
+        std::vector<double> points;
+        for (const auto &[vctrl, row] : bands[band]) {
+            points.push_back(vctrl);
+            table.freq_mhz[band].push_back(row.freq);
+            if (width == 4)
+                table.current_ma[band].push_back(row.current);
+        }
+        if (band == 0)
+            table.vctrl_v = points;
+        else if (points != table.vctrl_v)
+            throw std::runtime_error(name + ": " + band_name(band) + " has other control points than band 0");
+    }
+    if (table.vctrl_v.size() < 2)
+        throw std::runtime_error(name + ": fewer than two control points");
+    return table;
+}
+
+VcoTable read_vco_table(const std::string &path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot open " + path);
+    return read_vco_table(input, path);
+}
+
+SearchResult search_bands(const std::array<double, band_count> &vmid_mhz, double target_mhz) {
+    // a higher code is slower, so a bit is kept while the trial is still too fast
+    int band = 0;
+    for (int bit = 3; bit >= 0; --bit) {
+        int trial = band | (1 << bit);
+        if (vmid_mhz[trial] > target_mhz)
+            band = trial;
+    }
+    if (band == band_count - 1)
+        return {band, band};
+    if (band == 0 && vmid_mhz[0] <= target_mhz)
+        return {0, 0};
+    return {band, band + 1};
+}
+
+VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings) {
+    const std::vector<double> &points = table.vctrl_v;
+    auto near = [](double a, double b) { return std::fabs(a - b) < 1e-6; };
+    if (!near(points.front(), settings.vctrl_low_v) || !near(points.back(), settings.vctrl_high_v))
+        throw std::runtime_error("the table must run from " + std::to_string(settings.vctrl_low_v) + " to " +
+                                 std::to_string(settings.vctrl_high_v) + " V");
+
+    VcoFigures figures;
+    std::array<double, band_count> low{}, high{}, span{}, vmid{}, reach{};
+    for (int band = 0; band < band_count; ++band) {
+        low[band] = table.freq_mhz[band].front();
+        high[band] = table.freq_mhz[band].back();
+        span[band] = high[band] - low[band];
+        if (!(span[band] > 0))
+            throw std::runtime_error(band_name(band) + " does not rise with VCTRL");
+        vmid[band] = table.frequency(band, settings.vmid_v);
+        double up = table.frequency(band, settings.lock_high_v) - vmid[band];
+        double down = vmid[band] - table.frequency(band, settings.lock_low_v);
+        reach[band] = std::min(up, down);
+    }
+
+    // range
+    figures.f_low_mhz = *std::min_element(low.begin(), low.end());
+    figures.f_high_mhz = *std::max_element(high.begin(), high.end());
+    figures.fastest_search_mhz = *std::max_element(vmid.begin(), vmid.end());
+
+    // overlap of adjacent codes
+    auto meets_targets = [&](double a, double b) {
+        return std::max(a, b) >= settings.target_low_mhz && std::min(a, b) <= settings.target_high_mhz;
+    };
+    bool any_pair = false;
+    for (int band = 0; band + 1 < band_count; ++band) {
+        int slow = band + 1;
+        bool in_order = vmid[band] > vmid[slow];
+        double inversion = 0;
+        for (std::size_t j = 0; j < points.size(); ++j)
+            inversion = std::max(inversion, table.freq_mhz[slow][j] - table.freq_mhz[band][j]);
+        bool counts = meets_targets(low[band], high[slow]) ||
+                      (meets_targets(low[band], high[band]) && meets_targets(low[slow], high[slow]));
+        if (!counts)
+            continue;
+        double overlap = in_order ? high[slow] - low[band] : -inversion;
+        double percent = 100 * overlap / std::max(span[band], span[slow]);
+        if (!any_pair || percent < figures.overlap_pct) {
+            figures.overlap_pct = percent;
+            figures.overlap_band = band;
+        }
+        any_pair = true;
+    }
+    if (!any_pair)
+        throw std::runtime_error("no pair of adjacent codes meets the target range");
+
+    // reach margin over the targets, and the bands that serve them
+    std::array<bool, band_count> serves{};
+    const double count_mhz = settings.fref_mhz / settings.count_divide;
+    int target_steps = static_cast<int>(
+        std::lround((settings.target_high_mhz - settings.target_low_mhz) / settings.target_step_mhz));
+    bool first_target = true;
+    for (int k = 0; k <= target_steps; ++k) {
+        double target = settings.target_low_mhz + k * settings.target_step_mhz;
+        SearchResult search = search_bands(vmid, target);
+        double residual = search.fast_band == search.slow_band
+                              ? std::fabs(target - vmid[search.fast_band])
+                              : 0.5 * std::fabs(vmid[search.fast_band] - vmid[search.slow_band]);
+        int weaker = reach[search.fast_band] <= reach[search.slow_band] ? search.fast_band : search.slow_band;
+        double margin = reach[weaker] - residual - count_mhz - settings.drift_pct / 100 * target;
+        double percent = 100 * margin / target;
+        if (first_target || percent < figures.reach_margin_pct) {
+            figures.reach_margin_pct = percent;
+            figures.reach_target_mhz = target;
+            figures.reach_band = weaker;
+        }
+        first_target = false;
+        serves[search.fast_band] = true;
+        serves[search.slow_band] = true;
+    }
+
+    // gain over the lock window of the serving bands, between neighbouring points
+    std::vector<double> lock_points{settings.lock_low_v};
+    for (double v : points)
+        if (v > settings.lock_low_v + 1e-9 && v < settings.lock_high_v - 1e-9)
+            lock_points.push_back(v);
+    lock_points.push_back(settings.lock_high_v);
+    bool first_gain = true;
+    for (int band = 0; band < band_count; ++band) {
+        if (!serves[band])
+            continue;
+        for (std::size_t j = 0; j + 1 < lock_points.size(); ++j) {
+            double f0 = table.frequency(band, lock_points[j]);
+            double f1 = table.frequency(band, lock_points[j + 1]);
+            double kvco = (f1 - f0) / (lock_points[j + 1] - lock_points[j]);
+            double ratio = 0.5 * (f0 + f1) / settings.fref_mhz;
+            double kvco_n = kvco / ratio;
+            if (first_gain || kvco_n < figures.kvco_n_low_mhz_v)
+                figures.kvco_n_low_mhz_v = kvco_n;
+            if (first_gain || kvco_n > figures.kvco_n_high_mhz_v)
+                figures.kvco_n_high_mhz_v = kvco_n;
+            first_gain = false;
+        }
+    }
+
+    // ring supply current
+    if (!table.current_ma[0].empty()) {
+        figures.has_current = true;
+        figures.ring_current_ma = -std::numeric_limits<double>::infinity();
+        figures.ring_current_low_ma = std::numeric_limits<double>::infinity();
+        for (const auto &currents : table.current_ma)
+            for (double current : currents) {
+                figures.ring_current_ma = std::max(figures.ring_current_ma, current);
+                figures.ring_current_low_ma = std::min(figures.ring_current_low_ma, current);
+            }
+    }
+    return figures;
+}
+
+}  // namespace measure

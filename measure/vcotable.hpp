@@ -1,0 +1,65 @@
+#pragma once
+
+#include <array>
+#include <istream>
+#include <string>
+#include <vector>
+
+namespace measure {
+
+constexpr int band_count = 16;
+
+// 'band vctrl_v freq_mhz [ring_current_ma]' lines, every band on the same ascending points
+struct VcoTable {
+    std::vector<double> vctrl_v;
+    std::array<std::vector<double>, band_count> freq_mhz;
+    std::array<std::vector<double>, band_count> current_ma;  // empty without the fourth column
+
+    double frequency(int band, double vctrl) const;
+};
+
+VcoTable read_vco_table(std::istream &input, const std::string &name);
+VcoTable read_vco_table(const std::string &path);
+
+struct VcoSettings {
+    double vctrl_low_v = 0.45;
+    double vctrl_high_v = 1.30;
+    double vmid_v = 0.875;
+    double lock_low_v = 0.55;
+    double lock_high_v = 1.20;
+    double target_low_mhz = 640;
+    double target_high_mhz = 960;
+    double target_step_mhz = 0.1;
+    double fref_mhz = 50;
+    double count_divide = 8;
+    double drift_pct = 1.5;
+};
+
+struct VcoFigures {
+    double f_low_mhz = 0;
+    double f_high_mhz = 0;
+    double overlap_pct = 0;
+    int overlap_band = -1;  // faster code of the worst pair
+    double kvco_n_low_mhz_v = 0;
+    double kvco_n_high_mhz_v = 0;
+    double reach_margin_pct = 0;
+    double reach_target_mhz = 0;
+    int reach_band = -1;
+    double fastest_search_mhz = 0;
+    bool has_current = false;
+    double ring_current_ma = 0;
+    double ring_current_low_ma = 0;
+};
+
+// band that a successive-approximation search at VMID keeps for a target, with its partner:
+// the nearer of the two is chosen, so either can end the search within one count
+struct SearchResult {
+    int fast_band;
+    int slow_band;  // equal to fast_band at the ends of the bank
+};
+
+SearchResult search_bands(const std::array<double, band_count> &vmid_mhz, double target_mhz);
+
+VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings = VcoSettings());
+
+}  // namespace measure

@@ -1,0 +1,254 @@
+#include "check.hpp"
+#include "vcotable.hpp"
+
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+#ifndef VCOMEASURE
+#define VCOMEASURE "build/bin/vcomeasure"
+#endif
+
+namespace fs = std::filesystem;
+using measure::VcoFigures;
+using measure::VcoTable;
+
+namespace {
+
+const std::vector<double> points{0.45, 0.55, 0.875, 1.20, 1.30};
+
+// f = centre (1 + gain (v - 0.875)), centres 1000 MHz down in 25 MHz steps, 20 %/V unless changed
+struct Bank {
+    std::array<double, 16> centre{};
+    std::array<double, 16> gain{};
+    std::array<double, 16> current{};
+
+    Bank() {
+        for (int band = 0; band < 16; ++band) {
+            centre[band] = 1000 - 25 * band;
+            gain[band] = 0.2;
+            current[band] = 0.4;
+        }
+    }
+
+    std::string text(bool with_current = false) const {
+        std::ostringstream out;
+        out.precision(10);
+        for (int band = 0; band < 16; ++band)
+            for (double v : points) {
+                out << band << ' ' << v << ' ' << centre[band] * (1 + gain[band] * (v - 0.875));
+                if (with_current)
+                    out << ' ' << current[band] + 0.1 * (v - 0.875);
+                out << '\n';
+            }
+        return out.str();
+    }
+
+    VcoFigures figures() const {
+        std::istringstream input(text(true));
+        return measure::measure_vco(measure::read_vco_table(input, "bank"));
+    }
+};
+
+bool throws(const std::function<void()> &action) {
+    try {
+        action();
+    } catch (const std::exception &) {
+        return true;
+    }
+    return false;
+}
+
+bool table_fails(const std::string &text) {
+    return throws([&] {
+        std::istringstream input(text);
+        measure::measure_vco(measure::read_vco_table(input, "case"));
+    });
+}
+
+std::string run_tool(const std::string &arguments, int &status) {
+    std::string output;
+    FILE *pipe = popen((std::string(VCOMEASURE) + " " + arguments + " 2>/dev/null").c_str(), "r");
+    if (!pipe) {
+        status = -1;
+        return output;
+    }
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    status = pclose(pipe);
+    return output;
+}
+
+double figure(const std::string &output, const std::string &name) {
+    std::istringstream lines(output);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind(name + " = ", 0) == 0)
+            return std::strtod(line.c_str() + name.size() + 3, nullptr);
+    return NAN;
+}
+
+}  // namespace
+
+int main() {
+    // even steps: every figure worked by hand
+    {
+        VcoFigures f = Bank().figures();
+        check::near(f.f_low_mhz, 0.915 * 625, 1e-6, "f_low is band 15 at 0.45 V");
+        check::near(f.f_high_mhz, 1.085 * 1000, 1e-6, "f_high is band 0 at 1.30 V");
+        // 1.085 (c - 25) - 0.915 c over 0.17 c, worst at the slowest counted pair (c = 650)
+        check::near(f.overlap_pct, 100 * (1 - 27.125 / (0.17 * 650)), 1e-6, "overlap of the slow pair");
+        check::expect(f.overlap_band == 14, "worst pair starts at band 14");
+        check::near(f.kvco_n_low_mhz_v, 10 / 1.0325, 1e-6, "lowest Kvco/N, upper segment");
+        check::near(f.kvco_n_high_mhz_v, 10 / 0.9675, 1e-6, "highest Kvco/N, lower segment");
+        // just below 650 MHz: band 15 reaches 0.065 of 625 MHz, half step 12.5, one count 6.25
+        check::near(f.reach_margin_pct, 100 * (40.625 - 12.5 - 6.25 - 0.015 * 649.9) / 649.9, 1e-6,
+                    "reach margin just below 650 MHz");
+        check::near(f.reach_target_mhz, 649.9, 1e-6, "reach margin target");
+        check::expect(f.reach_band == 15, "reach margin band");
+        check::near(f.fastest_search_mhz, 1000, 1e-9, "fastest at VMID is band 0");
+        check::expect(f.has_current, "current column read");
+        check::near(f.ring_current_ma, 0.4 + 0.1 * 0.425, 1e-9, "highest ring current");
+        check::near(f.ring_current_low_ma, 0.4 - 0.1 * 0.425, 1e-9, "lowest ring current");
+    }
+
+    // worst overlap at the fast end instead; band 0 never serves a target, so its gain is not read
+    {
+        Bank bank;
+        bank.gain[0] = 0.3;
+        VcoFigures f = bank.figures();
+        check::near(f.f_high_mhz, 1000 * (1 + 0.3 * 0.425), 1e-6, "f_high follows band 0's gain");
+        check::near(f.overlap_pct, 100 * (1.085 * 975 - 1000 * (1 - 0.3 * 0.425)) / (0.3 * 0.85 * 1000), 1e-6,
+                    "overlap of the fast pair, over the larger span");
+        check::expect(f.overlap_band == 0, "worst pair starts at band 0");
+        check::near(f.kvco_n_high_mhz_v, 10 / 0.9675, 1e-6, "band 0 serves no target");
+    }
+
+    // a pair out of order: bands 7 and 8 swapped
+    {
+        Bank bank;
+        std::swap(bank.centre[7], bank.centre[8]);
+        VcoFigures f = bank.figures();
+        check::near(f.overlap_pct, -100 * 25 * 1.085 / (0.17 * 825), 1e-6, "out of order is negative");
+        check::expect(f.overlap_band == 7, "out-of-order pair starts at band 7");
+    }
+    {
+        Bank bank;
+        std::swap(bank.centre[1], bank.centre[2]);
+        VcoFigures f = bank.figures();
+        check::near(f.overlap_pct, -100 * 25 * 1.085 / (0.17 * 975), 1e-6, "out of order near the top");
+        check::expect(f.overlap_band == 1, "out-of-order pair starts at band 1");
+    }
+
+    // gain extremes in both band orders
+    {
+        Bank bank;
+        bank.gain[5] = 0.1;
+        bank.gain[10] = 0.3;
+        VcoFigures f = bank.figures();
+        check::near(f.kvco_n_low_mhz_v, 5 / 1.01625, 1e-6, "lowest Kvco/N in band 5");
+        check::near(f.kvco_n_high_mhz_v, 15 / 0.95125, 1e-6, "highest Kvco/N in band 10");
+        bank.gain[5] = 0.3;
+        bank.gain[10] = 0.1;
+        f = bank.figures();
+        check::near(f.kvco_n_low_mhz_v, 5 / 1.01625, 1e-6, "lowest Kvco/N in band 10");
+        check::near(f.kvco_n_high_mhz_v, 15 / 0.95125, 1e-6, "highest Kvco/N in band 5");
+    }
+
+    // reach margin worst at the fast end: bands 1 to 3 tune 10 %/V
+    {
+        Bank bank;
+        bank.gain[1] = bank.gain[2] = bank.gain[3] = 0.1;
+        VcoFigures f = bank.figures();
+        check::near(f.reach_margin_pct, 100 * (0.0325 * 925 - 12.5 - 6.25 - 0.015 * 949.9) / 949.9, 1e-6,
+                    "reach margin just below 950 MHz, negative");
+        check::expect(f.reach_band == 3, "reach margin band at the fast end");
+    }
+
+    // a target above every band at VMID: band 0's own distance counts, not half a step
+    {
+        Bank bank;
+        for (int band = 0; band < 16; ++band)
+            bank.centre[band] = 940 - 20 * band;
+        VcoFigures f = bank.figures();
+        double reach = 0.065 * 940;
+        check::near(f.reach_margin_pct, 100 * (reach - 20 - 6.25 - 0.015 * 960) / 960, 1e-6,
+                    "reach margin beyond band 0");
+        check::expect(f.reach_band == 0, "band 0 serves the top");
+        check::near(f.fastest_search_mhz, 940, 1e-9, "fastest at VMID");
+    }
+
+    // currents in both orders
+    {
+        Bank bank;
+        bank.current[3] = 0.7;
+        bank.current[12] = 0.2;
+        VcoFigures f = bank.figures();
+        check::near(f.ring_current_ma, 0.7 + 0.1 * 0.425, 1e-9, "highest current in band 3");
+        check::near(f.ring_current_low_ma, 0.2 - 0.1 * 0.425, 1e-9, "lowest current in band 12");
+        bank.current[3] = 0.2;
+        bank.current[12] = 0.7;
+        f = bank.figures();
+        check::near(f.ring_current_ma, 0.7 + 0.1 * 0.425, 1e-9, "highest current in band 12");
+        check::near(f.ring_current_low_ma, 0.2 - 0.1 * 0.425, 1e-9, "lowest current in band 3");
+    }
+
+    // missing or garbled tables
+    {
+        std::string good = Bank().text();
+        check::expect(!table_fails(good), "the good table reads");
+        check::expect(table_fails(""), "empty table fails");
+        std::string no_band = good.substr(0, good.find("15 "));
+        check::expect(table_fails(no_band), "a missing band fails");
+        std::string word = good;
+        word.replace(word.find("1000"), 4, "1e3x");
+        check::expect(table_fails(word), "a garbled number fails");
+        check::expect(table_fails(good + "3 0.6\n"), "a short line fails");
+        check::expect(table_fails(good + "3 0.875 900\n"), "a repeated point fails");
+        check::expect(table_fails(good + "3 0.9 900\n"), "a band with an extra point fails");
+        check::expect(table_fails(good + "16 0.875 900\n"), "band 16 fails");
+        check::expect(table_fails(good + "3 0.99 -5\n"), "a negative frequency fails");
+        std::string narrow;
+        std::istringstream lines(good);
+        for (std::string line; std::getline(lines, line);)
+            if (line.find(" 0.45 ") == std::string::npos)
+                narrow += line + "\n";
+        check::expect(table_fails(narrow), "a table that stops short of 0.45 V fails");
+        check::expect(throws([] { measure::read_vco_table("tests/cases/no_such_table.txt"); }),
+                      "a missing file fails");
+    }
+
+    // the tool end to end
+    {
+        fs::path folder = fs::temp_directory_path() / ("test_vco_" + std::to_string(::getpid()));
+        fs::create_directories(folder);
+        std::ofstream(folder / "good.txt") << Bank().text(true);
+        std::ofstream(folder / "bare.txt") << Bank().text(false);
+        int status = 0;
+        std::string output = run_tool((folder / "good.txt").string() + " --current", status);
+        check::expect(status == 0, "vcomeasure runs");
+        check::near(figure(output, "reach_margin_pct"), 100 * (40.625 - 18.75 - 0.015 * 649.9) / 649.9, 1e-3,
+                    "vcomeasure prints the reach margin");
+        check::near(figure(output, "overlap_pct"), 100 * (1 - 27.125 / (0.17 * 650)), 1e-3,
+                    "vcomeasure prints the overlap");
+        check::near(figure(output, "vco_fastest_search_mhz"), 1000, 1e-3, "vcomeasure prints the fastest");
+        output = run_tool((folder / "bare.txt").string() + " --current", status);
+        check::expect(status != 0 && output.empty(), "--current without a current column fails");
+        output = run_tool((folder / "none.txt").string(), status);
+        check::expect(status != 0 && output.empty(), "vcomeasure fails on a missing table");
+        output = run_tool("tests/cases/vco_garbled.txt", status);
+        check::expect(status != 0 && output.empty(), "vcomeasure fails on a garbled table");
+        fs::remove_all(folder);
+    }
+
+    return check::summary("test_vco");
+}
