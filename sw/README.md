@@ -68,4 +68,8 @@ waited.
 | `test_sw_word` | known words, rounding at both ends of X and the carry, the ratio limits on both sides, bad targets, the range warning |
 | `test_sw_sequence` | the sequence against a scripted register block: write order, lock, error, time-out, refused targets |
 | `test_sw_cli` | `haifracword` run as a program, good and bad input and exit codes |
-| `test_bringup_model` | the bring-up against the loop model with the made-up band table in `tests/cases/`: lock at 819.2 MHz with the output within 100 ppm, and the calibration error at 1.25 GHz |
+| `test_bringup_model` | the bring-up against the loop model with the logic bench's made-up band table (`tests/cases/logic.params`): lock at 640, 819.2 and 960 MHz with the mean output within 100 ppm over the next 10 us, lock with the range warning at 1.1 GHz, which band 0 of that table reaches, and the calibration error at 1.25 GHz, beyond every band |
+
+In the loop model with that table (`build/tests/test_bringup_model`), the lock flag rose 16.0 us
+after the start at 640, 819.2 and 960 MHz and 17.5 us after it at 1.1 GHz, and the calibration
+error for 1.25 GHz was read 11.1 us after the start, with the search ended at band 0.
