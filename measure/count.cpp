@@ -36,6 +36,19 @@ int word_at(const std::vector<double> &time, const std::array<const std::vector<
     return word;
 }
 
+// crossings of the threshold either way
+std::vector<double> crossings(const std::vector<double> &time, const std::vector<double> &value, double threshold) {
+    std::vector<double> found;
+    for (std::size_t i = 1; i < value.size(); ++i) {
+        bool before = value[i - 1] >= threshold, after = value[i] >= threshold;
+        if (before == after)
+            continue;
+        double fraction = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
+        found.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+    }
+    return found;
+}
+
 int edges_within(const std::vector<double> &edges, double start, double stop) {
     return static_cast<int>(std::lower_bound(edges.begin(), edges.end(), stop) -
                             std::lower_bound(edges.begin(), edges.end(), start));
@@ -63,6 +76,10 @@ CountFigures count_cycles(const std::vector<double> &time, const std::vector<dou
     divided_edges.erase(divided_edges.begin(),
                         std::lower_bound(divided_edges.begin(), divided_edges.end(), settings.from));
 
+    std::vector<std::vector<double>> p_crossings;
+    for (const std::vector<double> *column : p)
+        p_crossings.push_back(crossings(time, *column, threshold));
+
     CountFigures figures;
     auto miscount = [&](double start, double stop, int edges, int commanded, bool open) {
         ++figures.count_errors;
@@ -78,6 +95,21 @@ CountFigures count_cycles(const std::vector<double> &time, const std::vector<dou
         ++figures.counted_cycles;
         if (edges != commanded)
             miscount(start, stop, edges, commanded, false);
+
+        // settling from the CKINT edge before this CKDIV edge to the reading halfway
+        auto sampled = std::lower_bound(clock_edges.begin(), clock_edges.end(), start);
+        if (sampled == clock_edges.begin())
+            continue;
+        double from_edge = *(sampled - 1);
+        for (const std::vector<double> &bit : p_crossings) {
+            auto last = std::upper_bound(bit.begin(), bit.end(), 0.5 * (start + stop));
+            if (last == bit.begin() || *(last - 1) <= from_edge)
+                continue;
+            double settle = *(last - 1) - from_edge;
+            if (!figures.p_moved || settle > figures.p_settle)
+                figures.p_settle = settle;
+            figures.p_moved = true;
+        }
     }
 
     // A stalled chain leaves an open cycle before the first or after the last CKDIV edge. It

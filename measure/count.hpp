@@ -19,9 +19,12 @@ struct Miscount {
     bool open = false;
 };
 
+// p_settle: the latest P crossing after the CKINT edge that the retimer samples, worst cycle
 struct CountFigures {
     int counted_cycles = 0;
     int count_errors = 0;
+    bool p_moved = false;
+    double p_settle = 0.0;
     std::vector<Miscount> miscounts;
 };
 

@@ -22,7 +22,8 @@ const char *usage =
     "divider counts that word in the cycle that this edge starts, so the commanded ratio is P read\n"
     "halfway through the cycle. The divider needs P settled within three CKINT cycles of the\n"
     "CKINT edge that the retimer samples. A P bit between the levels at that instant is a count\n"
-    "error.\n"
+    "error. p_settle_ns is the longest time from that CKINT edge to the last VDD/2 crossing of P\n"
+    "before the reading, printed where P moves.\n"
     "\n"
     "A stalled chain is one more error: an open cycle after --from or after the last CKDIV edge\n"
     "that holds more CKINT edges than its word (31 where the word is unknown). Start --from after\n"
@@ -103,6 +104,8 @@ int run(int argc, char **argv) {
 
     std::printf("count_errors = %d\n", figures.count_errors);
     std::printf("counted_cycles = %d\n", figures.counted_cycles);
+    if (figures.p_moved)
+        std::printf("p_settle_ns = %.4f\n", figures.p_settle * 1e9);
     if (list)
         for (const measure::Miscount &miscount : figures.miscounts)
             std::printf("%s cycle %.4f to %.4f ns: %d edges, commanded %d\n", miscount.open ? "open" : "whole",

@@ -62,6 +62,8 @@ struct Run {
     int stall_after = -1;
     int undefined_cycle = -1;
     bool late_words = false;
+    int slow_cycle = -1;
+    double slow_delay = 0.0;
     double stop = 0.0;
 
     std::map<std::string, Signal> signals;
@@ -105,7 +107,8 @@ struct Run {
                     double level = ((words[shown] >> bit) & 1) ? vdd : 0.0;
                     if (static_cast<int>(k) == undefined_cycle && bit == 2)
                         level = 0.5 * vdd;
-                    bits[bit]->step(rise + word_delay, level, 100e-12);
+                    double delay = static_cast<int>(k) == slow_cycle ? slow_delay : word_delay;
+                    bits[bit]->step(rise + delay, level, 100e-12);
                 }
             }
             if (k < ratios.size())
@@ -286,6 +289,37 @@ void test_dropped_edge(const Cases &cases) {
     check::expect(result.out.find(expected) != std::string::npos, "dropped edge: listed in cycle 3");
 }
 
+// P settling from the retimed CKINT edge, a slow word early and late
+void test_settle(const Cases &cases) {
+    Run run;
+    run.words = modulated(40, 7);
+    run.ratios = run.words;
+    run.build();
+    run.write(cases.folder / "settle.txt", order);
+    check::near(figure(cases.count("settle").out, "p_settle_ns"), 0.45, 0.002, "P settles 450 ps after CKINT");
+
+    for (int slow : {4, 35}) {
+        Run late = run;
+        late.signals.clear();
+        late.divided_edges.clear();
+        late.slow_cycle = slow;
+        late.slow_delay = 900e-12;
+        late.build();
+        late.write(cases.folder / "slow.txt", order);
+        ToolResult result = cases.count("slow");
+        check::near(figure(result.out, "p_settle_ns"), 1.05, 0.002, "slowest word in cycle " + std::to_string(slow));
+        check::expect(figure(result.out, "count_errors") == 0, "slow word still counted right");
+    }
+
+    Run still;
+    still.words.assign(20, 16);
+    still.ratios = still.words;
+    still.build();
+    still.write(cases.folder / "still.txt", order);
+    ToolResult steady = cases.count("still");
+    check::expect(steady.out.find("p_settle_ns") == std::string::npos, "no settling figure where P holds");
+}
+
 // the chain stops after ten cycles while CKINT runs on
 void test_stall(const Cases &cases) {
     Run run;
@@ -356,6 +390,7 @@ int main(int argc, char **argv) {
     test_divide_by_17(cases);
     test_modulated(cases);
     test_dropped_edge(cases);
+    test_settle(cases);
     test_stall(cases);
     test_undefined_word(cases);
     test_bad_inputs(cases);
