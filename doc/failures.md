@@ -163,3 +163,15 @@ which they were met.
   R1-C1 tail (about 1.2 us) was still settling in the final 100 cycles. Fix: the modulator runs
   from the start, the divided clock's phase is measured before release, and the reference is
   placed 5 ns behind it, so the step is the release itself.
+
+## Logic
+
+- **Search not stopped by a new start.** A start during the band search left the search running,
+  with its first trials already judged against the old word, and the sequencer took its result.
+  On a copy without the fix, a start for 640 MHz after the first trial for 960 MHz ended at band 8
+  with no lock and a calibration error. Fix: a start or a cleared enable aborts the search.
+- **Lock still read after a start.** The detector left its locked state one reference cycle after
+  the sequencer dropped the release, so a status read right after the start's write still showed
+  lock, which a bring-up waiting for lock would take as the new one (the retune case failed on a
+  copy without the fix). Fix: the start is decoded from its own write and the lock output is gated
+  by the release, so lock is low from the start's own cycle.
