@@ -170,6 +170,9 @@ private:
     void railed_before_lock();
     void refused_word();
     void retune();
+    void restart_during_search();
+    void manual_band();
+    void wider_tolerance();
     void sequence(Word word, double seconds);
 
     unsigned nearer_band(double hz) const;
@@ -442,6 +445,61 @@ void Bench::retune() {
     finish(one);
 }
 
+// a second start after the first trial of the search, with a word on the other side of band 8
+void Bench::restart_during_search() {
+    Case one("start for 640.0 MHz during the search for 960.0 MHz");
+    Loop loop(parameters_);
+    begin(loop, word_for(960e6), enable | modulator);
+    loop.run_for(5e-6);
+    Word word = word_for(640e6);
+    loop.write_register(nint_address, word.nint);
+    loop.write_register(frac_address, word.frac);
+    loop.write_register(ctrl, enable | modulator | start);
+    Watch seen;
+    seen.from = loop.now();
+    watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
+    Status flags = status(loop);
+    one.figure("band " + std::to_string(flags.band) + " (nearest at VMID " + std::to_string(nearer_band(640e6)) + ")");
+    judge_lock(one, loop, word, seen, seen.done_at + reference_period);
+    finish(one);
+}
+
+// the band register in place of the search
+void Bench::manual_band() {
+    const double target = 819.2e6;
+    unsigned band = nearer_band(target);
+    Case one("manual band " + std::to_string(band) + " at 819.2 MHz");
+    Word word = word_for(target);
+    Loop loop(parameters_);
+    loop.write_register(band_address, band);
+    begin(loop, word, enable | modulator | 4);
+    Watch seen;
+    seen.from = loop.now();
+    watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
+    one.expect(seen.done_at >= 0.0 && seen.since(seen.done_at) < 3.2e-6, "calibration done after the preset, with no search");
+    one.expect(status(loop).band == band && loop.read_register(band_address) == band, "band from the register");
+    judge_lock(one, loop, word, seen, seen.done_at + reference_period);
+    finish(one);
+}
+
+// BANDTOL raised to 5 counts accepts the target 4.5 counts beyond band 15
+void Bench::wider_tolerance() {
+    double at_vmid = parameters_.bands.frequency(15, parameters_.vmid_v);
+    double target = at_vmid - 4.5 * count_hz;
+    Case one(format("target %.1f MHz, 4.5 counts beyond band 15, BANDTOL 5", target * 1e-6));
+    Word word = word_for(target);
+    Loop loop(parameters_);
+    loop.write_register(bandtol_address, 5);
+    one.expect(loop.read_register(bandtol_address) == 5, "BANDTOL 5");
+    begin(loop, word, enable | modulator);
+    Watch seen;
+    seen.from = loop.now();
+    watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
+    one.expect(status(loop).band == 15, "search ends at band 15");
+    judge_lock(one, loop, word, seen, seen.done_at + reference_period);
+    finish(one);
+}
+
 // divided ratios from the oscillator's cycle count at every divided edge, against the C++ modulator
 void Bench::sequence(Word word, double seconds) {
     Case one("modulator sequence, N " + std::to_string(word.nint) + ", X " + std::to_string(word.frac) +
@@ -523,11 +581,14 @@ void Bench::run() {
     end_band(15, 4.5);
     end_band(0, 2.0);
     end_band(0, 4.5);
+    wider_tolerance();
+    manual_band();
 
     release_phases();
     railed_after_lock();
     railed_before_lock();
     retune();
+    restart_during_search();
 
     sequence(word_for(819.2e6), 60e-6);
     sequence(Word{16, 1}, 200e-6);

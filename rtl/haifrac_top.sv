@@ -70,10 +70,10 @@ module haifrac_top (
         .released(released), .lock(lock), .lost(lost), .error(lock_error)
     );
 
-    // the modulator holds P at 16 while released is low
-    // word_nint and word_frac cross to ckdiv unsynchronised as a multicycle path: they change
-    // only at a start, at least 150 reference cycles before released rises, and the modulator
-    // captures them three ckdiv edges after it sees released.
+    // modulator, holding P at 16 while released is low
+    // released crosses to ckdiv through the modulator's own two-flop synchroniser. word_nint and
+    // word_frac cross unsynchronised as a multicycle path: they change only at a start, at least
+    // 150 reference cycles before released rises, and are captured three ckdiv edges after it.
     haifrac_mash modulator (
         .clk(ckdiv), .rst_n(rst_n), .start(released), .nint(word_nint), .frac(word_frac), .p(p)
     );
