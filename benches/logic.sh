@@ -24,7 +24,7 @@ cd "$folder"
 vvp -n "$reset_test" > reset.log 2>&1 || true
 unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { print $3 }' reset.log)
 [ -n "$unknowns" ] || { cat reset.log; die "the reset test printed no reset_unknowns"; }
-grep -v '^reset_' reset.log || true
+grep -E '^(reset test:|unknown output)' reset.log || true
 
 # cases around the model
 "$bench" "$parameters" > bench.log 2>&1 || { cat bench.log; die "logic_bench stopped"; }

@@ -83,7 +83,7 @@ module logic_reset;
             repeat (25) @(posedge ref_clk);
             #3000 sample();
         end
-        $display("reset_released = %0d, band %0d, p %0d", !preset, band, p);
+        $display("reset test: released %0d at band %0d before the second reset", !preset, band);
         #7000 rst_n = 1'b0;
         #1000 sample();
         repeat (3) @(posedge ref_clk);
