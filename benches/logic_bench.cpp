@@ -21,7 +21,7 @@ constexpr double count_hz = 6.25e6;       // one count of the search: 8 CKQ peri
 // registers
 constexpr unsigned ctrl = 0, nint_address = 1, frac_address = 2, band_address = 3, icp_address = 4,
                    bandtol_address = 5, status_address = 6;
-constexpr std::uint32_t enable = 1, start = 2, modulator = 8;
+constexpr std::uint32_t enable = 1, start = 2, manual = 4, modulator = 8;
 constexpr std::uint32_t lock_bit = 1, lost_bit = 2, done_bit = 4, error_bit = 8, word_bit = 16;
 
 // limits of the cases
@@ -262,8 +262,8 @@ void Bench::registers_after_reset() {
     one.expect(loop.read_register(bandtol_address) == 3, "BANDTOL 3");
     one.expect((loop.read_register(status_address) & 0xff) == 0, "STATUS flags 0");
     one.expect(loop.read_register(7) == 0, "address 7 reads 0");
-    loop.write_register(ctrl, start | modulator | 4);
-    one.expect(loop.read_register(ctrl) == (modulator | 4), "CTRL start reads 0");
+    loop.write_register(ctrl, start | modulator | manual);
+    one.expect(loop.read_register(ctrl) == (modulator | manual), "CTRL start reads 0");
     loop.write_register(icp_address, 0xfff);
     one.expect(loop.read_register(icp_address) == 7 && loop.icp_code() == 7, "ICP 3 bits, to the pump");
     finish(one);
@@ -472,7 +472,7 @@ void Bench::manual_band() {
     Word word = word_for(target);
     Loop loop(parameters_);
     loop.write_register(band_address, band);
-    begin(loop, word, enable | modulator | 4);
+    begin(loop, word, enable | modulator | manual);
     Watch seen;
     seen.from = loop.now();
     watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
