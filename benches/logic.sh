@@ -6,15 +6,19 @@ root=$(pwd)
 folder=${SIGNOFF_DIR:?}
 reset_test=$root/build/benches/logic_reset.vvp
 bench=$root/build/bin/logic_bench
-parameters=$root/tests/cases/logic.params
+tables=(logic logic_slow logic_fast)
+parameters=()
+for table in "${tables[@]}"; do
+    parameters+=("$root/tests/cases/$table.params")
+done
 
 die() {
     echo "error: $*" >&2
     exit 1
 }
 
-for file in "$reset_test" "$bench" "$parameters"; do
-    [ -f "$file" ] || die "$file is missing; run make first"
+for file in "$reset_test" "$bench" "${parameters[@]}"; do
+    [ -f "$file" ] || die "$file is missing (make builds the two programs)"
 done
 cd "$folder"
 
@@ -26,8 +30,8 @@ unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { print $3 }' reset.log)
 [ -n "$unknowns" ] || { cat reset.log; die "the reset test printed no reset_unknowns"; }
 grep -E '^(reset test:|unknown output)' reset.log || true
 
-# cases around the model
-"$bench" "$parameters" > bench.log 2>&1 || { cat bench.log; die "logic_bench stopped"; }
+# cases around the model, every one on the first table and the locks on the other two
+"$bench" "${parameters[@]}" > bench.log 2>&1 || { cat bench.log; die "logic_bench stopped"; }
 cat bench.log
 grep -qE '^failures = [0-9]+$' bench.log || die "logic_bench printed no failures"
 grep -qE '^cases = [0-9]+$' bench.log || die "logic_bench printed no cases"

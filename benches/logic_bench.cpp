@@ -140,9 +140,10 @@ void watch(Loop &loop, Watch &seen, double seconds, const std::function<bool(con
 
 class Bench {
 public:
-    explicit Bench(const Parameters &parameters) : parameters_(parameters) {}
+    Bench(const Parameters &parameters, std::string table) : parameters_(parameters), table_(std::move(table)) {}
 
     void run();
+    void run_locks();
     int failures() const { return failures_; }
     int cases() const { return cases_; }
 
@@ -178,6 +179,7 @@ private:
     unsigned nearer_band(double hz) const;
 
     Parameters parameters_;
+    std::string table_;
     int failures_ = 0;
     int cases_ = 0;
 };
@@ -231,7 +233,7 @@ void Bench::judge_lock(Case &one, Loop &loop, Word word, const Watch &seen, doub
 }
 
 void Bench::normal_lock(const std::string &name, double target_hz) {
-    Case one(name);
+    Case one(name + ", " + table_);
     Word word = word_for(target_hz);
     one.figure("word N " + std::to_string(word.nint) + ", X " + std::to_string(word.frac));
 
@@ -564,17 +566,25 @@ void Bench::sequence(Word word, double seconds) {
     finish(one);
 }
 
-void Bench::run() {
-    registers_after_reset();
-    refused_word();
-
+// calibration and lock across the range, and between two bands
+void Bench::run_locks() {
     normal_lock("lock at 819.2 MHz", 819.2e6);
     normal_lock("lock at 640.0 MHz", 640.0e6);
     normal_lock("lock at 960.0 MHz", 960.0e6);
     normal_lock("lock at 649.99995 MHz (N 12, X of M - a - 1)", 649.99995e6);
-    double midway = std::sqrt(parameters_.bands.frequency(7, parameters_.vmid_v) *
-                              parameters_.bands.frequency(8, parameters_.vmid_v));
-    normal_lock(format("lock at %.3f MHz, midway between bands 7 and 8", midway * 1e-6), midway);
+    unsigned band = nearer_band(819.2e6);
+    double midway = std::sqrt(parameters_.bands.frequency(band, parameters_.vmid_v) *
+                              parameters_.bands.frequency(band + 1, parameters_.vmid_v));
+    normal_lock(format("lock at %.3f MHz", midway * 1e-6) + ", midway between bands " + std::to_string(band) +
+                    " and " + std::to_string(band + 1),
+                midway);
+}
+
+void Bench::run() {
+    registers_after_reset();
+    refused_word();
+
+    run_locks();
     integer_word();
 
     end_band(15, 2.0);
@@ -597,16 +607,26 @@ void Bench::run() {
 
 }  // namespace
 
+// every case on the first table, and the locks alone on the others
 int main(int argc, char **argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMETER_FILE\n");
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: logic_bench PARAMETER_FILE [PARAMETER_FILE ...]\n");
         return 2;
     }
     try {
-        Bench bench(Parameters::read(argv[1]));
-        bench.run();
-        std::printf("failures = %d\n", bench.failures());
-        std::printf("cases = %d\n", bench.cases());
+        int failures = 0, cases = 0;
+        for (int i = 1; i < argc; ++i) {
+            std::string path = argv[i];
+            Bench bench(Parameters::read(path), path.substr(path.rfind('/') + 1));
+            if (i == 1)
+                bench.run();
+            else
+                bench.run_locks();
+            failures += bench.failures();
+            cases += bench.cases();
+        }
+        std::printf("failures = %d\n", failures);
+        std::printf("cases = %d\n", cases);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "error: %s\n", error.what());
         return 1;
