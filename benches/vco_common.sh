@@ -5,11 +5,14 @@
 
 vco_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
-# control points, ascending
-vco_vctrl_points=(0.45 0.50 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.25 1.30)
+# Control points, ascending, and the wait before each is counted. The control mirror runs on a
+# few microamps at the low end and settles with a time constant of about 30 ns there, against
+# about 8 ns above 0.8 V, so the low points wait longer. Band 7 at tt came out within 0.3 % of
+# a sweep that waits 400 ns at each point.
+vco_vctrl_points=(0.45 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.30)
+vco_settle_points=(45 40 30 22 18 18 18 18 18)
 vco_warmup_ns=100
-vco_settle_ns=18
-vco_window_ns=14
+vco_window_ns=12
 
 vco_fail() {
     echo "error: $1" >&2
@@ -114,13 +117,14 @@ vco_table() {
     : > vco_table.plan
     : > vco_table.schedule
     for band in $(seq 0 15); do
-        if (( band % 2 == 0 )); then order=("${vco_vctrl_points[@]}"); else
-            order=(); for (( index = ${#vco_vctrl_points[@]} - 1; index >= 0; index-- )); do
-                order+=("${vco_vctrl_points[index]}"); done
-        fi
-        for vctrl in "${order[@]}"; do
+        order=()
+        for (( index = 0; index < ${#vco_vctrl_points[@]}; index++ )); do
+            if (( band % 2 == 0 )); then order+=("$index"); else order=("$index" "${order[@]}"); fi
+        done
+        for index in "${order[@]}"; do
+            vctrl=${vco_vctrl_points[index]}
             echo "$band $vctrl $start" >> vco_table.plan
-            if (( start == 0 )); then settle=$vco_warmup_ns; else settle=$vco_settle_ns; fi
+            if (( start == 0 )); then settle=$vco_warmup_ns; else settle=${vco_settle_points[index]}; fi
             from=$(( start + settle ))
             start=$(( from + vco_window_ns ))
             echo "$band $vctrl ${from}e-9 ${start}e-9" >> vco_table.schedule
