@@ -16,7 +16,9 @@ cat measure.log
 # ngspice's own accounting, and the processor time of the whole bench
 awk -F'= *' '/^Transient analysis time/ {sum += $2; n++} END {if (n == 2) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' \
     vco_fast.log vco_table.log || { echo "error: no transient time in the logs" >&2; exit 1; }
-times | awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
-    printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}'
+# times runs in this shell, since a pipe would give it a subshell with no children of its own
+times > times.log
+awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
+    printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}' times.log
 exit
 }
