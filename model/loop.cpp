@@ -99,6 +99,7 @@ double Loop::now() const { return state_->synthesizer.now(); }
 double Loop::vctrl() const { return state_->synthesizer.vctrl(); }
 double Loop::output_frequency_hz() const { return state_->synthesizer.frequency(); }
 void Loop::set_frequency_error(double fraction) { state_->synthesizer.set_frequency_error(fraction); }
+double Loop::vcp() const { return state_->synthesizer.vcp(); }
 double Loop::output_cycles() const { return state_->synthesizer.output_cycles(); }
 unsigned Loop::band() const { return state_->outputs.band; }
 unsigned Loop::icp_code() const { return state_->outputs.icp; }

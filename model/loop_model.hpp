@@ -59,6 +59,7 @@ public:
     void set_frequency_error(double fraction);  // bench hook: the oscillator runs this far off
 
     // probes for the model's own figures
+    double vcp() const;
     double output_cycles() const;  // oscillator cycles since the start
     unsigned band() const;
     unsigned icp_code() const;

@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# The loop model at one corner, with its parameters measured on the blocks at that corner. Run by
+# signoff as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+# SIGNOFF_VDD.
+set -euo pipefail
+{
+root=$(pwd)
+source "$root/benches/blocks_common.sh"
+source "$root/benches/vco_common.sh"
+
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
+tool=$root/build/bin/haifracmodel
+[ -x "$tool" ] || { echo "error: $tool is missing; run make first" >&2; exit 1; }
+cd "${SIGNOFF_DIR:?}"
+started=$(date +%s)
+
+# block parameters
+: > model.params
+vco_table bands.txt
+echo "band_table = bands.txt" >> model.params
+blocks_pump model.params
+blocks_filter model.params
+grep -v "^band_table" model.params | sed "s/^# //"
+grep "^ib_cp_ua = " blocks_pump.log
+
+# the model at those parameters
+"$tool" loop --params model.params > model.out 2> model.err || status=$?
+cat model.out
+if [ "${status:-0}" != 0 ]; then
+    cat model.err >&2
+    exit "$status"
+fi
+echo "bench_seconds = $(( $(date +%s) - started ))"
+}

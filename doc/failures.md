@@ -36,6 +36,10 @@ which they were met.
   find a valid modelname". Fix: the pass device split into 600 um instances.
 - **Bench reading a lost vector.** `$&vector` from the operating point was gone after the AC run.
   Fix: values kept in string variables. The sign of the bias power was also corrected.
+- **VMID oscillating without its load.** With only the pump and ring sinks on the bias, VMID
+  swings from 0.42 to 1.28 V at tt (run of bias and ldo alone, 3 us). With the filter in preset on
+  it, it holds 0.8756 V. In the core, VMID carries only the off preset switches after release.
+  Not fixed: the model bench measures VMID with the filter in preset, and the bias block is open.
 
 ## Oscillator
 
@@ -81,6 +85,11 @@ which they were met.
 - **Preset bench window before the bias settled.** The first count was placed 1 us after
   power-up, when VMID was still near 0 V. The bias needs 2 to 4 us. Fix: the count is placed after
   the sequence's 2 us start-up and 1 us preset. The slow bias start-up itself stays listed.
+- **Pump currents that depended on the bench's timing.** Segments of one phase offset at a time
+  (2 and 4 ns late, then early) gave a down current of 40 uA with 20-cycle segments and 32 uA with
+  12-cycle ones, against 50 uA at DC, because the steering node VX drifts with the net charge and
+  had not settled. Fix: the offsets alternate every cycle, so the net charge is near zero as in
+  lock, and each cycle's charge is integrated (50.2 and 49.2 uA at tt).
 
 ## Divider
 
@@ -101,6 +110,12 @@ which they were met.
   broke the ratios in the cycle model. Fix: cells clock on OUT rising.
 - **Sequence check miscounting.** The bench counted a -2 uV flop reading as a failed measure. Fix:
   the guard is at -0.5 V.
+- **Stall with a late P.** A test with P delayed past its window stopped for good. When P4 falls
+  after cell 4 has taken its modulus, cell 4 parks with its modulus low, cell 3's modulus holds
+  low and CKDIV stops, and the modulator, clocked by CKDIV, never changes P again. Fix: none in the
+  circuit. P must settle within 3 CKINT cycles of the CKINT edge on which the retimer raises
+  CKDIV, and the divider bench prints p_settle_ns against p_window_ns. A start holds P at 16,
+  which restarts the chain from any state.
 
 ## Modulator
 
