@@ -36,6 +36,10 @@ which they were met.
   find a valid modelname". Fix: the pass device split into 600 um instances.
 - **Bench reading a lost vector.** `$&vector` from the operating point was gone after the AC run.
   Fix: values kept in string variables. The sign of the bias power was also corrected.
+- **VMID oscillating without its load.** With only the pump and ring sinks on the bias, VMID
+  swings from 0.42 to 1.28 V at tt (run of bias and ldo alone, 3 us). With the filter in preset on
+  it, it holds 0.8756 V. In the core, VMID carries only the off preset switches after release.
+  Not fixed: the model bench measures VMID with the filter in preset, and the bias block is open.
 
 ## Oscillator
 
@@ -81,6 +85,21 @@ which they were met.
 - **Preset bench window before the bias settled.** The first count was placed 1 us after
   power-up, when VMID was still near 0 V. The bias needs 2 to 4 us. Fix: the count is placed after
   the sequence's 2 us start-up and 1 us preset. The slow bias start-up itself stays listed.
+- **Pump currents that depended on the bench's timing.** Segments of one phase offset at a time
+  (2 and 4 ns late, then early) gave a down current of 40 uA with 20-cycle segments and 32 uA with
+  12-cycle ones, against 50 uA at DC, because the steering node VX drifts with the net charge and
+  had not settled. Fix: the offsets alternate every cycle, so the net charge is near zero as in
+  lock, and each cycle's charge is integrated (50.2 and 49.2 uA at tt).
+- **Band table lagging the control steps.** With 18 ns before each count, the vco bench read band 7
+  at tt up to 0.46 % away from a sweep that waits 400 ns at each point, and the gain between the
+  lowest points 8 % low. The control mirror carries a few microamps at 0.45 to 0.55 V and settles
+  with a time constant of about 30 ns there. Fix: waits of 45, 40, 30 and 22 ns at 0.45, 0.55,
+  0.65 and 0.75 V and 18 ns above (within 0.3 %).
+- **Ring drift of 10.6 % over temperature.** With the real bias and regulator, band 7 at VCTRL
+  0.875 V runs at 777.4 MHz at -40 C, 749.2 MHz at 27 C and 695.1 MHz at 125 C (tt), against the
+  1.5 % that the search's reach allows. IB_RING is a copy of the reference string's current, VREF
+  over res_high_po, with no PTAT share. At ss_hot band 0 reaches only 895 MHz at 1.30 V. Not
+  fixed: the bias block is open.
 
 ## Divider
 
@@ -101,6 +120,12 @@ which they were met.
   broke the ratios in the cycle model. Fix: cells clock on OUT rising.
 - **Sequence check miscounting.** The bench counted a -2 uV flop reading as a failed measure. Fix:
   the guard is at -0.5 V.
+- **Stall with a late P.** A test with P delayed past its window stopped for good. When P4 falls
+  after cell 4 has taken its modulus, cell 4 parks with its modulus low, cell 3's modulus holds
+  low and CKDIV stops, and the modulator, clocked by CKDIV, never changes P again. Fix: none in the
+  circuit. P must settle within 3 CKINT cycles of the CKINT edge on which the retimer raises
+  CKDIV, and the divider bench prints p_settle_ns against p_window_ns. A start holds P at 16,
+  which restarts the chain from any state.
 - **Stall with a late P.** A test with P delayed past its window stopped for good. When P4 falls
   after cell 4 has taken its modulus, cell 4 parks with its modulus low, cell 3's modulus holds
   low and CKDIV stops, and the modulator, clocked by CKDIV, never changes P again. Fix: none in the
