@@ -126,12 +126,6 @@ which they were met.
   circuit. P must settle within 3 CKINT cycles of the CKINT edge on which the retimer raises
   CKDIV, and the divider bench prints p_settle_ns against p_window_ns. A start holds P at 16,
   which restarts the chain from any state.
-- **Stall with a late P.** A test with P delayed past its window stopped for good. When P4 falls
-  after cell 4 has taken its modulus, cell 4 parks with its modulus low, cell 3's modulus holds
-  low and CKDIV stops, and the modulator, clocked by CKDIV, never changes P again. Fix: none in the
-  circuit. P must settle within 3 CKINT cycles of the CKINT edge on which the retimer raises
-  CKDIV, and the divider bench prints p_settle_ns against p_window_ns. A start holds P at 16,
-  which restarts the chain from any state.
 
 ## Modulator
 
