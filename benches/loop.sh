@@ -15,7 +15,7 @@ vdd=${SIGNOFF_VDD:?}
 half=$(awk -v v="$vdd" 'BEGIN{print v/2}')
 kit_cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 model_file=$root/build/benches/vl/loop_mash.so
-for tool in loopmeasure phasealign; do
+for tool in loopmeasure phasealign countcheck; do
     [ -x "$root/build/bin/$tool" ] || die "build/bin/$tool is missing; run make first"
 done
 [ -f "$model_file" ] || die "$model_file is missing; run make first"
@@ -126,6 +126,10 @@ preset_v=$(echo "$table" | sort -n | awk -v target=819.2 '
 kvco=$(echo "$table" | sort -n | awk 'NR == 2 {v = $1; f = $2} NR == 4 {printf "%.2f\n", ($2 - f) / ($1 - v)}')
 
 # whole loop ------------------------------------------------------------------------------
+# vectors of the locked run, in the order that the measurement tools are given
+saved="v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(ckout) v(p4) v(p3) v(p2) v(p1) v(p0)"
+columns="ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0"
+
 # deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
 loop_deck() {
     local stop=$2 first=$3 vectors=$4 extra=${5:-} bits
@@ -174,7 +178,7 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 ${optran}
-save v(ref) v(ckdiv) i(vdd) v(xcore.ckint)
+save ${saved}
 stop when time > 100n
 tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
 rusage tranpoints trantime
@@ -209,19 +213,27 @@ first=$(reference_first_ns phase.log)
 enable_at=$(enable_ns phase.log)
 
 # locked run
-loop_deck loop "$stop_ns" "$first" "v(ref) v(ckdiv) i(vdd)"
+loop_deck loop "$stop_ns" "$first" "$saved"
 ngspice -b loop.sp > loop.log 2>&1 || die "ngspice exited non-zero" loop.log
 check_log loop.log
-"$root/build/bin/loopmeasure" loop.txt --fout "$fout" --cycles 100 --vdd "$vdd" --columns ref,divr,ivdd \
-    > measure.log 2> measure.err || die "loop measurement failed" measure.err
+"$root/build/bin/loopmeasure" loop.txt --fout "$fout" --cycles 100 --vdd "$vdd" --columns "$columns" \
+    --ratio "$ratio" --ratios ratios.txt --phases phases.txt > measure.log 2> measure.err \
+    || die "loop measurement failed" measure.err
+# every divided cycle from the modulator's start
+"$root/build/bin/countcheck" loop.txt --columns "${columns/divr/ckdiv}" --vdd "$vdd" --from "${start_ns}e-9" \
+    > count.log 2> count.err || die "count check failed" count.err
 
 echo "band = $band"
 echo "preset_vctrl_v = $preset_v"
 awk -v f="$f_preset" 'BEGIN {printf "preset_error_ppm = %.1f\n", (f / 819.2 - 1) * 1e6}'
 echo "kvco_mhz_v = $kvco"
 cat measure.log
-# input edges that reached the rtl up to one rejected time step early (see doc/loop.md)
-echo "cosim_early_edges = $(grep -c 'XSPICE time is behind' loop.log || true)"
+cat count.log
+# d_cosim's warnings (see doc/loop.md)
+echo "cosim_retried_steps = $(grep -c 'XSPICE time is behind vtime' loop.log || true)"
+echo "cosim_past_events = $(grep -c 'simulated event is in the past' loop.log || true)"
+echo "cosim_impossible_delays = $(grep -c 'impossible delay' loop.log || true)"
+echo "cosim_past_outputs = $(grep -c 'requested output in the past' loop.log || true)"
 echo "tran_points = $(tran_points loop.log)"
 echo "tran_cpu_s = $(tran_seconds loop.log)"
 awk -v t="$first_100ns_s" -v stop="$stop_ns" 'BEGIN {printf "projection_min = %.2f\n", t * stop / 100 / 60}'

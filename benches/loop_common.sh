@@ -2,6 +2,10 @@
 
 fout=819.2e6
 ref_period_ns=20
+# lock word N + X/(M - a), the mean ratio that the output is held to
+nint=16
+frac=402652
+ratio=$(awk -v n="$nint" -v x="$frac" 'BEGIN {printf "%.12f\n", n + x / 1048573}')
 # The modulator runs from start_ns. The pre-run holds the reference low and the pfd disabled,
 # and runs past release_ns far enough to show the divided clock's first edge after
 # release_ns + margin_ns. Up to that edge the locked run is the same circuit, so the edge is the
