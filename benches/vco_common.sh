@@ -1,7 +1,4 @@
-# Band table of the oscillator at the signoff corner (sourced). vco_table OUTFILE [POINTS] runs in
-# the caller's folder with SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf),
-# writes OUTFILE as 'band vctrl_v freq_mhz' lines and POINTS, if given, with the ring's supply
-# current in mA as a fourth column. Needs build/bin/vcoperiods.
+# oscillator band table at the corner, for the benches that source this file
 
 vco_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
@@ -45,13 +42,13 @@ vco_deck() {
         echo "* blocks as in the core"
         echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid bias"
         echo "xldo vdd 0 vdd vref ib_amp vreg ldo"
-        echo "* ammeter for the regulator's output current"
+        echo "* a 0 V source reads the regulator's output current"
         echo "viring vreg vreg_ring 0"
         echo "xring vreg_ring 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
         echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
         echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
         echo
-        echo "* loads: the gates of the first divider cell and the retimer on ckint, 100 fF on ckout"
+        echo "* loads: about 20 fF of gate in the first divider cell and the retimer, 100 fF on ckout"
         echo "cint ckint 0 20f"
         echo "cout ckout 0 100f"
         echo "* pump bias sink"
@@ -95,6 +92,9 @@ vco_deck() {
     } > "$name.sp"
 }
 
+# vco_table OUTFILE [POINTS] writes 'band vctrl_v freq_mhz' lines for every band, and POINTS with
+# the ring's supply current in mA as a fourth column. It runs in the caller's folder on
+# SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf) and needs build/bin/vcoperiods.
 vco_table() {
     local outfile=${1:?vco_table needs an output file} points=${2:-} vdd=${SIGNOFF_VDD:?}
     local half band order vctrl start=0 stop settle from fast_mhz step_ps index
@@ -110,8 +110,9 @@ vco_table() {
     vco_check_log vco_fast.log || return 1
     fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 20e-6 / $3}' vco_fast.log | tail -n 1)
     [ -n "$fast_mhz" ] || { vco_fail "band 0 did not run at 1.30 V" vco_fast.log; return 1; }
-    # 5 % below the bound, since the bias is still settling in that short run
-    step_ps=$(awk -v f="$fast_mhz" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * 1.05)) / 10}')
+    # 2 % below the bound, since the bias is still settling in that short run (it read within
+    # 0.05 % of the table at tt and ff_cold)
+    step_ps=$(awk -v f="$fast_mhz" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * 1.02)) / 10}')
 
     # every band in one run, the control swept up and down in turn so that a band change keeps it
     : > vco_table.plan
