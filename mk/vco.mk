@@ -1,6 +1,7 @@
 # oscillator bench tools and their tests
 
-ALL += build/bin/vcoperiods
+ALL += build/bin/vcoperiods build/bin/vcomeasure
+TESTS += build/tests/test_vco build/tests/test_vco_periods
 
 VCO_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imeasure
 
@@ -8,14 +9,9 @@ build/bin/vcoperiods: measure/vcoperiods.cpp measure/cli.hpp measure/waveform.cp
 	@mkdir -p $(@D)
 	$(CXX) $(VCO_FLAGS) -o $@ measure/vcoperiods.cpp measure/waveform.cpp
 
-ALL += build/bin/vcomeasure
-TESTS += build/tests/test_vco
-
 build/bin/vcomeasure: measure/vcomeasure.cpp measure/cli.hpp measure/vcotable.cpp measure/vcotable.hpp
 	@mkdir -p $(@D)
 	$(CXX) $(VCO_FLAGS) -o $@ measure/vcomeasure.cpp measure/vcotable.cpp
-
-TESTS += build/tests/test_vco_periods
 
 # the tests run the tools, so these are built first and their paths compiled in
 build/tests/test_vco: tests/test_vco.cpp tests/check.hpp measure/vcotable.cpp measure/vcotable.hpp build/bin/vcomeasure
