@@ -4,13 +4,15 @@
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* beta multiplier, about 2.7 uA
+* beta multiplier, about 3 uA
 XM3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4x for the multiplier ratio
 XM4 VBP VBN BETAS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XR1 BETAS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
-XM5 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM6 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt, so that the beta current and the start-up threshold are up by 1.0 V at -40 C,
+* before the core can run
+XM5 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM6 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * beta multiplier start-up
 * weak pull-up, well under the sensing current
@@ -53,11 +55,19 @@ XQ7 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ8 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ9 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* core start-up
-XM19 KICK2 ENB VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM20 KICK2 VBG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* core start-up. It holds VGC low until a copy of the core current passes a share of the
+* beta current, because a release on VBG left a second state near VBG = 0.55 V.
+* a tenth of the core device
+XM19 SENSE VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.35 of the beta current, so the release comes at 3.5 times the beta current in the core,
+* against 4.9 to 7.4 in operation
+XM20 SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* weak pull-up, well under the release pull-down
+XM44 KICK2 ENB VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM45 KICK2 SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22 KICK2 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* far stronger than the amplifier's pull-up, which is at most its tail current
 XM21 VGC KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM22 KICK2 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * string follower. The amplifier compares 0.8 of the bandgap with 0.8 of the string top,
 * because at the full 1.23 V its pair runs out of headroom in the slow corner at -40 C.
