@@ -40,6 +40,25 @@ which they were met.
   swings from 0.42 to 1.28 V at tt (run of bias and ldo alone, 3 us). With the filter in preset on
   it, it holds 0.8756 V. In the core, VMID carries only the off preset switches after release.
   Not fixed: the model bench measures VMID with the filter in preset, and the bias block is open.
+- **Bandgap fold at low supply.** The core start-up released on VBG through an NMOS threshold.
+  DC sweeps of VDD up and down gave two states from 1.225 to 1.295 V at ff_cold (the low one at
+  VBG of 0.42 to 0.58 V) and from 1.075 to 1.10 V at tt, and ngspice's gmin and source stepping
+  failed on every oscillator deck at ff_cold. In the low state the bandgap amplifier is starved
+  and balanced, since the arms carry no current below one VBE, while the start-up has let go.
+  Fix: the start-up holds VGC low until a tenth of the core current passes 0.35 of the beta
+  current.
+- **Current threshold collapsing with the beta multiplier.** With standard PMOS in the beta
+  multiplier, its current fell to 30 % at 1.1 V at tt and 57 % at 1.25 V at ff_cold, so any
+  threshold taken from it let go in the low state and a fold stayed at 1.075 to 1.12 V at tt.
+  Fix: lvt PMOS in the beta multiplier, whose VBN is within 11 mV of its final value from 1.0 V
+  up at every corner. Its current rose by about 12 % and the bias power by about 6 %.
+- **CMOS inverter in the start-up.** A pfet_01v8 with a threshold near 1.1 V at -40 C left the
+  inverter's output at 0.42 V with a 1.5 V supply, too weak to drive the start-up switch. Fix: an
+  NMOS with a weak long PMOS pull-up.
+- **Lighter bandgap divider.** Four times the resistance under VBG, which would have made the
+  sensed current mostly arm current, let VBG run high while the amplifier had no headroom, and
+  the amplifier then latched out of regulation, a new fold at 1.50 V at tt. Fix: the divider was
+  kept.
 
 ## Oscillator
 
