@@ -115,9 +115,9 @@ which they were met.
   with a time constant of about 30 ns there. Fix: waits of 45, 40, 30 and 22 ns at 0.45, 0.55,
   0.65 and 0.75 V and 18 ns above (within 0.3 %).
 - **Ring drift of 10.6 % over temperature.** With the real bias and regulator, band 7 at VCTRL
-  0.875 V runs at 777.4 MHz at -40 C, 749.2 MHz at 27 C and 695.1 MHz at 125 C (tt), against the
+  0.875 V runs at 778.2 MHz at -40 C, 749.9 MHz at 27 C and 695.7 MHz at 125 C (tt), against the
   1.5 % that the search's reach allows. IB_RING is a copy of the reference string's current, VREF
-  over res_high_po, with no PTAT share. At ss_hot band 0 reaches only 895 MHz at 1.30 V. Not
+  over res_high_po, with no PTAT share. At ss_hot band 0 reaches only 896 MHz at 1.30 V. Not
   fixed: the bias block is open.
 
 ## Divider
