@@ -4,8 +4,8 @@ vco_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
 # Control points, ascending, and the wait before each is counted. The control mirror runs on a
 # few microamps at the low end and settles with a time constant of about 30 ns there, against
-# about 8 ns above 0.8 V, so the low points wait longer. Band 7 at tt came out within 0.3 % of
-# a sweep that waits 400 ns at each point.
+# about 8 ns above 0.8 V, so the low points wait longer. Band 7 came out within 0.3 % at tt and
+# 0.4 % at ss_hot of a sweep that waits 400 ns at each point.
 vco_vctrl_points=(0.45 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.30)
 vco_settle_points=(45 40 30 22 18 18 18 18 18)
 vco_warmup_ns=100
