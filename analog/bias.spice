@@ -59,9 +59,9 @@ XQ9 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
 * beta current, because a release on VBG left a second state near VBG = 0.55 V.
 * a tenth of the core device
 XM19 SENSE VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 0.35 of the beta current, so the release comes at 3.5 times the beta current in the core,
-* against 4.9 to 7.4 in operation
-XM20 SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.4 of the beta current, so the release comes at 4.0 to 4.3 times the beta current in the
+* core, against 4.9 to 6.6 in operation
+XM20 SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * weak pull-up, well under the release pull-down
 XM44 KICK2 ENB VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM45 KICK2 SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

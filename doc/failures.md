@@ -45,7 +45,7 @@ which they were met.
   VBG of 0.42 to 0.58 V) and from 1.075 to 1.10 V at tt, and ngspice's gmin and source stepping
   failed on every oscillator deck at ff_cold. In the low state the bandgap amplifier is starved
   and balanced, since the arms carry no current below one VBE, while the start-up has let go.
-  Fix: the start-up holds VGC low until a tenth of the core current passes 0.35 of the beta
+  Fix: the start-up holds VGC low until a tenth of the core current passes 0.4 of the beta
   current.
 - **Current threshold collapsing with the beta multiplier.** With standard PMOS in the beta
   multiplier, its current fell to 30 % at 1.1 V at tt and 57 % at 1.25 V at ff_cold, so any
@@ -59,6 +59,11 @@ which they were met.
   sensed current mostly arm current, let VBG run high while the amplifier had no headroom, and
   the amplifier then latched out of regulation, a new fold at 1.50 V at tt. Fix: the divider was
   kept.
+- **Start-up threshold too low under mismatch.** With the release at 0.35 of the beta current,
+  two of 18 DC sweeps with the kit's mismatch models (seeds 2 to 8 at ff_cold, tt and ss at
+  -40 C) still folded, by 60 mV of VBG at 1.135 V and 200 mV at 1.165 V, because the amplifier's
+  offset delays the point where it takes over. Fix: 0.4 of the beta current, with no fold in the
+  same 18 sweeps and the start-up still released at ff, 125 C in 20 mismatch samples.
 
 ## Oscillator
 
