@@ -22,6 +22,8 @@ blocks_pump model.params
 blocks_filter model.params
 grep -v "^band_table" model.params | sed "s/^# //"
 grep "^ib_cp_ua = " blocks_pump.log
+awk '$1 == "icp_up_ua" {up = $3} $1 == "icp_down_ua" {down = $3}
+    END {printf "pump_mismatch_pct = %.2f\n", 200 * (up - down) / (up + down)}' model.params
 
 # the model at those parameters
 "$tool" loop --params model.params > model.out 2> model.err || status=$?
