@@ -188,10 +188,18 @@ int agree(const std::map<std::string, std::string> &found) {
         settings.step_s = std::stod(found.at("step"));
     if (found.count("window"))
         settings.window_s = std::stod(found.at("window"));
-    if (found.count("frequency-error"))
-        settings.frequency_error = std::stod(found.at("frequency-error"));
     if (settings.band > 15)
         throw std::runtime_error("--band must be 0 to 15");
+    if (found.count("frequency-error") && found.count("preset-frequency"))
+        throw std::runtime_error("give --frequency-error or --preset-frequency, not both");
+    if (found.count("frequency-error"))
+        settings.frequency_error = std::stod(found.at("frequency-error"));
+
+    // the core's own oscillator frequency at the preset, against the band table there
+    if (found.count("preset-frequency"))
+        settings.frequency_error = std::stod(found.at("preset-frequency")) /
+                                   parameters.bands.frequency(settings.band, settings.preset_vctrl_v) - 1.0;
+    std::printf("agreement_frequency_error_ppm = %.1f\n", settings.frequency_error * 1e6);
     settings.reference_first_s = measured.front().reference_s;
 
     auto model = replay(parameters, settings, ratios);

@@ -65,9 +65,9 @@ processor time (`benchmark_cpu_s`).
 ## Agreement with the transistor loop
 
 `haifracmodel agree --params FILE --ratios FILE --measured FILE --band B --vctrl V` replays a
-transistor run of the loop bench. Optional: `--step` (5e-9 s), `--window` (2e-6 s) and
-`--frequency-error`, the fraction by which the core's oscillator at the preset runs off the band
-table. The files and the definition of `agreement_pct` are given in `model/loop_model.hpp`. The
+transistor run of the loop bench. Optional: `--step` (5e-9 s), `--window` (2e-6 s), and either
+`--preset-frequency` (Hz), the core's own oscillator frequency at the preset, or
+`--frequency-error`, the fraction by which it runs off the band table there. The files and the definition of `agreement_pct` are given in `model/loop_model.hpp`. The
 model starts at the first divided edge of the ratios file with every filter node at the preset
 VCTRL, takes each divided cycle's ratio from the file and sees the reference edges of the measured
 file. With replayed ratios, a model whose own modulator would start one divided cycle late agrees
