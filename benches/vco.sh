@@ -14,8 +14,9 @@ vco_table bands.txt points.txt
 cat measure.log
 
 # ngspice's own accounting, and the processor time of the whole bench
-awk -F'= *' '/^Transient analysis time/ {sum += $2; n++} END {if (n == 2) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' \
-    vco_fast.log vco_table.log || { echo "error: no transient time in the logs" >&2; exit 1; }
+awk -F'= *' '/^Transient analysis time/ {sum += $2; n++} END {if (n == 4) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' \
+    vco_table_0_fast.log vco_table_0.log vco_table_8_fast.log vco_table_8.log \
+    || { echo "error: no transient time in the logs" >&2; exit 1; }
 # times runs in this shell, since a pipe would give it a subshell with no children of its own
 times > times.log
 awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");

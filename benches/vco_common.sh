@@ -97,47 +97,58 @@ vco_deck() {
 # SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf) and needs build/bin/vcoperiods.
 vco_table() {
     local outfile=${1:?vco_table needs an output file} points=${2:-} vdd=${SIGNOFF_VDD:?}
-    local half band order vctrl start=0 stop settle from fast_mhz step_ps index
+    local half first last band order vctrl start stop settle from fast_mhz step_ps index run
     local tool=$vco_root/build/bin/vcoperiods
     [ -x "$tool" ] || { vco_fail "$tool is missing; run make first"; return 1; }
     half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
+    : > vco_points.txt
 
-    # fastest point first, to set the time step at 50 a cycle
-    echo "0 1.30 0" > vco_fast.plan
-    vco_deck vco_fast 80 10 vco_fast.plan \
-        "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=21 td=50n"
-    ngspice -b vco_fast.sp > vco_fast.log 2>&1 || { vco_fail "ngspice exited non-zero" vco_fast.log; return 1; }
-    vco_check_log vco_fast.log || return 1
-    fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 20e-6 / $3}' vco_fast.log | tail -n 1)
-    [ -n "$fast_mhz" ] || { vco_fail "band 0 did not run at 1.30 V" vco_fast.log; return 1; }
-    # 2 % below the bound, since the bias is still settling in that short run (it read within
-    # 0.05 % of the table at tt and ff_cold)
-    step_ps=$(awk -v f="$fast_mhz" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * 1.02)) / 10}')
+    # Two runs, bands 0 to 7 and 8 to 15, each with its own time step. The first band of a run
+    # switches in a subset of the bank capacitors of every other band of it (codes 8 to 15 all hold
+    # bit 3), so its top is the run's fastest point whatever the bank's weights.
+    for first in 0 8; do
+        last=$(( first + 7 ))
+        run=vco_table_$first
 
-    # every band in one run, the control swept up and down in turn so that a band change keeps it
-    : > vco_table.plan
-    : > vco_table.schedule
-    for band in $(seq 0 15); do
-        order=()
-        for (( index = 0; index < ${#vco_vctrl_points[@]}; index++ )); do
-            if (( band % 2 == 0 )); then order+=("$index"); else order=("$index" "${order[@]}"); fi
+        # fastest point first, to set the time step at 50 a cycle
+        echo "$first 1.30 0" > "${run}_fast.plan"
+        vco_deck "${run}_fast" 80 10 "${run}_fast.plan" \
+            "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=21 td=50n"
+        ngspice -b "${run}_fast.sp" > "${run}_fast.log" 2>&1 || { vco_fail "ngspice exited non-zero" "${run}_fast.log"; return 1; }
+        vco_check_log "${run}_fast.log" || return 1
+        fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 20e-6 / $3}' "${run}_fast.log" | tail -n 1)
+        [ -n "$fast_mhz" ] || { vco_fail "band $first did not run at 1.30 V" "${run}_fast.log"; return 1; }
+        # 2 % below the bound, since the bias is still settling in that short run (it read within
+        # 0.05 % of the table at tt and ff_cold)
+        step_ps=$(awk -v f="$fast_mhz" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * 1.02)) / 10}')
+
+        # the control swept up and down in turn, so that a band change keeps it
+        : > "$run.plan"
+        : > "$run.schedule"
+        start=0
+        for band in $(seq "$first" "$last"); do
+            order=()
+            for (( index = 0; index < ${#vco_vctrl_points[@]}; index++ )); do
+                if (( band % 2 == 0 )); then order+=("$index"); else order=("$index" "${order[@]}"); fi
+            done
+            for index in "${order[@]}"; do
+                vctrl=${vco_vctrl_points[index]}
+                echo "$band $vctrl $start" >> "$run.plan"
+                if (( start == 0 )); then settle=$vco_warmup_ns; else settle=${vco_settle_points[index]}; fi
+                from=$(( start + settle ))
+                start=$(( from + vco_window_ns ))
+                echo "$band $vctrl ${from}e-9 ${start}e-9" >> "$run.schedule"
+            done
         done
-        for index in "${order[@]}"; do
-            vctrl=${vco_vctrl_points[index]}
-            echo "$band $vctrl $start" >> vco_table.plan
-            if (( start == 0 )); then settle=$vco_warmup_ns; else settle=${vco_settle_points[index]}; fi
-            from=$(( start + settle ))
-            start=$(( from + vco_window_ns ))
-            echo "$band $vctrl ${from}e-9 ${start}e-9" >> vco_table.schedule
-        done
+        stop=$start
+        vco_deck "$run" "$stop" "$step_ps" "$run.plan" "wrdata $run.txt v(ckint) i(viring)"
+        ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
+        vco_check_log "$run.log" || return 1
+
+        "$tool" "$run.txt" --schedule "$run.schedule" --vdd "$vdd" --columns ckint,iring \
+            >> vco_points.txt 2> "$run.err" || { vco_fail "no band table" "$run.err"; return 1; }
     done
-    stop=$start
-    vco_deck vco_table "$stop" "$step_ps" vco_table.plan "wrdata vco_table.txt v(ckint) i(viring)"
-    ngspice -b vco_table.sp > vco_table.log 2>&1 || { vco_fail "ngspice exited non-zero" vco_table.log; return 1; }
-    vco_check_log vco_table.log || return 1
 
-    "$tool" vco_table.txt --schedule vco_table.schedule --vdd "$vdd" --columns ckint,iring \
-        > vco_points.txt 2> vco_points.err || { vco_fail "no band table" vco_points.err; return 1; }
     sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
     if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
 }
