@@ -227,8 +227,8 @@ check_log loop.log
 
 # agreement with the model ----------------------------------------------------------------
 # The blocks are measured at the corner as the model bench does. The model starts from the
-# release edge with the core's own frequency at the preset, which is set as its offset from the
-# band table, and replays the divided cycles of the locked run.
+# release edge with the core's own frequency at the preset and replays the divided cycles of the
+# locked run.
 : > loop.params
 vco_table bands.txt || die "no band table"
 echo "band_table = bands.txt" >> loop.params
@@ -236,18 +236,8 @@ blocks_pump loop.params || die "no pump parameters"
 blocks_filter loop.params || die "no filter parameters"
 awk -v from="$(next_edge_ns phase.log)" -v half="$ref_period_ns" '$1 >= (from - half / 2) * 1e-9' ratios.txt \
     > ratios_release.txt
-table_error=$(awk -v band="$band" -v v="$preset_v" -v f="$f_preset" '
-    $1 == band { x[n] = $2; y[n] = $3; n++ }
-    END {
-        for (i = 0; i + 1 < n; i++)
-            if (x[i] <= v && v <= x[i + 1]) {
-                printf "%.6e\n", f / (y[i] + (v - x[i]) * (y[i + 1] - y[i]) / (x[i + 1] - x[i])) - 1
-                exit
-            }
-    }' bands.txt)
-[ -n "$table_error" ] || die "the preset $preset_v V lies outside band $band of the band table" bands.txt
 "$root/build/bin/haifracmodel" agree --params loop.params --ratios ratios_release.txt --measured phases.txt \
-    --band "$band" --vctrl "$preset_v" --frequency-error "$table_error" > agree.log 2> agree.err \
+    --band "$band" --vctrl "$preset_v" --preset-frequency "${f_preset}e6" > agree.log 2> agree.err \
     || die "model agreement failed" agree.err
 
 echo "band = $band"
@@ -257,7 +247,6 @@ echo "kvco_mhz_v = $kvco"
 cat measure.log
 cat count.log
 cat agree.log
-echo "model_frequency_offset_ppm = $(awk -v e="$table_error" 'BEGIN {printf "%.1f", e * 1e6}')"
 # d_cosim's warnings (see doc/loop.md)
 echo "cosim_retried_steps = $(grep -c 'XSPICE time is behind vtime' loop.log || true)"
 echo "cosim_past_events = $(grep -c 'simulated event is in the past' loop.log || true)"
