@@ -174,6 +174,7 @@ private:
     void restart_during_search();
     void manual_band();
     void wider_tolerance();
+    void inside_end_band(unsigned band, double counts_inside, unsigned tolerance);
     void sequence(Word word, double seconds);
 
     unsigned nearer_band(double hz) const;
@@ -502,6 +503,56 @@ void Bench::wider_tolerance() {
     finish(one);
 }
 
+// a target between an end band and its neighbour, further than BANDTOL from both
+// It lies inside the oscillator's range, so the loop is released. It must lock, or where the
+// found band cannot reach the target within the control window, end in the lock detector's error.
+void Bench::inside_end_band(unsigned band, double counts_inside, unsigned tolerance) {
+    unsigned neighbour = band == 0 ? 1 : 14;
+    double end_hz = parameters_.bands.frequency(band, parameters_.vmid_v);
+    double neighbour_hz = parameters_.bands.frequency(neighbour, parameters_.vmid_v);
+    double target = end_hz + (band == 0 ? -1.0 : 1.0) * counts_inside * count_hz;
+    Case one(format("target %.1f MHz", target * 1e-6) + format(", %.1f counts inside band ", counts_inside) +
+             std::to_string(band) + ", BANDTOL " + std::to_string(tolerance));
+    one.figure("band " + std::to_string(band) + format(" at VMID %.1f MHz", end_hz * 1e-6) +
+               format(" (%.2f counts away)", std::fabs(target - end_hz) / count_hz) + ", band " +
+               std::to_string(neighbour) + format(" %.1f MHz", neighbour_hz * 1e-6) +
+               format(" (%.2f counts away)", std::fabs(target - neighbour_hz) / count_hz));
+
+    Word word = word_for(target);
+    Loop loop(parameters_);
+    loop.write_register(bandtol_address, tolerance);
+    one.expect(loop.read_register(bandtol_address) == tolerance, "BANDTOL " + std::to_string(tolerance));
+    begin(loop, word, enable | modulator);
+    Watch seen;
+    seen.from = loop.now();
+    watch(loop, seen, 20e-6, [](const Status &flags) { return flags.done; });
+    double release = seen.done_at + reference_period;
+
+    // the error flag follows done by a cycle
+    loop.run_for(2 * reference_period);
+    Status at_done = status(loop);
+    one.expect(at_done.done && !at_done.error, "calibration done without calibration error");
+    one.expect(at_done.band == band, "search ends at band " + std::to_string(band));
+
+    unsigned found = at_done.band;
+    bool reachable = target >= parameters_.bands.frequency(found, vctrl_low) &&
+                     target <= parameters_.bands.frequency(found, vctrl_high);
+    one.figure("found band " + std::to_string(found) + (reachable ? ", target within" : ", target beyond") +
+               " its range at 0.45 to 1.30 V");
+    watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
+    one.expect(!loop.phase_samples().empty(), "loop released (phase detector on)");
+    if (reachable) {
+        judge_lock(one, loop, word, seen, release);
+    } else {
+        one.expect(seen.lock_at < 0.0, "never lock");
+        one.expect(seen.error_at > release && seen.error_at - release <= 20e-6,
+                   "calibration error from the lock detector within 20 us of release");
+        if (seen.error_at >= 0.0)
+            one.figure(format("calibration error %.2f us after release", (seen.error_at - release) * 1e6));
+    }
+    finish(one);
+}
+
 // divided ratios from the oscillator's cycle count at every divided edge, against the C++ modulator
 void Bench::sequence(Word word, double seconds) {
     Case one("modulator sequence, N " + std::to_string(word.nint) + ", X " + std::to_string(word.frac) +
@@ -592,6 +643,10 @@ void Bench::run() {
     end_band(0, 2.0);
     end_band(0, 4.5);
     wider_tolerance();
+    // The step from band 14 to 15 is under 4 counts, so BANDTOL 0 keeps a target 1 count inside
+    // band 15 further than BANDTOL from both counts, each read to within one count.
+    inside_end_band(0, 2.5, 1);
+    inside_end_band(15, 1.0, 0);
     manual_band();
 
     release_phases();

@@ -189,14 +189,18 @@ module haifrac_band (
             endcase
 
     // choice and end-band check
-    logic take_refused;
+    // The error is taken only on the far side of an end band (band 0 still below the target, band
+    // 15 still above it). A target between an end band and its neighbour is inside the range and
+    // is released like any other, and the lock detector judges it.
+    logic take_refused, beyond_range;
     logic [COUNT_BITS-1:0] chosen_count;
 
     always_comb begin
         take_refused = refused_any && (!kept_any || distance(refused_count) < distance(kept_count));
         found = take_refused ? code + 4'd1 : code;
         chosen_count = take_refused ? refused_count : kept_count;
-        error = (found == 4'd0 || found == 4'd15) && distance(chosen_count) > {COUNT_BITS'(tolerance), 2'd0};
+        beyond_range = (found == 4'd0 && !reaches(chosen_count)) || (found == 4'd15 && reaches(chosen_count));
+        error = beyond_range && distance(chosen_count) > {COUNT_BITS'(tolerance), 2'd0};
     end
 
     assign done = state == FINISH;
