@@ -112,11 +112,11 @@ vco_table() {
 
         # fastest point first, to set the time step at 50 a cycle
         echo "$first 1.30 0" > "${run}_fast.plan"
-        vco_deck "${run}_fast" 80 10 "${run}_fast.plan" \
-            "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=21 td=50n"
+        vco_deck "${run}_fast" 90 10 "${run}_fast.plan" \
+            "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=13 td=50n"
         ngspice -b "${run}_fast.sp" > "${run}_fast.log" 2>&1 || { vco_fail "ngspice exited non-zero" "${run}_fast.log"; return 1; }
         vco_check_log "${run}_fast.log" || return 1
-        fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 20e-6 / $3}' "${run}_fast.log" | tail -n 1)
+        fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 12e-6 / $3}' "${run}_fast.log" | tail -n 1)
         [ -n "$fast_mhz" ] || { vco_fail "band $first did not run at 1.30 V" "${run}_fast.log"; return 1; }
         # 2 % below the bound, since the bias is still settling in that short run (it read within
         # 0.05 % of the table at tt and ff_cold)
