@@ -174,7 +174,7 @@ private:
     void restart_during_search();
     void manual_band();
     void wider_tolerance();
-    void inside_end_band(unsigned band, double counts_inside, unsigned tolerance);
+    void inside_end_band(unsigned band, double counts_inside, unsigned tolerance, double end_scale = 1.0);
     void sequence(Word word, double seconds);
 
     unsigned nearer_band(double hz) const;
@@ -506,20 +506,25 @@ void Bench::wider_tolerance() {
 // a target between an end band and its neighbour, further than BANDTOL from both
 // It lies inside the oscillator's range, so the loop is released. It must lock, or where the
 // found band cannot reach the target within the control window, end in the lock detector's error.
-void Bench::inside_end_band(unsigned band, double counts_inside, unsigned tolerance) {
+// An end_scale other than 1 moves the end band's whole curve, to open a step wider than the pull.
+void Bench::inside_end_band(unsigned band, double counts_inside, unsigned tolerance, double end_scale) {
+    Parameters parameters = parameters_;
+    for (auto &hz : parameters.bands.freq_hz[band])
+        hz *= end_scale;
     unsigned neighbour = band == 0 ? 1 : 14;
-    double end_hz = parameters_.bands.frequency(band, parameters_.vmid_v);
-    double neighbour_hz = parameters_.bands.frequency(neighbour, parameters_.vmid_v);
+    double end_hz = parameters.bands.frequency(band, parameters.vmid_v);
+    double neighbour_hz = parameters.bands.frequency(neighbour, parameters.vmid_v);
     double target = end_hz + (band == 0 ? -1.0 : 1.0) * counts_inside * count_hz;
+    std::string moved = end_scale == 1.0 ? "" : ", band " + std::to_string(band) + format(" moved %+.0f %%", (end_scale - 1.0) * 100.0);
     Case one(format("target %.1f MHz", target * 1e-6) + format(", %.1f counts inside band ", counts_inside) +
-             std::to_string(band) + ", BANDTOL " + std::to_string(tolerance));
+             std::to_string(band) + ", BANDTOL " + std::to_string(tolerance) + moved);
     one.figure("band " + std::to_string(band) + format(" at VMID %.1f MHz", end_hz * 1e-6) +
                format(" (%.2f counts away)", std::fabs(target - end_hz) / count_hz) + ", band " +
                std::to_string(neighbour) + format(" %.1f MHz", neighbour_hz * 1e-6) +
                format(" (%.2f counts away)", std::fabs(target - neighbour_hz) / count_hz));
 
     Word word = word_for(target);
-    Loop loop(parameters_);
+    Loop loop(parameters);
     loop.write_register(bandtol_address, tolerance);
     one.expect(loop.read_register(bandtol_address) == tolerance, "BANDTOL " + std::to_string(tolerance));
     begin(loop, word, enable | modulator);
@@ -535,8 +540,8 @@ void Bench::inside_end_band(unsigned band, double counts_inside, unsigned tolera
     one.expect(at_done.band == band, "search ends at band " + std::to_string(band));
 
     unsigned found = at_done.band;
-    bool reachable = target >= parameters_.bands.frequency(found, vctrl_low) &&
-                     target <= parameters_.bands.frequency(found, vctrl_high);
+    bool reachable = target >= parameters.bands.frequency(found, vctrl_low) &&
+                     target <= parameters.bands.frequency(found, vctrl_high);
     one.figure("found band " + std::to_string(found) + (reachable ? ", target within" : ", target beyond") +
                " its range at 0.45 to 1.30 V");
     watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
@@ -545,8 +550,10 @@ void Bench::inside_end_band(unsigned band, double counts_inside, unsigned tolera
         judge_lock(one, loop, word, seen, release);
     } else {
         one.expect(seen.lock_at < 0.0, "never lock");
-        one.expect(seen.error_at > release && seen.error_at - release <= 20e-6,
-                   "calibration error from the lock detector within 20 us of release");
+        // the difference of 2 counts only after the second clearing, and 19 us keeps clear of the time-out
+        double after_release = seen.error_at - release;
+        one.expect(seen.error_at >= 0.0 && after_release > 2e-6 && after_release < 19e-6,
+                   "calibration error from a difference of 2, 2 to 19 us after release");
         if (seen.error_at >= 0.0)
             one.figure(format("calibration error %.2f us after release", (seen.error_at - release) * 1e6));
     }
@@ -647,6 +654,8 @@ void Bench::run() {
     // band 15 further than BANDTOL from both counts, each read to within one count.
     inside_end_band(0, 2.5, 1);
     inside_end_band(15, 1.0, 0);
+    inside_end_band(0, 19.0, 3, 1.2);
+    inside_end_band(15, 8.0, 3, 0.85);
     manual_band();
 
     release_phases();
