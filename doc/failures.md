@@ -224,3 +224,13 @@ which they were met.
   lock, which a bring-up waiting for lock would take as the new one (the retune case failed on a
   copy without the fix). Fix: the start is decoded from its own write and the lock output is gated
   by the release, so lock is low from the start's own cycle.
+- **End-band error on the near side.** The search raised the calibration error whenever it ended
+  at band 0 or 15 more than BANDTOL counts from the target, on either side of that band. A target
+  between bands 0 and 1 (or 14 and 15) was refused, while the same gap between two inner bands was
+  released. In the logic bench (model, made-up band table) a target of 1084.4 MHz, 2.5 counts
+  inside band 0 with BANDTOL 1, and one of 605.7 MHz, 1.0 count inside band 15 with BANDTOL 0,
+  ended in the error with the loop never released. Fix: the error is taken only beyond the end
+  band, at band 0 when its count is below the target and at band 15 when its count is above it.
+  Both targets now lock (VCTRL 0.77 V and 0.93 V). A target between an end band and its neighbour
+  that neither can reach is left to the lock detector, which raised the error 3.2 and 4.5 us after
+  release with the end steps widened to 20 % and 15 %.
