@@ -515,7 +515,9 @@ void Bench::inside_end_band(unsigned band, double counts_inside, unsigned tolera
     double end_hz = parameters.bands.frequency(band, parameters.vmid_v);
     double neighbour_hz = parameters.bands.frequency(neighbour, parameters.vmid_v);
     double target = end_hz + (band == 0 ? -1.0 : 1.0) * counts_inside * count_hz;
-    std::string moved = end_scale == 1.0 ? "" : ", band " + std::to_string(band) + format(" moved %+.0f %%", (end_scale - 1.0) * 100.0);
+    std::string moved;
+    if (end_scale != 1.0)
+        moved = ", band " + std::to_string(band) + format(" moved %+.0f %%", (end_scale - 1.0) * 100.0);
     Case one(format("target %.1f MHz", target * 1e-6) + format(", %.1f counts inside band ", counts_inside) +
              std::to_string(band) + ", BANDTOL " + std::to_string(tolerance) + moved);
     one.figure("band " + std::to_string(band) + format(" at VMID %.1f MHz", end_hz * 1e-6) +
@@ -550,7 +552,8 @@ void Bench::inside_end_band(unsigned band, double counts_inside, unsigned tolera
         judge_lock(one, loop, word, seen, release);
     } else {
         one.expect(seen.lock_at < 0.0, "never lock");
-        // the difference of 2 counts only after the second clearing, and 19 us keeps clear of the time-out
+        // A difference of 2 is judged only after the second clearing, and 19 us keeps clear of the
+        // 20 us time-out.
         double after_release = seen.error_at - release;
         one.expect(seen.error_at >= 0.0 && after_release > 2e-6 && after_release < 19e-6,
                    "calibration error from a difference of 2, 2 to 19 us after release");
@@ -654,6 +657,8 @@ void Bench::run() {
     // band 15 further than BANDTOL from both counts, each read to within one count.
     inside_end_band(0, 2.5, 1);
     inside_end_band(15, 1.0, 0);
+
+    // end steps wider than the pull
     inside_end_band(0, 19.0, 3, 1.2);
     inside_end_band(15, 8.0, 3, 0.85);
     manual_band();

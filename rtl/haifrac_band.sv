@@ -189,9 +189,9 @@ module haifrac_band (
             endcase
 
     // choice and end-band check
-    // The error is taken only on the far side of an end band (band 0 still below the target, band
-    // 15 still above it). A target between an end band and its neighbour is inside the range and
-    // is released like any other, and the lock detector judges it.
+    // The error is taken only on the far side of an end band, where band 0 still counts below the
+    // target or band 15 above it. A target between an end band and its neighbour is inside the
+    // range, so it is released like any other and left to the lock detector.
     logic take_refused, beyond_range;
     logic [COUNT_BITS-1:0] chosen_count;
 
