@@ -12,9 +12,9 @@ kit_cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 program=$root/build/benches/vl/divider_seq.so
 countcheck=$root/build/bin/countcheck
 
-# The ring bench's deck, rerun with band 0 at 0.875 V at ff_cold (ideal 1.40 V VREG and 20 uA IB),
-# gave 1237.7 MHz, the fastest clock that the band search can meet.
-search_mhz=1250
+# The vco bench gives 1366.5 MHz for band 0 at 0.875 V at ff_cold with the real bias and
+# regulator, the fastest clock that the band search can meet; 1400 MHz keeps some room above it.
+search_mhz=1400
 count_mhz=960
 
 # The ratio program runs 80 divided cycles (1285 CKINT cycles) from the second CKDIV edge after
