@@ -110,6 +110,14 @@ XM41 VMID MIDN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=27 nf=1 ad=7.83 as=7.83 pd=
 XM42 TAIL3 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM43 VMID ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* follower compensation. Once the filter is released, VMID carries only the off preset switches,
+* and without a capacitor of its own the follower oscillated at 100 to 150 MHz.
+* 5 pF, unloaded crossover at 17 to 26 MHz, below the mirror poles
+XC3 VMID MIDZERO sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* about 500 ohm, a zero near 60 MHz for 70 to 78 deg of margin, and well under 1/gm so that the
+* loop gain stays below one past the mirror poles
+XR14 MIDZERO VSS VSS sky130_fd_pr__res_high_po w=1.41 l=1
+
 * wire
 C1 VBN VSS 2f
 C2 VGV VSS 5f

@@ -14,8 +14,13 @@ xncp ibcpd ibcpd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.5
 vring ibring ibringd 0
 xnring ibringd ibringd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* filter capacitance on vmid, 2 mA on vreg
-xcmid vmid 0 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+* loop filter on vmid, in preset for the operating point and released at 1 us, 2 mA on vreg
+xlpf 0 vcp vctrl preset vmid lpf
+vpre presets 0 {vdd}
+vrelease presets presetr pwl(0 0 1u 0 1.0002u {vdd})
+rpre presetr preset 1k
+* dc path for the released filter
+rcp vcp 0 1e12
 rload vreg 0 700
 izm 0 vmid dc 0 ac 0
 
@@ -62,9 +67,28 @@ alter @izm[acmag] = 1
 ac dec 10 10k 10meg
 meas ac vmid_rout_ohm find vm(vmid) at=100k
 
+* output impedance with the filter released, worst up to 5 MHz
+alter vpre = 0
+ac dec 20 10k 5meg
+meas ac rout_peak max vm(vmid) > /dev/null
+echo "vmid_rout_5meg_ohm = $&rout_peak"
+alter vpre = $vdd_s
+
 dc vdd2 1.0 $vdd_s 0.002
 meas dc dropout_vdd_v find v(vdd2) when v(vreg2) = $vreg4_s cross=last
 let dropout_4ma_mv = (dropout_vdd_v - $vreg4_s) * 1000
 echo "dropout_4ma_mv = $&dropout_4ma_mv"
+
+* vmid after the release, with only the off preset switches on it
+tran 0.1n 3u 0 0.1n
+meas tran vmid_max max v(vmid) from=1.5u to=3u > /dev/null
+meas tran vmid_min min v(vmid) from=1.5u to=3u > /dev/null
+let vmid_ripple_mv = (vmid_max - vmid_min) * 1000
+echo "vmid_ripple_mv = $&vmid_ripple_mv"
+meas tran vmid_settled avg v(vmid) from=2.5u to=3u > /dev/null
+let vmid_error = abs(v(vmid) - vmid_settled)
+meas tran vmid_step max vmid_error from=1u to=1.5u > /dev/null
+let vmid_release_step_mv = vmid_step * 1000
+echo "vmid_release_step_mv = $&vmid_release_step_mv"
 .endc
 .end

@@ -36,10 +36,16 @@ which they were met.
   find a valid modelname". Fix: the pass device split into 600 um instances.
 - **Bench reading a lost vector.** `$&vector` from the operating point was gone after the AC run.
   Fix: values kept in string variables. The sign of the bias power was also corrected.
-- **VMID oscillating without its load.** With only the pump and ring sinks on the bias, VMID
-  swings from 0.42 to 1.28 V at tt (run of bias and ldo alone, 3 us). With the filter in preset on
-  it, it holds 0.8756 V. In the core, VMID carries only the off preset switches after release.
-  Not fixed: the model bench measures VMID with the filter in preset, and the bias block is open.
+- **VMID oscillating without its load.** Once the filter leaves preset, VMID carries only the off
+  preset switches, and the follower oscillated at 102 to 146 MHz with 0.75 to 1.09 V peak to peak
+  (0.32 to 1.41 V at worst), its mean falling to 0.79 to 0.82 V. This was run with the bias, the
+  regulator and the released filter at tt, ss_hot and ff_cold, each at -40, 27 and 125 C
+  (schematic). The benches passed because each kept 56 to 60 pF on VMID. The symmetric OTA relied
+  on that load for its dominant pole, and without it the loop crossed at 220 to 300 MHz, beyond
+  the poles of its current mirrors, with -40 to -44 deg of phase margin. Fix: 5 pF in series with
+  about 500 ohm from VMID to ground, which gives 70 to 78 deg and 28 dB of gain margin unloaded at
+  every corner and temperature. The regulator bench now releases the filter and holds VMID within
+  5 mV peak to peak.
 - **Bandgap fold at low supply.** The core start-up released on VBG through an NMOS threshold.
   DC sweeps of VDD up and down gave two states from 1.225 to 1.295 V at ff_cold (the low one at
   VBG of 0.42 to 0.58 V) and from 1.075 to 1.10 V at tt, and ngspice's gmin and source stepping
