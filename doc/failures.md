@@ -221,11 +221,12 @@ which they were met.
 - **Loop at ff_cold.** The first cut had no loop figure at ff_cold, because the ring sweep's
   operating point did not converge there (see the oscillator sweep above). The cause was the
   bandgap start-up, which released on VBG and left a second state with the core near
-  VBG = 0.55 V. Fix: the bias start-up releases on a copy of the core current. With it the sweep, the pre-run and the locked run reached their operating points
-  by gmin or source stepping at the first attempt, and the loop locked in band 12 at 0.9331 V
-  with 1.72 UI of phase error, -3.5 ppm on CKDIV, 14.9 ppm on CKOUT, a 0.049 UI residual and no
-  miscounted cycle (`signoff sim signoff/haifrac.toml loop --corner ff_cold`, schematic). Its
-  projection is 37 minutes, past the 30 of one run.
+  VBG = 0.55 V. Fix: the bias start-up releases on a copy of the core current. With it the
+  sweep, the pre-run and the locked run reached their operating points by gmin or source
+  stepping at the first attempt, and the loop locked in band 12 at 0.9331 V with 1.72 UI of
+  phase error, -3.5 ppm on CKDIV, 14.9 ppm on CKOUT, a 0.049 UI residual and no miscounted
+  cycle (`signoff sim signoff/haifrac.toml loop --corner ff_cold`, schematic). Its projection
+  is 37 minutes, past the 30 of one run.
 
 ## Logic
 
