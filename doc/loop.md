@@ -22,7 +22,8 @@ d_cosim. The lock word is 819.2 MHz (N = 16, X = 402652).
    the pre-run, so the edge falls at the same time. The phase detector is enabled 3 ns
    before it, and the reference rises 5 ns after it and every 20 ns from then on, so the loop is
    released with a 5 ns reference step and the first edge that the phase detector sees is
-   CKDIV's.
+   CKDIV's. The run writes REF, CKDIV, the supply current, CKINT (`xcore.ckint`), CKOUT and
+   P4..P0 at the divider's pins to `loop.txt`.
 
 The release and the step coincide because the R1-C1 zero gives the step response a tail with a
 time constant of about 1.2 us. With the step applied 1.3 us after release, that tail alone moved
@@ -52,9 +53,14 @@ The time step is at most 24 ps, at least 50 steps a cycle of the output.
 | phase_error_ui | largest PFD phase error over the final 100 reference cycles, in periods of 819.2 MHz |
 | phase_mean_ui | its mean |
 | freq_error_ppm | frequency error of the divided clock from the least-squares slope of the phase error, positive when fast |
+| output_error_ppm | CKOUT frequency against N.f times the reference over the same cycles, positive when fast |
+| phase_residual_ui | phase error less the modulator's own phase, largest deviation from its mean over the same cycles |
 | power_mw | mean supply power over the same cycles, logic buffers included |
 | ref_edges, divr_edges | edges in the window; a slipped cycle shows as a differing count |
-| cosim_early_edges | input edges that reached the RTL before ngspice rejected the analog step in which they fell |
+| count_errors, counted_cycles | divided cycles from the modulator's start whose CKINT edges differ from the commanded P, and the cycles counted |
+| p_settle_ns | latest settling of P after its CKDIV edge, from the count tool |
+| cosim_retried_steps | analog steps that ngspice rejected after d_cosim had taken an input edge ("XSPICE time is behind vtime") |
+| cosim_past_events, cosim_impossible_delays, cosim_past_outputs | d_cosim's other warnings: "simulated event is in the past", "output scheduled with impossible delay", "client simulator requested output in the past" |
 | tran_points, tran_cpu_s | ngspice's own count of time points and transient analysis time of the locked run |
 | projection_min | the first 100 ns of the pre-run scaled to 5 us |
 
@@ -62,15 +68,85 @@ The phase error is measured from the REF pin of the core (after 50 ohm) to CKDIV
 by `build/bin/loopmeasure`. The modulator's own excursion is within about 2 UI for this word, so
 the lock rows leave about 0.5 UI for settling and static offset.
 
+The output error is a least-squares fit of consecutive CKOUT rising edges against their count,
+between the first and last reference edge of the window, against N.f = 16 + 402652/1048573 times
+the reference. A missing or extra output pulse therefore moves it by about 900 ppm, and a divider
+that counts 17 for 16 moves it by about 6 %. Note that the divided clock's own frequency
+(freq_error_ppm) cannot see a miscount, because the loop holds CKDIV on the reference whatever
+the divider does.
+
+The count errors come from `build/bin/countcheck`, which takes the word on P halfway through
+each divided cycle as the ratio of that cycle. The residual uses the same convention. The
+modulator loads a word on the CKDIV edge that starts the cycle, and the tt run confirms the
+alignment: every one of its 248 cycles holds its own word's count of CKINT edges, while 199 of
+them differ from the word of the cycle before.
+
+For the residual, the word of every divided cycle between the window's first CKDIV edge and
+each later one is summed, and k times N.f is taken off at the k-th reference edge. That sum is
+the modulator's phase in oscillator periods, which the loop cannot follow, and the phase error
+less that sum is the loop's own error plus a constant. A slipped cycle shows in it as a jump of
+about 16 UI. Its limit (row lock_residual, 0.15 UI) is four times the 0.038 UI that the settled
+loop gave at tt, and half of a single cycle 0.3 UI off, which reads 0.297 UI. The same tt run
+read 0.24 UI over the 100 cycles from 0.6 us after release and 0.10 UI from 1.8 us, as the R1-C1
+tail decayed, so a loop that has not settled within the run fails the row.
+
+## Agreement with the model
+
+After the locked run the bench measures the blocks at the corner as the model bench does: the band
+table (`vco_table` of `benches/vco_common.sh`) and the pump, phase detector and filter
+(`blocks_pump` and `blocks_filter` of `benches/blocks_common.sh`), into `loop.params`. The
+measurement tools write two files from the locked run:
+
+| File | One line a | Columns |
+|---|---|---|
+| `ratios.txt` | divided cycle | its first CKDIV edge (s), its ratio |
+| `phases.txt` | reference edge | its time (s), the nearest CKDIV edge less that time (s) |
+
+`ratios_release.txt` holds the lines of `ratios.txt` from the release edge on.
+`haifracmodel agree` starts the model at that edge with the filter at the preset, the chosen band
+and the core's own frequency at the preset (`--preset-frequency`, from the pre-run), replays
+those ratios against the same reference edges, and prints agreement_pct, the largest difference
+of the two phase errors over the 2 us after the step as a share of the 5 ns step. Ratios shifted
+by one cycle against their edges read 90 % on the tt run's files, against 8.1 % as recorded.
+
+## Results
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, preset_vctrl_v | 5, 0.8380 V | 1, 1.1448 V | 12, 0.9331 V |
+| preset_error_ppm | -162.9 | 474.6 | -643.4 |
+| kvco_mhz_v | 103.6 | 97.2 | 103.8 |
+| phase_error_ui | 1.694 | 1.687 | 1.718 |
+| freq_error_ppm | -3.9 | -60.8 | -3.5 |
+| output_error_ppm | 14.6 | -42.5 | 14.9 |
+| phase_residual_ui | 0.038 | 0.047 | 0.049 |
+| count_errors | 0 of 248 cycles | 0 of 248 cycles | 0 of 248 cycles |
+| power_mw | 3.00 | 2.62 | 3.58 |
+| agreement_pct | 8.1 | 10.3 | 5.6 |
+| cosim_retried_steps, other d_cosim warnings | 3, none | 0, none | 0, none |
+| tran_points, tran_cpu_s | 460281, 1477 | 391480, 1300 | 499966, 1835 |
+| projection_min | 23.7 | 19.5 | 37.2 |
+
+Every run is `signoff sim signoff/haifrac.toml loop --corner CORNER` on the schematic, one
+corner at a time. The bias start-up differs between them: the tt run had the first cut's, which
+releases on VBG, and ss_hot and ff_cold had the release on a copy of the core current (at 0.35
+and 0.4 of the beta current). The tt run predates the bench's call of the output, residual and
+count tools, and both tt and ss_hot predate the agreement. For those, the figures were taken
+afterwards from the run's own files with the same tools, and the blocks for the agreement were
+measured on the run's own netlists at its corner. The ff_cold figures are the bench's own.
+
 ## Operating point
 
 Every deck starts from a DC operating point. Where ngspice's gmin and source stepping both fail,
 it falls back to a transient operating point, which took over ten minutes on these decks and can
 leave the bias unsettled. The decks cut that fallback to 2 ns (`optran`), and a run that needed it
-fails with a message that names the deck. This is the case at ff_cold for the oscillator sweep,
-whose operating point does not converge with or without a kick on a ring node, with nodesets on
-the ring and the references, or with a shunt resistance on every node. A correction of the preset
-by a second pre-run was dropped because that run's operating point did not converge at tt.
+fails with a message that names the deck. With the first cut's bias start-up this was the case at
+ff_cold, where the bandgap had a second state. Since the start-up releases on the core current,
+every deck of the bench reaches its operating point at the three corners. A correction of the
+preset by a second pre-run was dropped because that run's operating point did not converge at tt.
+
+The ff_cold run's projection (37 minutes) passes the 30 minutes of one run, so that corner is the
+one for the split run of the plan, which is not built.
 
 ## Co-simulation
 
@@ -78,9 +154,10 @@ The modulator runs as a Verilated model (`ngspice vlnggen`), with one input vect
 {start, CKDIV} and one output vector P. d_cosim cannot go back in time. When ngspice rejects an
 analog step after an input edge has already reached the model, the edge stays applied at the
 rejected time, up to one time step (24 ps) early, and ngspice prints "XSPICE time is behind
-vtime". The modulator only changes P on that edge, and the divider reads P several nanoseconds
-later, so the loop's figures do not move. The count is printed as `cosim_early_edges`. Icarus's
-shim stops such a run with a time-reversal error, which is why the transistor loop uses Verilator.
+vtime" for each retried step. The modulator only changes P on that edge, and the divider reads P
+several nanoseconds later, so the loop's figures do not move. The count is printed as
+`cosim_retried_steps`, and d_cosim's other warnings each have a count of their own. Icarus's shim stops such a run with a
+time-reversal error, which is why the transistor loop uses Verilator.
 
 Any event-driven element in a deck roughly doubles ngspice's time points on this circuit (more
 rejected steps), which was measured by removing the modulator and its bridges: 1834 against 3545
