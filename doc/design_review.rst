@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification, the locked
 limits and the plan. They worked concrete cases by reading and arithmetic and reported twelve
-faults. The plan was corrected for each one, and no limit was eased. The table gives each failing
-case, its severity, the fix, and the test or run that covers it. A test marked pending is not built
-yet and stands in ``signoff/pending`` with the part that will carry it.
+faults. The plan was corrected for each one, and no limit was eased. The first transistor loop was
+then reviewed with short runs on copies (findings 13 to 23), the amended plan was read again
+(findings 24 to 28), and a second reading of the plan gave five more cases. Faults found while the
+logic, the model and the benches were built are listed last. Each table gives the failing case,
+its severity, the fix, and the test or run that covers it. A test marked pending is not built yet,
+or its row is not met, and stands in ``signoff/pending`` with its reason and figure.
 
 Rows named in the last column are rows of ``signoff/haifrac.toml`` or of the locked limits, judged
 by ``signoff run``.
@@ -35,8 +38,12 @@ by ``signoff run``.
      - blocking
      - Kvco/N held to 5.6 to 7.0 MHz/V, Icp R1 within 5 %, filter R1 = 21 kohm, C1 = 56 pF,
        C2 = 0.8 pF, R3 = 10 kohm, C3 = 0.4 pF, at most 0.15 pF on VCTRL.
-     - Pending: model rows ``loop_bandwidth`` and ``phase_margin`` with the vco bench's extreme
-       Kvco/N. Icp R1 is held by ``bias_icp_r1`` now.
+     - Model bench rows ``loop_bandwidth`` and ``phase_margin`` at every corner, with the pump,
+       reset delay, filter and band table measured at the corner. Met at tt (0.975 to 1.026 MHz,
+       66.5 to 66.9 deg). At ss_hot and ff_cold a target at one end of the range does not
+       calibrate because the ring misses its range there, so both rows are pending. The vco bench
+       prints Kvco/N of 5.43 to 6.60 MHz/V over the corners. Icp R1 is held by
+       ``bias_icp_r1``.
    * - 3
      - Pump, filter and ring shared one net, so R3-C3 could not sit between pump and ring. The
        crossover moved to 1.79 MHz, or the third pole was lost.
@@ -51,15 +58,19 @@ by ``signoff run``.
      - blocking if used
      - No offset. The pump is linear through zero phase.
      - ``loop`` bench, rows ``lock_phase`` (every corner) and ``lock_phase_tt``. The model's
-       fractional spur with pump mismatch and refspur at the extreme corners are pending.
+       ``frac_spur`` takes the pump mismatch measured at the corner (1.8 to 2.1 %). Mismatch
+       samples and refspur at the extreme corners are pending.
    * - 5
      - Band search ran before the word was captured, resolved only 1.56 %, and refused 640 MHz
        at ff_cold.
      - blocking
      - Divider held at 16 during the search, CKQ = CKINT/8 counted over 64 cycles, the nearer of
        the last two bands kept, a fifth count for band 0, and the word captured at release.
-     - Pending: logic bench and model cases at 640.0 MHz, 649.99995 MHz, a mid-band target and
-       a retune, with the band tables of ss_hot and ff_cold.
+     - Logic bench (model, made-up band tables of nominal, slow and fast gain): 640.0, 649.99995
+       and 812.037 MHz (midway between two bands) lock within 100 ppm with VCTRL at 0.52 to
+       1.07 V, and a retune from 819.2 to 900 MHz locks with no false flag. The band tables of
+       ss_hot and ff_cold from the vco bench are used by the model bench, not by the logic
+       bench.
    * - 6
      - The pump pushed about 25 uA into the preset node during the search, so VCTRL moved by
        about 0.5 V within one search step.
@@ -73,16 +84,21 @@ by ``signoff run``.
      - serious
      - Running difference of divided and reference counts, lock within 1 for 128 cycles, lost
        lock at 2.
-     - Pending: logic bench with the model's oscillator 2 % off, and X = 1 and X = 524287
-       holding lock for 10,000 cycles.
+     - Logic bench (model): the oscillator 2 % fast with VCTRL held sets lost lock 2.14 us after
+       lock, and raises the calibration error 3.0 us after release when held from release.
+       X = 1 and X = 524287 hold lock for 200 us with no lost lock.
    * - 8
      - Model agreement was measured on a run that mixed the preset error, the phase step and the
        modulator start.
      - serious
      - The loop bench releases from the VCTRL of its own ring sweep, applies a 5 ns reference
        step, and the model replays the recorded division ratios from the same preset.
-     - ``loop`` bench releases from its own sweep and applies the step now. The agreement row
-       ``model_agreement`` and the tests of the agreement code are pending with the model.
+     - ``loop`` bench releases from its own sweep and applies the step, and prints
+       ``agreement_pct`` from the model replaying its ratios (row ``model_agreement``).
+       ``test_model_agreement``: the model against itself with the enable one divided cycle late
+       reads 0.00 % with the replayed ratios, and with the loop gain scaled by 1.2 reads 8.8 %,
+       where the definition (largest difference as a share of the step) gives 9.6 % for the
+       continuous loop, not the 20 % that the plan expected.
    * - 9
      - The transistor loop takes 53 minutes a corner at a 5 ps mean step.
      - serious
@@ -102,10 +118,256 @@ by ``signoff run``.
      - X = 0 is integer mode, a FRAC write of M - a or more is refused with a word error, and
        the period of (M - a)^3 is claimed for X = 1 to M - a - 1.
      - Known-answer tests of the C++ modulator at reduced widths and the RTL against it
-       (``make unit``). The logic-bench case that writes FRAC = M - a is pending with the
-       register block.
+       (``make unit``). Logic bench: FRAC writes of M - a and 2^20 - 1 are refused with the word
+       error and the old word kept, and X = M - a - 1 locks.
    * - 12
      - The divided clock reaches 72.2 MHz, above the 71.1 MHz in the plan.
      - minor
      - The CKDIV domain is constrained at 72.2 MHz.
      - Pending: the flow's slack rows.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop, locked at tt and ss_hot, was reviewed with short runs on copies: block benches at
+one corner, a behavioural loop with a miscounting divider, and the modulator at reduced widths.
+Findings 13 to 17 come from a reading of the plan against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A divider that counts 17 when told 16 settled the behavioural loop at 869.2 MHz while the
+       lock rows read 18.1 ppm and 1.67 UI, because they see only REF and DIVR edges. Ratios
+       9 to 12 and 21 to 23 and 960 MHz were never run.
+     - blocking
+     - Locked rows ``lock_output`` (CKOUT edges against N.f times 50 MHz) and ``lock_count``
+       (CKINT edges in every divided cycle against the recorded P), and a divider bench over
+       every ratio.
+     - Bench ``divider``: every ratio 9 to 23 at 960 MHz, 15/16 in turn and a 13 to 20 sequence
+       from a P register on CKDIV, and 16 at the band search's fastest clock, rows
+       ``divider_count`` and ``divider_search_count`` at every corner (no miscounted cycle).
+       ``test_count``: a divide-by-17 waveform commanded 16 is wrong in every cycle, one dropped
+       edge gives one error. Loop rows ``lock_count`` (0 of 248 divided cycles miscounted) and
+       ``lock_output`` (14.6, -42.5 and 14.9 ppm) met at tt, ss_hot and ff_cold.
+   * - 14
+     - ``lock_frequency`` had no lower limit, so -5000 ppm passed.
+     - serious
+     - min = -100 on ``lock_frequency`` and ``lock_frequency_tt`` in the locked limits.
+     - The rows themselves.
+   * - 15
+     - The lock word's own excursion over the final 100 cycles is 1.63 UI, and the loop read
+       1.69 UI, so the loop's own error had no limit of its own.
+     - serious
+     - The loop bench prints the phase residual after the modulator's phase, predicted from the
+       recorded P, is removed.
+     - Row ``lock_residual`` (at most 0.15 UI) at every corner: 0.038, 0.047 and 0.049 UI at tt,
+       ss_hot and ff_cold, where a single cycle 0.3 UI off reads 0.297 UI.
+       ``test_loopfigures`` finds a known residual under a modulator pattern.
+   * - 16
+     - The bandgap start-up released on VBG. DC sweeps of VDD up and down gave two states from
+       1.225 to 1.295 V at ff_cold (the low one at VBG of 0.42 to 0.58 V) and from 1.075 to
+       1.10 V at tt, and gmin and source stepping failed on the oscillator decks at ff_cold.
+     - blocking
+     - The core start-up holds VGC low until a tenth of the core current passes 0.4 of the beta
+       current, and the beta multiplier's mirror is low-threshold so that this threshold is up
+       by 1.0 V at every corner. No .ic or nodeset on the bias.
+     - Bench ``startup`` (100 us supply ramp), row ``bias_startup_ramp`` at every corner and at
+       -40, 27 and 125 C. DC sweeps of VDD up and down agree within 1 mV at every corner and
+       temperature, and the oscillator decks (vco bench, loop) reach their operating point at
+       ff_cold by gmin stepping.
+   * - 17
+     - The VREF filter gives 5 to 8 us of start-up against 2 us, and the NMOS preset switch of C1
+       reaches 23.7 kohm at ss, -40 C and 1.71 V.
+     - serious
+     - The filter bypassed while the start-up is active, and transmission-gate presets.
+     - Pending (``bias_startup``): after a 1 us ramp VREF settles in 4.3 to 7.4 us.
+   * - 18
+     - The regulator was judged at 2 mA while the ring draws about 0.44 mA, where its rejection
+       at 5 MHz is 27.5 dB at ss, -40 C.
+     - serious
+     - The regulator designed and judged at 0.3 and 0.6 mA as well.
+     - Pending (``ldo_psrr_load``). The vco bench measures the ring's own current, 0.35 to
+       0.58 mA over the corners.
+   * - 19
+     - On the schematic band 0 at 1.30 V reached 994 MHz at ss_hot and band 15 at 0.45 V
+       613 MHz at ff_cold, with no room for extraction.
+     - serious
+     - At least 5 % to spare on the schematic, and the ring re-sized from its extracted curves.
+     - Bench ``vco``, rows ``range_low`` and ``range_high``. With the real bias and regulator
+       band 15 at 0.45 V runs at 529.8, 401.5 and 700.3 MHz and band 0 at 1.30 V at 1141.4,
+       896.0 and 1438.0 MHz (tt, ss_hot, ff_cold), so ``range_low`` misses at ff_cold and
+       ``range_high`` at ss_hot. Pending until the ring is re-sized with its layout.
+   * - 20
+     - A band chosen at -40 C may not hold at 125 C, because nothing bounds the ring's drift.
+     - serious
+     - IB_RING from the bandgap with a PTAT share, at most 1.5 % of drift.
+     - Pending (``vco_temperature_hold``): band 7 at 0.875 V drifts by -10.6 % from -40 to
+       125 C at tt with the real bias, because IB_RING has no PTAT share yet.
+   * - 21
+     - With a 6 % end-band threshold and a 4.8 % pull range, a target 5.3 % beyond the slowest
+       band gave lock and no error.
+     - serious
+     - Threshold in the BANDTOL register (reset 3 counts), lock over 256 cycles, and a
+       difference of 2 before lock raises the calibration error.
+     - Logic bench (model): targets 2 counts beyond the end bands lock, 4.5 counts beyond raise
+       the error with the loop never released, and BANDTOL 5 takes -4.69 %.
+   * - 22
+     - With the divided count two REF cycles old after the synchroniser, about 40 % of release
+       phases held the difference between -1 and -2, so lock never qualified.
+     - serious
+     - The difference is cleared again 2 us after release.
+     - Logic bench (model): releases at eight divider phases all lock 7.14 us after release. A
+       copy without the second clearing failed a band-0 case.
+   * - 23
+     - The modulator tests passed with the third stage dropped from the reference, and
+       ``cosim_early_edges`` counted retried steps, not edges.
+     - moderate
+     - A test of third-order shaping, and the d_cosim figures renamed and counted apart.
+     - ``test_mash``: the triple running sum of y - X/(M - a) stays bounded over a period at
+       6 bits, and a copy of the reference without its third stage fails it. The loop bench
+       prints ``cosim_retried_steps``, ``cosim_past_events`` and ``cosim_impossible_delays``.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The passives move together at the corners, so a fixed band and VCTRL spreads 1.3 to 1.7
+       times, and the binary bank's largest step (6.1 to 7.6 %) exceeds the search's reach.
+     - blocking
+     - Even bank steps of about 5.6 %, at least 17 %/V of gain, the reach counted on VCTRL 0.55
+       to 1.20 V, and BANDTOL as a register.
+     - Row ``vco_reach_margin`` at every corner: -1.17, -10.08 and -12.90 % (tt, ss_hot,
+       ff_cold). The gain is 11 to 13 %/V and the bank is still binary. Pending until the ring
+       is re-sized with its layout.
+   * - 25
+     - A 3.1 ns pump pulse steps VCP by 0.15 V on C2 = 0.8 pF, out of the pump's window at
+       ss_hot.
+     - serious
+     - C2 large enough for 0.1 V, and matched currents for 3 ns pulses at both ends.
+     - Pending with the filter's redesign for the drawn ring.
+   * - 26
+     - A start while locked left the detector armed, so a retune set a false lost lock.
+     - serious
+     - A start clears lock, lost lock, the difference and the qualification count, and the
+       detector stays disarmed until release.
+     - Logic bench (model): the retune from 819.2 to 900 MHz, with STATUS read every REF
+       cycle, shows lock low from the start's own cycle and no lost lock or error.
+   * - 27
+     - The bring-up code refused every target outside 640 to 960 MHz, so no request could reach
+       the calibration error.
+     - serious
+     - Only words that the divider cannot take (N.f below 11 or from 27 up) are refused. A
+       target outside the range returns a warning and is calibrated.
+     - ``test_bringup_model``: 1.25 GHz returns the calibration error with the flag set, and
+       1.1 GHz locks with the warning. ``test_sw_word``: the limits 11 and 27 on both sides.
+   * - 28
+     - Kvco/N of 4.90 to 7.50 MHz/V over the corners could not be held by a 2-bit pump trim.
+     - serious
+     - A 3-bit trim in steps of at most 8 %, set from a two-point count if the ring cannot hold
+       its gain.
+     - The ICP register (3 bits, 6.25 % steps) scales the model's pump. The model bench gives
+       0.86 to 1.03 MHz wherever a target calibrates, with code 4. The transistor pump has no
+       trim port yet, and the two-point count is not built (pending with the drawn ring).
+
+Second reading of the plan
+--------------------------
+
+Five cases were found by reading the plan and the specification, without simulation. Each was
+checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - Held for the plan
+     - Result
+   * - 1
+     - The divider could miscount at ratios and frequencies that no bench ran while every row
+       passed, and the lock detector would count the same wrong CKDIV.
+     - yes
+     - Fixed as finding 13.
+   * - 2
+     - A band chosen cold keeps about 1.4 % of tuning for the ring's drift to 125 C, which
+       nothing bounds.
+     - yes
+     - Still open as finding 20. The drift measured at tt is -10.6 %.
+   * - 3
+     - A target just beyond the end band gave lock and no calibration error.
+     - yes
+     - Fixed as finding 21, with lock over 256 cycles and the error on a difference of 2.
+   * - 4
+     - A correctly locked loop could be refused lock, depending on the divider phase at
+       release.
+     - yes
+     - Fixed as finding 22.
+   * - 5
+     - A third HK stage with one carry bit overflows its 20 bits, so the period is not
+       (M - a)^3.
+     - no
+     - The RTL carries two bits in stages 2 and 3, so a sum of 2M gives a carry of 2 and no
+       wrap. ``make mash-period`` runs the 9-bit RTL from its first modulated state until the
+       state returns: 509^3 cycles for X = 1, 31, 100, 254, 507 and 508 (6 passed, 0 failed,
+       99 s). ``test_mash_rtl`` holds the 6-bit RTL bit-exact to the reference for every word
+       over two periods, carries of 2 included.
+
+Found during design
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The band search raised the end-band error at band 0 or 15 on whichever side of the end
+       band the target lay, so a target between an end band and its neighbour was refused
+       although it was in range.
+     - serious
+     - The error is taken only beyond the end band (band 0's count below the target, band 15's
+       above it, by more than BANDTOL).
+     - Logic bench (model): targets between bands 0 and 1 and between 14 and 15, further than
+       BANDTOL from both, are released and either lock or end in the lock detector's error.
+   * - 30
+     - After release VMID carries only the off preset switches, and its follower, compensated
+       only by the filter's 56 pF in preset, oscillated at 102 to 146 MHz with 0.75 to 1.09 V
+       peak to peak at every corner and temperature.
+     - serious
+     - 5 pF of MIM in series with about 500 ohm from VMID to ground, giving 70 to 78 deg of
+       phase margin unloaded.
+     - ``biasreg`` releases the filter, rows ``vmid_ripple`` (at most 5 mV) and ``vmid_rout``
+       (at most 2 kohm to 5 MHz) at -40, 27 and 125 C at every corner, and the planted fault
+       ``vmid_uncompensated``.
+   * - 31
+     - Under the kit's mismatch models VREF spreads from 1.01 to 1.37 V (about 91 mV sigma over
+       20 seeds), because the amplifier and PNP offsets are multiplied about 20 times by the
+       mid-arm taps. No row runs the bias with mismatch samples.
+     - serious
+     - Not fixed yet.
+     - Pending (``bias_vref_mismatch``).
+   * - 32
+     - The transistor pump has no ICP port, so the ICP register moves only the model's pump.
+     - moderate
+     - The 3-bit trim comes with the drawn ring.
+     - Pending (``cp_icp_trim``).

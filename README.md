@@ -6,57 +6,123 @@ load. A charge-pump loop with a 1 MHz bandwidth drives a three-stage current-sta
 own regulated supply, tuned coarsely by a 4-bit switched MIM bank. The feedback divider is an
 extended-range 2/3 chain whose ratio is set every divided cycle by a Hosseini-Kennedy MASH 1-1-1,
 whose three 20-bit stages feed back a = 3 so that every constant word has a period of exactly
-(M - a)^3 = 1048573^3 without dither.
+(M - a)^3 = 1048573^3 without dither. Control logic in SystemVerilog starts the blocks, searches
+the band, releases the loop and watches lock, and C bring-up code sets a frequency through its
+registers.
 
 ```
  REF (50 ohm) --> pfd --UP/DN--> cp --VCP--> lpf --VCTRL--> ring --CKR--> lshift --CKBUF--> outbuf --> CKOUT (100 fF)
                    ^ PFDEN                   ^ PRESET,VMID   ^  ^ BAND[3:0]    |
                    | DIVR = CKDIV            |               |  +-- VREG <-- ldo <-- VREF --- bias (IB_*, VREF, VMID)
                    +-- divider + retimer <---------- CKINT ---------------------+
-                          ^ P[4:0]
-                          +-- haifrac_mash (rtl, clocked by CKDIV)
+                          ^ P[4:0]       | CKDIV, CKQ
+                          +-- logic: mash, sequencer, band search, lock detector, registers <-- register port
 ```
 
 ## Results
 
-Every figure below comes from schematic transistors (hand-written SPICE with junction areas and
-estimated wire loads, no layout yet) simulated in ngspice 45 with the kit's models, unless the
-source column says otherwise. Each names the run that made it.
+Figures marked schematic come from hand-written SPICE with junction areas and estimated wire
+loads (no layout yet), simulated in ngspice 45 with the kit's models. Figures marked model come
+from the event-driven loop model around the Verilated logic, with its block parameters measured on
+the schematic at the same corner. Each names the run that made it. A figure in bold misses its
+limit and stands in `signoff/pending` with its reason.
 
-| Figure | Value | Limit | Source and run |
+### Lock on transistors
+
+The whole transistor loop (379 MOSFETs, the modulator RTL in d_cosim) at 819.2 MHz, released from
+its own ring sweep with a 5 ns reference step and run for 5 us. Run: `signoff sim
+signoff/haifrac.toml loop --corner CORNER`, schematic, 2026-12-22 (doc/loop.md says which figures
+were taken from a run's own files).
+
+| Figure | tt | ss_hot | ff_cold | Limit (row) |
+|---|---|---|---|---|
+| PFD phase error, final 100 cycles | 1.694 UI | 1.687 UI | 1.718 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | -3.9 ppm | -60.8 ppm | -3.5 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| CKOUT against N.f times 50 MHz | 14.6 ppm | -42.5 ppm | 14.9 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Divided cycles miscounted | 0 of 248 | 0 of 248 | 0 of 248 | 0 (lock_count) |
+| Phase residual after the modulator's own phase | 0.038 UI | 0.047 UI | 0.049 UI | at most 0.15 UI (lock_residual) |
+| Model against transistors, phase-step response | 8.1 % | 10.3 % | 5.6 % | at most 20 % (model_agreement) |
+| Supply power, locked | 3.00 mW | 2.62 mW | 3.58 mW | at most 25 mW at tt (power) |
+| Band and preset | 5 at 0.838 V | 1 at 1.145 V | 12 at 0.933 V | 0.45 to 1.30 V |
+| Transient time of the locked run | 1477 s | 1300 s | **1835 s** (projection 37.2 min) | 30 minutes a corner (plan) |
+
+### Loop model
+
+Run: `signoff sim signoff/haifrac.toml model --corner CORNER` (model, with the pump, reset delay,
+filter and band table measured on the schematic at the corner), 2026-12-22. One figure each for
+targets of 640, 800 and 960 MHz.
+
+| Figure | tt | ss_hot | ff_cold | Limit (row) |
+|---|---|---|---|---|
+| Open-loop unity-gain frequency | 1.026 / 1.012 / 0.975 MHz | 0.958 / 0.924 MHz / **960 MHz does not calibrate** | **640 MHz does not calibrate** / 1.027 / 1.018 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | 66.5 / 66.6 / 66.9 deg | 65.4 / 65.8 deg / **none** | **none** / 66.9 / 67.0 deg | at least 55 deg (phase_margin) |
+| Lock time from the start write | 15.96 us each | 15.96 / 17.40 us / **none** | **none** / 15.96 / 15.96 us | at most 25 us (lock_time) |
+| Worst fractional spur, eight words | -47.3 dBc | **two words do not calibrate**, others -49.3 dBc | -44.5 dBc | at most -35 dBc (frac_spur) |
+| Pump up / down, reset delay | 50.25 / 49.24 uA, 284 ps | 42.01 / 41.13 uA, 372 ps | 59.86 / 58.81 uA, 228 ps | none |
+
+The ends of the range fail to calibrate at ss_hot and ff_cold because the ring misses its range
+there (next table). 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`).
+Random jitter is not estimated yet.
+
+### Oscillator
+
+Run: `signoff sim signoff/haifrac.toml vco --corner CORNER`, schematic: bias, ldo, ring, lshift
+and outbuf into 100 fF, every band at VCTRL 0.45 to 1.30 V.
+
+| Figure | tt | ss_hot | ff_cold | Limit (row) |
+|---|---|---|---|---|
+| Band 15 at 0.45 V | 529.8 MHz | 401.5 MHz | **700.3 MHz** | at most 640 MHz (range_low) |
+| Band 0 at 1.30 V | 1141.4 MHz | **896.0 MHz** | 1438.0 MHz | at least 960 MHz (range_high) |
+| Worst overlap of adjacent bands | 41.2 % | 28.1 % | 60.5 % | at least 10 % (band_overlap) |
+| Kvco/N, lowest to highest | 5.85 to 6.60 MHz/V | 5.43 to 6.42 MHz/V | 5.86 to 6.49 MHz/V | none |
+| Reach margin, worst target | **-1.17 %** | **-10.08 %** | **-12.90 %** | at least 0 (vco_reach_margin) |
+| Band 0 at VMID | 1084.4 MHz | 851.5 MHz | 1366.5 MHz | fastest search clock |
+| Ring supply current | 0.41 to 0.50 mA | 0.35 to 0.43 mA | 0.47 to 0.58 mA | none |
+
+The tuning gain is 11 to 13 %/V against the plan's 17 %/V, the bank is still binary, and a fixed
+band and VCTRL runs 1.70 times faster at ff_cold than at ss_hot. Band 7 at 0.875 V drifts by
+-10.6 % from -40 to 125 C at tt (a deck of the vco bench). The ring is re-sized with its layout.
+
+### Blocks
+
+| Figure | Value | Limit (row) | Source and run |
 |---|---|---|---|
-| PFD phase error, final 100 cycles, tt / ss_hot | 1.69 / 1.69 UI | at most 2.5 UI (lock_phase_tt, lock_phase) | schematic transistors, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
-| Frequency error, final 100 cycles, tt / ss_hot | -3.9 / -61.2 ppm | at most 100 ppm (lock_frequency_tt, lock_frequency) | schematic transistors, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
-| Supply power, locked, tt | 3.00 mW | at most 25 mW (power) | schematic transistors, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
-| Band and preset for 819.2 MHz, tt / ss_hot | band 5 at 0.838 V / band 1 at 1.152 V | 0.45 to 1.30 V | schematic transistors, the loop bench's own ring sweep, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
-| Loop bench transient time, tt / ss_hot | 1553 / 1327 s (projections from the first 100 ns: 25.3 / 21.5 min) | 30 minutes a corner (plan) | ngspice's own accounting, loop bench, `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21 |
-| Loop at ff_cold | no figure: the oscillator decks reach no operating point | lock rows | `signoff run signoff/haifrac.toml` in `.ci/run` on a clean clone, 2026-12-21; listed in `signoff/pending` |
-| VREF over corners and -40 to 125 C | 1.1940 to 1.2017 V | 1.176 to 1.224 V (bias_vref) | schematic transistors, bench biasreg at each corner and temperature, `signoff run signoff/haifrac.toml` in `.ci/run`, 2026-12-21 |
-| VMID over corners and temperature | 0.8683 to 0.8781 V | 0.8575 to 0.8925 V (bias_vmid) | schematic transistors, biasreg as above |
-| Icp times R1 over corners and temperature | 1.0529 to 1.0622 V | 0.9975 to 1.1025 V (bias_icp_r1) | schematic transistors, biasreg as above |
-| VREG at 2 mA over corners and temperature | 1.3883 to 1.4031 V | 1.372 to 1.428 V (ldo_vreg) | schematic transistors, biasreg as above |
-| Regulator rejection at 5 MHz, 2 mA | 34.1 to 55.7 dB | at least 30 dB (ldo_psrr) | schematic transistors, biasreg as above |
-| Ring, band 5 at VCTRL 0.45 / 0.875 / 1.30 V, tt | 783.0 / 823.8 / 869.0 MHz | none | schematic transistors, `signoff sim signoff/haifrac.toml ring --corner tt` with an ideal 1.40 V VREG and 20 uA IB |
-| Ring coverage over the 16 bands, tt | 524.8 to 1151.5 MHz | 640 to 960 MHz with 10 % overlap (range rows, vco bench not built) | schematic transistors, ring bench as above, every band |
-| Pump current at VCP 0.45 / 0.875 / 1.30 V, tt | up 50.67 / 50.37 / 49.65 uA, down 49.96 / 50.00 / 50.01 uA | none | schematic transistors, `signoff sim signoff/haifrac.toml pump --corner tt` |
-| PFD reset overlap, tt / ss_hot / ff_cold | 262.5 / 351.5 / 208.4 ps | 200 to 300 ps (plan) | schematic transistors, `signoff sim signoff/haifrac.toml pfd` at each corner |
-| Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic transistors, bench lpfz, `signoff run signoff/haifrac.toml` in `.ci/run`, 2026-12-21 |
-| VCTRL from VMID during preset, DIVR 5 % fast, three corners | 0.003 to 0.23 mV | at most 20 mV (preset_hold) | schematic transistors, bench presethold, `signoff run signoff/haifrac.toml` in `.ci/run`, 2026-12-21 |
-| Divider ratios for P = 8, 9, 16, 23, 31 at 960 MHz | 8, 9, 16, 23, 31 at tt, ss_hot and ff_cold | exact | schematic transistors, `signoff sim signoff/haifrac.toml divider` at each corner |
-| Modulator against its C++ reference | bit-exact over 1.5e5 cycles for 8 words | bit-exact | RTL in Verilator, `make unit` |
+| Divider, every ratio 9 to 23 at 960 MHz with 15/16 and 13 to 20 in turn | 0 of 85 to 86 cycles miscounted at tt, ss_hot and ff_cold | 0 (divider_count) | schematic, `signoff sim ... divider` at each corner |
+| Divider, 16 at 1400 MHz (above band 0 at VMID at ff_cold) | 0 of 11 to 13 cycles miscounted, CKQ = CKINT/8 | 0 (divider_search_count) | as above |
+| VREF over corners and -40 to 125 C | 1.1957 to 1.2034 V | 1.176 to 1.224 V (bias_vref) | schematic, `signoff sim ... biasreg` at each corner and temperature |
+| VMID | 0.8695 to 0.8799 V | 0.8575 to 0.8925 V (bias_vmid) | as above |
+| Icp times R1 | 1.0543 to 1.0636 V | 0.9975 to 1.1025 V (bias_icp_r1) | as above |
+| VREG at 2 mA | 1.3901 to 1.4055 V | 1.372 to 1.428 V (ldo_vreg) | as above |
+| Regulator rejection at 5 MHz, 2 mA | 33.9 to 55.9 dB | at least 30 dB (ldo_psrr) | as above |
+| VREF at the end of a 100 us supply ramp | 1.1958 to 1.2034 V | 1.176 to 1.224 V (bias_startup_ramp) | schematic, `signoff sim ... startup` at each corner and temperature |
+| VMID ripple and output impedance to 5 MHz, filter released | 0 mV, 1155 to 1513 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature |
+| Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
+| VCTRL from VMID during preset, DIVR 5 % fast | 0.009 mV at tt | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
 
-The loop figures come from the whole transistor loop (379 MOSFETs) with the modulator RTL in
-d_cosim; `doc/loop.md` describes the bench. The CI run of 2026-12-21 ended in `SIGNOFF OPEN` after
-1776 s. The rows of the specification that are not met or not built yet are listed, each with its
-reason, in `signoff/pending`. The design review's findings and their tests are in `doc/design_review.rst`,
-and the failures met during design in `doc/failures.md`.
+### Logic and software
+
+| Figure | Value | Limit (row) | Source and run |
+|---|---|---|---|
+| Logic bench around the model | 0 failures in 43 cases | 0 failures, at least 6 cases (logic_bench, logic_cases) | model with made-up band tables, `signoff sim ... logic` |
+| Outputs unknown after reset | 0 | 0 (logic_reset) | Icarus reset test, same bench |
+| Modulator against its C++ reference | bit-exact over 1.5e5 cycles for 8 words at 20 bits, and every 6-bit word over two periods | bit-exact | RTL in Verilator, `make unit` |
+| Modulator period at 9 bits, six words | 509^3 cycles each | (M - a)^3 | RTL in Verilator, `make mash-period` |
+| Bring-up at 819.2 MHz, 1.25 GHz | lock 16.03 us after start, within 0.3 ppm; calibration error 11.1 us after start | lock; the error flag | model with a made-up band table, `make unit` |
+
+The rows of the specification that are not met or not built yet are listed, each with its reason
+and figure, in `signoff/pending`. The design review's findings and their tests are in
+`doc/design_review.rst`, and the failures met during design in `doc/failures.md`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the project's machines. It judges
 the benches against the locked limits in `signoff/haifrac.limits.toml`. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list.
+verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
+`SIGNOFF OPEN` means that everything that failed is on the pending list. Haifrac is not signed off
+yet. Still open are the oscillator's range, reach and temperature hold at the corners (the ring is
+re-sized with its layout, and IB_RING has no PTAT share), and with them the model's rows at ss_hot
+and ff_cold; the reference spur, supply-ripple jitter and random jitter benches; the logic's
+OpenROAD flow; the ring's layout; and the budgets listed at the end of `signoff/pending`.
 
 ## Use
 
@@ -68,7 +134,10 @@ Two commands do all the set-up on a fresh machine, each from the repository's ro
 | `make test` | installs what is missing, builds, runs the unit tests, then `signoff run signoff/haifrac.toml` |
 
 `make loop-behavioural` runs the loop with a behavioural oscillator, divider and phase detector
-around the same modulator RTL, in seconds.
+around the same modulator RTL, in seconds. `make model-benchmark` times 1 ms of the loop model, and
+`make mash-period` runs the modulator's 9-bit period test (about 100 s).
+
+`build/bin/haifracword 819.2M` prints the word for a target (N, X and the exact frequency).
 
 ## Core ports
 
@@ -89,24 +158,42 @@ around the same modulator RTL, in seconds.
 
 The leaves and their ports are listed in `signoff/haifrac.toml` and documented in their files.
 
+## Registers
+
+The logic's top is `rtl/haifrac_top.sv`. Its register port is synchronous to REF, with a 3-bit
+address and 20-bit data.
+
+| Address | Register | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 start, 2 manual band, 3 modulator enable | 0 | start reads 0 and starts a calibration |
+| 1 | NINT | 4:0 | 16 | integer part N |
+| 2 | FRAC | 19:0 | 0 | fraction X; a write of M - a or more is refused and sets the word error |
+| 3 | BAND | 3:0 | 8 | manual band; reads the found band after a calibration |
+| 4 | ICP | 2:0 | 4 | pump current, (1 + (ICP - 4)/16) of nominal |
+| 5 | BANDTOL | 2:0 | 3 | end-band error threshold in search counts |
+| 6 | STATUS | 0 lock, 1 lost lock, 2 calibration done, 3 calibration error, 4 word error, 11:8 band | 0 | writing 1 clears a sticky bit (1, 3, 4) |
+
+`sw/README.md` gives the bring-up sequence and the word arithmetic, and `doc/model.md` the model.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the levels `divider.spice` and `haifrac_core.spice` |
-| `rtl/` | synthesisable SystemVerilog |
-| `model/` | the C++ modulator reference |
-| `measure/` | the waveform measurement tools of the loop benches |
+| `rtl/` | synthesisable SystemVerilog: modulator, sequencer, band search, lock detector, registers and top |
+| `model/` | the event-driven loop model and the C++ modulator reference |
+| `measure/` | the waveform measurement tools of the benches |
+| `sw/` | the C bring-up code and its word tool |
 | `benches/` | ngspice decks and command benches |
-| `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, failures |
+| `doc/` | design review, failures, loop benches, loop model |
 
 ## Tools
 
-ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with libvvp for d_cosim), Verilator 5, g++ and
-GNU make, the SKY130 kit in `$PDK_ROOT`, and `signoff`. `scripts/setup.sh` installs the Debian
-packages that are missing and checks that the EDA tools are on the PATH.
+ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Verilator 5, g++ and GNU make, the SKY130 kit in
+`$PDK_ROOT`, and `signoff`. `scripts/setup.sh` installs the Debian packages that are missing and
+checks that the EDA tools are on the PATH.
 
 ## References
 
