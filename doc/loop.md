@@ -111,29 +111,30 @@ by one cycle against their edges read 90 % on the tt run's files, against 8.1 % 
 
 ## Results
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, preset_vctrl_v | 5, 0.8380 V | 1, 1.1448 V | 12, 0.9331 V |
-| preset_error_ppm | -162.9 | 474.6 | -643.4 |
-| kvco_mhz_v | 103.6 | 97.2 | 103.8 |
-| phase_error_ui | 1.694 | 1.687 | 1.718 |
-| freq_error_ppm | -3.9 | -60.8 | -3.5 |
-| output_error_ppm | 14.6 | -42.5 | 14.9 |
-| phase_residual_ui | 0.038 | 0.047 | 0.049 |
-| count_errors | 0 of 248 cycles | 0 of 248 cycles | 0 of 248 cycles |
-| power_mw | 3.00 | 2.62 | 3.58 |
-| agreement_pct | 8.1 | 10.3 | 5.6 |
-| cosim_retried_steps, other d_cosim warnings | 3, none | 0, none | 0, none |
-| tran_points, tran_cpu_s | 460281, 1477 | 391480, 1300 | 499966, 1835 |
-| projection_min | 23.7 | 19.5 | 37.2 |
+| Figure | tt | ss_hot | ff_cold | tt, first run |
+|---|---|---|---|---|
+| band, preset_vctrl_v | 5, 0.8267 V | 1, 1.1448 V | 12, 0.9331 V | 5, 0.8380 V |
+| preset_error_ppm | -207.9 | 474.6 | -643.4 | -162.9 |
+| kvco_mhz_v | 103.4 | 97.2 | 103.8 | 103.6 |
+| phase_error_ui | 1.697 | 1.687 | 1.718 | 1.694 |
+| freq_error_ppm | -2.0 | -60.8 | -3.5 | -3.9 |
+| output_error_ppm | 16.5 | -42.5 | 14.9 | 14.6 |
+| phase_residual_ui | 0.041 | 0.047 | 0.049 | 0.038 |
+| count_errors | 0 of 248 cycles | 0 of 248 cycles | 0 of 248 cycles | 0 of 248 cycles |
+| power_mw | 3.02 | 2.62 | 3.58 | 3.00 |
+| agreement_pct | 8.0 | 10.3 | 5.6 | 8.1 |
+| cosim_retried_steps, other d_cosim warnings | 2, none | 0, none | 0, none | 3, none |
+| tran_points, tran_cpu_s | 459939, 1691 | 391480, 1300 | 499966, 1835 | 460281, 1477 |
+| projection_min | 27.6 | 19.5 | 37.2 | 23.7 |
 
 Every run is `signoff sim signoff/haifrac.toml loop --corner CORNER` on the schematic, one
-corner at a time. The bias start-up differs between them: the tt run had the first cut's, which
-releases on VBG, and ss_hot and ff_cold had the release on a copy of the core current (at 0.35
-and 0.4 of the beta current). The tt run predates the bench's call of the output, residual and
-count tools, and both tt and ss_hot predate the agreement. For those, the figures were taken
-afterwards from the run's own files with the same tools, and the blocks for the agreement were
-measured on the run's own netlists at its corner. The ff_cold figures are the bench's own.
+corner at a time. The bias differs between them. The first tt run had the first cut's start-up,
+which releases on VBG. The ss_hot and ff_cold runs had the release on a copy of the core current
+(at 0.35 and 0.4 of the beta current), and the final tt run had, in addition, the compensated
+VMID follower. The tt and ff_cold figures are the bench's own. The ss_hot run predates the
+agreement, and the first tt run predates the output, residual and count tools and the agreement.
+For those, the figures were taken afterwards from the run's own files with the same tools, and
+the blocks for the agreement were measured on the run's own netlists at its corner.
 
 ## Operating point
 
