@@ -47,6 +47,34 @@ inline Arguments parse_arguments(int argc, char **argv) {
     return arguments;
 }
 
+// --columns list, comma separated
+inline std::vector<std::string> split_names(const std::string &text) {
+    std::vector<std::string> names;
+    std::size_t position = 0;
+    while (true) {
+        std::size_t comma = text.find(',', position);
+        names.push_back(text.substr(position, comma - position));
+        if (comma == std::string::npos)
+            break;
+        position = comma + 1;
+    }
+    return names;
+}
+
+inline std::size_t find_column(const std::vector<std::string> &names, const std::string &role) {
+    std::size_t found = names.size();
+    for (std::size_t i = 0; i < names.size(); ++i) {
+        if (names[i] != role)
+            continue;
+        if (found != names.size())
+            throw std::runtime_error("--columns names " + role + " twice");
+        found = i;
+    }
+    if (found == names.size())
+        throw std::runtime_error("--columns names no " + role + " vector");
+    return found;
+}
+
 // every failure is one line on stderr and exit code 1, with nothing on stdout
 template <typename Run>
 int guarded(Run run) {

@@ -11,23 +11,12 @@ namespace {
 // largest ratio of the chain, the bound for a stalled cycle of unknown word
 const int largest_ratio = 31;
 
-double value_at(const std::vector<double> &time, const std::vector<double> &value, double at) {
-    auto upper = std::upper_bound(time.begin(), time.end(), at);
-    if (upper == time.begin())
-        return value.front();
-    if (upper == time.end())
-        return value.back();
-    std::size_t i = upper - time.begin();
-    double fraction = (at - time[i - 1]) / (time[i] - time[i - 1]);
-    return value[i - 1] + fraction * (value[i] - value[i - 1]);
-}
-
 // the word on p at one instant, -1 if a bit is between the logic levels
 int word_at(const std::vector<double> &time, const std::array<const std::vector<double> *, 5> &p, double at,
             double vdd) {
     int word = 0;
     for (int bit = 0; bit < 5; ++bit) {
-        double level = value_at(time, *p[bit], at);
+        double level = interpolate(time, *p[bit], at);
         if (level > 0.7 * vdd)
             word |= 1 << bit;
         else if (level >= 0.3 * vdd)

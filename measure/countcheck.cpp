@@ -29,33 +29,6 @@ const char *usage =
     "that holds more CKINT edges than its word (31 where the word is unknown). Start --from after\n"
     "the divider's first edges. --list yes prints every miscounted cycle after the figures.\n";
 
-std::vector<std::string> split_names(const std::string &text) {
-    std::vector<std::string> names;
-    std::size_t position = 0;
-    while (true) {
-        std::size_t comma = text.find(',', position);
-        names.push_back(text.substr(position, comma - position));
-        if (comma == std::string::npos)
-            break;
-        position = comma + 1;
-    }
-    return names;
-}
-
-std::size_t find_column(const std::vector<std::string> &names, const std::string &role) {
-    std::size_t found = names.size();
-    for (std::size_t i = 0; i < names.size(); ++i) {
-        if (names[i] != role)
-            continue;
-        if (found != names.size())
-            throw std::runtime_error("--columns names " + role + " twice");
-        found = i;
-    }
-    if (found == names.size())
-        throw std::runtime_error("--columns names no " + role + " vector");
-    return found;
-}
-
 int run(int argc, char **argv) {
     measure::CountSettings settings;
     std::string columns;
@@ -90,17 +63,17 @@ int run(int argc, char **argv) {
         throw std::runtime_error("--vdd takes the supply in volts");
 
     measure::Table table = measure::read_wrdata(arguments.path);
-    std::vector<std::string> names = split_names(columns);
+    std::vector<std::string> names = cli::split_names(columns);
     if (names.size() != table.columns.size())
         throw std::runtime_error(arguments.path + " holds " + std::to_string(table.columns.size()) +
                                  " vectors, --columns names " + std::to_string(names.size()));
 
     std::array<const std::vector<double> *, 5> p{};
     for (int bit = 0; bit < 5; ++bit)
-        p[bit] = &table.columns[find_column(names, "p" + std::to_string(bit))];
+        p[bit] = &table.columns[cli::find_column(names, "p" + std::to_string(bit))];
     measure::CountFigures figures =
-        measure::count_cycles(table.time, table.columns[find_column(names, "ckint")],
-                              table.columns[find_column(names, "ckdiv")], p, settings);
+        measure::count_cycles(table.time, table.columns[cli::find_column(names, "ckint")],
+                              table.columns[cli::find_column(names, "ckdiv")], p, settings);
 
     std::printf("count_errors = %d\n", figures.count_errors);
     std::printf("counted_cycles = %d\n", figures.counted_cycles);

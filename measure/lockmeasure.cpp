@@ -20,17 +20,6 @@ std::size_t nearest(const std::vector<double> &edges, double at) {
     return (at - edges[after - 1] <= edges[after] - at) ? after - 1 : after;
 }
 
-double value_at(const std::vector<double> &time, const std::vector<double> &value, double at) {
-    auto upper = std::upper_bound(time.begin(), time.end(), at);
-    if (upper == time.begin())
-        return value.front();
-    if (upper == time.end())
-        return value.back();
-    std::size_t i = upper - time.begin();
-    double fraction = (at - time[i - 1]) / (time[i] - time[i - 1]);
-    return value[i - 1] + fraction * (value[i] - value[i - 1]);
-}
-
 struct Line {
     double slope = 0.0;
     double intercept = 0.0;
@@ -165,7 +154,7 @@ std::vector<int> cycle_words(const std::vector<double> &time, const std::array<c
         const double middle = 0.5 * (divr_edges[i] + divr_edges[i + 1]);
         int word = 0;
         for (int bit = 0; bit < 5; ++bit) {
-            const double level = value_at(time, *p[bit], middle);
+            const double level = interpolate(time, *p[bit], middle);
             if (level >= 0.3 * vdd && level <= 0.7 * vdd)
                 throw std::runtime_error("P bit " + std::to_string(4 - bit) + " between logic levels at " +
                                          std::to_string(middle * 1e9) + " ns");

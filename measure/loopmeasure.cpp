@@ -26,35 +26,8 @@ const char *usage =
     "cycle (its first divr edge, s, and its ratio). --phases writes one line a ref edge (its time\n"
     "and the phase error to the nearest divr edge, s, positive when divr is late).\n";
 
-std::vector<std::string> split_names(const std::string &text) {
-    std::vector<std::string> names;
-    std::size_t position = 0;
-    while (true) {
-        std::size_t comma = text.find(',', position);
-        names.push_back(text.substr(position, comma - position));
-        if (comma == std::string::npos)
-            break;
-        position = comma + 1;
-    }
-    return names;
-}
-
 bool has_column(const std::vector<std::string> &names, const std::string &role) {
     return std::count(names.begin(), names.end(), role) > 0;
-}
-
-std::size_t find_column(const std::vector<std::string> &names, const std::string &role) {
-    std::size_t found = names.size();
-    for (std::size_t i = 0; i < names.size(); ++i) {
-        if (names[i] != role)
-            continue;
-        if (found != names.size())
-            throw std::runtime_error("--columns names " + role + " twice");
-        found = i;
-    }
-    if (found == names.size())
-        throw std::runtime_error("--columns names no " + role + " vector");
-    return found;
 }
 
 int run(int argc, char **argv) {
@@ -110,7 +83,7 @@ int run(int argc, char **argv) {
         throw std::runtime_error("--hysteresis must not be negative");
 
     measure::Table table = measure::read_wrdata(path);
-    std::vector<std::string> names = split_names(columns);
+    std::vector<std::string> names = cli::split_names(columns);
     if (names.size() != table.columns.size())
         throw std::runtime_error(path + " holds " + std::to_string(table.columns.size()) +
                                  " vectors, --columns names " + std::to_string(names.size()));
@@ -129,17 +102,17 @@ int run(int argc, char **argv) {
         throw std::runtime_error("--ratios needs p4 to p0");
 
     const std::vector<double> &time = table.time;
-    const std::vector<double> &ref = table.columns[find_column(names, "ref")];
-    const std::vector<double> &divr = table.columns[find_column(names, "divr")];
+    const std::vector<double> &ref = table.columns[cli::find_column(names, "ref")];
+    const std::vector<double> &divr = table.columns[cli::find_column(names, "divr")];
     bool has_supply = has_column(names, "ivdd");
     measure::LockFigures figures = measure::measure_lock(
-        time, ref, divr, has_supply ? table.columns[find_column(names, "ivdd")] : std::vector<double>{}, settings);
+        time, ref, divr, has_supply ? table.columns[cli::find_column(names, "ivdd")] : std::vector<double>{}, settings);
 
     std::vector<double> divr_edges = measure::rising_edges(time, divr, settings.threshold, settings.hysteresis);
     double output_error = 0.0;
     if (has_output) {
         std::vector<double> output_edges = measure::rising_edges(
-            time, table.columns[find_column(names, "ckout")], settings.threshold, settings.hysteresis);
+            time, table.columns[cli::find_column(names, "ckout")], settings.threshold, settings.hysteresis);
         output_error = measure::output_error_ppm(output_edges, figures.phase.start, figures.phase.stop,
                                                  settings.cycles, ratio);
     }
@@ -148,7 +121,7 @@ int run(int argc, char **argv) {
     if (has_words) {
         std::array<const std::vector<double> *, 5> p{};
         for (std::size_t bit = 0; bit < 5; ++bit)
-            p[bit] = &table.columns[find_column(names, bit_names[bit])];
+            p[bit] = &table.columns[cli::find_column(names, bit_names[bit])];
         words = measure::cycle_words(time, p, divr_edges, settings.vdd);
         residual = measure::measure_residual(figures.phase, words, ratio);
     }

@@ -40,6 +40,8 @@ bool is_header(const std::vector<std::string> &tokens) {
     return true;
 }
 
+}  // namespace
+
 double interpolate(const std::vector<double> &time, const std::vector<double> &value, double at) {
     auto upper = std::upper_bound(time.begin(), time.end(), at);
     if (upper == time.begin())
@@ -50,8 +52,6 @@ double interpolate(const std::vector<double> &time, const std::vector<double> &v
     double fraction = (at - time[i - 1]) / (time[i] - time[i - 1]);
     return value[i - 1] + fraction * (value[i] - value[i - 1]);
 }
-
-}  // namespace
 
 Table read_wrdata(std::istream &input, const std::string &name) {
     Table table;

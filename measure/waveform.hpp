@@ -18,6 +18,9 @@ Table read_wrdata(const std::string &path);
 std::vector<double> rising_edges(const std::vector<double> &time, const std::vector<double> &value,
                                  double threshold, double hysteresis);
 
+// linear between samples, held at the ends
+double interpolate(const std::vector<double> &time, const std::vector<double> &value, double at);
+
 double time_mean(const std::vector<double> &time, const std::vector<double> &value, double start,
                  double stop);
 
