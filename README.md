@@ -48,16 +48,16 @@ were taken from a run's own files).
 
 ### Loop model
 
-Run: `signoff sim signoff/haifrac.toml model --corner CORNER` (model, with the pump, reset delay,
-filter and band table measured on the schematic at the corner), 2026-12-22. One figure each for
-targets of 640, 800 and 960 MHz.
+Run: the model bench (`benches/model.sh`) in `signoff run signoff/haifrac.toml` on a clean clone,
+2026-12-22 (model, with the pump, reset delay, filter and band table measured on the schematic at
+the corner). One figure each for targets of 640, 800 and 960 MHz.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | 1.026 / 1.012 / 0.975 MHz | 0.958 / 0.924 MHz / **960 MHz does not calibrate** | **640 MHz does not calibrate** / 1.027 / 1.018 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
-| Phase margin | 66.5 / 66.6 / 66.9 deg | 65.4 / 65.8 deg / **none** | **none** / 66.9 / 67.0 deg | at least 55 deg (phase_margin) |
+| Open-loop unity-gain frequency | 1.026 / 1.014 / 0.969 MHz | 0.944 / 0.901 MHz / **960 MHz does not calibrate** | **640 MHz does not calibrate** / 1.022 / 1.037 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | 66.5 / 66.6 / 66.9 deg | 65.5 / 66.1 deg / **none** | **none** / 66.9 / 66.9 deg | at least 55 deg (phase_margin) |
 | Lock time from the start write | 15.96 us each | 15.96 / 17.40 us / **none** | **none** / 15.96 / 15.96 us | at most 25 us (lock_time) |
-| Worst fractional spur, eight words | -47.3 dBc | **two words do not calibrate**, others -49.3 dBc | -44.5 dBc | at most -35 dBc (frac_spur) |
+| Worst fractional spur, eight words | -47.3 dBc | -49.4 dBc | -44.5 dBc | at most -35 dBc (frac_spur) |
 | Pump up / down, reset delay | 50.25 / 49.24 uA, 284 ps | 42.01 / 41.13 uA, 372 ps | 59.86 / 58.81 uA, 228 ps | none |
 
 The ends of the range fail to calibrate at ss_hot and ff_cold because the ring misses its range
