@@ -30,21 +30,25 @@ limit and stands in `signoff/pending` with its reason.
 ### Lock on transistors
 
 The whole transistor loop (379 MOSFETs, the modulator RTL in d_cosim) at 819.2 MHz, released from
-its own ring sweep with a 5 ns reference step and run for 5 us. Run: `signoff sim
-signoff/haifrac.toml loop --corner CORNER`, schematic, 2026-12-22 (doc/loop.md says which figures
-were taken from a run's own files).
+its own ring sweep with a 5 ns reference step and run for 5 us. Run: the loop bench
+(`benches/loop.sh`) in `signoff run signoff/haifrac.toml` on a clean clone, 2026-12-22,
+schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| PFD phase error, final 100 cycles | 1.694 UI | 1.687 UI | 1.718 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | -3.9 ppm | -60.8 ppm | -3.5 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| CKOUT against N.f times 50 MHz | 14.6 ppm | -42.5 ppm | 14.9 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
+| PFD phase error, final 100 cycles | 1.697 UI | 1.681 UI | 1.718 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | -2.0 ppm | -55.5 ppm | 41.1 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| CKOUT against N.f times 50 MHz | 16.5 ppm | -37.2 ppm | 13.8 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
 | Divided cycles miscounted | 0 of 248 | 0 of 248 | 0 of 248 | 0 (lock_count) |
-| Phase residual after the modulator's own phase | 0.038 UI | 0.047 UI | 0.049 UI | at most 0.15 UI (lock_residual) |
-| Model against transistors, phase-step response | 8.1 % | 10.3 % | 5.6 % | at most 20 % (model_agreement) |
-| Supply power, locked | 3.00 mW | 2.62 mW | 3.58 mW | at most 25 mW at tt (power) |
-| Band and preset | 5 at 0.838 V | 1 at 1.145 V | 12 at 0.933 V | 0.45 to 1.30 V |
-| Transient time of the locked run | 1477 s | 1300 s | **1835 s** (projection 37.2 min) | 30 minutes a corner (plan) |
+| Phase residual after the modulator's own phase | 0.041 UI | 0.044 UI | 0.048 UI | at most 0.15 UI (lock_residual) |
+| Model against transistors, phase-step response | 8.0 % | 9.9 % | 4.5 % | at most 20 % (model_agreement) |
+| Supply power, locked | 3.02 mW | 2.62 mW | 3.58 mW | at most 25 mW at tt (power) |
+| Band and preset | 5 at 0.827 V | 1 at 1.139 V | 12 at 0.931 V | 0.45 to 1.30 V |
+| Transient time of the locked run | **1860 s** | 1523 s | **1964 s** | 30 minutes a corner (plan) |
+| Projection from the first 100 ns | **30.3 min** | 22.8 min | **32.9 min** | 30 minutes a corner (plan) |
+
+At tt and ff_cold the run passes the plan's 30 minutes a corner on a loaded machine, where the
+split run of the plan should take its place. It is not built yet.
 
 ### Loop model
 
