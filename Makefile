@@ -45,8 +45,12 @@ loop: setup all
 loop-behavioural: setup all
 	benches/loop_behavioural.sh build/loop_behavioural
 
+# the drawn ring first, then the whole synthesizer; both run whatever the first gives
 signoff: all
-	$(SIGNOFF) run signoff/haifrac.toml
+	@status=0; \
+	$(SIGNOFF) run signoff/ring.toml || status=1; \
+	$(SIGNOFF) run signoff/haifrac.toml || status=1; \
+	exit $$status
 
 test: setup
 	$(MAKE) unit

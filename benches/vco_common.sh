@@ -29,6 +29,27 @@ vco_check_log() {
     fi
 }
 
+# blocks around the ring, which a bench may define again; they drive ckint and read the ring's
+# supply through viring
+vco_blocks() {
+    echo "vdd vdd 0 {vdd}"
+    echo
+    echo "* blocks as in the core"
+    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid bias"
+    echo "xldo vdd 0 vdd vref ib_amp vreg ldo"
+    echo "* a 0 V source reads the regulator's output current"
+    echo "viring vreg vreg_ring 0"
+    echo "xring vreg_ring 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
+    echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
+    echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
+    echo
+    echo "* loads: about 20 fF of gate in the first divider cell and the retimer, 100 fF on ckout"
+    echo "cint ckint 0 20f"
+    echo "cout ckout 0 100f"
+    echo "* pump bias sink"
+    echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+}
+
 # vco_deck NAME STOP_NS MAX_STEP_PS PLAN CONTROL_LINES
 # PLAN holds 'band vctrl_v start_ns' lines: the band and control voltage applied from start_ns.
 vco_deck() {
@@ -37,22 +58,7 @@ vco_deck() {
         echo "oscillator band table at ${SIGNOFF_CORNER:-the corner}"
         echo ".include \"${SIGNOFF_HEADER:?}\""
         echo ".include \"${SIGNOFF_NETLIST:?}\""
-        echo "vdd vdd 0 {vdd}"
-        echo
-        echo "* blocks as in the core"
-        echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid bias"
-        echo "xldo vdd 0 vdd vref ib_amp vreg ldo"
-        echo "* a 0 V source reads the regulator's output current"
-        echo "viring vreg vreg_ring 0"
-        echo "xring vreg_ring 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
-        echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
-        echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
-        echo
-        echo "* loads: about 20 fF of gate in the first divider cell and the retimer, 100 fF on ckout"
-        echo "cint ckint 0 20f"
-        echo "cout ckout 0 100f"
-        echo "* pump bias sink"
-        echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+        vco_blocks
         echo
         echo "* control through the filter's 10 kohm, band bits through 1 kohm with 200 ps edges"
         awk -v vdd="$vdd" -v n=0 '
@@ -100,7 +106,7 @@ vco_table() {
     local half first last band order vctrl start stop settle from fast_mhz step_ps index run
     local tool=$vco_root/build/bin/vcoperiods
     [ -x "$tool" ] || { vco_fail "$tool is missing; run make first"; return 1; }
-    half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
+    half=$(awk -v v="${vco_swing:-$vdd}" 'BEGIN {print v / 2}')
     : > vco_points.txt
 
     # Two runs, bands 0 to 7 and 8 to 15, each with its own time step. The first band of a run
@@ -145,7 +151,7 @@ vco_table() {
         ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
         vco_check_log "$run.log" || return 1
 
-        "$tool" "$run.txt" --schedule "$run.schedule" --vdd "$vdd" --columns ckint,iring \
+        "$tool" "$run.txt" --schedule "$run.schedule" --vdd "${vco_swing:-$vdd}" --columns ckint,iring \
             >> vco_points.txt 2> "$run.err" || { vco_fail "no band table" "$run.err"; return 1; }
     done
 
