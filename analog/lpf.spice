@@ -37,7 +37,8 @@ XC1AD ZERO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8
 XC1AE ZERO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8
 
 * shunt c2 at the pump node
-XC2 VCP VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* 1.8 pF keeps the widest pump pulse in fractional lock (3.1 ns at 50 uA) under 0.1 V on vcp
+XC2 VCP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * third pole, r3 and c3
 * vctrl may carry at most 0.15 pF more (ring input and wire) before the phase margin budget is spent

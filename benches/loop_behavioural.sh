@@ -52,7 +52,7 @@ gdn vcp 0 dna 0 {${icp_a}/${vdd}}
 * filter
 r1 vcp n1 21k
 c1 n1 0 56p
-c2 vcp 0 0.8p
+c2 vcp 0 1.8p
 r3 vcp vctrl 10k
 c3 vctrl 0 0.4p
 .ic v(vcp)=${preset_v} v(n1)=${preset_v} v(vctrl)=${preset_v}

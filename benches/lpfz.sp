@@ -13,7 +13,7 @@ IPUMP 0 vcp dc 0 ac 1m
 IIDEAL 0 icp dc 0 ac 1m
 RI1 icp izero 21k
 CI1 izero 0 56p
-CI2 icp 0 0.8p
+CI2 icp 0 1.8p
 RI3 icp ictrl 10k
 CI3 ictrl 0 0.4p
 CIRING ictrl 0 0.15p
