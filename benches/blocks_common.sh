@@ -77,7 +77,7 @@ blocks_pump() {
         echo "xdiv divsource 0 0 vdd vdd divr sky130_fd_sc_hd__inv_2"
         echo
         echo "xpfd vdd 0 vdd ref divr up upb dn dnb pfd"
-        echo "xcp vdd 0 ib_cp_pump up upb dn dnb vcp cp"
+        echo "xcp vdd 0 ib_cp_pump vdd 0 0 up upb dn dnb vcp cp"
         echo "* ammeter and hold at the design VMID"
         echo "vcp vcp 0 0.875"
         echo

@@ -154,7 +154,7 @@ rref refsource ref 50
 venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 vdd pfden 0 ref ${bits} p4 p3 p2 p1 p0 ckdiv ckq ckout haifrac_core
+xcore vdd 0 vdd pfden 0 ref ${bits} vdd 0 0 p4 p3 p2 p1 p0 ckdiv ckq ckout haifrac_core
 cout ckout 0 100f
 
 * modulator rtl on the divided clock, its ratio through kit buffers

@@ -20,7 +20,7 @@ VDIV divs 0 pulse({vdd} 0 10n 150p 150p 9.35n 19n)
 XIDIV divs vss vss vdd vdd divr sky130_fd_sc_hd__inv_2
 
 XPFD vdd vss pfden ref divr up upb dn dnb pfd
-XCP vdd vss ibcp up upb dn dnb vcp cp
+XCP vdd vss ibcp vdd vss vss up upb dn dnb vcp cp
 XLPF vss vcp vctrl preset vmid lpf
 
 * ring input load on vctrl

@@ -34,6 +34,10 @@ struct Parameters {
     static Parameters read(const std::string &path);
 };
 
+// pump current at an ICP code over that at code 4, 18 / (22 - code), as the transistor pump's
+// reference trim gives it
+double pump_trim(unsigned code);
+
 // one reference cycle of the phase detector, taken while it is enabled
 struct PhaseSample {
     double reference_s;  // reference rising edge

@@ -131,7 +131,7 @@ int loop_figures(const std::map<std::string, std::string> &found) {
     // linear loop where each target lands, none where it does not lock
     for (const auto &landing : landings) {
         int mhz = static_cast<int>(std::lround(landing.target_hz * 1e-6));
-        LinearLoop linear{icp_mean * (1.0 + (static_cast<double>(landing.icp) - 4.0) / 16.0),
+        LinearLoop linear{icp_mean * pump_trim(landing.icp),
                           tuning_slope(parameters.bands, landing.band, landing.vctrl),
                           landing.target_hz / parameters.fref_hz, parameters};
         std::printf("target_%d_band = %u\n", mhz, landing.band);

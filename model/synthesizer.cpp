@@ -36,9 +36,13 @@ void Synthesizer::set_pfd_enable(bool enable) {
     }
 }
 
-// Icp = Inominal (1 + (code - 4)/16), into vcp while up, out while down
+double pump_trim(unsigned code) {
+    return 18.0 / (22.0 - static_cast<double>(code & 7u));
+}
+
+// into vcp while up, out while down
 double Synthesizer::pump_current() const {
-    double trim = pump_scale_ * (1.0 + (static_cast<double>(icp_code_) - 4.0) / 16.0);
+    double trim = pump_scale_ * pump_trim(icp_code_);
     return trim * ((up_ ? parameters_.icp_up_a : 0.0) - (down_ ? parameters_.icp_down_a : 0.0));
 }
 

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <string>
 #include <vector>
@@ -76,6 +77,32 @@ int main() {
         before = down.vctrl();
         down.run_until(2e-6, recorder);
         check::near(down.vctrl() - before, -40e-6 * 1e-6 / total, 1e-4, "divided clock alone pumps down at icp_down");
+    }
+
+    // the ICP trim follows the transistor pump's reference, 25 uA x 36 / (22 - code)
+    {
+        check::near(pump_trim(4), 1.0, 1e-12, "code 4 is the nominal current");
+        check::near(pump_trim(0), 18.0 / 22.0, 1e-12, "code 0");
+        check::near(pump_trim(7), 1.2, 1e-12, "code 7");
+        check::near(pump_trim(12), pump_trim(4), 1e-12, "three bits of the code");
+        double largest = 0.0;
+        for (unsigned code = 1; code < 8; ++code) {
+            double step = pump_trim(code) / pump_trim(code - 1) - 1.0;
+            check::expect(step > 0.0, "current rises with the code");
+            largest = std::max(largest, step);
+        }
+        check::near(largest, 16.0 / 15.0 - 1.0, 1e-12, "largest step from code 6 to 7");
+
+        Parameters p = design;
+        Recorder recorder;
+        Synthesizer low(p);
+        low.set_icp_code(0);
+        low.set_pfd_enable(true);
+        low.run_until(1e-6, recorder);
+        double before = low.vctrl();
+        low.run_until(2e-6, recorder);
+        check::near(low.vctrl() - before, 18.0 / 22.0 * p.icp_up_a * 1e-6 / total, 1e-4,
+                    "reference alone pumps up at code 0's current");
     }
 
     // the oscillator follows the band table: 16 cycles of band 7 at VMID between divided edges

@@ -155,6 +155,7 @@ around the same modulator RTL, in seconds. `make model-benchmark` times 1 ms of 
 | PRESET | input | ties VCP, VCTRL and the R1-C1 node to VMID |
 | REF | input | 50 MHz reference, through 50 ohm |
 | BAND3..BAND0 | input | band code, 0 fastest, 15 slowest |
+| ICP2..ICP0 | input | pump current trim, 25 uA x 36 / (22 - ICP) from the 25 uA bias, 50 uA at code 4 |
 | P4..P0 | input | division ratio, 8 to 31, from the modulator |
 | CKDIV | output | retimed divided clock (DIVR), which clocks the modulator |
 | CKQ | output | CKINT / 8 while P = 16, counted by the band search |
@@ -173,7 +174,7 @@ address and 20-bit data.
 | 1 | NINT | 4:0 | 16 | integer part N |
 | 2 | FRAC | 19:0 | 0 | fraction X; a write of M - a or more is refused and sets the word error |
 | 3 | BAND | 3:0 | 8 | manual band; reads the found band after a calibration |
-| 4 | ICP | 2:0 | 4 | pump current, (1 + (ICP - 4)/16) of nominal |
+| 4 | ICP | 2:0 | 4 | pump current, 18 / (22 - ICP) of nominal (40.9 to 60.0 uA) |
 | 5 | BANDTOL | 2:0 | 3 | end-band error threshold in search counts |
 | 6 | STATUS | 0 lock, 1 lost lock, 2 calibration done, 3 calibration error, 4 word error, 11:8 band | 0 | writing 1 clears a sticky bit (1, 3, 4) |
 
