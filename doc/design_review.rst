@@ -260,7 +260,9 @@ Review of the amended plan
        ss_hot.
      - serious
      - C2 large enough for 0.1 V, and matched currents for 3 ns pulses at both ends.
-     - Pending with the filter's redesign for the drawn ring.
+     - Row ``pump_pulse_mismatch`` at every corner: 1.98, 2.98 and 2.19 % (tt, ss_hot,
+       ff_cold) between the charges of a 3 ns up and a 3 ns down pulse at VCP 0.45 and 1.30 V.
+       C2 is pending with the filter's redesign for the drawn ring.
    * - 26
      - A start while locked left the detector armed, so a retune set a false lost lock.
      - serious
@@ -281,9 +283,11 @@ Review of the amended plan
      - serious
      - A 3-bit trim in steps of at most 8 %, set from a two-point count if the ring cannot hold
        its gain.
-     - The ICP register (3 bits, 6.25 % steps) scales the model's pump. The model bench gives
-       0.86 to 1.03 MHz wherever a target calibrates, with code 4. The transistor pump has no
-       trim port yet, and the two-point count is not built (pending with the drawn ring).
+     - The ICP register drives the pump's reference trim, 18 / (22 - ICP) of the current at
+       code 4 (40.9 to 60.0 uA), and the model scales its pump by the same table. Rows
+       ``pump_trim_step`` and ``pump_trim_monotonic`` at every corner: steps of 4.6 to 6.7 %.
+       The model bench gives 0.86 to 1.03 MHz wherever a target calibrates, with code 4. The
+       two-point count is not built (pending with the drawn ring).
 
 Second reading of the plan
 --------------------------
@@ -367,7 +371,9 @@ Found during design
      - Not fixed yet.
      - Pending (``bias_vref_mismatch``).
    * - 32
-     - The transistor pump has no ICP port, so the ICP register moves only the model's pump.
+     - The transistor pump had no ICP port, so the ICP register moved only the model's pump.
      - moderate
-     - The 3-bit trim comes with the drawn ring.
-     - Pending (``cp_icp_trim``).
+     - Ports ICP2..ICP0 switch reference legs of 1, 2 and 4 fingers, so the trim scales up and
+       down alike.
+     - Pump bench, the current at every code with VCP at 0.875 V, rows ``pump_trim_step`` and
+       ``pump_trim_monotonic``.
