@@ -102,6 +102,8 @@ band and VCTRL runs 1.70 times faster at ff_cold than at ss_hot. Band 7 at 0.875
 | VMID ripple and output impedance to 5 MHz, filter released | 0 mV, 1155 to 1513 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature |
 | Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
 | VCTRL from VMID during preset, DIVR 5 % fast | 0.009 mV at tt | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
+| Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 4 | 1.98 % at tt, 2.98 % at ss_hot, 2.19 % at ff_cold (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump` at each corner |
+| Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 41.1 to 60.0 uA, steps of 4.6 to 6.7 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | as above |
 
 ### Logic and software
 
@@ -155,6 +157,7 @@ around the same modulator RTL, in seconds. `make model-benchmark` times 1 ms of 
 | PRESET | input | ties VCP, VCTRL and the R1-C1 node to VMID |
 | REF | input | 50 MHz reference, through 50 ohm |
 | BAND3..BAND0 | input | band code, 0 fastest, 15 slowest |
+| ICP2..ICP0 | input | pump current trim, 25 uA x 36 / (22 - ICP) from the 25 uA bias, 50 uA at code 4 |
 | P4..P0 | input | division ratio, 8 to 31, from the modulator |
 | CKDIV | output | retimed divided clock (DIVR), which clocks the modulator |
 | CKQ | output | CKINT / 8 while P = 16, counted by the band search |
@@ -173,7 +176,7 @@ address and 20-bit data.
 | 1 | NINT | 4:0 | 16 | integer part N |
 | 2 | FRAC | 19:0 | 0 | fraction X; a write of M - a or more is refused and sets the word error |
 | 3 | BAND | 3:0 | 8 | manual band; reads the found band after a calibration |
-| 4 | ICP | 2:0 | 4 | pump current, (1 + (ICP - 4)/16) of nominal |
+| 4 | ICP | 2:0 | 4 | pump current, 18 / (22 - ICP) of nominal (40.9 to 60.0 uA) |
 | 5 | BANDTOL | 2:0 | 3 | end-band error threshold in search counts |
 | 6 | STATUS | 0 lock, 1 lost lock, 2 calibration done, 3 calibration error, 4 word error, 11:8 band | 0 | writing 1 clears a sticky bit (1, 3, 4) |
 
