@@ -19,9 +19,6 @@ XMPC2 CTLN CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=1
 XMND CTLN CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 5x
 XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-* wire
-C1 RAIL VSS 5f
-C2 CTLN VSS 2f
 
 * ring
 * The three stages share one starved rail. The pfet_01v8 has |vt| near 0.95 V at L = 0.3 um, which leaves
@@ -37,10 +34,6 @@ XMN3 STAGE3 STAGE2 RAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=9 nf=1 ad=2.61 a
 XCF1 STAGE1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCF2 STAGE2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCF3 STAGE3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-* wire
-C3 STAGE1 VSS 1f
-C4 STAGE2 VSS 1f
-C5 STAGE3 VSS 1f
 
 * band bank, stage 1
 * Switch widths scale with their capacitors, so every bit has the same on time constant, and are kept
@@ -78,7 +71,5 @@ XMS33 BANK33 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as
 * A replica of a stage on the same rail, so that CKR switches at the middle of the ring swing.
 XMPTAP CKR STAGE3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNTAP CKR STAGE3 RAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wire
-C6 CKR VSS 2f
 
 .ends ring

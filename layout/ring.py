@@ -1,0 +1,392 @@
+import math
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "m1label": (68, 5), "m3label": (70, 5),
+}
+
+# kit rules
+GRID = 0.005
+CONT = 0.17
+CONT_PITCH = 0.36
+SD = 0.29
+ENDCAP = 0.13
+IMPLANT = 0.125
+WELL = 0.18
+LVT = 0.18
+VIA1 = 0.15
+VIA2 = 0.2
+VIA3 = 0.2
+MIM_ENCLOSURE = 0.14
+RES_HEAD = 2.08
+RES_SLOT = (2.0, 0.19)
+RPM_WIDTH = 1.27
+
+# floorplan
+FINGER_MAX = 8.0
+CELL_MARGIN = 0.4
+COLUMN_PITCH = 0.6
+COLUMN = 0.3
+BAR = 0.3
+BAR_INSET = 0.1
+RAIL = (0.0, 0.6)
+SOURCE_BAR = (0.85, 1.15)
+DIFF_BOTTOM = 1.45
+TRACK = 0.4
+TRACK_SPACE = 0.4
+CAP_GAP = 1.6
+CAP_CLEAR = 1.6
+RES_Y = -1.6
+
+ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMNC"]
+for stage in "123":
+    ORDER += ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
+ORDER += ["XMPTAP", "XMNTAP"]
+TRACKS = ["VREG", "RAIL", "IB", "CTLN", "CTLP", "DEGEN", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3",
+          "CKR", "STAGE3", "STAGE2", "STAGE1"]
+WIDE = {"VREG": 0.8, "RAIL": 0.8}
+PORT_TRACKS = ["VREG", "IB", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def read_netlist(path):
+    devices = {}
+    lines = []
+    for raw in open(path):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        devices[words[0].upper()] = {"nodes": plain[:-1], "model": plain[-1],
+                                     "params": {key: float(value) for key, value in params.items()}}
+    return devices
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("ring")
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def contact_column(self, x, y1, y2, layers=("licon", "mcon")):
+        count = int((y2 - y1 - CONT) / CONT_PITCH + 1e-9) + 1
+        start = snap((y1 + y2 - (count - 1) * CONT_PITCH) / 2)
+        for i in range(count):
+            for layer in layers:
+                self.square(layer, x, start + i * CONT_PITCH, CONT)
+        return start - CONT / 2, start + (count - 1) * CONT_PITCH + CONT / 2
+
+    def contact_row(self, y, x1, x2, layers=("licon", "mcon")):
+        count = int((x2 - x1 - CONT) / CONT_PITCH + 1e-9) + 1
+        start = snap((x1 + x2 - (count - 1) * CONT_PITCH) / 2)
+        for i in range(count):
+            for layer in layers:
+                self.square(layer, start + i * CONT_PITCH, y, CONT)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, VIA1)
+        self.box("m1", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, VIA2)
+        self.box("m2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, VIA3)
+        self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def fingers(width):
+    # the finger width must sit on the grid, so the count with the smallest rounding error is taken
+    least = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    return min(range(least, least + 8), key=lambda count: (abs(snap(width / count) * count - width), count))
+
+
+class Mos:
+    def __init__(self, name, device):
+        self.name = name
+        self.drain, self.gate, self.source, self.bulk = device["nodes"]
+        self.model = device["model"]
+        self.pmos = "pfet" in self.model
+        self.lvt = self.model.endswith("_lvt")
+        self.length = device["params"]["l"]
+        self.count = fingers(device["params"]["w"])
+        self.finger = snap(device["params"]["w"] / self.count)
+        self.tap = 0.81 if self.pmos else 0.0
+        self.diff_width = self.count * self.length + (self.count + 1) * SD
+        self.columns = []
+        self.cap = None
+
+    @property
+    def drain_bar(self):
+        y = DIFF_BOTTOM + self.finger + 0.25
+        return y, y + BAR
+
+    @property
+    def gate_bar(self):
+        y = self.drain_bar[1] + 0.2
+        return y, y + 0.37
+
+    @property
+    def top_edge(self):
+        return self.gate_bar[1]
+
+    def width(self):
+        need = max(self.tap + self.diff_width + 2 * CELL_MARGIN, len(self.columns) * COLUMN_PITCH + 0.5)
+        if self.cap:
+            need = max(need, self.cap.width + CAP_GAP)
+        return snap(need)
+
+    def column_x(self, index):
+        return self.x + CELL_MARGIN + index * COLUMN_PITCH + COLUMN / 2
+
+    def draw(self, art):
+        x0, x1 = self.x, self.x + self.width()
+        dx = snap(x0 + (x1 - x0 - self.tap - self.diff_width) / 2 + self.tap)
+        y0, y1 = DIFF_BOTTOM, DIFF_BOTTOM + self.finger
+        art.box("diff", dx, y0, dx + self.diff_width, y1)
+        art.box("psdm" if self.pmos else "nsdm", dx - IMPLANT, y0 - IMPLANT,
+                dx + self.diff_width + IMPLANT, y1 + IMPLANT)
+        if self.lvt:
+            art.box("lvtn", dx - LVT, y0 - LVT, dx + self.diff_width + LVT, y1 + LVT)
+
+        # source and drain strips
+        bar_drain, bar_gate = self.drain_bar, self.gate_bar
+        for k in range(self.count + 1):
+            left = dx + k * (SD + self.length)
+            cx = left + SD / 2
+            low, high = art.contact_column(cx, y0 + 0.06, y1 - 0.06)
+            art.box("li", cx - CONT / 2, low - 0.1, cx + CONT / 2, high + 0.1)
+            if k % 2 == 0:
+                art.box("m1", cx - 0.115, SOURCE_BAR[0], cx + 0.115, y1)
+            else:
+                art.box("m1", cx - 0.115, y0, cx + 0.115, bar_drain[1])
+
+        # gates
+        gate_left = dx + SD
+        gate_right = dx + self.diff_width - SD
+        for k in range(self.count):
+            gx = gate_left + k * (SD + self.length)
+            art.box("poly", gx, y0 - ENDCAP, gx + self.length, bar_gate[1])
+        art.box("poly", gate_left - 0.1, bar_gate[0], gate_right + 0.1, bar_gate[1])
+        contact_y = bar_gate[0] + 0.185
+        for k in range(self.count):
+            gx = gate_left + k * (SD + self.length) + self.length / 2
+            for layer in ("licon", "mcon"):
+                art.square(layer, gx, contact_y, CONT)
+        first = gate_left + self.length / 2
+        last = first + (self.count - 1) * (SD + self.length)
+        art.box("li", first - 0.165, contact_y - 0.085, last + 0.165, contact_y + 0.085)
+        art.box("npc", gate_left - 0.1, bar_gate[0], gate_right + 0.1, bar_gate[1])
+
+        # bars, kept off the cell edges so that neighbours stay apart
+        b0, b1 = x0 + BAR_INSET, x1 - BAR_INSET
+        art.box("m1", b0, SOURCE_BAR[0], b1, SOURCE_BAR[1])
+        art.box("m1", b0, bar_drain[0], b1, bar_drain[1])
+        art.box("m1", b0, bar_gate[0] + 0.035, b1, bar_gate[1] - 0.035)
+        if self.source == "VSS":
+            art.box("m1", b0, RAIL[1] - 0.1, b1, SOURCE_BAR[1])
+
+        # well and its tap
+        if self.pmos:
+            tx = x0 + 0.3
+            art.box("nwell", x0, y0 - WELL, x1, y1 + WELL)
+            art.box("tap", tx, y0, tx + 0.41, y1)
+            art.box("nsdm", tx - IMPLANT, y0 - IMPLANT, tx + 0.41 + IMPLANT, y1 + IMPLANT)
+            low, high = art.contact_column(tx + 0.205, y0 + 0.12, y1 - 0.12)
+            art.box("li", tx + 0.12, low - 0.1, tx + 0.29, high + 0.1)
+            art.box("m1", tx + 0.09, SOURCE_BAR[0], tx + 0.32, y1)
+
+    def bar_y(self, terminal):
+        if terminal == "S":
+            return sum(SOURCE_BAR) / 2
+        if terminal == "D":
+            return sum(self.drain_bar) / 2
+        if terminal == "G":
+            return sum(self.gate_bar) / 2
+        if terminal == "RAIL":
+            return sum(RAIL) / 2
+        return terminal
+
+
+class Mim:
+    def __init__(self, name, device):
+        self.name = name
+        self.top, self.bottom = device["nodes"]
+        self.width = device["params"]["w"]
+        self.length = device["params"]["l"]
+
+    def draw(self, art, x, y, plate_x, drop_track):
+        x1, y1 = x + self.width, y + self.length
+        art.box("capm", x, y, x1, y1)
+        art.box("m3", x - MIM_ENCLOSURE, y - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, y1 + MIM_ENCLOSURE)
+        art.box("m4", x, y, x1, y1)
+        nx = int((self.width - 2 * MIM_ENCLOSURE - VIA3) / 0.8 + 1e-9) + 1
+        ny = int((self.length - 2 * MIM_ENCLOSURE - VIA3) / 0.8 + 1e-9) + 1
+        sx = (self.width - (nx - 1) * 0.8) / 2
+        sy = (self.length - (ny - 1) * 0.8) / 2
+        for i in range(nx):
+            for j in range(ny):
+                art.square("via3", x + sx + i * 0.8, y + sy + j * 0.8, VIA3)
+
+        # bottom plate reaches down towards the channel
+        art.box("m3", plate_x - 0.25, drop_track["plate_low"], plate_x + 0.25, y)
+
+        # top plate drop to its stage track
+        dx = x1 - 0.35
+        art.box("m4", dx - 0.2, drop_track["y"], dx + 0.2, y + 0.5)
+        art.via3(dx, drop_track["y"])
+        return dx
+
+
+def draw_resistor(art, device, right):
+    width, length = device["params"]["w"], device["params"]["l"]
+    left = right - length - 2 * RES_HEAD
+    y0, y1 = RES_Y - width / 2, RES_Y + width / 2
+    art.box("poly", left, y0, right, y1)
+    art.box("polyres", left + RES_HEAD, y0, right - RES_HEAD, y1)
+    art.box("psdm", left - 0.11, y0 - 0.11, right + 0.11, y1 + 0.11)
+    art.box("npc", left - 0.095, y0 - 0.095, right + 0.095, y1 + 0.095)
+    art.box("rpm", left - 0.2, RES_Y - RPM_WIDTH / 2, right + 0.2, RES_Y + RPM_WIDTH / 2)
+    heads = []
+    for end in (left + RES_HEAD / 2, right - RES_HEAD / 2):
+        half = RES_SLOT[0] / 2
+        art.box("licon", end - half, RES_Y - RES_SLOT[1] / 2, end + half, RES_Y + RES_SLOT[1] / 2)
+        art.box("li", end - half - 0.08, y0, end + half + 0.08, y1)
+        art.contact_row(RES_Y, end - half, end + half, layers=("mcon",))
+        art.box("m1", end - half - 0.08, RES_Y - 0.2, end + half + 0.08, RES_Y + 0.2)
+        heads.append(end)
+    return heads
+
+
+def switch_via(art, x, y):
+    art.via2(x, y)
+
+
+def main(netlist, gds):
+    devices = read_netlist(netlist)
+    art = Drawing()
+    mos = {name: Mos(name, devices[name]) for name in ORDER}
+    caps = {name: Mim(name, device) for name, device in devices.items()
+            if device["model"].startswith("sky130_fd_pr__cap_mim")}
+    resistor = next(name for name, device in devices.items() if "res_high_po" in device["model"])
+
+    # caps sit above the switch on their bottom plate, or above the stage's nfet
+    for cap in sorted(caps.values(), key=lambda cap: cap.name):
+        if cap.bottom == "VSS":
+            owner = next(m for m in mos.values() if not m.pmos and m.drain == cap.top)
+        else:
+            owner = next(m for m in mos.values() if m.drain == cap.bottom)
+        owner.cap = cap
+
+    # vertical columns: plate first, then the device terminals
+    for m in mos.values():
+        if m.cap and m.cap.bottom == "VSS":
+            m.columns.append(("VSS", "RAIL", "plate"))
+        for terminal, net in (("D", m.drain), ("S", m.source), ("G", m.gate)):
+            if net == "VSS":
+                continue
+            m.columns.append((net, terminal, "plate" if m.cap and net == m.cap.bottom else "track"))
+        if m.source == devices[resistor]["nodes"][0]:
+            m.columns.append((m.source, RES_Y, "track"))
+        m.columns.sort(key=lambda column: column[2] != "plate")
+
+    x = 0.0
+    for name in ORDER:
+        mos[name].x = x
+        x += mos[name].width()
+    row_right = x
+
+    # channel
+    channel = max(m.top_edge for m in mos.values()) + 0.5
+    tracks = {}
+    y = channel
+    for net in TRACKS:
+        height = WIDE.get(net, TRACK)
+        tracks[net] = {"y": y + height / 2, "height": height, "xs": []}
+        y += height + TRACK_SPACE
+    channel_top = y - TRACK_SPACE
+    cap_bottom = channel_top + CAP_CLEAR
+    plate_low = channel_top + 0.4
+
+    for name in ORDER:
+        m = mos[name]
+        m.draw(art)
+        for index, (net, terminal, target) in enumerate(m.columns):
+            cx = m.column_x(index)
+            y_from = m.bar_y(terminal)
+            art.via1(cx, y_from)
+            if target == "plate":
+                y_to = plate_low + 0.25
+                art.box("m2", cx - COLUMN / 2, y_from - 0.16, cx + COLUMN / 2, y_to + 0.2)
+                if m.cap.bottom == "VSS":
+                    art.via2(cx, y_to)
+                else:
+                    switch_via(art, cx, y_to)
+            else:
+                y_to = tracks[net]["y"]
+                art.box("m2", cx - COLUMN / 2, y_from - 0.16, cx + COLUMN / 2, y_to + 0.2)
+                art.via2(cx, y_to)
+                tracks[net]["xs"].append(cx)
+        if m.cap:
+            stage = tracks[m.cap.top]
+            drop = m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0),
+                              {"y": stage["y"], "plate_low": plate_low})
+            stage["xs"].append(drop)
+
+    # resistor under the bias devices, its far end strapped up to the rail
+    degen = next(m for m in mos.values() if m.source == devices[resistor]["nodes"][0])
+    column = next(i for i, c in enumerate(degen.columns) if c[1] == RES_Y)
+    far, near = draw_resistor(art, devices[resistor], degen.column_x(column) + RES_HEAD / 2)
+    art.box("m1", far - 0.3, RES_Y - 0.2, far + 0.3, RAIL[1])
+    left = min(0.0, far - RES_HEAD)
+
+    # substrate tap under the rail
+    art.box("tap", left + 0.3, 0.08, row_right - 0.3, 0.52)
+    art.box("psdm", left + 0.3 - IMPLANT, 0.08 - IMPLANT, row_right - 0.3 + IMPLANT, 0.52 + IMPLANT)
+    art.contact_row(0.3, left + 0.42, row_right - 0.42)
+    art.box("li", left + 0.34, 0.135, row_right - 0.34, 0.465)
+    art.box("m1", left, RAIL[0], row_right, RAIL[1])
+    art.label("m1label", "VSS", left + 1.0, 0.3)
+
+    for net, track in tracks.items():
+        if not track["xs"]:
+            raise SystemExit("track %s has no connection" % net)
+        half = track["height"] / 2
+        art.box("m3", min(track["xs"]) - 0.3, track["y"] - half, max(track["xs"]) + 0.3, track["y"] + half)
+        if net in PORT_TRACKS:
+            art.label("m3label", net, min(track["xs"]), track["y"])
+
+    art.layout.write(gds)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
