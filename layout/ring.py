@@ -34,24 +34,25 @@ CELL_MARGIN = 0.4
 COLUMN_PITCH = 0.6
 COLUMN = 0.3
 BAR = 0.3
-BAR_INSET = 0.1
 RAIL = (0.0, 0.6)
 SOURCE_BAR = (0.85, 1.15)
-DIFF_BOTTOM = 1.45
+DIFF_LOWEST = 1.45
 TRACK = 0.4
 TRACK_SPACE = 0.4
+STAGE_SPACE = 0.6
 CAP_GAP = 1.6
 CAP_CLEAR = 1.6
-RES_Y = -1.6
 
 ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMNC"]
 for stage in "123":
     ORDER += ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
 ORDER += ["XMPTAP", "XMNTAP"]
-TRACKS = ["VREG", "RAIL", "IB", "CTLN", "CTLP", "DEGEN", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3",
-          "CKR", "STAGE3", "STAGE2", "STAGE1"]
+
+# the stage nodes run above the devices next to the capacitors, everything else below the rail
+UPPER = ["STAGE1", "STAGE2", "STAGE3"]
+LOWER = ["RAIL", "VREG", "DEGEN", "CTLN", "CTLP", "IB", "VCTRL", "CKR", "BAND0", "BAND1", "BAND2", "BAND3"]
 WIDE = {"VREG": 0.8, "RAIL": 0.8}
-PORT_TRACKS = ["VREG", "IB", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
+PORTS = ["VREG", "IB", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
 
 
 def snap(value):
@@ -142,22 +143,15 @@ class Mos:
         self.finger = snap(device["params"]["w"] / self.count)
         self.tap = 0.81 if self.pmos else 0.0
         self.diff_width = self.count * self.length + (self.count + 1) * SD
+        self.height = self.finger + 0.25 + BAR + 0.2 + 0.37
         self.columns = []
         self.cap = None
 
-    @property
-    def drain_bar(self):
-        y = DIFF_BOTTOM + self.finger + 0.25
-        return y, y + BAR
-
-    @property
-    def gate_bar(self):
-        y = self.drain_bar[1] + 0.2
-        return y, y + 0.37
-
-    @property
-    def top_edge(self):
-        return self.gate_bar[1]
+    def place(self, x, top):
+        self.x = x
+        self.diff_bottom = top - self.height
+        self.drain_bar = (self.diff_bottom + self.finger + 0.25, self.diff_bottom + self.finger + 0.25 + BAR)
+        self.gate_bar = (top - 0.37, top)
 
     def width(self):
         need = max(self.tap + self.diff_width + 2 * CELL_MARGIN, len(self.columns) * COLUMN_PITCH + 0.5)
@@ -168,73 +162,68 @@ class Mos:
     def column_x(self, index):
         return self.x + CELL_MARGIN + index * COLUMN_PITCH + COLUMN / 2
 
+    def bar_y(self, terminal):
+        bars = {"S": SOURCE_BAR, "D": self.drain_bar, "G": self.gate_bar, "RAIL": RAIL}
+        return sum(bars[terminal]) / 2 if terminal in bars else terminal
+
     def draw(self, art):
-        x0, x1 = self.x, self.x + self.width()
-        dx = snap(x0 + (x1 - x0 - self.tap - self.diff_width) / 2 + self.tap)
-        y0, y1 = DIFF_BOTTOM, DIFF_BOTTOM + self.finger
+        x0 = self.x
+        dx = x0 + CELL_MARGIN + self.tap
+        y0, y1 = self.diff_bottom, self.diff_bottom + self.finger
         art.box("diff", dx, y0, dx + self.diff_width, y1)
         art.box("psdm" if self.pmos else "nsdm", dx - IMPLANT, y0 - IMPLANT,
                 dx + self.diff_width + IMPLANT, y1 + IMPLANT)
         if self.lvt:
             art.box("lvtn", dx - LVT, y0 - LVT, dx + self.diff_width + LVT, y1 + LVT)
+        reach = {"S": [], "D": [], "G": []}
 
         # source and drain strips
-        bar_drain, bar_gate = self.drain_bar, self.gate_bar
         for k in range(self.count + 1):
-            left = dx + k * (SD + self.length)
-            cx = left + SD / 2
+            cx = dx + k * (SD + self.length) + SD / 2
             low, high = art.contact_column(cx, y0 + 0.06, y1 - 0.06)
             art.box("li", cx - CONT / 2, low - 0.1, cx + CONT / 2, high + 0.1)
             if k % 2 == 0:
                 art.box("m1", cx - 0.115, SOURCE_BAR[0], cx + 0.115, y1)
+                reach["S"].append(cx)
             else:
-                art.box("m1", cx - 0.115, y0, cx + 0.115, bar_drain[1])
+                art.box("m1", cx - 0.115, y0, cx + 0.115, self.drain_bar[1])
+                reach["D"].append(cx)
 
         # gates
         gate_left = dx + SD
         gate_right = dx + self.diff_width - SD
+        contact_y = self.gate_bar[0] + 0.185
         for k in range(self.count):
             gx = gate_left + k * (SD + self.length)
-            art.box("poly", gx, y0 - ENDCAP, gx + self.length, bar_gate[1])
-        art.box("poly", gate_left - 0.1, bar_gate[0], gate_right + 0.1, bar_gate[1])
-        contact_y = bar_gate[0] + 0.185
-        for k in range(self.count):
-            gx = gate_left + k * (SD + self.length) + self.length / 2
+            art.box("poly", gx, y0 - ENDCAP, gx + self.length, self.gate_bar[1])
             for layer in ("licon", "mcon"):
-                art.square(layer, gx, contact_y, CONT)
-        first = gate_left + self.length / 2
-        last = first + (self.count - 1) * (SD + self.length)
-        art.box("li", first - 0.165, contact_y - 0.085, last + 0.165, contact_y + 0.085)
-        art.box("npc", gate_left - 0.1, bar_gate[0], gate_right + 0.1, bar_gate[1])
-
-        # bars, kept off the cell edges so that neighbours stay apart
-        b0, b1 = x0 + BAR_INSET, x1 - BAR_INSET
-        art.box("m1", b0, SOURCE_BAR[0], b1, SOURCE_BAR[1])
-        art.box("m1", b0, bar_drain[0], b1, bar_drain[1])
-        art.box("m1", b0, bar_gate[0] + 0.035, b1, bar_gate[1] - 0.035)
-        if self.source == "VSS":
-            art.box("m1", b0, RAIL[1] - 0.1, b1, SOURCE_BAR[1])
+                art.square(layer, gx + self.length / 2, contact_y, CONT)
+            reach["G"].append(gx + self.length / 2)
+        art.box("poly", gate_left - 0.1, self.gate_bar[0], gate_right + 0.1, self.gate_bar[1])
+        art.box("li", reach["G"][0] - 0.165, contact_y - 0.085, reach["G"][-1] + 0.165, contact_y + 0.085)
+        art.box("npc", gate_left - 0.1, self.gate_bar[0], gate_right + 0.1, self.gate_bar[1])
 
         # well and its tap
         if self.pmos:
             tx = x0 + 0.3
-            art.box("nwell", x0, y0 - WELL, x1, y1 + WELL)
+            art.box("nwell", x0, y0 - WELL, x0 + self.width(), y1 + WELL)
             art.box("tap", tx, y0, tx + 0.41, y1)
             art.box("nsdm", tx - IMPLANT, y0 - IMPLANT, tx + 0.41 + IMPLANT, y1 + IMPLANT)
             low, high = art.contact_column(tx + 0.205, y0 + 0.12, y1 - 0.12)
             art.box("li", tx + 0.12, low - 0.1, tx + 0.29, high + 0.1)
             art.box("m1", tx + 0.09, SOURCE_BAR[0], tx + 0.32, y1)
+            reach["S"].append(tx + 0.205)
 
-    def bar_y(self, terminal):
-        if terminal == "S":
-            return sum(SOURCE_BAR) / 2
-        if terminal == "D":
-            return sum(self.drain_bar) / 2
-        if terminal == "G":
-            return sum(self.gate_bar) / 2
-        if terminal == "RAIL":
-            return sum(RAIL) / 2
-        return terminal
+        # bars, each only as long as its strips and columns need
+        for index, (net, terminal, target) in enumerate(self.columns):
+            if terminal in reach:
+                reach[terminal].append(self.column_x(index))
+        for terminal, (low, high) in (("S", SOURCE_BAR), ("D", self.drain_bar), ("G", self.gate_bar)):
+            if terminal == "G":
+                low, high = low + 0.035, high - 0.035
+            art.box("m1", min(reach[terminal]) - 0.2, low, max(reach[terminal]) + 0.2, high)
+        if self.source == "VSS":
+            art.box("m1", min(reach["S"]) - 0.2, RAIL[1] - 0.1, max(reach["S"]) + 0.2, SOURCE_BAR[1])
 
 
 class Mim:
@@ -267,22 +256,22 @@ class Mim:
         return dx
 
 
-def draw_resistor(art, device, right):
+def draw_resistor(art, device, right, y):
     width, length = device["params"]["w"], device["params"]["l"]
     left = right - length - 2 * RES_HEAD
-    y0, y1 = RES_Y - width / 2, RES_Y + width / 2
+    y0, y1 = y - width / 2, y + width / 2
     art.box("poly", left, y0, right, y1)
     art.box("polyres", left + RES_HEAD, y0, right - RES_HEAD, y1)
     art.box("psdm", left - 0.11, y0 - 0.11, right + 0.11, y1 + 0.11)
     art.box("npc", left - 0.095, y0 - 0.095, right + 0.095, y1 + 0.095)
-    art.box("rpm", left - 0.2, RES_Y - RPM_WIDTH / 2, right + 0.2, RES_Y + RPM_WIDTH / 2)
+    art.box("rpm", left - 0.2, y - RPM_WIDTH / 2, right + 0.2, y + RPM_WIDTH / 2)
     heads = []
     for end in (left + RES_HEAD / 2, right - RES_HEAD / 2):
         half = RES_SLOT[0] / 2
-        art.box("licon", end - half, RES_Y - RES_SLOT[1] / 2, end + half, RES_Y + RES_SLOT[1] / 2)
+        art.box("licon", end - half, y - RES_SLOT[1] / 2, end + half, y + RES_SLOT[1] / 2)
         art.box("li", end - half - 0.08, y0, end + half + 0.08, y1)
-        art.contact_row(RES_Y, end - half, end + half, layers=("mcon",))
-        art.box("m1", end - half - 0.08, RES_Y - 0.2, end + half + 0.08, RES_Y + 0.2)
+        art.contact_row(y, end - half, end + half, layers=("mcon",))
+        art.box("m1", end - half - 0.08, y - 0.2, end + half + 0.08, y + 0.2)
         heads.append(end)
     return heads
 
@@ -297,7 +286,8 @@ def main(netlist, gds):
     mos = {name: Mos(name, devices[name]) for name in ORDER}
     caps = {name: Mim(name, device) for name, device in devices.items()
             if device["model"].startswith("sky130_fd_pr__cap_mim")}
-    resistor = next(name for name, device in devices.items() if "res_high_po" in device["model"])
+    resistor = next(device for device in devices.values() if "res_high_po" in device["model"])
+    degen = resistor["nodes"][0]
 
     # caps sit above the switch on their bottom plate, or above the stage's nfet
     for cap in sorted(caps.values(), key=lambda cap: cap.name):
@@ -307,33 +297,40 @@ def main(netlist, gds):
             owner = next(m for m in mos.values() if m.drain == cap.bottom)
         owner.cap = cap
 
+    # lower channel, from the rail down, and the resistor below it
+    tracks = {}
+    y = RAIL[0] - 0.5
+    for net in LOWER:
+        height = WIDE.get(net, TRACK)
+        tracks[net] = {"y": y - height / 2, "height": height, "xs": []}
+        y -= height + TRACK_SPACE
+    res_y = y - 1.0
+
     # vertical columns: plate first, then the device terminals
     for m in mos.values():
         if m.cap and m.cap.bottom == "VSS":
             m.columns.append(("VSS", "RAIL", "plate"))
         for terminal, net in (("D", m.drain), ("S", m.source), ("G", m.gate)):
-            if net == "VSS":
-                continue
-            m.columns.append((net, terminal, "plate" if m.cap and net == m.cap.bottom else "track"))
-        if m.source == devices[resistor]["nodes"][0]:
-            m.columns.append((m.source, RES_Y, "track"))
+            if net != "VSS":
+                m.columns.append((net, terminal, "plate" if m.cap and net == m.cap.bottom else "track"))
+        if m.source == degen:
+            m.columns.append((degen, res_y, "track"))
         m.columns.sort(key=lambda column: column[2] != "plate")
 
+    # devices hang from one top edge, so the stage nodes stay short
+    top = DIFF_LOWEST + max(m.height for m in mos.values())
     x = 0.0
     for name in ORDER:
-        mos[name].x = x
+        mos[name].place(x, top)
         x += mos[name].width()
     row_right = x
 
-    # channel
-    channel = max(m.top_edge for m in mos.values()) + 0.5
-    tracks = {}
-    y = channel
-    for net in TRACKS:
-        height = WIDE.get(net, TRACK)
-        tracks[net] = {"y": y + height / 2, "height": height, "xs": []}
-        y += height + TRACK_SPACE
-    channel_top = y - TRACK_SPACE
+    # upper channel and the capacitor row
+    y = top + 0.5
+    for net in UPPER:
+        tracks[net] = {"y": y + TRACK / 2, "height": TRACK, "xs": []}
+        y += TRACK + STAGE_SPACE
+    channel_top = y - STAGE_SPACE
     cap_bottom = channel_top + CAP_CLEAR
     plate_low = channel_top + 0.4
 
@@ -343,30 +340,27 @@ def main(netlist, gds):
         for index, (net, terminal, target) in enumerate(m.columns):
             cx = m.column_x(index)
             y_from = m.bar_y(terminal)
+            y_to = plate_low + 0.25 if target == "plate" else tracks[net]["y"]
             art.via1(cx, y_from)
-            if target == "plate":
-                y_to = plate_low + 0.25
-                art.box("m2", cx - COLUMN / 2, y_from - 0.16, cx + COLUMN / 2, y_to + 0.2)
-                if m.cap.bottom == "VSS":
-                    art.via2(cx, y_to)
-                else:
-                    switch_via(art, cx, y_to)
-            else:
-                y_to = tracks[net]["y"]
-                art.box("m2", cx - COLUMN / 2, y_from - 0.16, cx + COLUMN / 2, y_to + 0.2)
+            art.box("m2", cx - COLUMN / 2, min(y_from, y_to) - 0.2, cx + COLUMN / 2, max(y_from, y_to) + 0.2)
+            if target == "track":
                 art.via2(cx, y_to)
                 tracks[net]["xs"].append(cx)
+            elif m.cap.bottom == "VSS":
+                art.via2(cx, y_to)
+            else:
+                switch_via(art, cx, y_to)
         if m.cap:
             stage = tracks[m.cap.top]
             drop = m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0),
                               {"y": stage["y"], "plate_low": plate_low})
             stage["xs"].append(drop)
 
-    # resistor under the bias devices, its far end strapped up to the rail
-    degen = next(m for m in mos.values() if m.source == devices[resistor]["nodes"][0])
-    column = next(i for i, c in enumerate(degen.columns) if c[1] == RES_Y)
-    far, near = draw_resistor(art, devices[resistor], degen.column_x(column) + RES_HEAD / 2)
-    art.box("m1", far - 0.3, RES_Y - 0.2, far + 0.3, RAIL[1])
+    # resistor under the lower channel, its far end strapped up to the rail
+    owner = next(m for m in mos.values() if m.source == degen)
+    column = next(i for i, c in enumerate(owner.columns) if c[1] == res_y)
+    far, near = draw_resistor(art, resistor, owner.column_x(column) + RES_HEAD / 2, res_y)
+    art.box("m1", far - 0.3, res_y - 0.2, far + 0.3, RAIL[1])
     left = min(0.0, far - RES_HEAD)
 
     # substrate tap under the rail
@@ -382,7 +376,7 @@ def main(netlist, gds):
             raise SystemExit("track %s has no connection" % net)
         half = track["height"] / 2
         art.box("m3", min(track["xs"]) - 0.3, track["y"] - half, max(track["xs"]) + 0.3, track["y"] + half)
-        if net in PORT_TRACKS:
+        if net in PORTS:
             art.label("m3label", net, min(track["xs"]), track["y"])
 
     art.layout.write(gds)
