@@ -29,7 +29,8 @@ RES_SLOT = (2.0, 0.19)
 RPM_WIDTH = 1.27
 
 # floorplan
-FINGER_MAX = 8.0
+# long bias devices take tall fingers, the fast ones short fingers with shared drains
+FINGER_MAX = {"long": 12.0, "short": 4.5}
 CELL_MARGIN = 0.4
 COLUMN_PITCH = 0.6
 COLUMN = 0.3
@@ -43,10 +44,10 @@ STAGE_SPACE = 0.6
 CAP_GAP = 1.6
 CAP_CLEAR = 1.6
 
-ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMNC"]
+# the tap inverter sits ahead of stage 1, inside the span that the feedback from stage 3 covers anyway
+ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMNC", "XMPTAP", "XMNTAP"]
 for stage in "123":
     ORDER += ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
-ORDER += ["XMPTAP", "XMNTAP"]
 
 # the stage nodes run above the devices next to the capacitors, everything else below the rail
 UPPER = ["STAGE1", "STAGE2", "STAGE3"]
@@ -125,9 +126,10 @@ class Drawing:
         self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def fingers(width):
+def fingers(width, length):
     # the finger width must sit on the grid, so the count with the smallest rounding error is taken
-    least = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    most = FINGER_MAX["long" if length >= 0.5 else "short"]
+    least = max(1, math.ceil(width / most - 1e-9))
     return min(range(least, least + 8), key=lambda count: (abs(snap(width / count) * count - width), count))
 
 
@@ -139,7 +141,7 @@ class Mos:
         self.pmos = "pfet" in self.model
         self.lvt = self.model.endswith("_lvt")
         self.length = device["params"]["l"]
-        self.count = fingers(device["params"]["w"])
+        self.count = fingers(device["params"]["w"], self.length)
         self.finger = snap(device["params"]["w"] / self.count)
         self.tap = 0.81 if self.pmos else 0.0
         self.diff_width = self.count * self.length + (self.count + 1) * SD
