@@ -278,7 +278,7 @@ def draw_resistor(art, device, right, y):
     return heads
 
 
-def switch_via(art, x, y):
+def switch_via(art, name, x, y):
     art.via2(x, y)
 
 
@@ -351,7 +351,7 @@ def main(netlist, gds):
             elif m.cap.bottom == "VSS":
                 art.via2(cx, y_to)
             else:
-                switch_via(art, cx, y_to)
+                switch_via(art, m.name, cx, y_to)
         if m.cap:
             stage = tracks[m.cap.top]
             drop = m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0),
