@@ -40,7 +40,7 @@ SOURCE_BAR = (0.85, 1.15)
 DIFF_LOWEST = 1.45
 TRACK = 0.4
 TRACK_SPACE = 0.4
-STAGE_SPACE = 0.6
+STAGE_SPACE = 1.2
 CAP_GAP = 1.6
 CAP_CLEAR = 1.6
 
@@ -291,10 +291,10 @@ def main(netlist, gds):
     resistor = next(device for device in devices.values() if "res_high_po" in device["model"])
     degen = resistor["nodes"][0]
 
-    # caps sit above the switch on their bottom plate, or above the stage's nfet
+    # caps sit above the switch on their bottom plate, or above the stage's pfet
     for cap in sorted(caps.values(), key=lambda cap: cap.name):
         if cap.bottom == "VSS":
-            owner = next(m for m in mos.values() if not m.pmos and m.drain == cap.top)
+            owner = next(m for m in mos.values() if m.pmos and m.drain == cap.top)
         else:
             owner = next(m for m in mos.values() if m.drain == cap.bottom)
         owner.cap = cap
