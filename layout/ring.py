@@ -15,17 +15,26 @@ LAYERS = {
 GRID = 0.005
 CONT = 0.17
 CONT_PITCH = 0.36
+CONT_ENCLOSURE = 0.06
+TAP_ENCLOSURE = 0.12
+LI_END = 0.1
+MCON_STRIP = 0.23
 SD = 0.29
 ENDCAP = 0.13
 IMPLANT = 0.125
 WELL = 0.18
 LVT = 0.18
+TAP = 0.41
 VIA1 = 0.15
 VIA2 = 0.2
 VIA3 = 0.2
+VIA3_PITCH = 0.8
 MIM_ENCLOSURE = 0.14
 RES_HEAD = 2.08
 RES_SLOT = (2.0, 0.19)
+RES_IMPLANT = 0.11
+RES_NPC = 0.095
+RES_RPM = 0.2
 RPM_WIDTH = 1.27
 
 # floorplan
@@ -35,6 +44,9 @@ CELL_MARGIN = 0.4
 COLUMN_PITCH = 0.6
 COLUMN = 0.3
 BAR = 0.3
+BAR_GAP = 0.25
+GATE_BAR = 0.37
+GATE_GAP = 0.2
 RAIL = (0.0, 0.6)
 SOURCE_BAR = (0.85, 1.15)
 DIFF_LOWEST = 1.45
@@ -61,14 +73,15 @@ def snap(value):
 
 
 def read_netlist(path):
-    devices = {}
     lines = []
-    for raw in open(path):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    with open(path) as source:
+        for raw in source:
+            line = raw.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    devices = {}
     for line in lines:
         words = line.split()
         if not words[0].upper().startswith("X"):
@@ -78,6 +91,12 @@ def read_netlist(path):
         devices[words[0].upper()] = {"nodes": plain[:-1], "model": plain[-1],
                                      "params": {key: float(value) for key, value in params.items()}}
     return devices
+
+
+def fingers(width, length):
+    # the finger width must sit on the grid, so the count with the least rounding error is taken
+    least = max(1, math.ceil(width / FINGER_MAX["long" if length >= 0.5 else "short"] - 1e-9))
+    return min(range(least, least + 8), key=lambda count: (abs(snap(width / count) * count - width), count))
 
 
 class Drawing:
@@ -97,20 +116,17 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def contact_column(self, x, y1, y2, layers=("licon", "mcon")):
-        count = int((y2 - y1 - CONT) / CONT_PITCH + 1e-9) + 1
-        start = snap((y1 + y2 - (count - 1) * CONT_PITCH) / 2)
+    def contacts(self, low, high, place, layers=("licon", "mcon")):
+        count = int((high - low - CONT) / CONT_PITCH + 1e-9) + 1
+        start = snap((low + high - (count - 1) * CONT_PITCH) / 2)
         for i in range(count):
             for layer in layers:
-                self.square(layer, x, start + i * CONT_PITCH, CONT)
+                self.square(layer, *place(start + i * CONT_PITCH), CONT)
         return start - CONT / 2, start + (count - 1) * CONT_PITCH + CONT / 2
 
-    def contact_row(self, y, x1, x2, layers=("licon", "mcon")):
-        count = int((x2 - x1 - CONT) / CONT_PITCH + 1e-9) + 1
-        start = snap((x1 + x2 - (count - 1) * CONT_PITCH) / 2)
-        for i in range(count):
-            for layer in layers:
-                self.square(layer, start + i * CONT_PITCH, y, CONT)
+    def strip(self, x, y1, y2):
+        low, high = self.contacts(y1, y2, lambda y: (x, y))
+        self.box("li", x - CONT / 2, low - LI_END, x + CONT / 2, high + LI_END)
 
     def via1(self, x, y):
         self.square("via1", x, y, VIA1)
@@ -126,37 +142,29 @@ class Drawing:
         self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def fingers(width, length):
-    # the finger width must sit on the grid, so the count with the smallest rounding error is taken
-    most = FINGER_MAX["long" if length >= 0.5 else "short"]
-    least = max(1, math.ceil(width / most - 1e-9))
-    return min(range(least, least + 8), key=lambda count: (abs(snap(width / count) * count - width), count))
-
-
 class Mos:
     def __init__(self, name, device):
         self.name = name
-        self.drain, self.gate, self.source, self.bulk = device["nodes"]
-        self.model = device["model"]
-        self.pmos = "pfet" in self.model
-        self.lvt = self.model.endswith("_lvt")
+        self.drain, self.gate, self.source, _ = device["nodes"]
+        self.pmos = "pfet" in device["model"]
+        self.lvt = device["model"].endswith("_lvt")
         self.length = device["params"]["l"]
         self.count = fingers(device["params"]["w"], self.length)
         self.finger = snap(device["params"]["w"] / self.count)
-        self.tap = 0.81 if self.pmos else 0.0
+        self.well_tap = 2 * TAP if self.pmos else 0.0
         self.diff_width = self.count * self.length + (self.count + 1) * SD
-        self.height = self.finger + 0.25 + BAR + 0.2 + 0.37
+        self.height = self.finger + BAR_GAP + BAR + GATE_GAP + GATE_BAR
         self.columns = []
         self.cap = None
 
     def place(self, x, top):
         self.x = x
         self.diff_bottom = top - self.height
-        self.drain_bar = (self.diff_bottom + self.finger + 0.25, self.diff_bottom + self.finger + 0.25 + BAR)
-        self.gate_bar = (top - 0.37, top)
+        drain = self.diff_bottom + self.finger + BAR_GAP
+        self.bars = {"S": SOURCE_BAR, "D": (drain, drain + BAR), "G": (top - GATE_BAR, top), "RAIL": RAIL}
 
     def width(self):
-        need = max(self.tap + self.diff_width + 2 * CELL_MARGIN, len(self.columns) * COLUMN_PITCH + 0.5)
+        need = max(self.well_tap + self.diff_width + 2 * CELL_MARGIN, len(self.columns) * COLUMN_PITCH + 0.5)
         if self.cap:
             need = max(need, self.cap.width + CAP_GAP)
         return snap(need)
@@ -165,12 +173,11 @@ class Mos:
         return self.x + CELL_MARGIN + index * COLUMN_PITCH + COLUMN / 2
 
     def bar_y(self, terminal):
-        bars = {"S": SOURCE_BAR, "D": self.drain_bar, "G": self.gate_bar, "RAIL": RAIL}
-        return sum(bars[terminal]) / 2 if terminal in bars else terminal
+        return sum(self.bars[terminal]) / 2 if terminal in self.bars else terminal
 
     def draw(self, art):
         x0 = self.x
-        dx = x0 + CELL_MARGIN + self.tap
+        dx = x0 + CELL_MARGIN + self.well_tap
         y0, y1 = self.diff_bottom, self.diff_bottom + self.finger
         art.box("diff", dx, y0, dx + self.diff_width, y1)
         art.box("psdm" if self.pmos else "nsdm", dx - IMPLANT, y0 - IMPLANT,
@@ -179,51 +186,52 @@ class Mos:
             art.box("lvtn", dx - LVT, y0 - LVT, dx + self.diff_width + LVT, y1 + LVT)
         reach = {"S": [], "D": [], "G": []}
 
-        # source and drain strips
+        # sources down, drains up
         for k in range(self.count + 1):
             cx = dx + k * (SD + self.length) + SD / 2
-            low, high = art.contact_column(cx, y0 + 0.06, y1 - 0.06)
-            art.box("li", cx - CONT / 2, low - 0.1, cx + CONT / 2, high + 0.1)
+            art.strip(cx, y0 + CONT_ENCLOSURE, y1 - CONT_ENCLOSURE)
             if k % 2 == 0:
-                art.box("m1", cx - 0.115, SOURCE_BAR[0], cx + 0.115, y1)
+                art.box("m1", cx - MCON_STRIP / 2, SOURCE_BAR[0], cx + MCON_STRIP / 2, y1)
                 reach["S"].append(cx)
             else:
-                art.box("m1", cx - 0.115, y0, cx + 0.115, self.drain_bar[1])
+                art.box("m1", cx - MCON_STRIP / 2, y0, cx + MCON_STRIP / 2, self.bars["D"][1])
                 reach["D"].append(cx)
 
         # gates
+        bar_low, bar_high = self.bars["G"]
+        contact_y = (bar_low + bar_high) / 2
         gate_left = dx + SD
         gate_right = dx + self.diff_width - SD
-        contact_y = self.gate_bar[0] + 0.185
         for k in range(self.count):
             gx = gate_left + k * (SD + self.length)
-            art.box("poly", gx, y0 - ENDCAP, gx + self.length, self.gate_bar[1])
+            art.box("poly", gx, y0 - ENDCAP, gx + self.length, bar_high)
             for layer in ("licon", "mcon"):
                 art.square(layer, gx + self.length / 2, contact_y, CONT)
             reach["G"].append(gx + self.length / 2)
-        art.box("poly", gate_left - 0.1, self.gate_bar[0], gate_right + 0.1, self.gate_bar[1])
-        art.box("li", reach["G"][0] - 0.165, contact_y - 0.085, reach["G"][-1] + 0.165, contact_y + 0.085)
-        art.box("npc", gate_left - 0.1, self.gate_bar[0], gate_right + 0.1, self.gate_bar[1])
+        for layer in ("poly", "npc"):
+            art.box(layer, gate_left - 0.1, bar_low, gate_right + 0.1, bar_high)
+        art.box("li", reach["G"][0] - CONT / 2 - 0.08, contact_y - CONT / 2,
+                reach["G"][-1] + CONT / 2 + 0.08, contact_y + CONT / 2)
 
         # well and its tap
         if self.pmos:
-            tx = x0 + 0.3
+            tx = x0 + 0.3 + TAP / 2
             art.box("nwell", x0, y0 - WELL, x0 + self.width(), y1 + WELL)
-            art.box("tap", tx, y0, tx + 0.41, y1)
-            art.box("nsdm", tx - IMPLANT, y0 - IMPLANT, tx + 0.41 + IMPLANT, y1 + IMPLANT)
-            low, high = art.contact_column(tx + 0.205, y0 + 0.12, y1 - 0.12)
-            art.box("li", tx + 0.12, low - 0.1, tx + 0.29, high + 0.1)
-            art.box("m1", tx + 0.09, SOURCE_BAR[0], tx + 0.32, y1)
-            reach["S"].append(tx + 0.205)
+            art.box("tap", tx - TAP / 2, y0, tx + TAP / 2, y1)
+            art.box("nsdm", tx - TAP / 2 - IMPLANT, y0 - IMPLANT, tx + TAP / 2 + IMPLANT, y1 + IMPLANT)
+            art.strip(tx, y0 + TAP_ENCLOSURE, y1 - TAP_ENCLOSURE)
+            art.box("m1", tx - MCON_STRIP / 2, SOURCE_BAR[0], tx + MCON_STRIP / 2, y1)
+            reach["S"].append(tx)
 
         # bars, each only as long as its strips and columns need
         for index, (net, terminal, target) in enumerate(self.columns):
             if terminal in reach:
                 reach[terminal].append(self.column_x(index))
-        for terminal, (low, high) in (("S", SOURCE_BAR), ("D", self.drain_bar), ("G", self.gate_bar)):
+        for terminal, xs in reach.items():
+            low, high = self.bars[terminal]
             if terminal == "G":
-                low, high = low + 0.035, high - 0.035
-            art.box("m1", min(reach[terminal]) - 0.2, low, max(reach[terminal]) + 0.2, high)
+                low, high = contact_y - BAR / 2, contact_y + BAR / 2
+            art.box("m1", min(xs) - 0.2, low, max(xs) + 0.2, high)
         if self.source == "VSS":
             art.box("m1", min(reach["S"]) - 0.2, RAIL[1] - 0.1, max(reach["S"]) + 0.2, SOURCE_BAR[1])
 
@@ -235,27 +243,26 @@ class Mim:
         self.width = device["params"]["w"]
         self.length = device["params"]["l"]
 
-    def draw(self, art, x, y, plate_x, drop_track):
+    def draw(self, art, x, y, plate_x, plate_low, track_y):
         x1, y1 = x + self.width, y + self.length
         art.box("capm", x, y, x1, y1)
         art.box("m3", x - MIM_ENCLOSURE, y - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, y1 + MIM_ENCLOSURE)
         art.box("m4", x, y, x1, y1)
-        nx = int((self.width - 2 * MIM_ENCLOSURE - VIA3) / 0.8 + 1e-9) + 1
-        ny = int((self.length - 2 * MIM_ENCLOSURE - VIA3) / 0.8 + 1e-9) + 1
-        sx = (self.width - (nx - 1) * 0.8) / 2
-        sy = (self.length - (ny - 1) * 0.8) / 2
-        for i in range(nx):
-            for j in range(ny):
-                art.square("via3", x + sx + i * 0.8, y + sy + j * 0.8, VIA3)
+        across = int((self.width - 2 * MIM_ENCLOSURE - VIA3) / VIA3_PITCH + 1e-9) + 1
+        along = int((self.length - 2 * MIM_ENCLOSURE - VIA3) / VIA3_PITCH + 1e-9) + 1
+        for i in range(across):
+            for j in range(along):
+                art.square("via3", x + (self.width - (across - 1) * VIA3_PITCH) / 2 + i * VIA3_PITCH,
+                           y + (self.length - (along - 1) * VIA3_PITCH) / 2 + j * VIA3_PITCH, VIA3)
 
         # bottom plate reaches down towards the channel
-        art.box("m3", plate_x - 0.25, drop_track["plate_low"], plate_x + 0.25, y)
+        art.box("m3", plate_x - 0.25, plate_low, plate_x + 0.25, y)
 
         # top plate drop to its stage track
-        dx = x1 - 0.35
-        art.box("m4", dx - 0.2, drop_track["y"], dx + 0.2, y + 0.5)
-        art.via3(dx, drop_track["y"])
-        return dx
+        drop = x1 - 0.35
+        art.box("m4", drop - 0.2, track_y, drop + 0.2, y + 0.5)
+        art.via3(drop, track_y)
+        return drop
 
 
 def draw_resistor(art, device, right, y):
@@ -264,21 +271,21 @@ def draw_resistor(art, device, right, y):
     y0, y1 = y - width / 2, y + width / 2
     art.box("poly", left, y0, right, y1)
     art.box("polyres", left + RES_HEAD, y0, right - RES_HEAD, y1)
-    art.box("psdm", left - 0.11, y0 - 0.11, right + 0.11, y1 + 0.11)
-    art.box("npc", left - 0.095, y0 - 0.095, right + 0.095, y1 + 0.095)
-    art.box("rpm", left - 0.2, y - RPM_WIDTH / 2, right + 0.2, y + RPM_WIDTH / 2)
+    art.box("psdm", left - RES_IMPLANT, y0 - RES_IMPLANT, right + RES_IMPLANT, y1 + RES_IMPLANT)
+    art.box("npc", left - RES_NPC, y0 - RES_NPC, right + RES_NPC, y1 + RES_NPC)
+    art.box("rpm", left - RES_RPM, y - RPM_WIDTH / 2, right + RES_RPM, y + RPM_WIDTH / 2)
     heads = []
     for end in (left + RES_HEAD / 2, right - RES_HEAD / 2):
         half = RES_SLOT[0] / 2
         art.box("licon", end - half, y - RES_SLOT[1] / 2, end + half, y + RES_SLOT[1] / 2)
         art.box("li", end - half - 0.08, y0, end + half + 0.08, y1)
-        art.contact_row(y, end - half, end + half, layers=("mcon",))
+        art.contacts(end - half, end + half, lambda x: (x, y), layers=("mcon",))
         art.box("m1", end - half - 0.08, y - 0.2, end + half + 0.08, y + 0.2)
         heads.append(end)
     return heads
 
 
-def switch_via(art, name, x, y):
+def bank_via(art, x, y):
     art.via2(x, y)
 
 
@@ -286,13 +293,13 @@ def main(netlist, gds):
     devices = read_netlist(netlist)
     art = Drawing()
     mos = {name: Mos(name, devices[name]) for name in ORDER}
-    caps = {name: Mim(name, device) for name, device in devices.items()
-            if device["model"].startswith("sky130_fd_pr__cap_mim")}
+    caps = [Mim(name, device) for name, device in sorted(devices.items())
+            if device["model"].startswith("sky130_fd_pr__cap_mim")]
     resistor = next(device for device in devices.values() if "res_high_po" in device["model"])
     degen = resistor["nodes"][0]
 
-    # caps sit above the switch on their bottom plate, or above the stage's pfet
-    for cap in sorted(caps.values(), key=lambda cap: cap.name):
+    # each capacitor sits above its band switch, or the fixed load above the stage's pfet
+    for cap in caps:
         if cap.bottom == "VSS":
             owner = next(m for m in mos.values() if m.pmos and m.drain == cap.top)
         else:
@@ -308,7 +315,7 @@ def main(netlist, gds):
         y -= height + TRACK_SPACE
     res_y = y - 1.0
 
-    # vertical columns: plate first, then the device terminals
+    # vertical columns, the bottom plate's first
     for m in mos.values():
         if m.cap and m.cap.bottom == "VSS":
             m.columns.append(("VSS", "RAIL", "plate"))
@@ -348,15 +355,13 @@ def main(netlist, gds):
             if target == "track":
                 art.via2(cx, y_to)
                 tracks[net]["xs"].append(cx)
-            elif m.cap.bottom == "VSS":
+            elif net == "VSS":
                 art.via2(cx, y_to)
             else:
-                switch_via(art, m.name, cx, y_to)
+                bank_via(art, cx, y_to)
         if m.cap:
-            stage = tracks[m.cap.top]
-            drop = m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0),
-                              {"y": stage["y"], "plate_low": plate_low})
-            stage["xs"].append(drop)
+            track = tracks[m.cap.top]
+            track["xs"].append(m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0), plate_low, track["y"]))
 
     # resistor under the lower channel, its far end strapped up to the rail
     owner = next(m for m in mos.values() if m.source == degen)
@@ -365,10 +370,10 @@ def main(netlist, gds):
     art.box("m1", far - 0.3, res_y - 0.2, far + 0.3, RAIL[1])
     left = min(0.0, far - RES_HEAD)
 
-    # substrate tap under the rail
+    # substrate tap under the rail, the only one
     art.box("tap", left + 0.3, 0.08, row_right - 0.3, 0.52)
     art.box("psdm", left + 0.3 - IMPLANT, 0.08 - IMPLANT, row_right - 0.3 + IMPLANT, 0.52 + IMPLANT)
-    art.contact_row(0.3, left + 0.42, row_right - 0.42)
+    art.contacts(left + 0.42, row_right - 0.42, lambda x: (x, 0.3))
     art.box("li", left + 0.34, 0.135, row_right - 0.34, 0.465)
     art.box("m1", left, RAIL[0], row_right, RAIL[1])
     art.label("m1label", "VSS", left + 1.0, 0.3)
