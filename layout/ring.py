@@ -56,10 +56,13 @@ STAGE_SPACE = 1.2
 CAP_GAP = 1.6
 CAP_CLEAR = 1.6
 
-# the tap inverter sits ahead of stage 1, inside the span that the feedback from stage 3 covers anyway
-ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMNC", "XMPTAP", "XMNTAP"]
+# Stage 1 is mirrored so that its inverter meets stage 2's. The feedback from stage 3 then spans two
+# stages rather than three.
+ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMNC"]
 for stage in "123":
-    ORDER += ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
+    cells = ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
+    ORDER += cells[::-1] if stage == "1" else cells
+ORDER += ["XMPTAP", "XMNTAP"]
 
 # the stage nodes run above the devices next to the capacitors, everything else below the rail
 UPPER = ["STAGE1", "STAGE2", "STAGE3"]
