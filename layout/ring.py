@@ -52,7 +52,7 @@ SOURCE_BAR = (0.85, 1.15)
 DIFF_LOWEST = 1.45
 TRACK = 0.4
 TRACK_SPACE = 0.4
-STAGE_SPACE = 1.2
+STAGE_SPACE = 0.6
 CAP_GAP = 1.6
 CAP_CLEAR = 1.6
 
@@ -64,8 +64,9 @@ for stage in "123":
     ORDER += cells[::-1] if stage == "1" else cells
 ORDER += ["XMPTAP", "XMNTAP"]
 
-# the stage nodes run above the devices next to the capacitors, everything else below the rail
-UPPER = ["STAGE1", "STAGE2", "STAGE3"]
+# The stage nodes run above the devices next to the capacitors, everything else below the rail. Stage
+# 1's track is short and goes between the other two, which keeps their long runs apart.
+UPPER = ["STAGE2", "STAGE1", "STAGE3"]
 LOWER = ["RAIL", "VREG", "DEGEN", "CTLN", "CTLP", "IB", "VCTRL", "CKR", "BAND0", "BAND1", "BAND2", "BAND3"]
 WIDE = {"VREG": 0.8, "RAIL": 0.8}
 PORTS = ["VREG", "IB", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
