@@ -22,6 +22,17 @@ blocks_check_log() {
     fi
 }
 
+# ICP2..ICP0 as supply nodes for the trim that the register block sets at reset
+icp_reset_nodes() {
+    local code bit nodes=""
+    code=$(sed -n "s/.*localparam logic \[2:0\] ICP_RESET = 3'd\([0-7]\);.*/\1/p" "$blocks_root/rtl/haifrac_regs.sv")
+    [ -n "$code" ] || { blocks_fail "no ICP_RESET in rtl/haifrac_regs.sv"; return 1; }
+    for bit in 2 1 0; do
+        if (( (code >> bit) & 1 )); then nodes+=" vdd"; else nodes+=" 0"; fi
+    done
+    echo "${nodes# }"
+}
+
 # value of an echoed 'name = value' line of a log, failing when it is missing
 blocks_value() {
     local value
@@ -38,8 +49,9 @@ blocks_value() {
 # DN in a cycle is the reset delay.
 blocks_pump() {
     local outfile=${1:?blocks_pump needs an output file} vdd=${SIGNOFF_VDD:?} half
-    local period=20 rounds=12 settle=6 first=100
+    local period=20 rounds=12 settle=6 first=100 trim
     half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
+    trim=$(icp_reset_nodes) || return 1
 
     # the one kit cell used, out of the whole library
     awk '/^\.subckt sky130_fd_sc_hd__inv_2 /,/^\.ends/' "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > blocks_cells.spice
@@ -77,7 +89,7 @@ blocks_pump() {
         echo "xdiv divsource 0 0 vdd vdd divr sky130_fd_sc_hd__inv_2"
         echo
         echo "xpfd vdd 0 vdd ref divr up upb dn dnb pfd"
-        echo "xcp vdd 0 ib_cp_pump vdd 0 0 up upb dn dnb vcp cp"
+        echo "xcp vdd 0 ib_cp_pump $trim up upb dn dnb vcp cp"
         echo "* ammeter and hold at the design VMID"
         echo "vcp vcp 0 0.875"
         echo

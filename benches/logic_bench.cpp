@@ -261,7 +261,8 @@ void Bench::registers_after_reset() {
     one.expect(loop.read_register(nint_address) == 16, "NINT 16");
     one.expect(loop.read_register(frac_address) == 0, "FRAC 0");
     one.expect(loop.read_register(band_address) == 8, "BAND 8");
-    one.expect(loop.read_register(icp_address) == 4, "ICP 4");
+    one.expect(loop.read_register(icp_address) == haifrac::icp_reset_code && loop.icp_code() == haifrac::icp_reset_code,
+               "ICP at its reset code, to the pump");
     one.expect(loop.read_register(bandtol_address) == 3, "BANDTOL 3");
     one.expect((loop.read_register(status_address) & 0xff) == 0, "STATUS flags 0");
     one.expect(loop.read_register(7) == 0, "address 7 reads 0");

@@ -134,8 +134,9 @@ columns="ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0"
 
 # deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
 loop_deck() {
-    local stop=$2 first=$3 vectors=$4 extra=${5:-} bits
+    local stop=$2 first=$3 vectors=$4 extra=${5:-} bits trim
     bits=$(band_nodes "$band")
+    trim=$(icp_reset_nodes) || die "no pump trim"
     cat > "$1.sp" <<DECK
 transistor loop at ${SIGNOFF_CORNER:-the corner}, band ${band}, preset ${preset_v} V
 .include "${header}"
@@ -154,7 +155,7 @@ rref refsource ref 50
 venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 vdd pfden 0 ref ${bits} vdd 0 0 p4 p3 p2 p1 p0 ckdiv ckq ckout haifrac_core
+xcore vdd 0 vdd pfden 0 ref ${bits} ${trim} p4 p3 p2 p1 p0 ckdiv ckq ckout haifrac_core
 cout ckout 0 100f
 
 * modulator rtl on the divided clock, its ratio through kit buffers

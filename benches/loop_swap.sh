@@ -9,6 +9,7 @@ set -euo pipefail
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/loop_common.sh"
+source "$root/benches/blocks_common.sh"
 enable_at=$never_ns
 
 stage=${1:?stage 1 or 2}
@@ -25,6 +26,7 @@ ln -sf "$model_file" loop_swap.so
 awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' \
     "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > kit_cells.spice
 
+trim=$(icp_reset_nodes) || die "no pump trim"
 bits=""
 for bit in 3 2 1 0; do
     if (( (band >> bit) & 1 )); then bits+=" vdd"; else bits+=" 0"; fi
@@ -76,7 +78,7 @@ xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
 xbias vdd 0 vdd ibcp ibring ibamp vref vmid bias
 xpfd vdd 0 pfden ref divr up upb dn dnb pfd
-xcp vdd 0 ibcp vdd 0 0 up upb dn dnb vcp cp
+xcp vdd 0 ibcp ${trim} up upb dn dnb vcp cp
 xlpf 0 vcp vctrl 0 vmid lpf
 $(if [ "$stage" = 1 ]; then
     echo "xmring ibring ibring 0 0 sky130_fd_pr__nfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58"

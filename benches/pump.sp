@@ -14,13 +14,13 @@ XIUPB upp vss vss vdd vdd upb sky130_fd_sc_hd__inv_2
 XIDN dnn vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
 XIDNB dnp vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 
-* one pump for each held pump voltage, trim at code 4
+* one pump for each held pump voltage, trim at code 7, the nominal and largest current
 IB045 vdd ib045 25u
 IB088 vdd ib088 25u
 IB130 vdd ib130 25u
-XCP045 vdd vss ib045 vdd vss vss up upb dn dnb vcp045 cp
-XCP088 vdd vss ib088 vdd vss vss up upb dn dnb vcp088 cp
-XCP130 vdd vss ib130 vdd vss vss up upb dn dnb vcp130 cp
+XCP045 vdd vss ib045 vdd vdd vdd up upb dn dnb vcp045 cp
+XCP088 vdd vss ib088 vdd vdd vdd up upb dn dnb vcp088 cp
+XCP130 vdd vss ib130 vdd vdd vdd up upb dn dnb vcp130 cp
 VCP045 vcp045 0 0.45
 VCP088 vcp088 0 0.875
 VCP130 vcp130 0 1.30
@@ -82,10 +82,10 @@ end
 echo "icp_step_max_pct = $step_max"
 echo "icp_step_min_pct = $step_min"
 
-* trim pump idle at code 4 through the transients
+* trim pump idle at code 7 through the transients
 alter vt2 dc = $vdd
-alter vt1 dc = 0
-alter vt0 dc = 0
+alter vt1 dc = $vdd
+alter vt0 dc = $vdd
 alter vtup dc = 0
 alter vtupb dc = $vdd
 alter vtdn dc = 0

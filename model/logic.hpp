@@ -3,6 +3,8 @@
 #include <cstdint>
 #include <memory>
 
+#include "loop_model.hpp"
+
 namespace haifrac {
 
 struct LogicOutputs {
@@ -11,7 +13,7 @@ struct LogicOutputs {
     bool pfden = false;
     unsigned band = 8;
     unsigned p = 16;
-    unsigned icp = 4;
+    unsigned icp = icp_reset_code;
     bool lock = false;
 };
 

@@ -34,8 +34,11 @@ struct Parameters {
     static Parameters read(const std::string &path);
 };
 
-// pump current at an ICP code over that at code 4, 18 / (22 - code), as the transistor pump's
-// reference trim gives it
+// ICP at reset, as in the logic's register block; the block benches measure the pump at this code
+constexpr unsigned icp_reset_code = 1;
+
+// pump current at an ICP code over that at the reset code, (20 - reset) / (20 - code), as the
+// transistor pump's reference trim gives it
 double pump_trim(unsigned code);
 
 // one reference cycle of the phase detector, taken while it is enabled

@@ -57,7 +57,7 @@ struct Landing {
     double lock_time_s = -1.0;
     unsigned band = 0;
     double vctrl = 0.0;
-    unsigned icp = 4;
+    unsigned icp = icp_reset_code;
     bool calibration_error = false;
 };
 

@@ -92,7 +92,7 @@ std::vector<PhaseSample> replay(const Parameters &parameters, const Agreement &s
     synthesizer.set_nodes(settings.preset_vctrl_v);
     synthesizer.set_frequency_error(settings.frequency_error);
     synthesizer.set_pump_scale(settings.pump_scale);
-    synthesizer.set_icp_code(4);
+    synthesizer.set_icp_code(icp_reset_code);
     synthesizer.set_reference(first - origin, 1.0 / parameters.fref_hz);
     synthesizer.set_running(true);
     synthesizer.set_pfd_enable(true);

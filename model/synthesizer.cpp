@@ -37,7 +37,7 @@ void Synthesizer::set_pfd_enable(bool enable) {
 }
 
 double pump_trim(unsigned code) {
-    return 18.0 / (22.0 - static_cast<double>(code & 7u));
+    return (20.0 - icp_reset_code) / (20.0 - static_cast<double>(code & 7u));
 }
 
 // into vcp while up, out while down

@@ -73,7 +73,7 @@ private:
     unsigned band_ = 8;
     bool preset_ = false;
     bool pfd_enable_ = false;
-    unsigned icp_code_ = 4;
+    unsigned icp_code_ = icp_reset_code;
     double frequency_error_ = 0.0;
     double pump_scale_ = 1.0;
 

@@ -36,6 +36,9 @@ module haifrac_regs (
     localparam logic [2:0] BANDTOL = 3'd5;
     localparam logic [2:0] STATUS = 3'd6;
 
+    // pump trim at reset, set for the ring's tuning gain; the benches read it from here
+    localparam logic [2:0] ICP_RESET = 3'd1;
+
     // M - a: larger words overflow the first modulator stage
     localparam logic [19:0] FRAC_LIMIT = 20'd1048573;
 
@@ -56,7 +59,7 @@ module haifrac_regs (
             nint <= 5'd16;
             frac <= '0;
             band_setting <= 4'd8;
-            icp <= 3'd4;
+            icp <= ICP_RESET;
             band_tolerance <= 3'd3;
         end else begin
             if (write_ctrl) begin

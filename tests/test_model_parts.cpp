@@ -81,9 +81,8 @@ int main() {
 
     // the ICP trim follows the transistor pump's reference, 25 uA x 36 / (22 - code)
     {
-        check::near(pump_trim(4), 1.0, 1e-12, "code 4 is the nominal current");
-        check::near(pump_trim(0), 18.0 / 22.0, 1e-12, "code 0");
-        check::near(pump_trim(7), 1.2, 1e-12, "code 7");
+        check::near(pump_trim(icp_reset_code), 1.0, 1e-12, "the reset code is the measured current");
+        check::near(pump_trim(7) / pump_trim(0), 20.0 / 13.0, 1e-12, "codes 0 to 7 span 13 to 20 units");
         check::near(pump_trim(12), pump_trim(4), 1e-12, "three bits of the code");
         double largest = 0.0;
         for (unsigned code = 1; code < 8; ++code) {
@@ -91,7 +90,7 @@ int main() {
             check::expect(step > 0.0, "current rises with the code");
             largest = std::max(largest, step);
         }
-        check::near(largest, 16.0 / 15.0 - 1.0, 1e-12, "largest step from code 6 to 7");
+        check::near(largest, 14.0 / 13.0 - 1.0, 1e-12, "largest step from code 6 to 7");
 
         Parameters p = design;
         Recorder recorder;
@@ -101,7 +100,7 @@ int main() {
         low.run_until(1e-6, recorder);
         double before = low.vctrl();
         low.run_until(2e-6, recorder);
-        check::near(low.vctrl() - before, 18.0 / 22.0 * p.icp_up_a * 1e-6 / total, 1e-4,
+        check::near(low.vctrl() - before, pump_trim(0) * p.icp_up_a * 1e-6 / total, 1e-4,
                     "reference alone pumps up at code 0's current");
     }
 
