@@ -83,8 +83,17 @@ XM28 TAIL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=1
 * 2 um long so that the outputs track the string branch within about 1 %
 XM29 VTOP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=200 nf=1 ad=58 as=58 pd=400.58 ps=400.58
 XM30 IB_CP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=200 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XM31 IB_RING VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XM32 IB_AMP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* ring bias, 20 uA at 27 C in two parts
+* The ring slows as it warms at a fixed band and VCTRL, so most of IB_RING copies the core
+* current, which rises with temperature, and the rest comes from VGV. Moving 0.1 of the 20 uA
+* onto the core copy (9 um more on XM46, 16 um less on XM31) raises the ring's change from -40
+* to 125 C by about 1.4 % of its frequency.
+* 4.7 uA
+XM31 IB_RING VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=37 nf=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
+* 15.5 uA, as long as the core device
+XM46 IB_RING VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=70 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * reference string, 1.41 um like the loop filter's R1. The 48 kohm below VREFRAW sets
 * IB_CP = VREF/48k, and the top resistor trims VREF to 1.2 V.
