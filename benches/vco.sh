@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Oscillator range, overlap, gain and search reach at one corner. Run by signoff as a command bench,
-# which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
+# Oscillator range, overlap, gain, search reach and temperature hold at one corner. Run by signoff
+# as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
 set -euo pipefail
 {
 root=$(pwd)
@@ -13,9 +13,14 @@ vco_table bands.txt points.txt
 "$tool" points.txt --current > measure.log 2> measure.err || { cat measure.err >&2; exit 1; }
 cat measure.log
 
+vco_hold bands.txt > hold.log
+cat hold.log
+
 # ngspice's own accounting, and the processor time of the whole bench
-awk -F'= *' '/^Transient analysis time/ {sum += $2; n++} END {if (n == 4) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' \
-    vco_table_0_fast.log vco_table_0.log vco_table_8_fast.log vco_table_8.log \
+logs=(vco_table_0_fast.log vco_table_0.log vco_table_8_fast.log vco_table_8.log
+    vco_hold_vmid_cold.log vco_hold_vmid_hot.log vco_hold_sweep_cold.log vco_hold_sweep_hot.log)
+awk -F'= *' -v runs=${#logs[@]} '/^Transient analysis time/ {sum += $2; n++}
+    END {if (n == runs) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' "${logs[@]}" \
     || { echo "error: no transient time in the logs" >&2; exit 1; }
 # times runs in this shell, since a pipe would give it a subshell with no children of its own
 times > times.log

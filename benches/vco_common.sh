@@ -11,6 +11,9 @@ vco_settle_points=(45 40 30 22 18 18 18 18 18)
 vco_warmup_ns=100
 vco_window_ns=12
 
+# a temperature in C that the decks run at in place of the corner's own, when set
+vco_temperature=
+
 vco_fail() {
     echo "error: $1" >&2
     if [ -n "${2:-}" ] && [ -f "$2" ]; then tail -n 20 "$2" >&2; fi
@@ -27,6 +30,12 @@ vco_check_log() {
         vco_fail "ngspice failed in $(basename "$1")" "$1"
         return 1
     fi
+    if [ -n "$vco_temperature" ] && ! awk -v t="$vco_temperature" '
+            /^Doing analysis at TEMP = / {n++; if ($6 + 0 != t + 0) other = 1}
+            END {exit !(n > 0 && !other)}' "$1"; then
+        vco_fail "$(basename "$1" .log) did not run at $vco_temperature C" "$1"
+        return 1
+    fi
 }
 
 # vco_deck NAME STOP_NS MAX_STEP_PS PLAN CONTROL_LINES
@@ -34,8 +43,9 @@ vco_check_log() {
 vco_deck() {
     local name=$1 stop=$2 step=$3 plan=$4 extra=$5 vdd=${SIGNOFF_VDD:?}
     {
-        echo "oscillator band table at ${SIGNOFF_CORNER:-the corner}"
+        echo "oscillator band table at ${SIGNOFF_CORNER:-the corner}${vco_temperature:+, $vco_temperature C}"
         echo ".include \"${SIGNOFF_HEADER:?}\""
+        if [ -n "$vco_temperature" ]; then echo ".temp $vco_temperature"; fi
         echo ".include \"${SIGNOFF_NETLIST:?}\""
         echo "vdd vdd 0 {vdd}"
         echo
@@ -92,14 +102,55 @@ vco_deck() {
     } > "$name.sp"
 }
 
+# vco_schedule RUN BAND... writes RUN.plan and RUN.schedule for the bands in turn over the control
+# points, and prints the run's stop time in ns. The control is swept up and down in turn, so that a
+# band change keeps it.
+vco_schedule() {
+    local run=${1:?vco_schedule needs a run name} position=0 start=0 band order index vctrl settle from
+    shift
+    : > "$run.plan"
+    : > "$run.schedule"
+    for band in "$@"; do
+        order=()
+        for (( index = 0; index < ${#vco_vctrl_points[@]}; index++ )); do
+            if (( position % 2 == 0 )); then order+=("$index"); else order=("$index" "${order[@]}"); fi
+        done
+        for index in "${order[@]}"; do
+            vctrl=${vco_vctrl_points[index]}
+            echo "$band $vctrl $start" >> "$run.plan"
+            if (( start == 0 )); then settle=$vco_warmup_ns; else settle=${vco_settle_points[index]}; fi
+            from=$(( start + settle ))
+            start=$(( from + vco_window_ns ))
+            echo "$band $vctrl ${from}e-9 ${start}e-9" >> "$run.schedule"
+        done
+        position=$(( position + 1 ))
+    done
+    echo "$start"
+}
+
+# vco_run RUN STOP_NS MAX_STEP_PS OUTFILE runs the plan and schedule of vco_schedule and appends
+# 'band vctrl_v freq_mhz ring_current_ma' lines to OUTFILE
+vco_run() {
+    local run=$1 stop=$2 step=$3 outfile=$4 vdd=${SIGNOFF_VDD:?}
+    vco_deck "$run" "$stop" "$step" "$run.plan" "wrdata $run.txt v(ckint) i(viring)"
+    ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
+    vco_check_log "$run.log" || return 1
+    "$vco_root/build/bin/vcoperiods" "$run.txt" --schedule "$run.schedule" --vdd "$vdd" --columns ckint,iring \
+        >> "$outfile" 2> "$run.err" || { vco_fail "no band table from $run" "$run.err"; return 1; }
+}
+
+# time step for 50 points a cycle at FREQ_MHZ less ALLOWANCE_PCT
+vco_step_ps() {
+    awk -v f="$1" -v allowance="$2" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * (1 + allowance / 100))) / 10}'
+}
+
 # vco_table OUTFILE [POINTS] writes 'band vctrl_v freq_mhz' lines for every band, and POINTS with
 # the ring's supply current in mA as a fourth column. It runs in the caller's folder on
 # SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf) and needs build/bin/vcoperiods.
 vco_table() {
     local outfile=${1:?vco_table needs an output file} points=${2:-} vdd=${SIGNOFF_VDD:?}
-    local half first last band order vctrl start stop settle from fast_mhz step_ps index run
-    local tool=$vco_root/build/bin/vcoperiods
-    [ -x "$tool" ] || { vco_fail "$tool is missing; run make first"; return 1; }
+    local half first run stop fast_mhz step_ps
+    [ -x "$vco_root/build/bin/vcoperiods" ] || { vco_fail "$vco_root/build/bin/vcoperiods is missing; run make first"; return 1; }
     half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
     : > vco_points.txt
 
@@ -107,7 +158,6 @@ vco_table() {
     # switches in a subset of the bank capacitors of every other band of it (codes 8 to 15 all hold
     # bit 3), so its top is the run's fastest point whatever the bank's weights.
     for first in 0 8; do
-        last=$(( first + 7 ))
         run=vco_table_$first
 
         # fastest point first, to set the time step at 50 a cycle
@@ -120,35 +170,49 @@ vco_table() {
         [ -n "$fast_mhz" ] || { vco_fail "band $first did not run at 1.30 V" "${run}_fast.log"; return 1; }
         # 2 % below the bound, since the bias is still settling in that short run (it read within
         # 0.05 % of the table at tt and ff_cold)
-        step_ps=$(awk -v f="$fast_mhz" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * 1.02)) / 10}')
+        step_ps=$(vco_step_ps "$fast_mhz" 2)
 
-        # the control swept up and down in turn, so that a band change keeps it
-        : > "$run.plan"
-        : > "$run.schedule"
-        start=0
-        for band in $(seq "$first" "$last"); do
-            order=()
-            for (( index = 0; index < ${#vco_vctrl_points[@]}; index++ )); do
-                if (( band % 2 == 0 )); then order+=("$index"); else order=("$index" "${order[@]}"); fi
-            done
-            for index in "${order[@]}"; do
-                vctrl=${vco_vctrl_points[index]}
-                echo "$band $vctrl $start" >> "$run.plan"
-                if (( start == 0 )); then settle=$vco_warmup_ns; else settle=${vco_settle_points[index]}; fi
-                from=$(( start + settle ))
-                start=$(( from + vco_window_ns ))
-                echo "$band $vctrl ${from}e-9 ${start}e-9" >> "$run.schedule"
-            done
-        done
-        stop=$start
-        vco_deck "$run" "$stop" "$step_ps" "$run.plan" "wrdata $run.txt v(ckint) i(viring)"
-        ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
-        vco_check_log "$run.log" || return 1
-
-        "$tool" "$run.txt" --schedule "$run.schedule" --vdd "$vdd" --columns ckint,iring \
-            >> vco_points.txt 2> "$run.err" || { vco_fail "no band table" "$run.err"; return 1; }
+        stop=$(vco_schedule "$run" $(seq "$first" $(( first + 7 ))))
+        vco_run "$run" "$stop" "$step_ps" vco_points.txt || return 1
     done
 
     sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
     if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
+}
+
+# vco_hold TABLE prints the temperature hold at the corner's process and supply: every band at
+# VMID at -40 and at 125 C, then the bands that the targets choose at each of them swept at the
+# other. The corner's TABLE sets the time steps. It needs build/bin/vcohold.
+vco_hold() {
+    local table=${1:?vco_hold needs the band table} tool=$vco_root/build/bin/vcohold
+    local temperature other run stop fast_mhz step_ps bands
+    local -A name=([-40]=cold [125]=hot)
+    [ -x "$tool" ] || { vco_fail "$tool is missing; run make first"; return 1; }
+
+    # A run at the other end of the temperature range can be faster than the corner's table, so
+    # the step leaves 15 % for it.
+    fast_mhz=$(awk '$2 == 0.875 && $3 > fast {fast = $3} END {print fast}' "$table")
+    step_ps=$(vco_step_ps "$fast_mhz" 15)
+    for temperature in -40 125; do
+        run=vco_hold_vmid_${name[$temperature]}
+        : > "$run.points"
+        # 30 ns a band read within 0.2 % of the sweeps' 0.875 V points at tt
+        stop=$(vco_vctrl_points=(0.875); vco_settle_points=(30); vco_schedule "$run" $(seq 0 15))
+        vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" || return 1
+    done
+
+    for temperature in -40 125; do
+        if (( temperature < 0 )); then other=125; else other=-40; fi
+        bands=$("$tool" --choose "vco_hold_vmid_${name[$other]}.points") || return 1
+        run=vco_hold_sweep_${name[$temperature]}
+        : > "$run.points"
+        fast_mhz=$(awk -v bands=" $bands " '$2 == 1.30 && index(bands, " " $1 " ") && $3 > fast {fast = $3}
+            END {print fast}' "$table")
+        step_ps=$(vco_step_ps "$fast_mhz" 15)
+        stop=$(vco_schedule "$run" $bands)
+        vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" || return 1
+    done
+
+    "$tool" --cold vco_hold_vmid_cold.points --hot vco_hold_vmid_hot.points \
+        --cold-sweep vco_hold_sweep_cold.points --hot-sweep vco_hold_sweep_hot.points --cases vco_hold_cases.txt
 }
