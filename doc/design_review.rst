@@ -201,15 +201,17 @@ Findings 13 to 17 come from a reading of the plan against the specification.
      - serious
      - At least 5 % to spare on the schematic, and the ring re-sized from its extracted curves.
      - Bench ``vco``, rows ``range_low`` and ``range_high``. With the real bias and regulator
-       band 15 at 0.45 V runs at 529.8, 401.5 and 700.3 MHz and band 0 at 1.30 V at 1141.4,
-       896.0 and 1438.0 MHz (tt, ss_hot, ff_cold), so ``range_low`` misses at ff_cold and
+       band 15 at 0.45 V runs at 530.4, 431.2 and 663.7 MHz and band 0 at 1.30 V at 1142.6,
+       948.1 and 1378.4 MHz (tt, ss_hot, ff_cold), so ``range_low`` misses at ff_cold and
        ``range_high`` at ss_hot. Pending until the ring is re-sized with its layout.
    * - 20
      - A band chosen at -40 C may not hold at 125 C, because nothing bounds the ring's drift.
      - serious
      - IB_RING from the bandgap with a PTAT share, at most 1.5 % of drift.
-     - Pending (``vco_temperature_hold``): band 7 at 0.875 V drifts by -10.6 % from -40 to
-       125 C at tt with the real bias, because IB_RING has no PTAT share yet.
+     - Bench ``vco``, row ``vco_temp_hold``, pending. About three quarters of IB_RING copy the
+       bandgap core current, and band 7 at 0.875 V changes by +0.06, +3.57 and -3.50 % from
+       -40 to 125 C (tt, ss_hot, ff_cold). The change still runs with the band code by about
+       8 % from band 0 to band 15, and the hold misses by 0.22 to 0.50 V.
    * - 21
      - With a 6 % end-band threshold and a 4.8 % pull range, a target 5.3 % beyond the slowest
        band gave lock and no error.

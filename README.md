@@ -71,21 +71,26 @@ Random jitter is not estimated yet.
 ### Oscillator
 
 Run: `signoff sim signoff/haifrac.toml vco --corner CORNER`, schematic: bias, ldo, ring, lshift
-and outbuf into 100 fF, every band at VCTRL 0.45 to 1.30 V.
+and outbuf into 100 fF, every band at VCTRL 0.45 to 1.30 V. For the temperature hold every band
+runs at VMID at -40 and 125 C with the corner's process and supply, and the bands that the search
+picks for 640, 800 and 960 MHz at one temperature are swept at the other.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Band 15 at 0.45 V | 529.8 MHz | 401.5 MHz | **700.3 MHz** | at most 640 MHz (range_low) |
-| Band 0 at 1.30 V | 1141.4 MHz | **896.0 MHz** | 1438.0 MHz | at least 960 MHz (range_high) |
-| Worst overlap of adjacent bands | 41.2 % | 28.1 % | 60.5 % | at least 10 % (band_overlap) |
-| Kvco/N, lowest to highest | 5.85 to 6.60 MHz/V | 5.43 to 6.42 MHz/V | 5.86 to 6.49 MHz/V | none |
-| Reach margin, worst target | **-1.17 %** | **-10.08 %** | **-12.90 %** | at least 0 (vco_reach_margin) |
-| Band 0 at VMID | 1084.4 MHz | 851.5 MHz | 1366.5 MHz | fastest search clock |
-| Ring supply current | 0.41 to 0.50 mA | 0.35 to 0.43 mA | 0.47 to 0.58 mA | none |
+| Band 15 at 0.45 V | 530.4 MHz | 431.2 MHz | **663.7 MHz** | at most 640 MHz (range_low) |
+| Band 0 at 1.30 V | 1142.6 MHz | **948.1 MHz** | 1378.4 MHz | at least 960 MHz (range_high) |
+| Worst overlap of adjacent bands | 41.0 % | 19.8 % | 59.9 % | at least 10 % (band_overlap) |
+| Kvco/N, lowest to highest | 5.82 to 6.51 MHz/V | 4.85 to 5.75 MHz/V | 6.38 to 7.12 MHz/V | none |
+| Reach margin, worst target | **-1.17 %** | **-4.58 %** | **-7.23 %** | at least 0 (vco_reach_margin) |
+| Band 0 at VMID | 1085.6 MHz | 906.2 MHz | 1304.5 MHz | fastest search clock |
+| Ring supply current | 0.41 to 0.50 mA | 0.39 to 0.46 mA | 0.44 to 0.55 mA | none |
+| Temperature hold, worst of 640, 800 and 960 MHz | **-0.253 V** | **-0.221 V** | **-0.500 V** | at least 0 (vco_temp_hold) |
+| Band 7 at 0.875 V, 125 C against -40 C | +0.06 % | +3.57 % | -3.50 % | none |
 
-The tuning gain is 11 to 13 %/V against the plan's 17 %/V, the bank is still binary, and a fixed
-band and VCTRL runs 1.70 times faster at ff_cold than at ss_hot. Band 7 at 0.875 V drifts by
--10.6 % from -40 to 125 C at tt (a deck of the vco bench). The ring is re-sized with its layout.
+The tuning gain is 10 to 14 %/V against the plan's 17 %/V, the bank is still binary, and a fixed
+band and VCTRL runs 1.52 times faster at ff_cold than at ss_hot. The ring's change from -40 to
+125 C grows with the band code by about 8 % from band 0 to band 15 at every corner, which a share
+of IB_RING cannot follow. The ring is re-sized with its layout.
 
 ### Blocks
 
@@ -97,7 +102,7 @@ band and VCTRL runs 1.70 times faster at ff_cold than at ss_hot. Band 7 at 0.875
 | VMID | 0.8695 to 0.8799 V | 0.8575 to 0.8925 V (bias_vmid) | as above |
 | Icp times R1 | 1.0543 to 1.0636 V | 0.9975 to 1.1025 V (bias_icp_r1) | as above |
 | VREG at 2 mA | 1.3901 to 1.4055 V | 1.372 to 1.428 V (ldo_vreg) | as above |
-| Regulator rejection at 5 MHz, 2 mA | 33.9 to 55.9 dB | at least 30 dB (ldo_psrr) | as above |
+| Regulator rejection at 5 MHz, 2 mA | 33.9 to 56.5 dB | at least 30 dB (ldo_psrr) | as above |
 | VREF at the end of a 100 us supply ramp | 1.1958 to 1.2034 V | 1.176 to 1.224 V (bias_startup_ramp) | schematic, `signoff sim ... startup` at each corner and temperature |
 | VMID ripple and output impedance to 5 MHz, filter released | 0 mV, 1155 to 1513 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature |
 | Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
@@ -124,9 +129,9 @@ the benches against the locked limits in `signoff/haifrac.limits.toml`. Its last
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. Haifrac is not signed off
 yet. Still open are the oscillator's range, reach and temperature hold at the corners (the ring is
-re-sized with its layout, and IB_RING has no PTAT share), and with them the model's rows at ss_hot
-and ff_cold; the reference spur, supply-ripple jitter and random jitter benches; the logic's
-OpenROAD flow; the ring's layout; and the budgets listed at the end of `signoff/pending`.
+re-sized with its layout), and with them the model's rows at ss_hot and ff_cold; the reference
+spur, supply-ripple jitter and random jitter benches; the logic's OpenROAD flow; the ring's layout;
+and the budgets listed at the end of `signoff/pending`.
 
 ## Use
 
