@@ -89,7 +89,7 @@ XM32 IB_AMP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=1 ad=23.2 as=23.2 pd
 * The ring slows as it warms at a fixed band and VCTRL, so most of IB_RING copies the core
 * current, which rises with temperature, and the rest comes from VGV. Moving 0.1 of the 20 uA
 * onto the core copy (9 um more on XM46, 16 um less on XM31) raises the ring's change from -40
-* to 125 C by about 1.4 % of its frequency.
+* to 125 C by 1.3 to 1.7 % of its frequency.
 * 4.7 uA
 XM31 IB_RING VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=37 nf=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
 * 15.5 uA, as long as the core device

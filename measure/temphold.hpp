@@ -10,7 +10,7 @@
 
 namespace measure {
 
-// frequency against control voltage for each band run at one temperature; a band may be absent
+// frequency against control voltage of the bands run at one temperature
 using BandCurves = std::array<std::map<double, double>, band_count>;
 
 // 'band vctrl_v freq_mhz' lines, further columns ignored
@@ -20,7 +20,8 @@ BandCurves read_band_curves(const std::string &path);
 // every band's frequency at the control voltage, which each band must hold
 std::array<double, band_count> frequencies_at(const BandCurves &curves, double vctrl_v);
 
-// the search's band for a target: the nearer at VMID of the pair that ends it, the faster on a tie
+// band that the search keeps for a target, the nearer at VMID of the pair that ends it (the
+// faster one on a tie)
 int chosen_band(const std::array<double, band_count> &vmid_mhz, double target_mhz);
 
 // control voltage at which a rising curve meets the target, linear between points and from the
@@ -49,7 +50,7 @@ struct HoldCase {
 struct HoldFigures {
     std::vector<HoldCase> cases;
     HoldCase worst;
-    double drift_pct = 0;  // drift band at VMID, hot less cold as a share of cold
+    double drift_pct = 0;  // drift band at VMID, hot less cold over cold
 };
 
 // the bands that the targets choose at one temperature, ascending and each once

@@ -139,7 +139,7 @@ int main() {
         check::expect(throws([] { measure::vctrl_for({{0.875, 700}}, 700); }), "one point fails");
     }
 
-    // no drift: every case sits where the search left it
+    // no drift, every case stays where the search left it
     {
         HoldFigures f = hold(1);
         check::expect(f.cases.size() == 6, "six cases");
@@ -149,14 +149,14 @@ int main() {
         check::expect(!f.worst.beyond_sweep, "inside the sweep");
     }
 
-    // 5 % slower when hot: worst is 960 MHz chosen cold on band 2
+    // 5 % slower when hot, worst at 960 MHz chosen cold on band 2
     {
         HoldFigures f = hold(0.95);
         check::near(f.drift_pct, -5, 1e-9, "drift of band 7");
         check::near(f.worst.vctrl_v, needed(2, 960, 0.95), 1e-9, "960 MHz held hot needs more control");
         check::near(f.worst.margin_v, 1.20 - needed(2, 960, 0.95), 1e-9, "margin to 1.20 V");
         check::expect(f.worst.band == 2 && f.worst.chosen_c == -40, "chosen cold on band 2");
-        // the reverse cases: chosen hot, held cold, need less control
+        // chosen hot and held cold, the bands need less control
         double reverse = 1;
         for (const measure::HoldCase &c : f.cases)
             if (c.chosen_c == 125)
@@ -164,7 +164,7 @@ int main() {
         check::near(reverse, needed(6, 800, 1) - 0.55, 1e-9, "800 MHz chosen hot on band 6, held cold");
     }
 
-    // 5 % faster when hot: the mirror image, worst chosen hot
+    // 5 % faster when hot, worst chosen hot
     {
         HoldFigures f = hold(1.05);
         check::near(f.drift_pct, 5, 1e-9, "positive drift");
@@ -172,7 +172,7 @@ int main() {
         check::expect(f.worst.margin_v < 0.05, "margin shrinks");
     }
 
-    // far outside the window: negative margin from the end segment
+    // far outside the window, negative margin from the end segment
     {
         HoldFigures f = hold(0.85);
         check::expect(f.worst.margin_v < -0.5, "negative beyond the window");
