@@ -12,14 +12,6 @@ namespace measure {
 
 namespace {
 
-bool parse_number(const std::string &token, double &value) {
-    char *end = nullptr;
-    value = std::strtod(token.c_str(), &end);
-    return end != token.c_str() && *end == '\0' && std::isfinite(value);
-}
-
-std::string band_name(int band) { return "band " + std::to_string(band); }
-
 std::string celsius(double temperature) { return std::to_string(static_cast<int>(std::lround(temperature))) + " C"; }
 
 }  // namespace
@@ -36,25 +28,17 @@ BandCurves read_band_curves(std::istream &input, const std::string &name) {
 
     while (std::getline(input, line)) {
         ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> tokens;
-        for (std::string token; stream >> token;)
-            tokens.push_back(token);
-        if (tokens.empty())
+        std::vector<double> values =
+            read_point_line(line, name, line_number, 3, 4, "band vctrl_v freq_mhz [ring_current_ma]");
+        if (values.empty())
             continue;
-        if (tokens.size() < 3)
-            fail("expected 'band vctrl_v freq_mhz'");
-        double values[3];
-        for (int i = 0; i < 3; ++i)
-            if (!parse_number(tokens[i], values[i]))
-                fail("not a number: '" + tokens[i] + "'");
-        if (values[0] != std::floor(values[0]) || values[0] < 0 || values[0] >= band_count)
-            fail("band is not 0 to 15");
-        if (!(values[2] > 0))
-            fail("frequency is not positive");
         int band = static_cast<int>(values[0]);
         if (!curves[band].emplace(values[1], values[2]).second)
-            fail(band_name(band) + " repeats " + tokens[1] + " V");
+        {
+            std::ostringstream vctrl;
+            vctrl << values[1];
+            fail(band_name(band) + " repeats " + vctrl.str() + " V");
+        }
         any = true;
     }
     if (input.bad())

@@ -18,9 +18,34 @@ bool parse_number(const std::string &token, double &value) {
     return end != token.c_str() && *end == '\0' && std::isfinite(value);
 }
 
+}  // namespace
+
 std::string band_name(int band) { return "band " + std::to_string(band); }
 
-}  // namespace
+std::vector<double> read_point_line(const std::string &line, const std::string &name, int line_number,
+                                    std::size_t least, std::size_t most, const std::string &columns) {
+    auto fail = [&](const std::string &what) {
+        throw std::runtime_error(name + ":" + std::to_string(line_number) + ": " + what);
+    };
+    std::istringstream stream(line);
+    std::vector<std::string> tokens;
+    for (std::string token; stream >> token;)
+        tokens.push_back(token);
+    if (tokens.empty())
+        return {};
+    if (tokens.size() < least || tokens.size() > most)
+        fail("expected '" + columns + "'");
+
+    std::vector<double> values(tokens.size());
+    for (std::size_t i = 0; i < tokens.size(); ++i)
+        if (!parse_number(tokens[i], values[i]))
+            fail("not a number: '" + tokens[i] + "'");
+    if (values[0] != std::floor(values[0]) || values[0] < 0 || values[0] >= band_count)
+        fail("band is not 0 to 15");
+    if (!(values[2] > 0))
+        fail("frequency is not positive");
+    return values;
+}
 
 double VcoTable::frequency(int band, double vctrl) const {
     const std::vector<double> &freq = freq_mhz.at(band);
@@ -48,31 +73,22 @@ VcoTable read_vco_table(std::istream &input, const std::string &name) {
 
     while (std::getline(input, line)) {
         ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> tokens;
-        for (std::string token; stream >> token;)
-            tokens.push_back(token);
-        if (tokens.empty())
+        std::vector<double> values =
+            read_point_line(line, name, line_number, 3, 4, "band vctrl_v freq_mhz [ring_current_ma]");
+        if (values.empty())
             continue;
-        if (tokens.size() != 3 && tokens.size() != 4)
-            fail("expected 'band vctrl_v freq_mhz [ring_current_ma]'");
         if (width == 0)
-            width = tokens.size();
-        if (tokens.size() != width)
+            width = values.size();
+        if (values.size() != width)
             fail("column count changes");
-
-        std::vector<double> values(tokens.size());
-        for (std::size_t i = 0; i < tokens.size(); ++i)
-            if (!parse_number(tokens[i], values[i]))
-                fail("not a number: '" + tokens[i] + "'");
-        if (values[0] != std::floor(values[0]) || values[0] < 0 || values[0] >= band_count)
-            fail("band is not 0 to 15");
-        if (!(values[2] > 0))
-            fail("frequency is not positive");
         int band = static_cast<int>(values[0]);
         Row row{values[2], width == 4 ? values[3] : 0.0};
         if (!bands[band].emplace(values[1], row).second)
-            fail(band_name(band) + " repeats " + tokens[1] + " V");
+            {
+            std::ostringstream vctrl;
+            vctrl << values[1];
+            fail(band_name(band) + " repeats " + vctrl.str() + " V");
+        }
     }
     if (input.bad())
         throw std::runtime_error(name + ": read failed");

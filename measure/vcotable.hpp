@@ -18,6 +18,14 @@ struct VcoTable {
     double frequency(int band, double vctrl) const;
 };
 
+// Numbers of one table line 'band vctrl_v freq_mhz ...', none for a blank line. The line must hold
+// from least to most columns, the band 0 to 15 and the frequency above zero; otherwise this throws
+// with NAME:LINE and the expected columns.
+std::vector<double> read_point_line(const std::string &line, const std::string &name, int line_number,
+                                    std::size_t least, std::size_t most, const std::string &columns);
+
+std::string band_name(int band);
+
 VcoTable read_vco_table(std::istream &input, const std::string &name);
 VcoTable read_vco_table(const std::string &path);
 

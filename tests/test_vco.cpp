@@ -76,25 +76,7 @@ bool table_fails(const std::string &text) {
 }
 
 std::string run_tool(const std::string &arguments, int &status) {
-    std::string output;
-    FILE *pipe = popen((std::string(VCOMEASURE) + " " + arguments + " 2>/dev/null").c_str(), "r");
-    if (!pipe) {
-        status = -1;
-        return output;
-    }
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        output += buffer;
-    status = pclose(pipe);
-    return output;
-}
-
-double figure(const std::string &output, const std::string &name) {
-    std::istringstream lines(output);
-    for (std::string line; std::getline(lines, line);)
-        if (line.rfind(name + " = ", 0) == 0)
-            return std::strtod(line.c_str() + name.size() + 3, nullptr);
-    return NAN;
+    return check::run_tool(VCOMEASURE, arguments, status);
 }
 
 }  // namespace
@@ -236,11 +218,11 @@ int main() {
         int status = 0;
         std::string output = run_tool((folder / "good.txt").string() + " --current", status);
         check::expect(status == 0, "vcomeasure runs");
-        check::near(figure(output, "reach_margin_pct"), 100 * (40.625 - 18.75 - 0.015 * 649.9) / 649.9, 1e-3,
+        check::near(check::figure(output, "reach_margin_pct"), 100 * (40.625 - 18.75 - 0.015 * 649.9) / 649.9, 1e-3,
                     "vcomeasure prints the reach margin");
-        check::near(figure(output, "overlap_pct"), 100 * (1 - 27.125 / (0.17 * 650)), 1e-3,
+        check::near(check::figure(output, "overlap_pct"), 100 * (1 - 27.125 / (0.17 * 650)), 1e-3,
                     "vcomeasure prints the overlap");
-        check::near(figure(output, "vco_fastest_search_mhz"), 1000, 1e-3, "vcomeasure prints the fastest");
+        check::near(check::figure(output, "vco_fastest_search_mhz"), 1000, 1e-3, "vcomeasure prints the fastest");
         output = run_tool((folder / "bare.txt").string() + " --current", status);
         check::expect(status != 0 && output.empty(), "--current without a current column fails");
         output = run_tool((folder / "none.txt").string(), status);

@@ -82,25 +82,7 @@ bool throws(const std::function<void()> &action) {
 }
 
 std::string run_tool(const std::string &arguments, int &status) {
-    std::string output;
-    FILE *pipe = popen((std::string(VCOHOLD) + " " + arguments + " 2>/dev/null").c_str(), "r");
-    if (!pipe) {
-        status = -1;
-        return output;
-    }
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        output += buffer;
-    status = pclose(pipe);
-    return output;
-}
-
-double figure(const std::string &output, const std::string &name) {
-    std::istringstream lines(output);
-    for (std::string line; std::getline(lines, line);)
-        if (line.rfind(name + " = ", 0) == 0)
-            return std::strtod(line.c_str() + name.size() + 3, nullptr);
-    return NAN;
+    return check::run_tool(VCOHOLD, arguments, status);
 }
 
 }  // namespace
@@ -219,10 +201,10 @@ int main() {
                               (folder / "cases.txt").string(),
                           status);
         check::expect(status == 0, "vcohold runs");
-        check::near(figure(output, "temp_hold_margin_v"), 1.20 - needed(2, 960, 0.95), 1e-4, "prints the margin");
-        check::near(figure(output, "temp_hold_band"), 2, 0, "prints the band");
-        check::near(figure(output, "temp_hold_chosen_c"), -40, 0, "prints where it was chosen");
-        check::near(figure(output, "temp_drift_pct"), -5, 1e-3, "prints the drift");
+        check::near(check::figure(output, "temp_hold_margin_v"), 1.20 - needed(2, 960, 0.95), 1e-4, "prints the margin");
+        check::near(check::figure(output, "temp_hold_band"), 2, 0, "prints the band");
+        check::near(check::figure(output, "temp_hold_chosen_c"), -40, 0, "prints where it was chosen");
+        check::near(check::figure(output, "temp_drift_pct"), -5, 1e-3, "prints the drift");
         std::ifstream cases(folder / "cases.txt");
         int lines = 0;
         for (std::string line; std::getline(cases, line);)

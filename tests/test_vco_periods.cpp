@@ -69,17 +69,7 @@ void write_wave(const fs::path &path, double step, double stop) {
 }
 
 std::string run_tool(const std::string &arguments, int &status) {
-    std::string output;
-    FILE *pipe = popen((std::string(VCOPERIODS) + " " + arguments + " 2>/dev/null").c_str(), "r");
-    if (!pipe) {
-        status = -1;
-        return output;
-    }
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        output += buffer;
-    status = pclose(pipe);
-    return output;
+    return check::run_tool(VCOPERIODS, arguments, status);
 }
 
 std::vector<std::vector<double>> rows(const std::string &output) {
