@@ -128,8 +128,41 @@ which they were met.
 - **Ring drift of 10.6 % over temperature.** With the real bias and regulator, band 7 at VCTRL
   0.875 V runs at 778.2 MHz at -40 C, 749.9 MHz at 27 C and 695.7 MHz at 125 C (tt), against the
   1.5 % that the search's reach allows. IB_RING is a copy of the reference string's current, VREF
-  over res_high_po, with no PTAT share. At ss_hot band 0 reaches only 896 MHz at 1.30 V. Not
-  fixed: the bias block is open.
+  over res_high_po, with no PTAT share. At ss_hot band 0 reaches only 896 MHz at 1.30 V. Fixed in
+  part: three quarters of IB_RING now come from the core current (see below).
+- **PTAT share sized on the wrong core current.** The share was sized for 8 uA in the core device,
+  but the core also feeds the string follower's divider and carries 17.5 uA. The first share gave
+  about 30 uA and band 7 at 959 MHz. Fix: sized from the measured current per micrometre.
+- **Core copy only partly PTAT.** A copy of the core gate current rises only 1.17 times from -40 to
+  125 C, since about 10 uA of the core current is VBG over a resistor. Fix: 0.77 of IB_RING from
+  that copy, which holds band 7 at VMID within 0.06 % at tt.
+- **No share holds every band.** The ring's change from -40 to 125 C moves with the band code by
+  about 8 % (band 0 to band 15) at every corner, and ss and ff sit about 7 % apart. Each tenth of
+  IB_RING moved onto the core copy raises the change by 1.3 to 1.7 %. Not fixed: the hold needs the
+  bank or the tuned tail compensated too.
+- **Pulse charge misread at 200 ps steps.** The pump bench read 8.4 % between a 3 ns up and down
+  pulse at VCP 1.30 V at tt, against 2.0 % at steps of 25 ps or less. Fix: the pulses get their own
+  short run with a 25 ps step.
+- **Time step too small on the pulse run.** With a 20 ps step ngspice stopped on the down pulse's
+  breakpoint, first at a current-sensing node with a gain of 1e6, then at the trim pump's held
+  source. Fix: currents read from the held sources directly, with a 25 ps step.
+- **Decks rerun by hand without the run folder's settings.** Without `ngbehavior=hsa` from the run
+  folder's `.spiceinit`, ngspice reads W as a finger's width, and the trim currents came out out of
+  order. Fix: a deck rerun by hand takes the run folder's `.spiceinit`.
+
+## Ring layout
+
+- **Shorted nets.** The first LVS found VREG shorted to VSS, BAND3 to BAND2 and most nets merged:
+  the metal1 bars ran the full width of each device cell and touched the next cell's bars. Fix:
+  each bar is only as long as its strips and columns need.
+- **Heavy stage nodes.** With every net in one channel above bottom-aligned devices, the stage
+  nodes carried 33 to 45 fF. Fix: the devices hang from a common top edge, only the stage nets
+  run above them, and the static nets run below the VSS rail (23 to 32 fF).
+- **Long feedback.** With the stages in order, stage 3's feedback crossed stages 1 and 2 (31.7 fF
+  against 22.6 fF). Fix: stage 1 mirrored, which gives 29.0 fF. In one row a stage node always
+  spans two stages.
+- **Picture of zero height.** `LayoutView.save_image` with a height of 0 failed. Fix: the height is
+  taken from the cell's aspect ratio.
 
 ## Divider
 
