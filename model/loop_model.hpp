@@ -35,7 +35,7 @@ struct Parameters {
 };
 
 // ICP at reset, as in the logic's register block; the block benches measure the pump at this code
-constexpr unsigned icp_reset_code = 1;
+constexpr unsigned icp_reset_code = 0;
 
 // pump current at an ICP code over that at the reset code, (20 - reset) / (20 - code), as the
 // transistor pump's reference trim gives it

@@ -37,7 +37,7 @@ module haifrac_regs (
     localparam logic [2:0] STATUS = 3'd6;
 
     // pump trim at reset, set for the ring's tuning gain; the benches read it from here
-    localparam logic [2:0] ICP_RESET = 3'd1;
+    localparam logic [2:0] ICP_RESET = 3'd0;
 
     // M - a: larger words overflow the first modulator stage
     localparam logic [19:0] FRAC_LIMIT = 20'd1048573;
