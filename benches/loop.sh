@@ -132,16 +132,25 @@ kvco=$(echo "$table" | sort -n | awk 'NR == 2 {v = $1; f = $2} NR == 4 {printf "
 saved="v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(ckout) v(p4) v(p3) v(p2) v(p1) v(p0)"
 columns="ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0"
 
+# the whole core from the sweep's preset, as the pre-run and the locked run take it
+core_include=""
+core_cell=haifrac_core
+modulator_file=loop_mash.so
+start_at=$start_ns
+initial="v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}"
+
 # deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
 loop_deck() {
-    local stop=$2 first=$3 vectors=$4 extra=${5:-} bits
+    local stop=$2 first=$3 vectors=$4 extra=${5:-} bits core_line=""
     bits=$(band_nodes "$band")
+    if [ -n "$core_include" ]; then core_line=".include \"$core_include\""; fi
     cat > "$1.sp" <<DECK
 transistor loop at ${SIGNOFF_CORNER:-the corner}, band ${band}, preset ${preset_v} V
 .include "${header}"
 .include "${netlist}"
 .include "${root}/analog/divider.spice"
 .include "${root}/analog/haifrac_core.spice"
+${core_line}
 .include "kit_cells.spice"
 vdd vdd 0 {vdd}
 
@@ -154,16 +163,16 @@ rref refsource ref 50
 venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 vdd pfden 0 ref ${bits} p4 p3 p2 p1 p0 ckdiv ckq ckout haifrac_core
+xcore vdd 0 vdd pfden 0 ref ${bits} p4 p3 p2 p1 p0 ckdiv ckq ckout ${core_cell}
 cout ckout 0 100f
 
 * modulator rtl on the divided clock, its ratio through kit buffers
-vstart startsource 0 pwl(0 0 ${start_ns}n 0 ${start_ns}.2n ${vdd})
+vstart startsource 0 pwl(0 0 ${start_at}n 0 $(awk -v t="$start_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 aadc [startsource ckdiv] [start clock] adc
 .model adc adc_bridge in_low=${half} in_high=${half} rise_delay=1p fall_delay=1p
 amash [start clock] [q4 q3 q2 q1 q0] null mash
 * the default output delay of 1 ns would eat the divider's P window
-.model mash d_cosim simulation="./loop_mash.so" delay=10p
+.model mash d_cosim simulation="./${modulator_file}" delay=10p
 adac [q4 q3 q2 q1 q0] [d4 d3 d2 d1 d0] dac
 .model dac dac_bridge out_low=0 out_high=${vdd} t_rise=100p t_fall=100p
 xp4 d4 0 0 vdd vdd p4 sky130_fd_sc_hd__buf_2
@@ -172,10 +181,10 @@ xp2 d2 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 xp1 d1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
 xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 
-* preset from the sweep
+* preset from the sweep, or the settled state in the split run
 * The ring gets no kick here: with one, and the divided clock on a bridge, the operating point did
 * not converge. It starts by itself within 10 ns.
-.ic v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}
+.ic ${initial}
 
 .control
 set num_threads=1
@@ -184,6 +193,7 @@ save ${saved}
 stop when time > 100n
 tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
 rusage tranpoints trantime
+inventory
 delete all
 resume
 rusage tranpoints trantime
@@ -203,57 +213,74 @@ pre_run() {
     awk '$1 == "ckint_period" && $2 == "=" {printf "%.6f\n", 100e-6 / $3}' "$1.log" | tail -n 1
 }
 
-# divided-clock phase before release, the timing of the first 100 ns, and the oscillator's
+# divided-clock phase before release, the step count of the first 100 ns, and the oscillator's
 # frequency at the preset in the whole core
 f_preset=$(pre_run pre)
 [ -n "$f_preset" ] || die "no oscillator frequency in the pre-run" pre.log
-first_100ns_s=$(awk -F'= *' '/^Transient analysis time/ {print $2; exit}' pre.log)
-[ -n "$first_100ns_s" ] || die "no timing of the first 100 ns" pre.log
+first_100ns_points=$(awk -F'= *' '/^Transient timepoints/ {print $2; exit}' pre.log)
+[ -n "$first_100ns_points" ] || die "no step count of the first 100 ns" pre.log
+mosfets=$(awk '/^Circuit Inventory/ {on = 1} on && /^(BSIM|MOS|HiSIM|PSP|EKV)[^:]*: *[0-9]+$/ {n += $NF} END {print n + 0}' pre.log)
+(( mosfets > 0 )) || die "no MOSFETs in the inventory of the pre-run" pre.log
+projection=$(awk -v m="$mosfets" -v n="$first_100ns_points" -v stop="$stop_ns" -v c="$mosfet_step_us" \
+    'BEGIN {printf "%.2f\n", m * n * stop / 100 * c / 60e6}')
 "$root/build/bin/phasealign" pre.txt $(phase_arguments "$half") \
     > phase.log 2> phase.err || die "no divided-clock phase before release" phase.err
-first=$(reference_first_ns phase.log)
-enable_at=$(enable_ns phase.log)
 
-# locked run
-loop_deck loop "$stop_ns" "$first" "$saved"
-ngspice -b loop.sp > loop.log 2>&1 || die "ngspice exited non-zero" loop.log
-check_log loop.log
-"$root/build/bin/loopmeasure" loop.txt --fout "$fout" --cycles 100 --vdd "$vdd" --columns "$columns" \
-    --ratio "$ratio" --ratios ratios.txt --phases phases.txt > measure.log 2> measure.err \
-    || die "loop measurement failed" measure.err
-# every divided cycle from the modulator's start
-"$root/build/bin/countcheck" loop.txt --columns "${columns/divr/ckdiv}" --vdd "$vdd" --from "${start_ns}e-9" \
-    > count.log 2> count.err || die "count check failed" count.err
-
-# agreement with the model ----------------------------------------------------------------
-# The blocks are measured at the corner as the model bench does. The model starts from the
-# release edge with the core's own frequency at the preset and replays the divided cycles of the
-# locked run.
+# blocks at the corner for the model, and the band table that the split run's oscillator takes
 : > loop.params
 vco_table bands.txt || die "no band table"
 echo "band_table = bands.txt" >> loop.params
 blocks_pump loop.params || die "no pump parameters"
 blocks_filter loop.params || die "no filter parameters"
-awk -v from="$(next_edge_ns phase.log)" -v half="$ref_period_ns" '$1 >= (from - half / 2) * 1e-9' ratios.txt \
-    > ratios_release.txt
-"$root/build/bin/haifracmodel" agree --params loop.params --ratios ratios_release.txt --measured phases.txt \
-    --band "$band" --vctrl "$preset_v" --preset-frequency "${f_preset}e6" > agree.log 2> agree.err \
-    || die "model agreement failed" agree.err
 
 echo "band = $band"
 echo "preset_vctrl_v = $preset_v"
 awk -v f="$f_preset" 'BEGIN {printf "preset_error_ppm = %.1f\n", (f / 819.2 - 1) * 1e6}'
 echo "kvco_mhz_v = $kvco"
-cat measure.log
-cat count.log
+echo "mosfets = $mosfets"
+echo "first_100ns_points = $first_100ns_points"
+echo "projection_min = $projection"
+
+if awk -v p="$projection" -v limit="$split_above_min" 'BEGIN {exit !(p > limit)}'; then
+    source "$root/benches/loop_split.sh"
+    split_run
+    release_log=settle_phase.log
+else
+    # locked run
+    first=$(reference_first_ns phase.log)
+    enable_at=$(enable_ns phase.log)
+    loop_deck loop "$stop_ns" "$first" "$saved"
+    ngspice -b loop.sp > loop.log 2>&1 || die "ngspice exited non-zero" loop.log
+    check_log loop.log
+    "$root/build/bin/loopmeasure" loop.txt --fout "$fout" --cycles 100 --vdd "$vdd" --columns "$columns" \
+        --ratio "$ratio" --ratios ratios.txt --phases phases.txt > measure.log 2> measure.err \
+        || die "loop measurement failed" measure.err
+    # every divided cycle from the modulator's start
+    "$root/build/bin/countcheck" loop.txt --columns "${columns/divr/ckdiv}" --vdd "$vdd" --from "${start_ns}e-9" \
+        > count.log 2> count.err || die "count check failed" count.err
+    release_log=phase.log
+
+    echo "split = 0"
+    echo "run: whole transistor loop gives every figure"
+    cat measure.log
+    cat count.log
+    # d_cosim's warnings (see doc/loop.md)
+    echo "cosim_retried_steps = $(grep -c 'XSPICE time is behind vtime' loop.log || true)"
+    echo "cosim_past_events = $(grep -c 'simulated event is in the past' loop.log || true)"
+    echo "cosim_impossible_delays = $(grep -c 'impossible delay' loop.log || true)"
+    echo "cosim_past_outputs = $(grep -c 'requested output in the past' loop.log || true)"
+    echo "tran_points = $(tran_points loop.log)"
+    echo "tran_cpu_s = $(tran_seconds loop.log)"
+fi
+
+# agreement with the model ----------------------------------------------------------------
+# The model starts from the release edge with the core's own frequency at the preset and replays
+# the divided cycles of the locked or settling run.
+awk -v from="$(next_edge_ns "$release_log")" -v half="$ref_period_ns" '$1 >= (from - half / 2) * 1e-9' ratios.txt \
+    > ratios_release.txt
+"$root/build/bin/haifracmodel" agree --params loop.params --ratios ratios_release.txt --measured phases.txt \
+    --band "$band" --vctrl "$preset_v" --preset-frequency "${f_preset}e6" > agree.log 2> agree.err \
+    || die "model agreement failed" agree.err
 cat agree.log
-# d_cosim's warnings (see doc/loop.md)
-echo "cosim_retried_steps = $(grep -c 'XSPICE time is behind vtime' loop.log || true)"
-echo "cosim_past_events = $(grep -c 'simulated event is in the past' loop.log || true)"
-echo "cosim_impossible_delays = $(grep -c 'impossible delay' loop.log || true)"
-echo "cosim_past_outputs = $(grep -c 'requested output in the past' loop.log || true)"
-echo "tran_points = $(tran_points loop.log)"
-echo "tran_cpu_s = $(tran_seconds loop.log)"
-awk -v t="$first_100ns_s" -v stop="$stop_ns" 'BEGIN {printf "projection_min = %.2f\n", t * stop / 100 / 60}'
 exit
 }

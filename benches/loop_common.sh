@@ -23,6 +23,12 @@ edge_ps=200
 # 50 steps a cycle of the output
 max_step_ps=24
 
+# CPU time of the transistor loop per MOSFET and accepted time step, and the projection of the
+# whole run above which the split run takes its place. The constant is the tt run's transient
+# time over its time points and the pre-run's MOSFET count (1691 s, 459939 points, 379 MOSFETs).
+mosfet_step_us=9.70
+split_above_min=30
+
 # reference with 200 ps edges, low until first_ns, then rising every 20 ns
 reference_pwl() {
     awk -v vdd="$1" -v first="$2" -v period="$ref_period_ns" -v stop="$stop_ns" -v edge="$edge_ps" 'BEGIN {
