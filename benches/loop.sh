@@ -21,6 +21,7 @@ done
 source "$root/benches/blocks_common.sh"
 source "$root/benches/vco_common.sh"
 [ -f "$model_file" ] || die "$model_file is missing; run make first"
+source "$root/benches/loop_split.sh"
 cd "$folder"
 
 ln -sf "$model_file" loop_mash.so
@@ -132,9 +133,13 @@ kvco=$(echo "$table" | sort -n | awk 'NR == 2 {v = $1; f = $2} NR == 4 {printf "
 saved="v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(ckout) v(p4) v(p3) v(p2) v(p1) v(p0)"
 columns="ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0"
 
-# the whole core from the sweep's preset, as the pre-run and the locked run take it
-core_include=""
-core_cell=haifrac_core
+# the whole core from the sweep's preset, as the pre-run and the locked run take it, with a 0 V
+# source that reads the pump current
+split_sensed_core
+core_include=haifrac_core_sensed.spice
+core_cell=haifrac_core_sensed
+saved+=" i(v.xcore.vpump)"
+columns+=",ipump"
 modulator_file=loop_mash.so
 start_at=$start_ns
 initial="v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}"
@@ -204,6 +209,30 @@ ${extra}
 DECK
 }
 
+# Pump charge in each of the final CYCLES reference cycles against the phase error at its edge,
+# with the pump current as vector COLUMN of the wrdata file. A late divided clock must draw
+# charge that speeds the oscillator up, so the least-squares slope takes the sign of Kvco, and
+# correction_sign_errors is 1 otherwise.
+# pump_slope WRDATA PHASES COLUMN CYCLES
+pump_slope() {
+    tail -n "$4" "$2" | awk -v column="$3" -v period="${ref_period_ns}e-9" -v kvco="$kvco" -v ui="$fout" '
+        FNR == NR { edge[n] = $1; phase[n] = $2; bound[n] = $1 - period / 2; n++; next }
+        FNR == 1 { bound[n] = edge[n - 1] + period / 2 }
+        {
+            t = $(2 * column - 1); i = $(2 * column)
+            if (FNR > 1) q += (t - t_last) * (i + i_last) / 2
+            t_last = t; i_last = i
+            while (k <= n && t >= bound[k]) at[k++] = q
+        }
+        END {
+            for (j = 0; j + 1 < k; j++) { x = phase[j] * ui; y = (at[j + 1] - at[j]) * 1e15; m++; sx += x; sy += y; sxx += x * x; sxy += x * y }
+            if (m < n - 1 || m < 10 || m * sxx == sx * sx) exit 1
+            slope = (m * sxy - sx * sy) / (m * sxx - sx * sx)
+            printf "pump_slope_fc_ui = %.4g\n", slope
+            printf "correction_sign_errors = %d\n", (slope * kvco > 0 ? 0 : 1)
+        }' - "$1"
+}
+
 # pre-run to release: the oscillator's frequency at the preset, measured in the whole core
 pre_run() {
     loop_deck "$1" "$pre_stop_ns" "$never_ns" "v(ckdiv)" \
@@ -258,12 +287,14 @@ else
     # every divided cycle from the modulator's start
     "$root/build/bin/countcheck" loop.txt --columns "${columns/divr/ckdiv}" --vdd "$vdd" --from "${start_ns}e-9" \
         > count.log 2> count.err || die "count check failed" count.err
+    pump_slope loop.txt phases.txt 11 100 > correction.log || die "no pump charge against phase" loop.txt
     release_log=phase.log
 
     echo "split = 0"
     echo "run: whole transistor loop gives every figure"
     cat measure.log
     cat count.log
+    cat correction.log
     # d_cosim's warnings (see doc/loop.md)
     echo "cosim_retried_steps = $(grep -c 'XSPICE time is behind vtime' loop.log || true)"
     echo "cosim_past_events = $(grep -c 'simulated event is in the past' loop.log || true)"

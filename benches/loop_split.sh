@@ -179,7 +179,6 @@ split_run() {
     ln -sf "$split_settle_model" loop_split.so
     ln -sf "$split_replay_model" loop_replay.so
     split_core
-    split_sensed_core
 
     # behavioural parts fitted at the corner
     delay_ps=$(split_divider_delay)
@@ -224,7 +223,6 @@ split_run() {
     (( $(wc -l < p_replay.mem) >= split_cycles + 4 )) || die "too few settled words after $state_div s" ratios.txt
 
     # transistor cycles: the divided clock's phase in the whole core started in lock
-    saved+=" i(v.xcore.vpump)"
     core_include=haifrac_core_sensed.spice
     core_cell=haifrac_core_sensed
     modulator_file=loop_replay.so
@@ -259,7 +257,7 @@ echo \"pump_charge_c = \$&pump_charge\""
         charge=$(awk '$1 == "pump_charge_c" && $2 == "=" {print $3}' "$name.log" | tail -n 1)
         [ -n "$charge" ] || die "no pump charge in $name" "$name.log"
         charges+=("$charge")
-        "$root/build/bin/countcheck" "$name.txt" --columns "${columns/divr/ckdiv},ipump" --vdd "$vdd" \
+        "$root/build/bin/countcheck" "$name.txt" --columns "${columns/divr/ckdiv}" --vdd "$vdd" \
             --from "$(awk -v e="$edge" 'BEGIN {print (e - 1) * 1e-9}')" > "$name.count" 2> "$name.err" \
             || die "count check failed" "$name.err"
         count_errors=$(( count_errors + $(awk '$1 == "count_errors" {print $3}' "$name.count") ))
@@ -270,7 +268,7 @@ echo \"pump_charge_c = \$&pump_charge\""
 
     # power of the centred run over its reference cycles
     "$root/build/bin/loopmeasure" cycles_centred.txt --fout "$fout" --cycles "$split_cycles" --vdd "$vdd" \
-        --columns "$columns,ipump" > cycles_measure.log 2> cycles_measure.err || die "cycles measurement failed" cycles_measure.err
+        --columns "$columns" > cycles_measure.log 2> cycles_measure.err || die "cycles measurement failed" cycles_measure.err
     power=$(awk '$1 == "power_mw" {print $3}' cycles_measure.log)
     [ -n "$power" ] || die "no power in the centred cycles" cycles_measure.log
 

@@ -1,0 +1,85 @@
+# Split run of the loop bench
+
+The loop bench (`benches/loop.sh`) runs the whole transistor loop for 5 us where that fits in
+30 minutes of CPU a corner. Where it does not, a split run takes its place: a settling run with a
+behavioural oscillator and divider for the same 5 us, and ten reference cycles of the whole
+transistor loop started in lock. The choice is made at each corner from the projection of the
+pre-run, and the bench prints `split = 0` or `split = 1` with a line that names the run behind
+each figure.
+
+## Projection
+
+The projection counts work rather than seconds:
+
+    projection_min = MOSFETs x (time points of the first 100 ns x 50) x 9.70 us / 60e6
+
+| Quantity | Source |
+|---|---|
+| MOSFETs | ngspice's `inventory` of the pre-run deck, every BSIM4 instance (381 at tt) |
+| time points | ngspice's `rusage tranpoints` at the pre-run's stop at 100 ns, scaled to the 5 us run |
+| 9.70 us | CPU time per MOSFET and accepted time point (`mosfet_step_us` in `benches/loop_common.sh`) |
+
+The constant is the transient time of the whole tt run over its time points and MOSFETs
+(1691 s over 459939 points with 379 MOSFETs). Where the projection passes 30 minutes
+(`split_above_min`), the split run is made.
+
+## Settling run
+
+bias, pfd, cp and lpf are the schematics of the core, taken from `analog/haifrac_core.spice` with
+the instances of ldo, ring, lshift, outbuf and the divider removed. Diode-connected devices of
+the ring's and the regulator's input sizes sink the bias currents that those blocks took.
+
+| Part | Model |
+|---|---|
+| oscillator | d_osc on VCTRL, the chosen band's nine points of the corner's band table, scaled so that the preset gives the core's own frequency from the pre-run; 0.15 pF on VCTRL for the ring's input |
+| divider and retimer | `benches/loop_split.sv` in d_cosim around `rtl/haifrac_mash.sv`; the word loaded on a CKDIV edge is counted in the cycle that this edge starts, as in the transistor divider |
+| CKINT to CKDIV delay | the d_cosim output delay, from a run of the transistor divider alone at 819.2 MHz with P at 16, loaded by the pfd (`divider_delay_ps`) |
+
+The run has the whole run's timeline: modulator start at 20 ns, release with a 5 ns reference
+step after a behavioural pre-run that finds the divided clock's phase, and 5 us in all. It gives
+phase_error_ui, phase_mean_ui, freq_error_ppm, output_error_ppm (from the oscillator's edges),
+phase_residual_ui and agreement_pct. Its power and edge counts are not printed.
+
+## Transistor cycles
+
+The whole core runs from its operating point with VCP, VCTRL and the R1-C1 node set (`.ic`) to
+the settling run's values 1 ns before the reference edge nearest 4.5 us, or before its divided
+edge where that comes first. A pre-run with the phase detector disabled gives the first CKDIV
+edge after 153 ns. From that edge, `benches/loop_replay.sv` plays the settling run's words from
+the divided cycle that began at the chosen edge (`p_replay.mem`), and the reference rises at
+the settled phase error before it, then every 20 ns for ten cycles. The phase detector is
+enabled 3 ns ahead of the first of the two edges. A 0 V source between the pump and the filter
+reads the pump current.
+
+| Run | Reference |
+|---|---|
+| centred | at the settled phase |
+| late | 0.5 UI (0.61 ns) later |
+| early | 0.5 UI earlier |
+
+| Figure | Meaning |
+|---|---|
+| count_errors, counted_cycles | divided cycles from the first edge after release whose CKINT count differs from P, over the three runs |
+| pump_charge_centred_fc, pump_charge_late_fc, pump_charge_early_fc | net pump charge into the filter from the enable to the end of each run |
+| correction_sign_errors | offset runs whose charge less the centred run's does not pull the phase back (0 to 2) |
+| power_mw | mean supply power of the centred run over its ten cycles |
+| cycles_phase_error_ui | largest phase error of the centred run over its ten cycles |
+
+A late reference leaves the divided clock ahead, so the late run must draw charge that slows
+the oscillator and the early run must add charge that speeds it up. The sign of the slope of
+the band's frequency against VCTRL (`kvco_mhz_v`) gives which sign of charge that is. Each run
+is compared with the centred run because the modulator's own phase over ten cycles is of the
+same size as the offset.
+
+The whole run prints correction_sign_errors as well. There, the pump charge of each of the final
+100 reference cycles is fitted against the phase error at its edge, and the slope
+(`pump_slope_fc_ui`) must have the sign of Kvco.
+
+## Run time
+
+| Figure | Run |
+|---|---|
+| settling_tran_points, settling_tran_cpu_s | settling run |
+| cycles_tran_points, cycles_tran_cpu_s | the cycles pre-run and the three cycles runs together |
+
+d_cosim's warnings are counted over the settling and cycles runs together.
