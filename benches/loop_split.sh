@@ -251,7 +251,9 @@ split_run() {
         stop=$(awk -v r="$first_ref" -v n="$split_cycles" -v p="$ref_period_ns" 'BEGIN {printf "%d\n", r + n * p + 3}')
         loop_deck "$name" "$stop" "$first_ref" "$saved" \
             "meas tran pump_charge integ i(v.xcore.vpump) from=${enable_at}n to=${stop}n
-echo \"pump_charge_c = \$&pump_charge\""
+meas tran supply_current avg i(vdd) from=${first_ref}n to=$(awk -v r="$first_ref" -v n="$split_cycles" -v p="$ref_period_ns" 'BEGIN {print r + n * p}')n
+echo \"pump_charge_c = \$&pump_charge\"
+echo \"supply_current_a = \$&supply_current\""
         ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
         check_log "$name.log"
         charge=$(awk '$1 == "pump_charge_c" && $2 == "=" {print $3}' "$name.log" | tail -n 1)
@@ -266,11 +268,12 @@ echo \"pump_charge_c = \$&pump_charge\""
         cycles_cpu=$(awk -v a="$cycles_cpu" -v b="$(tran_seconds "$name.log")" 'BEGIN {print a + b}')
     done
 
-    # power of the centred run over its reference cycles
-    "$root/build/bin/loopmeasure" cycles_centred.txt --fout "$fout" --cycles "$split_cycles" --vdd "$vdd" \
-        --columns "$columns" > cycles_measure.log 2> cycles_measure.err || die "cycles measurement failed" cycles_measure.err
-    power=$(awk '$1 == "power_mw" {print $3}' cycles_measure.log)
-    [ -n "$power" ] || die "no power in the centred cycles" cycles_measure.log
+    # power of the centred run over its ten cycles, and its phase error over the last nine
+    power=$(awk -v v="$vdd" '$1 == "supply_current_a" && $2 == "=" {printf "%.4f\n", -$3 * v * 1e3}' cycles_centred.log | tail -n 1)
+    [ -n "$power" ] || die "no supply current in the centred cycles" cycles_centred.log
+    "$root/build/bin/loopmeasure" cycles_centred.txt --fout "$fout" --cycles $(( split_cycles - 1 )) --vdd "$vdd" \
+        --ratio "$ratio" --columns "$columns" > cycles_measure.log 2> cycles_measure.err \
+        || die "cycles measurement failed" cycles_measure.err
 
     # An offset run must move the pump charge against its offset, seen from the centred run, whose
     # own charge carries the modulator's phase over the ten cycles. A late reference asks for a
