@@ -23,10 +23,11 @@ edge_ps=200
 # 50 steps a cycle of the output
 max_step_ps=24
 
-# CPU time of the transistor loop per MOSFET and accepted time step, and the projection of the
-# whole run above which the split run takes its place. The constant is the tt run's transient
-# time over its time points and the pre-run's MOSFET count (1691 s, 459939 points, 379 MOSFETs).
-mosfet_step_us=9.70
+# CPU time of the transistor loop per MOSFET and time step, and the projection of the whole run
+# above which the split run takes its place. The constant is the tt run's transient time over its
+# MOSFETs and the time points that the projection gives it: 1457 s, 381 MOSFETs and 8978 points
+# in the first 100 ns, times 50. Its locked run took 460081 points, 2.5 % more than projected.
+mosfet_step_us=8.52
 split_above_min=30
 
 # reference with 200 ps edges, low until first_ns, then rising every 20 ns

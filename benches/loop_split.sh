@@ -38,23 +38,22 @@ split_core() {
         }' "$root/analog/haifrac_core.spice" > haifrac_core_split.spice || die "no split core from haifrac_core.spice"
 }
 
-# whole core with a 0 V source between the pump and the filter
+# Whole core with a 0 V source between the pump and the filter. On the filter's side of VCP it
+# leaves the operating point as it was; on the pump's side, source stepping failed at ff_cold.
 split_sensed_core() {
     awk '
         tolower($1) == ".subckt" && tolower($2) == "haifrac_core" { $2 = "haifrac_core_sensed"; print; inside = 1; next }
         !inside { next }
         tolower($1) == ".ends" { print ".ends haifrac_core_sensed"; inside = 0; next }
-        tolower($1) == "xcp" {
-            for (i = 2; i <= NF; i++) if (tolower($i) == "cp") break
-            if (i > NF || toupper($(i - 1)) != "VCP") { print "pump output is not VCP" > "/dev/stderr"; exit 1 }
-            $(i - 1) = "CP_OUT"
+        tolower($1) == "xlpf" {
+            for (i = 2; i < NF; i++) if (toupper($i) == "VCP") { $i = "LPF_IN"; found++ }
+            if (found != 1) { print "filter input is not VCP once" > "/dev/stderr"; exit 1 }
+            print "vpump VCP LPF_IN 0"
             print
-            print "vpump CP_OUT VCP 0"
-            sensed = 1
             next
         }
         { print }
-        END { if (!sensed) { print "no pump in the core" > "/dev/stderr"; exit 1 } }
+        END { if (found != 1) { print "no filter in the core" > "/dev/stderr"; exit 1 } }
     ' "$root/analog/haifrac_core.spice" > haifrac_core_sensed.spice || die "no sensed core from haifrac_core.spice"
 }
 
