@@ -11,16 +11,19 @@ each figure.
 
 The projection counts work rather than seconds:
 
-    projection_min = MOSFETs x (time points of the first 100 ns x 50) x 9.70 us / 60e6
+    projection_min = MOSFETs x (time points of the first 100 ns x 50) x 8.52 us / 60e6
 
 | Quantity | Source |
 |---|---|
 | MOSFETs | ngspice's `inventory` of the pre-run deck, every BSIM4 instance (381 at tt) |
 | time points | ngspice's `rusage tranpoints` at the pre-run's stop at 100 ns, scaled to the 5 us run |
-| 9.70 us | CPU time per MOSFET and accepted time point (`mosfet_step_us` in `benches/loop_common.sh`) |
+| 8.52 us | CPU time per MOSFET and projected time point (`mosfet_step_us` in `benches/loop_common.sh`) |
 
-The constant is the transient time of the whole tt run over its time points and MOSFETs
-(1691 s over 459939 points with 379 MOSFETs). Where the projection passes 30 minutes
+The constant was measured on a whole tt run of the bench: 1457 s of transient analysis in the
+locked run, over 381 MOSFETs and 448900 projected points (8978 in the first 100 ns). The locked
+run took 460081 points, 2.5 % more than projected, and the constant takes that in. An earlier tt
+run of the same deck took 1691 s for 459939 points, so the CPU time of one point moves by some
+15 % with the load of the machine, which no count can see. Where the projection passes 30 minutes
 (`split_above_min`), the split run is made.
 
 ## Settling run
@@ -48,8 +51,9 @@ edge where that comes first. A pre-run with the phase detector disabled gives th
 edge after 153 ns. From that edge, `benches/loop_replay.sv` plays the settling run's words from
 the divided cycle that began at the chosen edge (`p_replay.mem`), and the reference rises at
 the settled phase error before it, then every 20 ns for ten cycles. The phase detector is
-enabled 3 ns ahead of the first of the two edges. A 0 V source between the pump and the filter
-reads the pump current.
+enabled 3 ns ahead of the first of the two edges. A 0 V source between VCP and the filter's
+input reads the pump current. It is placed on the filter's side because on the pump's side the
+operating point at ff_cold failed source stepping.
 
 | Run | Reference |
 |---|---|
@@ -63,7 +67,7 @@ reads the pump current.
 | pump_charge_centred_fc, pump_charge_late_fc, pump_charge_early_fc | net pump charge into the filter from the enable to the end of each run |
 | correction_sign_errors | offset runs whose charge less the centred run's does not pull the phase back (0 to 2) |
 | power_mw | mean supply power of the centred run over its ten cycles |
-| cycles_phase_error_ui | largest phase error of the centred run over its ten cycles |
+| cycles_phase_error_ui | largest phase error of the centred run over its last nine cycles |
 
 A late reference leaves the divided clock ahead, so the late run must draw charge that slows
 the oscillator and the early run must add charge that speeds it up. The sign of the slope of
@@ -71,7 +75,8 @@ the band's frequency against VCTRL (`kvco_mhz_v`) gives which sign of charge tha
 is compared with the centred run because the modulator's own phase over ten cycles is of the
 same size as the offset.
 
-The whole run prints correction_sign_errors as well. There, the pump charge of each of the final
+The whole run reads the pump current through the same source and prints correction_sign_errors
+as well. There, the pump charge of each of the final
 100 reference cycles is fitted against the phase error at its edge, and the slope
 (`pump_slope_fc_ui`) must have the sign of Kvco.
 
@@ -83,3 +88,13 @@ The whole run prints correction_sign_errors as well. There, the pump charge of e
 | cycles_tran_points, cycles_tran_cpu_s | the cycles pre-run and the three cycles runs together |
 
 d_cosim's warnings are counted over the settling and cycles runs together.
+
+## Operating point
+
+With the netlists of the ring configuration and the 1.8 pF C2, the whole loop deck's operating
+point at ff_cold failed gmin and source stepping, with ngspice reporting the modulator clock's
+bridge ("Convergence problems at node (clock)"). CKDIV fed back through the modulator and P at
+the operating point, and a hysteresis window on the bridge did not help. The modulator clock is
+therefore the AND of CKDIV and a signal that rises at 1 ns, so the operating point sees a
+constant clock. The modulator holds P at 16 until its first clock edge in either case, and its
+start at 20 ns is unchanged.
