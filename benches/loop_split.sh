@@ -57,7 +57,8 @@ split_sensed_core() {
     ' "$root/analog/haifrac_core.spice" > haifrac_core_sensed.spice || die "no sensed core from haifrac_core.spice"
 }
 
-# CKINT to CKDIV of the transistor divider at 819.2 MHz, loaded by the pfd, in ps
+# CKINT to CKDIV of the transistor divider at 819.2 MHz, loaded by the pfd, in ps. The clock
+# starts high: from low, the operating point failed gmin and source stepping at ff_cold.
 split_divider_delay() {
     cat > divider_delay.sp <<DECK
 divider delay at ${SIGNOFF_CORNER:-the corner}
@@ -65,7 +66,7 @@ divider delay at ${SIGNOFF_CORNER:-the corner}
 .include "${netlist}"
 .include "${root}/analog/divider.spice"
 vdd vdd 0 {vdd}
-vck ckint 0 pulse(0 {vdd} 1n 50p 50p 0.5604n 1.2207n)
+vck ckint 0 pulse({vdd} 0 1n 50p 50p 0.5604n 1.2207n)
 vp4 p4 0 {vdd}
 vp3 p3 0 0
 vp2 p2 0 0
