@@ -11,12 +11,13 @@ split_release_ns=150
 # the settled state is taken at the reference edge nearest this time
 split_state_ns=4500
 
-# core without its oscillator chain and divider, with VCTRL and CKDIV as ports
+# core without its oscillator chain and divider, with VCTRL as a port after the core's own
 split_core() {
     awk '
         BEGIN { split("xldo xring xlshift xoutbuf xdiv", names, " "); for (i in names) drop[names[i]] = 1 }
         tolower($1) == ".subckt" && tolower($2) == "haifrac_core" {
-            print ".subckt haifrac_core_split VDD VSS EN PFDEN PRESET REF CKDIV VCTRL"
+            $2 = "haifrac_core_split"
+            print $0 " VCTRL"
             inside = 1
             next
         }
@@ -137,7 +138,8 @@ rref refsource ref 50
 venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 vdd pfden 0 ref ckdiv vctrl haifrac_core_split
+* the divider's outputs are driven here, and CKQ is left on ground
+xcore vdd 0 vdd pfden 0 ref $(band_nodes "$band") ${split_trim} p4 p3 p2 p1 p0 ckdiv 0 ckint vctrl haifrac_core_split
 
 * oscillator from the band table, the ring's input on vctrl as in the filter fit
 cring vctrl 0 0.15p
@@ -176,6 +178,7 @@ split_values_at() {
 split_run() {
     local delay_ps settle_first name index offset first_ref stop charge power
     local counted=0 count_errors=0 sign_errors=0 settle_points settle_cpu cycles_points=0 cycles_cpu=0
+    split_trim=$(icp_reset_nodes) || die "no pump trim"
     ln -sf "$split_settle_model" loop_split.so
     ln -sf "$split_replay_model" loop_replay.so
     split_core

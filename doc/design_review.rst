@@ -201,15 +201,17 @@ Findings 13 to 17 come from a reading of the plan against the specification.
      - serious
      - At least 5 % to spare on the schematic, and the ring re-sized from its extracted curves.
      - Bench ``vco``, rows ``range_low`` and ``range_high``. With the real bias and regulator
-       band 15 at 0.45 V runs at 529.8, 401.5 and 700.3 MHz and band 0 at 1.30 V at 1141.4,
-       896.0 and 1438.0 MHz (tt, ss_hot, ff_cold), so ``range_low`` misses at ff_cold and
+       band 15 at 0.45 V runs at 530.4, 431.2 and 663.7 MHz and band 0 at 1.30 V at 1142.6,
+       948.1 and 1378.4 MHz (tt, ss_hot, ff_cold), so ``range_low`` misses at ff_cold and
        ``range_high`` at ss_hot. Pending until the ring is re-sized with its layout.
    * - 20
      - A band chosen at -40 C may not hold at 125 C, because nothing bounds the ring's drift.
      - serious
      - IB_RING from the bandgap with a PTAT share, at most 1.5 % of drift.
-     - Pending (``vco_temperature_hold``): band 7 at 0.875 V drifts by -10.6 % from -40 to
-       125 C at tt with the real bias, because IB_RING has no PTAT share yet.
+     - Bench ``vco``, row ``vco_temp_hold``, pending. About three quarters of IB_RING copy the
+       bandgap core current, and band 7 at 0.875 V changes by +0.06, +3.57 and -3.50 % from
+       -40 to 125 C (tt, ss_hot, ff_cold). The change still runs with the band code by about
+       8 % from band 0 to band 15, and the hold misses by 0.22 to 0.50 V.
    * - 21
      - With a 6 % end-band threshold and a 4.8 % pull range, a target 5.3 % beyond the slowest
        band gave lock and no error.
@@ -260,7 +262,9 @@ Review of the amended plan
        ss_hot.
      - serious
      - C2 large enough for 0.1 V, and matched currents for 3 ns pulses at both ends.
-     - Pending with the filter's redesign for the drawn ring.
+     - Row ``pump_pulse_mismatch`` at every corner: 1.98, 2.98 and 2.19 % (tt, ss_hot,
+       ff_cold) between the charges of a 3 ns up and a 3 ns down pulse at VCP 0.45 and 1.30 V.
+       C2 is pending with the filter's redesign for the drawn ring.
    * - 26
      - A start while locked left the detector armed, so a retune set a false lost lock.
      - serious
@@ -281,9 +285,11 @@ Review of the amended plan
      - serious
      - A 3-bit trim in steps of at most 8 %, set from a two-point count if the ring cannot hold
        its gain.
-     - The ICP register (3 bits, 6.25 % steps) scales the model's pump. The model bench gives
-       0.86 to 1.03 MHz wherever a target calibrates, with code 4. The transistor pump has no
-       trim port yet, and the two-point count is not built (pending with the drawn ring).
+     - The ICP register drives the pump's reference trim, 18 / (22 - ICP) of the current at
+       code 4 (40.9 to 60.0 uA), and the model scales its pump by the same table. Rows
+       ``pump_trim_step`` and ``pump_trim_monotonic`` at every corner: steps of 4.6 to 6.7 %.
+       The model bench gives 0.86 to 1.03 MHz wherever a target calibrates, with code 4. The
+       two-point count is not built (pending with the drawn ring).
 
 Second reading of the plan
 --------------------------
@@ -367,7 +373,9 @@ Found during design
      - Not fixed yet.
      - Pending (``bias_vref_mismatch``).
    * - 32
-     - The transistor pump has no ICP port, so the ICP register moves only the model's pump.
+     - The transistor pump had no ICP port, so the ICP register moved only the model's pump.
      - moderate
-     - The 3-bit trim comes with the drawn ring.
-     - Pending (``cp_icp_trim``).
+     - Ports ICP2..ICP0 switch reference legs of 1, 2 and 4 fingers, so the trim scales up and
+       down alike.
+     - Pump bench, the current at every code with VCP at 0.875 V, rows ``pump_trim_step`` and
+       ``pump_trim_monotonic``.
