@@ -174,13 +174,12 @@ cout ckout 0 100f
 
 * modulator rtl on the divided clock, its ratio through kit buffers
 vstart startsource 0 pwl(0 0 ${start_at}n 0 $(awk -v t="$start_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
-* The divided clock reaches the modulator from 1 ns. Fed back at the operating point, it stopped
-* source stepping at ff_cold.
+* The divided clock reaches the modulator's bridge from 1 ns. Bridged at the operating point, it
+* stopped gmin and source stepping at ff_cold.
 vrun runsource 0 pwl(0 0 1n 0 1.2n ${vdd})
-aadc [startsource ckdiv runsource] [start divided run] adc
+bclock clocksource 0 v = v(ckdiv) * v(runsource) / ${vdd}
+aadc [startsource clocksource] [start clock] adc
 .model adc adc_bridge in_low=${half} in_high=${half} rise_delay=1p fall_delay=1p
-aclock [divided run] clock gate
-.model gate d_and rise_delay=1p fall_delay=1p
 amash [start clock] [q4 q3 q2 q1 q0] null mash
 * the default output delay of 1 ns would eat the divider's P window
 .model mash d_cosim simulation="./${modulator_file}" delay=10p
