@@ -93,8 +93,11 @@ d_cosim's warnings are counted over the settling and cycles runs together.
 
 With the netlists of the ring configuration and the 1.8 pF C2, the whole loop deck's operating
 point at ff_cold failed gmin and source stepping, with ngspice reporting the modulator clock's
-bridge ("Convergence problems at node (clock)"). CKDIV fed back through the modulator and P at
-the operating point, and a hysteresis window on the bridge did not help. The modulator clock is
-therefore the AND of CKDIV and a signal that rises at 1 ns, so the operating point sees a
-constant clock. The modulator holds P at 16 until its first clock edge in either case, and its
-start at 20 ns is unchanged.
+bridge ("Convergence problems at node (clock)"). A hysteresis window on the bridge did not help,
+and neither did an AND gate after it, which moved the report to the bridge's own output. The
+bridge therefore reads the product of CKDIV and a step to VDD at 1 ns (`bclock`), so that it sees
+0 V at the operating point. The modulator holds P at 16 until its first clock edge in either case,
+and its start at 20 ns is unchanged.
+
+The divider delay deck starts its clock high for the same reason: from low, the divider's
+operating point at ff_cold failed gmin and source stepping.
