@@ -25,9 +25,9 @@ max_step_ps=24
 
 # CPU time of the transistor loop per MOSFET and time step, and the projection of the whole run
 # above which the split run takes its place. The constant is the tt run's transient time over its
-# MOSFETs and the time points that the projection gives it: 1457 s, 381 MOSFETs and 8978 points
-# in the first 100 ns, times 50. Its locked run took 460081 points, 2.5 % more than projected.
-mosfet_step_us=8.52
+# MOSFETs and the time points that the projection gives it: 1697 s, 381 MOSFETs and 8929 points
+# in the first 100 ns, times 50. Its locked run took 459630 points, 3 % more than projected.
+mosfet_step_us=9.98
 split_above_min=30
 
 # reference with 200 ps edges, low until first_ns, then rising every 20 ns

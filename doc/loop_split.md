@@ -11,20 +11,21 @@ each figure.
 
 The projection counts work rather than seconds:
 
-    projection_min = MOSFETs x (time points of the first 100 ns x 50) x 8.52 us / 60e6
+    projection_min = MOSFETs x (time points of the first 100 ns x 50) x 9.98 us / 60e6
 
 | Quantity | Source |
 |---|---|
 | MOSFETs | ngspice's `inventory` of the pre-run deck, every BSIM4 instance (381 at tt) |
 | time points | ngspice's `rusage tranpoints` at the pre-run's stop at 100 ns, scaled to the 5 us run |
-| 8.52 us | CPU time per MOSFET and projected time point (`mosfet_step_us` in `benches/loop_common.sh`) |
+| 9.98 us | CPU time per MOSFET and projected time point (`mosfet_step_us` in `benches/loop_common.sh`) |
 
-The constant was measured on a whole tt run of the bench: 1457 s of transient analysis in the
-locked run, over 381 MOSFETs and 448900 projected points (8978 in the first 100 ns). The locked
-run took 460081 points, 2.5 % more than projected, and the constant takes that in. An earlier tt
-run of the same deck took 1691 s for 459939 points, so the CPU time of one point moves by some
-15 % with the load of the machine, which no count can see. Where the projection passes 30 minutes
-(`split_above_min`), the split run is made.
+The constant was measured on a whole tt run of the bench: 1697 s of transient analysis in the
+locked run, over 381 MOSFETs and 446450 projected points (8929 in the first 100 ns). The locked
+run took 459630 points, 3 % more than projected, and the constant takes that in. An earlier tt
+run of the same circuit took 1457 s for 460081 points (8.52 us by the same count), so the CPU
+time of one point moves by some 15 % with the load of the machine, which no count can see. The
+higher figure is kept. With it, tt projects to 28.3 minutes and ff_cold to 31.0, so ff_cold takes
+the split run. Where the projection passes 30 minutes (`split_above_min`), the split run is made.
 
 ## Settling run
 
