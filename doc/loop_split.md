@@ -102,3 +102,34 @@ and its start at 20 ns is unchanged.
 
 The divider delay deck starts its clock high for the same reason: from low, the divider's
 operating point at ff_cold failed gmin and source stepping.
+
+## Results
+
+The whole tt run is `signoff sim signoff/haifrac.toml loop --corner tt` on the schematic before
+the merge of the pump trim and the ring's bias share. The split runs ran the bench's split run on
+the same netlists and the same sweep results (band, preset, band table and block parameters) as
+a whole run at that corner, with the choice forced. The ff_cold whole-run column is the earlier
+sign-off run of the project's README, on older netlists.
+
+| Figure | tt whole | tt split | ff_cold split | ff_cold whole, earlier |
+|---|---|---|---|---|
+| phase_error_ui | 1.687 | 1.740 | 1.716 | 1.718 |
+| phase_mean_ui | 0.028 | 0.063 | 0.041 | |
+| freq_error_ppm | -2.5 | 59.4 | 44.1 | 41.1 |
+| output_error_ppm | 16.1 | 32.7 | 17.3 | 13.8 |
+| phase_residual_ui | 0.033 | 0.051 | 0.049 | 0.048 |
+| agreement_pct | 7.4 | 1.7 | 1.7 | 4.5 |
+| count_errors | 0 of 248 | 0 of 30 | 0 of 30 | 0 of 248 |
+| correction_sign_errors | 0 (55.9 fC/UI) | 0 | 0 | |
+| pump charge centred, late, early (fC) | | -33.7, -250.8, 181.3 | -38.8, -271.4, 193.6 | |
+| power_mw | 3.019 | 3.029 | 3.592 | 3.58 |
+| divider_delay_ps, oscillator_scale_ppm | | 68.3, -3133 | 54.1, 394 | |
+| transient CPU (s) | 1697 | 152 + 367 | 179 + 387 | 1835 |
+
+The settling run follows the whole run closely. At tt its phase error, taken in blocks of 20
+reference cycles against the whole run's, differs by 0.2 UI in the first 0.4 us and by under
+0.04 UI over the final 100 cycles. Over that window a difference of 0.04 UI moves the frequency
+figure by about 25 ppm, which is the size of the difference in freq_error_ppm. The modulator's
+words are the same in both runs cycle for cycle. The centred transistor cycles at tt repeat the
+settling run's phase errors at the same edges within 0.03 to 0.08 UI, so the whole loop does
+start in lock, and the two offset runs move the pump charge by -217 fC and +215 fC.
