@@ -103,12 +103,18 @@ and its start at 20 ns is unchanged.
 The divider delay deck starts its clock high for the same reason: from low, the divider's
 operating point at ff_cold failed gmin and source stepping.
 
+With the pump trim and the ring's bias share, ff_cold chooses band 11 at 0.9846 V, and the
+pre-run's operating point there fails gmin and source stepping again under the sign-off's
+ngspice settings (`ngbehavior=hsa`), with and without the pump's sense source. No bridge is
+reported. The bench stops there at ff_cold until that is solved.
+
 ## Results
 
 The whole tt run is `signoff sim signoff/haifrac.toml loop --corner tt` on the schematic before
 the merge of the pump trim and the ring's bias share. The split runs ran the bench's split run on
 the same netlists and the same sweep results (band, preset, band table and block parameters) as
-a whole run at that corner, with the choice forced. The ff_cold whole-run column is the earlier
+a whole run at that corner, with the choice forced, in ngspice without the sign-off's
+initialisation file. The ff_cold whole-run column is the earlier
 sign-off run of the project's README, on older netlists.
 
 | Figure | tt whole | tt split | ff_cold split | ff_cold whole, earlier |
