@@ -3,22 +3,23 @@
 * fixed tail, mirrored from IB
 * 20 um2 against flicker
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 20.2x, sets the band centre
-XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=404 nf=1 ad=117.16 as=117.16 pd=808.58 ps=808.58
+* 22x, sets the band centre with the tuned tail at VMID
+XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
 
 * tuned tail
 * The control device is degenerated so that its current is nearly linear in VCTRL, and it is low-vt so
 * that the lower end of the window (0.45 V) is not lost in subthreshold. Its current reaches the tail
-* through its own mirror rather than through IB, whose 2 pF of gate would slow the tuning path.
-XMNC CTLP VCTRL DEGEN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* about 41 kohm, sets kvco
-XRD DEGEN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
+* through its own mirror rather than through IB, whose 4 pF of gate would slow the tuning path. The
+* mirror runs at up to 70 uA so that CTLN, with 5 pF of gate on it, settles within about 20 ns.
+XMNC CTLP VCTRL DEGEN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* about 10 kohm, sets kvco
+XRD DEGEN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11.25
 * low vsg leaves headroom for mnc
-XMPC CTLP CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPC2 CTLN CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMND CTLN CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 5x
-XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMPC CTLP CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPC2 CTLN CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMND CTLN CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 6x
+XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=480 nf=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
 * wire
 C1 RAIL VSS 5f
 C2 CTLN VSS 2f
@@ -34,45 +35,47 @@ XMP3 STAGE3 STAGE2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=1 ad=5.2
 XMN3 STAGE3 STAGE2 RAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * fixed load, sets the band ratio
-XCF1 STAGE1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCF2 STAGE2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCF3 STAGE3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCF1 STAGE1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCF2 STAGE2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCF3 STAGE3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * wire
 C3 STAGE1 VSS 1f
 C4 STAGE2 VSS 1f
 C5 STAGE3 VSS 1f
 
 * band bank, stage 1
+* The period is linear in the switched capacitance, so no weights give equal frequency steps. These
+* give the smallest largest step for a span of 2.4 (steps of 3.7 to 8.7 %, largest at the fast end).
 * Switch widths scale with their capacitors, so every bit has the same on time constant, and are kept
 * small because their off drains stay in series with the bank in band 0.
-XC10 STAGE1 BANK10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMS10 BANK10 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XC11 STAGE1 BANK11 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-XMS11 BANK11 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XC12 STAGE1 BANK12 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMS12 BANK12 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XC13 STAGE1 BANK13 sky130_fd_pr__cap_mim_m3_1 w=4 l=8
-XMS13 BANK13 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XC10 STAGE1 BANK10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XMS10 BANK10 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
+XC11 STAGE1 BANK11 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+XMS11 BANK11 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC12 STAGE1 BANK12 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+XMS12 BANK12 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
+XC13 STAGE1 BANK13 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XMS13 BANK13 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
 
 * band bank, stage 2
-XC20 STAGE2 BANK20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMS20 BANK20 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XC21 STAGE2 BANK21 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-XMS21 BANK21 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XC22 STAGE2 BANK22 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMS22 BANK22 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XC23 STAGE2 BANK23 sky130_fd_pr__cap_mim_m3_1 w=4 l=8
-XMS23 BANK23 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XC20 STAGE2 BANK20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XMS20 BANK20 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
+XC21 STAGE2 BANK21 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+XMS21 BANK21 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC22 STAGE2 BANK22 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+XMS22 BANK22 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
+XC23 STAGE2 BANK23 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XMS23 BANK23 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
 
 * band bank, stage 3
-XC30 STAGE3 BANK30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMS30 BANK30 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XC31 STAGE3 BANK31 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-XMS31 BANK31 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XC32 STAGE3 BANK32 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMS32 BANK32 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XC33 STAGE3 BANK33 sky130_fd_pr__cap_mim_m3_1 w=4 l=8
-XMS33 BANK33 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XC30 STAGE3 BANK30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XMS30 BANK30 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
+XC31 STAGE3 BANK31 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+XMS31 BANK31 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC32 STAGE3 BANK32 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+XMS32 BANK32 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
+XC33 STAGE3 BANK33 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XMS33 BANK33 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
 
 * tap
 * A replica of a stage on the same rail, so that CKR switches at the middle of the ring swing.

@@ -30,6 +30,10 @@ const char *usage =
     "kvco_n_low_mhz_v       lowest Kvco/N, N = f / 50 MHz, between neighbouring points from 0.55 to\n"
     "                       1.20 V, over the bands that the search can keep for some target\n"
     "kvco_n_high_mhz_v      highest of the same\n"
+    "gain_low_pct_v         lowest (df/dV)/f in %/V, f the mean of the two points, between\n"
+    "                       neighbouring points from 0.55 to 1.20 V, over every band whose\n"
+    "                       frequencies from 0.55 to 1.20 V reach into 640 to 960 MHz\n"
+    "gain_low_band          band of that lowest gain\n"
     "reach_margin_pct       worst over targets of: the lesser move of the kept band from VMID to\n"
     "                       0.55 V or to 1.20 V, less half the step between the two bands that can\n"
     "                       end the search (or the whole distance from VMID beyond an end band), less\n"
@@ -72,6 +76,8 @@ int run(int argc, char **argv) {
     std::printf("overlap_band = %d\n", figures.overlap_band);
     std::printf("kvco_n_low_mhz_v = %.4f\n", figures.kvco_n_low_mhz_v);
     std::printf("kvco_n_high_mhz_v = %.4f\n", figures.kvco_n_high_mhz_v);
+    std::printf("gain_low_pct_v = %.3f\n", figures.gain_low_pct_v);
+    std::printf("gain_low_band = %d\n", figures.gain_low_band);
     std::printf("reach_margin_pct = %.3f\n", figures.reach_margin_pct);
     std::printf("reach_target_mhz = %.1f\n", figures.reach_target_mhz);
     std::printf("reach_band = %d\n", figures.reach_band);

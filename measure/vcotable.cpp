@@ -221,6 +221,28 @@ VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings) {
         }
     }
 
+    // Relative gain (df/dV)/f between neighbouring points of the lock window, f the mean of the
+    // two, over every band that reaches into the targets there, picked by the search or not.
+    bool first_relative = true;
+    for (int band = 0; band < band_count; ++band) {
+        double slowest = table.frequency(band, settings.lock_low_v);
+        double fastest = table.frequency(band, settings.lock_high_v);
+        if (!meets_targets(slowest, fastest))
+            continue;
+        for (std::size_t j = 0; j + 1 < lock_points.size(); ++j) {
+            double f0 = table.frequency(band, lock_points[j]);
+            double f1 = table.frequency(band, lock_points[j + 1]);
+            double gain = 100 * (f1 - f0) / (lock_points[j + 1] - lock_points[j]) / (0.5 * (f0 + f1));
+            if (first_relative || gain < figures.gain_low_pct_v) {
+                figures.gain_low_pct_v = gain;
+                figures.gain_low_band = band;
+            }
+            first_relative = false;
+        }
+    }
+    if (first_relative)
+        throw std::runtime_error("no band reaches into the target range over the lock window");
+
     // ring supply current
     if (!table.current_ma[0].empty()) {
         figures.has_current = true;

@@ -42,6 +42,8 @@ struct VcoFigures {
     int overlap_band = -1;  // faster code of the worst pair
     double kvco_n_low_mhz_v = 0;
     double kvco_n_high_mhz_v = 0;
+    double gain_low_pct_v = 0;
+    int gain_low_band = -1;
     double reach_margin_pct = 0;
     double reach_target_mhz = 0;
     int reach_band = -1;

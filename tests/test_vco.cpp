@@ -121,6 +121,35 @@ int main() {
         check::near(f.ring_current_low_ma, 0.4 - 0.1 * 0.425, 1e-9, "lowest ring current");
     }
 
+    // relative gain: 20 %/V about VMID, lowest on the upper segment, f the mean of its two points
+    {
+        VcoFigures f = Bank().figures();
+        check::near(f.gain_low_pct_v, 20 / 1.0325, 1e-6, "lowest relative gain, upper segment");
+        check::expect(f.gain_low_band >= 0 && f.gain_low_band < 16, "lowest relative gain has a band");
+
+        Bank slow;
+        slow.gain[5] = 0.1;
+        f = slow.figures();
+        check::near(f.gain_low_pct_v, 10 / 1.01625, 1e-6, "lowest relative gain in band 5");
+        check::expect(f.gain_low_band == 5, "lowest relative gain band");
+
+        // band 0 stays above 960 MHz over the lock window, so its low gain is not read
+        Bank high;
+        high.centre[0] = 1100;
+        high.gain[0] = 0.1;
+        f = high.figures();
+        check::near(f.gain_low_pct_v, 20 / 1.0325, 1e-6, "a band above the targets is not read");
+        check::expect(f.gain_low_band != 0, "band 0 is not the lowest");
+
+        // band 15 stays below 640 MHz over the lock window
+        Bank low;
+        low.centre[15] = 600;
+        low.gain[15] = 0.1;
+        f = low.figures();
+        check::near(f.gain_low_pct_v, 20 / 1.0325, 1e-6, "a band below the targets is not read");
+        check::expect(f.gain_low_band != 15, "band 15 is not the lowest");
+    }
+
     // worst overlap at the fast end instead; band 0 never serves a target, so its gain is not read
     {
         Bank bank;
@@ -241,6 +270,7 @@ int main() {
         check::near(figure(output, "overlap_pct"), 100 * (1 - 27.125 / (0.17 * 650)), 1e-3,
                     "vcomeasure prints the overlap");
         check::near(figure(output, "vco_fastest_search_mhz"), 1000, 1e-3, "vcomeasure prints the fastest");
+        check::near(figure(output, "gain_low_pct_v"), 20 / 1.0325, 1e-3, "vcomeasure prints the lowest gain");
         output = run_tool((folder / "bare.txt").string() + " --current", status);
         check::expect(status != 0 && output.empty(), "--current without a current column fails");
         output = run_tool((folder / "none.txt").string(), status);
