@@ -3,11 +3,12 @@
 vco_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
 # Control points, ascending, and the wait before each is counted. The control mirror runs on a
-# few microamps at the low end and settles with a time constant of about 30 ns there, against
-# about 8 ns above 0.8 V, so the low points wait longer. Band 7 came out within 0.3 % at tt and
-# 0.4 % at ss_hot of a sweep that waits 400 ns at each point.
+# few microamps at the low end and settles more slowly there, so the low points wait longer. The
+# waits were doubled for a ring that tunes about three times as fast as the first cut: with the
+# shorter ones every point lagged the sweep by up to 2 %, and the top segment of band 1 at ss_hot
+# read 15.6 %/V against 19.3 %/V on the extracted ring.
 vco_vctrl_points=(0.45 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.30)
-vco_settle_points=(45 40 30 22 18 18 18 18 18)
+vco_settle_points=(90 80 60 45 40 40 40 40 40)
 vco_warmup_ns=100
 # four whole periods in a window down to 312 MHz, since band 15 at 0.45 V runs near 390 MHz at ss_hot
 vco_window_ns=16
