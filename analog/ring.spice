@@ -38,7 +38,8 @@ XCF3 STAGE3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * band bank, stage 1
 * The period is linear in the switched capacitance, so no weights give equal frequency steps. These
-* give the smallest largest step for a span of 2.4 (steps of 3.7 to 8.7 %, largest at the fast end).
+* give the smallest largest step for a span of 2.4 on the schematic (steps of 3.7 to 8.7 %, largest
+* at the fast end).
 * Switch widths scale with their capacitors, so every bit has the same on time constant, and are kept
 * small because their off drains stay in series with the bank in band 0.
 XC10 STAGE1 BANK10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

@@ -10,7 +10,7 @@ vco_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 vco_vctrl_points=(0.45 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.30)
 vco_settle_points=(90 80 60 45 40 40 40 40 40)
 vco_warmup_ns=100
-# four whole periods in a window down to 312 MHz, since band 15 at 0.45 V runs near 390 MHz at ss_hot
+# four whole periods in a window down to 312 MHz, since band 15 at 0.45 V runs near 350 MHz at ss_hot
 vco_window_ns=16
 
 vco_fail() {
