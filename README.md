@@ -68,6 +68,26 @@ The ends of the range fail to calibrate at ss_hot and ff_cold because the ring m
 there (next table). 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`).
 Random jitter is not estimated yet.
 
+### Ring layout
+
+`layout/ring.py` draws the ring and its band bank with klayout.db, reading every size from
+`analog/ring.spice`: one row of devices under the VSS rail's taps, the stage nodes on metal3
+tracks above them and the static nets below the rail, each bank capacitor directly above its
+switch and each fixed capacitor above its stage's PMOS, and the 11.25 um control resistor drawn
+straight. The three stages alternate direction so that stage 3's feedback crosses only one
+stage. Run: `signoff run signoff/ring.toml`, 2026-12-22 (extracted layout, capacitance only).
+
+| Figure | tt | ss_hot | ff_cold | Limit (row) |
+|---|---|---|---|---|
+| DRC (KLayout deck and Magic), LVS, extraction | clean, 43 devices and 9 ports match | | | zero errors (drc, lvs, pex) |
+| Area | 9812.7 um^2 | | | none |
+| Wiring capacitance | 599.9 fF | | | none |
+| Worst overlap of adjacent bands, ring alone on 1.40 V with 20 uA | 60.3 % | 41.7 % | 69.2 % | at least 10 % (ring_band_overlap) |
+| Band 15 at 0.45 V to band 0 at 1.30 V, same bench | 448.6 to 1293.6 MHz | 390.6 to 1062.5 MHz | 517.6 to 1515.3 MHz | none |
+| Planted faults: bits 0 and 3 of the bank swapped, one bank via left out | caught by ring_band_overlap and by lvs | | | caught (faults) |
+
+![Ring layout](doc/ring_layout.png)
+
 ### Oscillator
 
 Run: `signoff sim signoff/haifrac.toml vco --corner CORNER`, schematic: bias, ldo, ring, lshift
@@ -127,7 +147,9 @@ and figure, in `signoff/pending`. The design review's findings and their tests a
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the project's machines. It judges
-the benches against the locked limits in `signoff/haifrac.limits.toml`. Its last line is the
+two configurations against their locked limits: `signoff/ring.toml` (the drawn ring alone, with
+`signoff/ring.limits.toml`) and `signoff/haifrac.toml` (the synthesizer, with
+`signoff/haifrac.limits.toml`), where the ring is simulated from its extracted layout. Its last line is the
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. Haifrac is not signed off
 yet. Still open are the oscillator's range, reach and temperature hold at the corners (the ring is
@@ -142,13 +164,15 @@ Two commands do all the set-up on a fresh machine, each from the repository's ro
 | Command | What it does |
 |---|---|
 | `make loop` | installs what is missing, builds, and runs the whole transistor loop at the typical corner (`signoff sim signoff/haifrac.toml loop --corner tt`), printing its figures |
-| `make test` | installs what is missing, builds, runs the unit tests, then `signoff run signoff/haifrac.toml` |
+| `make test` | installs what is missing, builds (the ring's GDS included), runs the unit tests, then `signoff run signoff/ring.toml` and `signoff run signoff/haifrac.toml` |
 
 `make loop-behavioural` runs the loop with a behavioural oscillator, divider and phase detector
 around the same modulator RTL, in seconds. `make model-benchmark` times 1 ms of the loop model, and
 `make mash-period` runs the modulator's 9-bit period test (about 100 s).
 
 `build/bin/haifracword 819.2M` prints the word for a target (N, X and the exact frequency).
+`make build/gds/ring.gds` draws the ring from `analog/ring.spice`, and `make ring-picture` renders
+`doc/ring_layout.png` from it.
 
 ## Core ports
 
@@ -162,7 +186,7 @@ around the same modulator RTL, in seconds. `make model-benchmark` times 1 ms of 
 | PRESET | input | ties VCP, VCTRL and the R1-C1 node to VMID |
 | REF | input | 50 MHz reference, through 50 ohm |
 | BAND3..BAND0 | input | band code, 0 fastest, 15 slowest |
-| ICP2..ICP0 | input | pump current trim, 25 uA x 36 / (22 - ICP) from the 25 uA bias, 50 uA at code 4 |
+| ICP2..ICP0 | input | pump current trim, 25 uA x 26 / (20 - ICP) from the 25 uA bias, 32.5 uA at code 0 to 50 uA at code 7 |
 | P4..P0 | input | division ratio, 8 to 31, from the modulator |
 | CKDIV | output | retimed divided clock (DIVR), which clocks the modulator |
 | CKQ | output | CKINT / 8 while P = 16, counted by the band search |
@@ -181,7 +205,7 @@ address and 20-bit data.
 | 1 | NINT | 4:0 | 16 | integer part N |
 | 2 | FRAC | 19:0 | 0 | fraction X; a write of M - a or more is refused and sets the word error |
 | 3 | BAND | 3:0 | 8 | manual band; reads the found band after a calibration |
-| 4 | ICP | 2:0 | 4 | pump current, 18 / (22 - ICP) of nominal (40.9 to 60.0 uA) |
+| 4 | ICP | 2:0 | 0 | pump current, 13 / (20 - ICP) of the nominal 50 uA (32.5 to 50 uA); the reset code suits the re-sized ring's tuning gain |
 | 5 | BANDTOL | 2:0 | 3 | end-band error threshold in search counts |
 | 6 | STATUS | 0 lock, 1 lost lock, 2 calibration done, 3 calibration error, 4 word error, 11:8 band | 0 | writing 1 clears a sticky bit (1, 3, 4) |
 
@@ -199,12 +223,13 @@ address and 20-bit data.
 | `benches/` | ngspice decks and command benches |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults, `tests/fixtures/` files taken from elsewhere |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, failures, loop benches, loop model |
+| `layout/` | the ring's layout script, which reads its sizes from `analog/ring.spice`, and its picture script |
+| `doc/` | design review, failures, loop benches, the split run, loop model, the ring's picture |
 
 ## Tools
 
-ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Verilator 5, g++ and GNU make, the SKY130 kit in
-`$PDK_ROOT`, and `signoff`. `scripts/setup.sh` installs the Debian packages that are missing and
+ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Verilator 5, g++ and GNU make, KLayout's Python
+module (`$PYTHON_EXE`, or `python3`), the SKY130 kit in `$PDK_ROOT`, and `signoff`. `scripts/setup.sh` installs the Debian packages that are missing and
 checks that the EDA tools are on the PATH.
 
 ## References

@@ -93,6 +93,23 @@ which they were met.
 - **ngspice deck traps.** A `*` after a device on the same line is not a comment, a `.meas from=`
   cannot take another measure, and `.meas param=` results are not seen in a `.control` loop.
 
+- **Even bank steps from capacitor weights.** The period is linear in the bank bits (a fit over
+  the 16 codes leaves under 0.01 ps at every corner), so adjacent steps shrink as the period grows
+  whatever the weights. The best four weights for a span of 2.4 give 3.7 to 8.5 % on the schematic,
+  and 2.6 to 9.8 % on the extracted ring, where bit 0 lost weight to the wiring (0.061 of the base
+  period against 0.085). Not fixed: even steps need a bit that scales the tail current too.
+- **More fixed current for range.** XMNF at 490 um with the tuned tail at 7.5 times gave 18 %/V at
+  ss_hot, because the frequency rises only as about the 0.5 to 0.6 power of the current. Fix: more
+  of the current moved to the tuned tail (6 times, from a 10 kohm control branch).
+- **Slow control mirror.** A tuned mirror of 8.5 times from a 20 kohm branch left about 3 pF on
+  CTLN settling slowly, and sweeps read 1.7 % apart at the same point. Fix: 10 kohm and an 80 um
+  XMND.
+- **Count window too short for the slowest band.** A 12 ns window fails below about 417 MHz, and
+  band 15 at ss_hot runs near 350 MHz on the layout. Fix: 16 ns windows.
+- **Band table lagging the faster control.** The re-sized ring tunes about three times as fast,
+  and each point lagged the sweep by up to 2 % (band 1's top segment at ss_hot read 15.6 %/V
+  against 19.3 %/V). Fix: the settling waits before each count doubled.
+
 ## Phase detector, pump and filter
 
 - **Up current falling at the top of the window.** 46.7 uA at VCP = 1.30 V at ss_hot. The

@@ -62,7 +62,7 @@ The time step is at most 24 ps, at least 50 steps a cycle of the output.
 | cosim_retried_steps | analog steps that ngspice rejected after d_cosim had taken an input edge ("XSPICE time is behind vtime") |
 | cosim_past_events, cosim_impossible_delays, cosim_past_outputs | d_cosim's other warnings: "simulated event is in the past", "output scheduled with impossible delay", "client simulator requested output in the past" |
 | tran_points, tran_cpu_s | ngspice's own count of time points and transient analysis time of the locked run |
-| projection_min | the first 100 ns of the pre-run scaled to 5 us |
+| projection_min | MOSFETs times the pre-run's time points of the first 100 ns scaled to 5 us, times a constant per MOSFET and point (`doc/loop_split.md`) |
 
 The phase error is measured from the REF pin of the core (after 50 ohm) to CKDIV, both at VDD/2,
 by `build/bin/loopmeasure`. The modulator's own excursion is within about 2 UI for this word, so
@@ -146,8 +146,8 @@ ff_cold, where the bandgap had a second state. Since the start-up releases on th
 every deck of the bench reaches its operating point at the three corners. A correction of the
 preset by a second pre-run was dropped because that run's operating point did not converge at tt.
 
-The ff_cold run's projection (37 minutes) passes the 30 minutes of one run, so that corner is the
-one for the split run of the plan, which is not built.
+A corner whose projection passes 30 minutes runs the split run in place of the whole run. The
+projection and the split run are described in `doc/loop_split.md`.
 
 ## Co-simulation
 

@@ -13,7 +13,7 @@ the Verilated logic and the Verilator runtime inside, and the command-line tool
 | Block | Model |
 |---|---|
 | Phase detector | Tri-state. A reference edge sets UP and a divided edge sets DN while PFDEN is high. When both are set, both clear after the reset delay. PFDEN low holds both clear. |
-| Pump | Icp,up while UP, minus Icp,down while DN, each scaled by 18 / (22 - ICP), which is 1 at the reset code 4 and follows the transistor pump's reference trim. It has no compliance limit. |
+| Pump | Icp,up while UP, minus Icp,down while DN, each scaled by (20 - ICP_RESET) / (20 - ICP), which is 1 at the reset code, where the block benches measure the pump, and follows the transistor pump's reference trim. It has no compliance limit. |
 | Filter | R1-C1 from VCP to ground, C2 at VCP, R3 from VCP to VCTRL with C3. PRESET ties the three nodes to VMID. |
 | Oscillator | The band table at the corner, linear in VCTRL between its points and held at its ends. It runs while EN is high. |
 | Divider | A divided edge after P oscillator cycles, P read from the logic on each divided edge. While PFDEN is low, CKQ toggles every 4 oscillator cycles. |
