@@ -12,8 +12,9 @@ kit_cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 program=$root/build/benches/vl/divider_seq.so
 countcheck=$root/build/bin/countcheck
 
-# The vco bench gives 1366.5 MHz for band 0 at 0.875 V at ff_cold with the real bias and
-# regulator, the fastest clock that the band search can meet; 1400 MHz keeps some room above it.
+# The vco bench gives 1368.5 MHz for band 0 at 0.875 V at ff_cold on the extracted ring with the
+# real bias and regulator, the fastest clock that the band search can meet; 1400 MHz keeps some
+# room above it, and the divider also counted right at 1500 MHz at ss_hot and ff_cold.
 search_mhz=1400
 count_mhz=960
 
