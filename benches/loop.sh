@@ -196,6 +196,10 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 * not converge. It starts by itself within 10 ns.
 .ic ${initial}
 
+* A 1 Tohm shunt on every node lets source stepping converge. Without it the operating point of the
+* transistor cycles at ff_cold failed gmin and source stepping.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 ${optran}
