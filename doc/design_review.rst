@@ -200,18 +200,20 @@ Findings 13 to 17 come from a reading of the plan against the specification.
        613 MHz at ff_cold, with no room for extraction.
      - serious
      - At least 5 % to spare on the schematic, and the ring re-sized from its extracted curves.
-     - Bench ``vco``, rows ``range_low`` and ``range_high``. With the real bias and regulator
-       band 15 at 0.45 V runs at 530.4, 431.2 and 663.7 MHz and band 0 at 1.30 V at 1142.6,
-       948.1 and 1378.4 MHz (tt, ss_hot, ff_cold), so ``range_low`` misses at ff_cold and
-       ``range_high`` at ss_hot. Pending until the ring is re-sized with its layout.
+     - Bench ``vco`` on the extracted ring, rows ``range_low`` and ``range_high``, met. Band
+       15 at 0.45 V runs at 446.9, 370.2 and 551.5 MHz and band 0 at 1.30 V at 1327.3, 1067.1
+       and 1598.5 MHz (tt, ss_hot, ff_cold), at least 11 % to spare. The extracted ring runs at
+       0.866 of its schematic at band 7 and VMID at tt. Configuration ``signoff/ring.toml``
+       passes drc, lvs, pex and ``ring_band_overlap`` (41.7 % at worst, ss_hot).
    * - 20
      - A band chosen at -40 C may not hold at 125 C, because nothing bounds the ring's drift.
      - serious
      - IB_RING from the bandgap with a PTAT share, at most 1.5 % of drift.
-     - Bench ``vco``, row ``vco_temp_hold``, pending. About three quarters of IB_RING copy the
-       bandgap core current, and band 7 at 0.875 V changes by +0.06, +3.57 and -3.50 % from
-       -40 to 125 C (tt, ss_hot, ff_cold). The change still runs with the band code by about
-       8 % from band 0 to band 15, and the hold misses by 0.22 to 0.50 V.
+     - Bench ``vco``, row ``vco_temp_hold``, met on the extracted ring: 0.222, 0.182 and
+       0.221 V of margin to 0.55 to 1.20 V (tt, ss_hot, ff_cold). About three quarters of
+       IB_RING copy the bandgap core current, and band 7 at 0.875 V changes by +0.65, +4.20 and
+       -3.03 % from -40 to 125 C, more than the plan's 1.5 %, but the re-sized ring's gain
+       covers it.
    * - 21
      - With a 6 % end-band threshold and a 4.8 % pull range, a target 5.3 % beyond the slowest
        band gave lock and no error.
@@ -254,9 +256,10 @@ Review of the amended plan
      - blocking
      - Even bank steps of about 5.6 %, at least 17 %/V of gain, the reach counted on VCTRL 0.55
        to 1.20 V, and BANDTOL as a register.
-     - Row ``vco_reach_margin`` at every corner: -1.17, -10.08 and -12.90 % (tt, ss_hot,
-       ff_cold). The gain is 11 to 13 %/V and the bank is still binary. Pending until the ring
-       is re-sized with its layout.
+     - Row ``vco_reach_margin`` at every corner, met on the extracted ring: 4.26, 0.44 and
+       6.07 % (tt, ss_hot, ff_cold). The lowest gain is 13.6 %/V at ss_hot (band 1 near 1.20 V),
+       under the plan's 17 %/V, and the four capacitor bits step 2.6 to 9.8 %, since the period
+       is linear in the switched capacitance. Even steps stay pending.
    * - 25
      - A 3.1 ns pump pulse steps VCP by 0.15 V on C2 = 0.8 pF, out of the pump's window at
        ss_hot.
@@ -264,7 +267,7 @@ Review of the amended plan
      - C2 large enough for 0.1 V, and matched currents for 3 ns pulses at both ends.
      - Row ``pump_pulse_mismatch`` at every corner: 1.98, 2.98 and 2.19 % (tt, ss_hot,
        ff_cold) between the charges of a 3 ns up and a 3 ns down pulse at VCP 0.45 and 1.30 V.
-       C2 is pending with the filter's redesign for the drawn ring.
+       C2 is 1.8 pF, so a 3.1 ns pulse at the nominal 50 uA moves VCP by 0.086 V.
    * - 26
      - A start while locked left the detector armed, so a retune set a false lost lock.
      - serious
@@ -285,11 +288,12 @@ Review of the amended plan
      - serious
      - A 3-bit trim in steps of at most 8 %, set from a two-point count if the ring cannot hold
        its gain.
-     - The ICP register drives the pump's reference trim, 18 / (22 - ICP) of the current at
-       code 4 (40.9 to 60.0 uA), and the model scales its pump by the same table. Rows
-       ``pump_trim_step`` and ``pump_trim_monotonic`` at every corner: steps of 4.6 to 6.7 %.
-       The model bench gives 0.86 to 1.03 MHz wherever a target calibrates, with code 4. The
-       two-point count is not built (pending with the drawn ring).
+     - The ICP register drives the pump's reference trim, 25 uA x 26 / (20 - ICP): 32.5 uA at
+       code 0 to the nominal 50 uA at code 7, steps of 5.2 to 7.6 % at tt, and the model scales
+       its pump by the same table. ICP resets to 0 for the re-sized ring's gain. The ring tunes at
+       28 to 43 %/V at the lock points, so the model bench gives 1.29 to 2.03 MHz and 47 to
+       50 deg. ``loop_bandwidth`` and ``phase_margin`` stay pending, and the two-point count is
+       not built.
 
 Second reading of the plan
 --------------------------

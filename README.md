@@ -21,52 +21,65 @@ registers.
 
 ## Results
 
-Figures marked schematic come from hand-written SPICE with junction areas and estimated wire
-loads (no layout yet), simulated in ngspice 45 with the kit's models. Figures marked model come
-from the event-driven loop model around the Verilated logic, with its block parameters measured on
-the schematic at the same corner. Each names the run that made it. A figure in bold misses its
-limit and stands in `signoff/pending` with its reason.
+The ring is simulated from its extracted layout (Magic, capacitance only) in every bench that holds
+it. The other blocks are hand-written SPICE with junction areas and estimated wire loads, marked
+schematic. All run in ngspice 45 with the kit's models. Figures marked model come from the
+event-driven loop model around the Verilated logic, with its block parameters measured at the
+same corner. Each names the run that made it. A figure in bold misses its limit and stands in
+`signoff/pending` with its reason.
 
 ### Lock on transistors
 
-The whole transistor loop (379 MOSFETs, the modulator RTL in d_cosim) at 819.2 MHz, released from
-its own ring sweep with a 5 ns reference step and run for 5 us. Run: the loop bench
-(`benches/loop.sh`) in `signoff run signoff/haifrac.toml` on a clean clone, 2026-12-22,
-schematic.
+The loop at 819.2 MHz, released from its own ring sweep with a 5 ns reference step. The
+projection of the whole transistor run (527 MOSFETs with the extracted ring) passes 30 minutes a
+corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settling run with bias,
+pfd, cp and lpf as transistors around a behavioural oscillator fitted to the corner's ring sweep
+and a behavioural divider, then ten reference cycles of the whole transistor loop started in lock,
+centred and with the reference 0.5 UI late and early. Run: `signoff sim signoff/haifrac.toml loop
+--corner CORNER`, 2026-12-22, extracted ring. The ff_cold column is from the same bench in
+`.ci/run` on a clean clone, since the first ff_cold run stopped at the transistor cycles'
+operating point (`doc/failures.md`).
 
-| Figure | tt | ss_hot | ff_cold | Limit (row) |
-|---|---|---|---|---|
-| PFD phase error, final 100 cycles | 1.697 UI | 1.681 UI | 1.718 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | -2.0 ppm | -55.5 ppm | 41.1 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| CKOUT against N.f times 50 MHz | 16.5 ppm | -37.2 ppm | 13.8 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
-| Divided cycles miscounted | 0 of 248 | 0 of 248 | 0 of 248 | 0 (lock_count) |
-| Phase residual after the modulator's own phase | 0.041 UI | 0.044 UI | 0.048 UI | at most 0.15 UI (lock_residual) |
-| Model against transistors, phase-step response | 8.0 % | 9.9 % | 4.5 % | at most 20 % (model_agreement) |
-| Supply power, locked | 3.02 mW | 2.62 mW | 3.58 mW | at most 25 mW at tt (power) |
-| Band and preset | 5 at 0.827 V | 1 at 1.139 V | 12 at 0.931 V | 0.45 to 1.30 V |
-| Transient time of the locked run | **1860 s** | 1523 s | **1964 s** | 30 minutes a corner (plan) |
-| Projection from the first 100 ns | **30.3 min** | 22.8 min | **32.9 min** | 30 minutes a corner (plan) |
+| Figure | Run | tt | ss_hot | ff_cold | Limit (row) |
+|---|---|---|---|---|---|
+| PFD phase error, final 100 cycles | settling | 1.731 UI | 1.685 UI | FFPHASE | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | settling | 41.1 ppm | 29.8 ppm | FFFREQ | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| Oscillator against N.f times 50 MHz | settling | 14.0 ppm | 3.0 ppm | FFOUT | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Phase residual after the modulator's own phase | settling | 0.061 UI | 0.028 UI | FFRES | at most 0.15 UI (lock_residual) |
+| Model against the settling run, phase-step response | settling | 2.7 % | 2.8 % | FFAGR | at most 20 % (model_agreement) |
+| Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | FFCOUNT | 0 (lock_count) |
+| Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | FFSIGN | 0 (lock_correction) |
+| Supply power, locked | transistor cycles | 3.35 mW | 2.95 mW | FFPOWER | at most 25 mW at tt (power) |
+| Band and preset | ring sweep | 6 at 0.942 V | 3 at 0.984 V | FFBAND | 0.45 to 1.30 V |
+| Projection of the whole run | pre-run counts | 38.7 min | 32.5 min | FFPROJ | split above 30 minutes (plan) |
 
-At tt and ff_cold the run passes the plan's 30 minutes a corner on a loaded machine, where the
-split run of the plan should take its place. It is not built yet.
+The oscillator of the settling run is behavioural, so its output error is that of the d_osc
+clock, not of CKOUT. The whole run is still made where a corner projects under 30 minutes, and
+prints the same figures from transistors alone.
 
 ### Loop model
 
-Run: the model bench (`benches/model.sh`) in `signoff run signoff/haifrac.toml` on a clean clone,
-2026-12-22 (model, with the pump, reset delay, filter and band table measured on the schematic at
-the corner). One figure each for targets of 640, 800 and 960 MHz.
+Run: the model bench (`benches/model.sh`), `signoff sim signoff/haifrac.toml model --corner
+CORNER`, 2026-12-22 (model, with the pump at ICP 0, reset delay, filter and band table measured at
+the corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | 1.026 / 1.014 / 0.969 MHz | 0.944 / 0.901 MHz / **960 MHz does not calibrate** | **640 MHz does not calibrate** / 1.022 / 1.037 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
-| Phase margin | 66.5 / 66.6 / 66.9 deg | 65.5 / 66.1 deg / **none** | **none** / 66.9 / 66.9 deg | at least 55 deg (phase_margin) |
-| Lock time from the start write | 15.96 us each | 15.96 / 17.40 us / **none** | **none** / 15.96 / 15.96 us | at most 25 us (lock_time) |
-| Worst fractional spur, eight words | -47.3 dBc | -49.4 dBc | -44.5 dBc | at most -35 dBc (frac_spur) |
-| Pump up / down, reset delay | 50.25 / 49.24 uA, 284 ps | 42.01 / 41.13 uA, 372 ps | 59.86 / 58.81 uA, 228 ps | none |
+| Open-loop unity-gain frequency | **1.808 / 1.753 / 1.781 MHz** | 1.291 / **1.444 / 1.358 MHz** | **640 MHz does not calibrate / 2.023 / 2.033 MHz** | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | **47.1 / 48.0 / 47.6 deg** | **50.1 / 47.0 / 48.7 deg** | **none / 50.2 / 50.0 deg** | at least 55 deg (phase_margin) |
+| Lock time from the start write | 15.96 us each | 15.96 / 15.96 / 17.40 us | **none** / 15.96 / 15.96 us | at most 25 us (lock_time) |
+| Kvco at the lock point | 254 / 306 / 374 MHz/V | 178 / 256 / 284 MHz/V | none / 345 / 416 MHz/V | none |
+| Worst fractional spur, eight words | -43.3 dBc | -47.9 dBc | -39.9 dBc | at most -35 dBc (frac_spur) |
+| Pump up / down at ICP 0, reset delay | 32.90 / 32.17 uA, 284 ps | 27.67 / 27.09 uA, 372 ps | 39.05 / 38.17 uA, 228 ps | none |
 
-The ends of the range fail to calibrate at ss_hot and ff_cold because the ring misses its range
-there (next table). 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`).
-Random jitter is not estimated yet.
+The re-sized ring tunes at 28 to 43 %/V at the lock points, against the 12.6 %/V for which the
+filter's Icp R1 of 1.05 V gives 1 MHz, and the pump trim reaches only 0.65 of the nominal Icp. The
+crossover therefore sits at 1.3 to 2.0 MHz, near the pole of the 1.8 pF C2, and the phase margin
+falls to 47 to 50 deg. At ff_cold band 15 at VMID lies more than the reset BANDTOL of 3 counts
+above 640 MHz, so that target raises the calibration error although VCTRL could reach it. A ring
+whose gain stays near 20 %/V over the window, or the plan's two-point count setting ICP, is still
+needed. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
+jitter is not estimated yet.
 
 ### Ring layout
 
@@ -90,27 +103,32 @@ stage. Run: `signoff run signoff/ring.toml`, 2026-12-22 (extracted layout, capac
 
 ### Oscillator
 
-Run: `signoff sim signoff/haifrac.toml vco --corner CORNER`, schematic: bias, ldo, ring, lshift
-and outbuf into 100 fF, every band at VCTRL 0.45 to 1.30 V. For the temperature hold every band
-runs at VMID at -40 and 125 C with the corner's process and supply, and the bands that the search
-picks for 640, 800 and 960 MHz at one temperature are swept at the other.
+Run: `signoff sim signoff/haifrac.toml vco --corner CORNER`, 2026-12-22, extracted ring with bias,
+ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. For the
+temperature hold every band runs at VMID at -40 and 125 C with the corner's process and supply,
+and the bands that the search picks for 640, 800 and 960 MHz at one temperature are swept at the
+other.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Band 15 at 0.45 V | 530.4 MHz | 431.2 MHz | **663.7 MHz** | at most 640 MHz (range_low) |
-| Band 0 at 1.30 V | 1142.6 MHz | **948.1 MHz** | 1378.4 MHz | at least 960 MHz (range_high) |
-| Worst overlap of adjacent bands | 41.0 % | 19.8 % | 59.9 % | at least 10 % (band_overlap) |
-| Kvco/N, lowest to highest | 5.82 to 6.51 MHz/V | 4.85 to 5.75 MHz/V | 6.38 to 7.12 MHz/V | none |
-| Reach margin, worst target | **-1.17 %** | **-4.58 %** | **-7.23 %** | at least 0 (vco_reach_margin) |
-| Band 0 at VMID | 1085.6 MHz | 906.2 MHz | 1304.5 MHz | fastest search clock |
-| Ring supply current | 0.41 to 0.50 mA | 0.39 to 0.46 mA | 0.44 to 0.55 mA | none |
-| Temperature hold, worst of 640, 800 and 960 MHz | **-0.253 V** | **-0.221 V** | **-0.500 V** | at least 0 (vco_temp_hold) |
-| Band 7 at 0.875 V, 125 C against -40 C | +0.06 % | +3.57 % | -3.50 % | none |
+| Band 15 at 0.45 V | 446.9 MHz | 370.2 MHz | 551.5 MHz | at most 640 MHz (range_low) |
+| Band 0 at 1.30 V | 1327.3 MHz | 1067.1 MHz | 1598.5 MHz | at least 960 MHz (range_high) |
+| Worst overlap of adjacent bands | 69.2 % | 60.8 % | 72.2 % | at least 10 % (band_overlap) |
+| Reach margin, worst target | 4.26 % | 0.44 % | 6.07 % | at least 0 (vco_reach_margin) |
+| Temperature hold, worst of 640, 800 and 960 MHz | 0.222 V | 0.182 V | 0.221 V | at least 0 (vco_temp_hold) |
+| Lowest tuning gain, 0.55 to 1.20 V | 29.9 %/V | 13.6 %/V | 35.4 %/V | 17 %/V (plan) |
+| Kvco/N, lowest to highest | 15.0 to 22.1 MHz/V | 6.8 to 19.0 MHz/V | 17.9 to 24.1 MHz/V | none |
+| Band 0 at VMID | 1161.5 MHz | 979.8 MHz | 1368.5 MHz | fastest search clock |
+| Ring supply current | 0.46 to 0.82 mA | 0.44 to 0.72 mA | 0.49 to 0.92 mA | none |
+| Band 7 at 0.875 V, 125 C against -40 C | +0.65 % | +4.20 % | -3.03 % | none |
 
-The tuning gain is 10 to 14 %/V against the plan's 17 %/V, the bank is still binary, and a fixed
-band and VCTRL runs 1.52 times faster at ff_cold than at ss_hot. The ring's change from -40 to
-125 C grows with the band code by about 8 % from band 0 to band 15 at every corner, which a share
-of IB_RING cannot follow. The ring is re-sized with its layout.
+Both ends of the range hold with at least 11 % to spare at every corner. The ring runs at 0.866
+of its schematic at band 7 and VMID at tt (0.81 at band 0 and 1.30 V, 0.89 at band 15 and 0.45 V;
+same bench on the schematic). The tuning gain falls with VCTRL, from about 40 %/V at 0.55 V to
+20 %/V at 1.20 V at ss_hot, and at band 1 near 1.20 V it drops to 13.6 %/V, under the plan's
+17 %/V. The bank of four capacitor bits steps 2.6 to 9.8 % between adjacent bands, not evenly,
+because the period is linear in the switched capacitance. One vco bench takes 32 to 44 minutes of
+processor time on the extracted ring.
 
 ### Blocks
 
@@ -127,8 +145,8 @@ of IB_RING cannot follow. The ring is re-sized with its layout.
 | VMID ripple and output impedance to 5 MHz, filter released | 0 mV, 1155 to 1513 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature |
 | Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
 | VCTRL from VMID during preset, DIVR 5 % fast | 0.009 mV at tt | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
-| Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 4 | 1.98 % at tt, 2.98 % at ss_hot, 2.19 % at ff_cold (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump` at each corner |
-| Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 41.1 to 60.0 uA, steps of 4.6 to 6.7 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | as above |
+| Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 7 (50 uA) | 2.02 % at tt (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump --corner tt`; ss_hot and ff_cold in `.ci/run` |
+| Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 32.85 to 50.18 uA at tt, steps of 5.2 to 7.6 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | as above |
 
 ### Logic and software
 
@@ -151,11 +169,11 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 `signoff/ring.limits.toml`) and `signoff/haifrac.toml` (the synthesizer, with
 `signoff/haifrac.limits.toml`), where the ring is simulated from its extracted layout. Its last line is the
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
-`SIGNOFF OPEN` means that everything that failed is on the pending list. Haifrac is not signed off
-yet. Still open are the oscillator's range, reach and temperature hold at the corners (the ring is
-re-sized with its layout), and with them the model's rows at ss_hot and ff_cold; the reference
-spur, supply-ripple jitter and random jitter benches; the logic's OpenROAD flow; the ring's layout;
-and the budgets listed at the end of `signoff/pending`.
+`SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
+configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet. Still
+open are the loop's bandwidth, phase margin and lock time, which the re-sized ring's high and
+uneven tuning gain moves out of their limits; the reference spur, supply-ripple jitter and random
+jitter benches; the logic's OpenROAD flow; and the budgets listed at the end of `signoff/pending`.
 
 ## Use
 
