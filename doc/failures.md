@@ -278,6 +278,20 @@ which they were met.
   cycle (`signoff sim signoff/haifrac.toml loop --corner ff_cold`, schematic). Its projection
   is 37 minutes, past the 30 of one run.
 
+- **Operating point of the transistor cycles at ff_cold.** With the extracted ring and the PTAT
+  share of IB_RING, the split run's ten transistor cycles at ff_cold stopped at their operating
+  point: gmin and source stepping both failed, and a deck of the same circuit converged or not with
+  the order of its subcircuits. Fix: a 1 Tohm shunt on every node (`.options rshunt=1e12`) in the
+  loop decks, with which source stepping completes.
+- **Split run's oscillator table from an uninitialised counter.** The d_osc table began at 0 Hz and
+  CKDIV never toggled. Fix: the counter is set before use.
+- **A redirection in awk.** `printf ..., d > 1 ? d : 1` wrote to a file named 1 and left the
+  d_cosim delay empty. Fix: parentheses.
+- **Modulator clock bridged at the operating point.** At ff_cold the adc bridge on CKDIV stopped
+  gmin and source stepping. Fix: the bridge reads CKDIV times a step at 1 ns.
+- **Sense source on the pump's side of VCP.** Source stepping failed at ff_cold. Fix: the 0 V
+  source sits on the filter's side.
+
 ## Logic
 
 - **Search not stopped by a new start.** A start during the band search left the search running,
