@@ -145,8 +145,8 @@ processor time on the extracted ring.
 | VMID ripple and output impedance to 5 MHz, filter released | 0 mV, 1155 to 1513 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature |
 | Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
 | VCTRL from VMID during preset, DIVR 5 % fast | 0.009 mV at tt | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
-| Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 7 (50 uA) | 2.02 % at tt (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump --corner tt`; ss_hot and ff_cold in `.ci/run` |
-| Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 32.85 to 50.18 uA at tt, steps of 5.2 to 7.6 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | as above |
+| Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 7 (50 uA) | 2.02 % at tt, 3.14 % at ss_hot, 2.15 % at ff_cold (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump` at each corner |
+| Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 32.8 to 50.2 uA, steps of 5.1 to 7.7 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | as above |
 
 ### Logic and software
 
