@@ -103,10 +103,11 @@ and its start at 20 ns is unchanged.
 The divider delay deck starts its clock high for the same reason: from low, the divider's
 operating point at ff_cold failed gmin and source stepping.
 
-With the pump trim and the ring's bias share, ff_cold chooses band 11 at 0.9846 V, and the
-pre-run's operating point there fails gmin and source stepping again under the sign-off's
-ngspice settings (`ngbehavior=hsa`), with and without the pump's sense source. No bridge is
-reported. The bench stops there at ff_cold until that is solved.
+With the pump trim and the ring's bias share, the operating point at ff_cold failed gmin and
+source stepping again, first in the pre-run and then, with the extracted ring, in the transistor
+cycles' pre-run, and a copy of the same deck converged or not with the order of its subcircuits.
+Every loop deck now carries a 1 Tohm shunt on each node (`.options rshunt=1e12`), with which
+source stepping completes on the deck that failed.
 
 ## Results
 
