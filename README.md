@@ -36,22 +36,22 @@ corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settli
 pfd, cp and lpf as transistors around a behavioural oscillator fitted to the corner's ring sweep
 and a behavioural divider, then ten reference cycles of the whole transistor loop started in lock,
 centred and with the reference 0.5 UI late and early. Run: `signoff sim signoff/haifrac.toml loop
---corner CORNER`, 2026-12-22, extracted ring. The ff_cold column is from the same bench in
-`.ci/run` on a clean clone, since the first ff_cold run stopped at the transistor cycles'
-operating point (`doc/failures.md`).
+--corner CORNER`, 2026-12-22, extracted ring. The first ff_cold run stopped at the transistor
+cycles' operating point (`doc/failures.md`). Its figures with the repair come from the same bench
+in `.ci/run` on a clean clone, whose verdict judges them, and are not copied here yet.
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|---|
-| PFD phase error, final 100 cycles | settling | 1.731 UI | 1.685 UI | FFPHASE | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | settling | 41.1 ppm | 29.8 ppm | FFFREQ | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| Oscillator against N.f times 50 MHz | settling | 14.0 ppm | 3.0 ppm | FFOUT | -100 to 100 ppm (lock_output, lock_output_tt) |
-| Phase residual after the modulator's own phase | settling | 0.061 UI | 0.028 UI | FFRES | at most 0.15 UI (lock_residual) |
-| Model against the settling run, phase-step response | settling | 2.7 % | 2.8 % | FFAGR | at most 20 % (model_agreement) |
-| Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | FFCOUNT | 0 (lock_count) |
-| Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | FFSIGN | 0 (lock_correction) |
-| Supply power, locked | transistor cycles | 3.35 mW | 2.95 mW | FFPOWER | at most 25 mW at tt (power) |
-| Band and preset | ring sweep | 6 at 0.942 V | 3 at 0.984 V | FFBAND | 0.45 to 1.30 V |
-| Projection of the whole run | pre-run counts | 38.7 min | 32.5 min | FFPROJ | split above 30 minutes (plan) |
+| PFD phase error, final 100 cycles | settling | 1.731 UI | 1.685 UI | in the CI run | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | settling | 41.1 ppm | 29.8 ppm | in the CI run | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| Oscillator against N.f times 50 MHz | settling | 14.0 ppm | 3.0 ppm | in the CI run | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Phase residual after the modulator's own phase | settling | 0.061 UI | 0.028 UI | in the CI run | at most 0.15 UI (lock_residual) |
+| Model against the settling run, phase-step response | settling | 2.7 % | 2.8 % | in the CI run | at most 20 % (model_agreement) |
+| Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | in the CI run | 0 (lock_count) |
+| Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | in the CI run | 0 (lock_correction) |
+| Supply power, locked | transistor cycles | 3.35 mW | 2.95 mW | in the CI run | at most 25 mW at tt (power) |
+| Band and preset | ring sweep | 6 at 0.942 V | 3 at 0.984 V | in the CI run | 0.45 to 1.30 V |
+| Projection of the whole run | pre-run counts | 38.7 min | 32.5 min | in the CI run | split above 30 minutes (plan) |
 
 The oscillator of the settling run is behavioural, so its output error is that of the d_osc
 clock, not of CKOUT. The whole run is still made where a corner projects under 30 minutes, and
