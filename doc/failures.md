@@ -282,7 +282,9 @@ which they were met.
   share of IB_RING, the split run's ten transistor cycles at ff_cold stopped at their operating
   point: gmin and source stepping both failed, and a deck of the same circuit converged or not with
   the order of its subcircuits. Fix: a 1 Tohm shunt on every node (`.options rshunt=1e12`) in the
-  loop decks, with which source stepping completes.
+  loop decks, with which source stepping completes on that deck. Not fixed: in the next run on a
+  clean clone the transistor cycles at ff_cold, started from a slightly different settled state,
+  failed again with the shunt in place, so the loop bench gives no figures at ff_cold.
 - **Split run's oscillator table from an uninitialised counter.** The d_osc table began at 0 Hz and
   CKDIV never toggled. Fix: the counter is set before use.
 - **A redirection in awk.** `printf ..., d > 1 ? d : 1` wrote to a file named 1 and left the

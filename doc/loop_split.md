@@ -107,7 +107,8 @@ With the pump trim and the ring's bias share, the operating point at ff_cold fai
 source stepping again, first in the pre-run and then, with the extracted ring, in the transistor
 cycles' pre-run, and a copy of the same deck converged or not with the order of its subcircuits.
 Every loop deck now carries a 1 Tohm shunt on each node (`.options rshunt=1e12`), with which
-source stepping completes on the deck that failed.
+source stepping completes on the deck that failed. In the next run on a clean clone the same deck,
+from a slightly different settled state, failed again with the shunt, so ff_cold is still open.
 
 ## Results
 
