@@ -2,8 +2,9 @@
 
 * zero, r1 and c1
 * r1 uses the 1.41 um strip of the bias reference resistor, so that icp r1 is a resistor ratio
+* 10.5 kohm puts the crossover near 1 MHz for the extracted ring's 14 to 23 MHz/V of kvco/n at icp 0
 * c1 is 31 units because a mim unit is at most 30 um a side
-XR1 VCP ZERO VSS sky130_fd_pr__res_high_po w=1.41 l=90
+XR1 VCP ZERO VSS sky130_fd_pr__res_high_po w=1.41 l=45
 XC1A ZERO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8
 XC1B ZERO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8
 XC1C ZERO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8

@@ -24,9 +24,9 @@ rcp vcp 0 1e12
 rload vreg 0 700
 izm 0 vmid dc 0 ac 0
 
-* 21 kohm strip of the loop filter's R1
+* 10.5 kohm strip of the loop filter's R1
 vr1 r1a 0 1
-xr1 r1a 0 0 sky130_fd_pr__res_high_po w=1.41 l=89.84
+xr1 r1a 0 0 sky130_fd_pr__res_high_po w=1.41 l=44.92
 
 * regulator copy for the dropout sweep, 4 mA
 vdd2 vdd2 0 {vdd}

@@ -21,6 +21,7 @@ constexpr double count_hz = 6.25e6;       // one count of the search: 8 CKQ peri
 // registers
 constexpr unsigned ctrl = 0, nint_address = 1, frac_address = 2, band_address = 3, icp_address = 4,
                    bandtol_address = 5, status_address = 6;
+constexpr unsigned bandtol_reset = 6;
 constexpr std::uint32_t enable = 1, start = 2, manual = 4, modulator = 8;
 constexpr std::uint32_t lock_bit = 1, lost_bit = 2, done_bit = 4, error_bit = 8, word_bit = 16;
 
@@ -164,7 +165,7 @@ private:
     void judge_lock(Case &one, Loop &loop, Word word, const Watch &seen, double release);
     void normal_lock(const std::string &name, double target_hz);
     void registers_after_reset();
-    void end_band(unsigned band, double counts_beyond);
+    void end_band(unsigned band, double counts_beyond, unsigned tolerance = bandtol_reset);
     void release_phases();
     void integer_word();
     void railed_after_lock();
@@ -173,7 +174,6 @@ private:
     void retune();
     void restart_during_search();
     void manual_band();
-    void wider_tolerance();
     void inside_end_band(unsigned band, double counts_inside, unsigned tolerance, double end_scale = 1.0);
     void sequence(Word word, double seconds);
 
@@ -263,7 +263,7 @@ void Bench::registers_after_reset() {
     one.expect(loop.read_register(band_address) == 8, "BAND 8");
     one.expect(loop.read_register(icp_address) == haifrac::icp_reset_code && loop.icp_code() == haifrac::icp_reset_code,
                "ICP at its reset code, to the pump");
-    one.expect(loop.read_register(bandtol_address) == 3, "BANDTOL 3");
+    one.expect(loop.read_register(bandtol_address) == bandtol_reset, "BANDTOL " + std::to_string(bandtol_reset));
     one.expect((loop.read_register(status_address) & 0xff) == 0, "STATUS flags 0");
     one.expect(loop.read_register(7) == 0, "address 7 reads 0");
     loop.write_register(ctrl, start | modulator | manual);
@@ -274,17 +274,21 @@ void Bench::registers_after_reset() {
 }
 
 // a target beyond band 0 or 15 by a number of search counts, from that band at VMID
-void Bench::end_band(unsigned band, double counts_beyond) {
+void Bench::end_band(unsigned band, double counts_beyond, unsigned tolerance) {
     double at_vmid = parameters_.bands.frequency(band, parameters_.vmid_v);
     double target = at_vmid + (band == 0 ? 1.0 : -1.0) * counts_beyond * count_hz;
-    bool inside = counts_beyond < 3.0;
+    bool inside = counts_beyond < tolerance;
     Case one(format("target %.1f MHz", target * 1e-6) + format(", %.1f counts", counts_beyond) +
-             " beyond band " + std::to_string(band) + (inside ? " (inside BANDTOL)" : " (outside BANDTOL)"));
+             " beyond band " + std::to_string(band) + ", BANDTOL " + std::to_string(tolerance) +
+             (inside ? " (inside)" : " (outside)"));
     one.figure("band " + std::to_string(band) + format(" at VMID %.1f MHz", at_vmid * 1e-6) +
                format(", target %+.2f %%", (target / at_vmid - 1.0) * 100.0));
 
     Word word = word_for(target);
     Loop loop(parameters_);
+    if (tolerance != bandtol_reset)
+        loop.write_register(bandtol_address, tolerance);
+    one.expect(loop.read_register(bandtol_address) == tolerance, "BANDTOL " + std::to_string(tolerance));
     begin(loop, word, enable | modulator);
     Watch seen;
     seen.from = loop.now();
@@ -486,24 +490,6 @@ void Bench::manual_band() {
     finish(one);
 }
 
-// BANDTOL raised to 5 counts accepts the target 4.5 counts beyond band 15
-void Bench::wider_tolerance() {
-    double at_vmid = parameters_.bands.frequency(15, parameters_.vmid_v);
-    double target = at_vmid - 4.5 * count_hz;
-    Case one(format("target %.1f MHz, 4.5 counts beyond band 15, BANDTOL 5", target * 1e-6));
-    Word word = word_for(target);
-    Loop loop(parameters_);
-    loop.write_register(bandtol_address, 5);
-    one.expect(loop.read_register(bandtol_address) == 5, "BANDTOL 5");
-    begin(loop, word, enable | modulator);
-    Watch seen;
-    seen.from = loop.now();
-    watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
-    one.expect(status(loop).band == 15, "search ends at band 15");
-    judge_lock(one, loop, word, seen, seen.done_at + reference_period);
-    finish(one);
-}
-
 // a target between an end band and its neighbour, further than BANDTOL from both
 // It lies inside the oscillator's range, so the loop is released. It must lock, or where the
 // found band cannot reach the target within the control window, end in the lock detector's error.
@@ -651,9 +637,10 @@ void Bench::run() {
 
     end_band(15, 2.0);
     end_band(15, 4.5);
+    end_band(15, 7.5);
     end_band(0, 2.0);
-    end_band(0, 4.5);
-    wider_tolerance();
+    end_band(0, 7.5);
+    end_band(15, 4.5, 3);
     // The step from band 14 to 15 is under 4 counts, so BANDTOL 0 keeps a target 1 count inside
     // band 15 further than BANDTOL from both counts, each read to within one count.
     inside_end_band(0, 2.5, 1);

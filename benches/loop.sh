@@ -143,6 +143,7 @@ columns+=",ipump"
 modulator_file=loop_mash.so
 start_at=$start_ns
 initial="v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}"
+preset_initial=$initial
 
 # deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
 loop_deck() {
@@ -196,10 +197,6 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 * not converge. It starts by itself within 10 ns.
 .ic ${initial}
 
-* A 1 Tohm shunt on every node lets source stepping converge. Without it the operating point of the
-* transistor cycles at ff_cold failed gmin and source stepping.
-.options rshunt=1e12
-
 .control
 set num_threads=1
 ${optran}
@@ -246,8 +243,7 @@ pump_slope() {
 pre_run() {
     loop_deck "$1" "$pre_stop_ns" "$never_ns" "v(ckdiv)" \
         "meas tran ckint_period trig v(xcore.ckint) val=$half rise=30 targ v(xcore.ckint) val=$half rise=130"
-    ngspice -b "$1.sp" > "$1.log" 2>&1 || die "ngspice exited non-zero" "$1.log"
-    check_log "$1.log"
+    run_deck "$1"
     awk '$1 == "ckint_period" && $2 == "=" {printf "%.6f\n", 100e-6 / $3}' "$1.log" | tail -n 1
 }
 
@@ -288,8 +284,7 @@ else
     first=$(reference_first_ns phase.log)
     enable_at=$(enable_ns phase.log)
     loop_deck loop "$stop_ns" "$first" "$saved"
-    ngspice -b loop.sp > loop.log 2>&1 || die "ngspice exited non-zero" loop.log
-    check_log loop.log
+    run_deck "loop"
     "$root/build/bin/loopmeasure" loop.txt --fout "$fout" --cycles 100 --vdd "$vdd" --columns "$columns" \
         --ratio "$ratio" --ratios ratios.txt --phases phases.txt > measure.log 2> measure.err \
         || die "loop measurement failed" measure.err
@@ -310,6 +305,7 @@ else
     echo "cosim_impossible_delays = $(grep -c 'impossible delay' loop.log || true)"
     echo "cosim_past_outputs = $(grep -c 'requested output in the past' loop.log || true)"
     echo "tran_points = $(tran_points loop.log)"
+    echo "op_retries = $(find . -maxdepth 1 -name '*_first.log' | wc -l)"
     echo "tran_cpu_s = $(tran_seconds loop.log)"
 fi
 

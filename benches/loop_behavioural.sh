@@ -50,7 +50,7 @@ gup 0 vcp upa 0 {${icp_a}/${vdd}}
 gdn vcp 0 dna 0 {${icp_a}/${vdd}}
 
 * filter
-r1 vcp n1 21k
+r1 vcp n1 10.5k
 c1 n1 0 56p
 c2 vcp 0 1.8p
 r3 vcp vctrl 10k

@@ -84,8 +84,7 @@ wrdata divider_delay.txt v(ckint) v(ckdiv)
 .endc
 .end
 DECK
-    ngspice -b divider_delay.sp > divider_delay.log 2>&1 || die "ngspice exited non-zero" divider_delay.log
-    check_log divider_delay.log
+    run_deck "divider_delay"
     # rising crossings after 40 ns, each CKDIV edge against the CKINT edge before it
     awk -v half="$half" '
         NR > 1 && $1 > 40e-9 {
@@ -194,16 +193,14 @@ split_run() {
     # settling run, released as the whole run is
     enable_at=$never_ns
     split_settling_deck settle_pre "$pre_stop_ns" "$never_ns" "v(ckdiv)"
-    ngspice -b settle_pre.sp > settle_pre.log 2>&1 || die "ngspice exited non-zero" settle_pre.log
-    check_log settle_pre.log
+    run_deck "settle_pre"
     "$root/build/bin/phasealign" settle_pre.txt $(phase_arguments "$half") > settle_phase.log 2> settle_phase.err \
         || die "no divided-clock phase before release" settle_phase.err
     settle_first=$(reference_first_ns settle_phase.log)
     enable_at=$(enable_ns settle_phase.log)
     split_settling_deck settle "$stop_ns" "$settle_first" \
         "v(ref) v(ckdiv) v(ckint) v(p4) v(p3) v(p2) v(p1) v(p0) v(xcore.vcp) v(vctrl) v(xcore.xlpf.zero)"
-    ngspice -b settle.sp > settle.log 2>&1 || die "ngspice exited non-zero" settle.log
-    check_log settle.log
+    run_deck "settle"
     "$root/build/bin/loopmeasure" settle.txt --fout "$fout" --cycles 100 --vdd "$vdd" \
         --columns ref,divr,ckout,p4,p3,p2,p1,p0,vcp,vctrl,zero --ratio "$ratio" \
         --ratios ratios.txt --phases phases.txt > settle_measure.log 2> settle_measure.err \
@@ -233,8 +230,7 @@ split_run() {
     initial="v(xcore.vcp)=${vcp_s} v(xcore.vctrl)=${vctrl_s} v(xcore.xlpf.zero)=${zero_s}"
     enable_at=$never_ns
     loop_deck cycles_pre $(( split_release_ns + margin_ns + 25 )) "$never_ns" "v(ckdiv)"
-    ngspice -b cycles_pre.sp > cycles_pre.log 2>&1 || die "ngspice exited non-zero" cycles_pre.log
-    check_log cycles_pre.log
+    run_deck "cycles_pre" "$preset_initial"
     "$root/build/bin/phasealign" cycles_pre.txt --period "${ref_period_ns}e-9" --from "${fit_from_ns}e-9" \
         --release "$(( split_release_ns + margin_ns ))e-9" --threshold "$half" > cycles_phase.log 2> cycles_phase.err \
         || die "no divided-clock phase before release" cycles_phase.err
@@ -257,8 +253,7 @@ split_run() {
 meas tran supply_current avg i(vdd) from=${first_ref}n to=$(awk -v r="$first_ref" -v n="$split_cycles" -v p="$ref_period_ns" 'BEGIN {print r + n * p}')n
 echo \"pump_charge_c = \$&pump_charge\"
 echo \"supply_current_a = \$&supply_current\""
-        ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
-        check_log "$name.log"
+        run_deck "$name" "$preset_initial"
         charge=$(awk '$1 == "pump_charge_c" && $2 == "=" {print $3}' "$name.log" | tail -n 1)
         [ -n "$charge" ] || die "no pump charge in $name" "$name.log"
         charges+=("$charge")
@@ -302,10 +297,11 @@ echo \"supply_current_a = \$&supply_current\""
     echo "correction_sign_errors = $sign_errors"
     echo "power_mw = $power"
     echo "cycles_phase_error_ui = $(awk '$1 == "phase_error_ui" {print $3}' cycles_measure.log)"
-    echo "cosim_retried_steps = $(cat settle.log cycles_*.log | grep -c 'XSPICE time is behind vtime' || true)"
-    echo "cosim_past_events = $(cat settle.log cycles_*.log | grep -c 'simulated event is in the past' || true)"
-    echo "cosim_impossible_delays = $(cat settle.log cycles_*.log | grep -c 'impossible delay' || true)"
-    echo "cosim_past_outputs = $(cat settle.log cycles_*.log | grep -c 'requested output in the past' || true)"
+    echo "cosim_retried_steps = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'XSPICE time is behind vtime' || true)"
+    echo "cosim_past_events = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'simulated event is in the past' || true)"
+    echo "cosim_impossible_delays = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'impossible delay' || true)"
+    echo "cosim_past_outputs = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'requested output in the past' || true)"
+    echo "op_retries = $(find . -maxdepth 1 -name '*_first.log' | wc -l)"
     echo "settling_tran_points = $settle_points"
     echo "settling_tran_cpu_s = $settle_cpu"
     echo "cycles_tran_points = $cycles_points"

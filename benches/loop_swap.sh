@@ -109,14 +109,12 @@ DECK
 }
 
 deck pre "$pre_stop_ns" "$never_ns" "v(divr)"
-ngspice -b pre.sp > pre.log 2>&1 || die "ngspice exited non-zero" pre.log
-check_log pre.log
+run_deck "pre"
 "$root/build/bin/phasealign" pre.txt $(phase_arguments 0.9) > phase.log 2> phase.err \
     || die "no divided-clock phase before release" phase.err
 enable_at=$(enable_ns phase.log)
 deck run "$stop_ns" "$(reference_first_ns phase.log)" "v(ref) v(divr) v(vctrl)"
-ngspice -b run.sp > run.log 2>&1 || die "ngspice exited non-zero" run.log
-check_log run.log
+run_deck "run"
 "$root/build/bin/loopmeasure" run.txt --fout "$fout" --cycles 100 --threshold 0.9 --columns ref,divr,vctrl
 echo "tran_points = $(tran_points run.log)"
 echo "tran_cpu_s = $(tran_seconds run.log)"

@@ -11,7 +11,7 @@ IPUMP 0 vcp dc 0 ac 1m
 
 * ideal filter of the loop values with the same ring load
 IIDEAL 0 icp dc 0 ac 1m
-RI1 icp izero 21k
+RI1 icp izero 10.5k
 CI1 izero 0 56p
 CI2 icp 0 1.8p
 RI3 icp ictrl 10k

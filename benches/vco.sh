@@ -17,7 +17,7 @@ vco_hold bands.txt > hold.log
 cat hold.log
 
 # ngspice's own accounting, and the processor time of the whole bench
-logs=(vco_table_0_fast.log vco_table_0.log vco_table_8_fast.log vco_table_8.log
+logs=(vco_table_fast.log vco_table_0.log vco_table_8.log
     vco_hold_vmid_cold.log vco_hold_vmid_hot.log vco_hold_sweep_cold.log vco_hold_sweep_hot.log)
 awk -F'= *' -v runs=${#logs[@]} '/^Transient analysis time/ {sum += $2; n++}
     END {if (n == runs) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' "${logs[@]}" \

@@ -152,37 +152,48 @@ vco_step_ps() {
     awk -v f="$1" -v allowance="$2" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * (1 + allowance / 100))) / 10}'
 }
 
+# vco_table_run FIRST STEP_PS sweeps bands FIRST to FIRST + 7 into vco_table_FIRST.points
+vco_table_run() {
+    local first=$1 step_ps=$2 run=vco_table_$1 stop
+    : > "$run.points"
+    stop=$(vco_schedule "$run" $(seq "$first" $(( first + 7 ))))
+    vco_run "$run" "$stop" "$step_ps" "$run.points"
+}
+
 # vco_table OUTFILE [POINTS] writes 'band vctrl_v freq_mhz' lines for every band, and POINTS with
 # the ring's supply current in mA as a fourth column. It runs in the caller's folder on
 # SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf) and needs build/bin/vcoperiods.
 vco_table() {
     local outfile=${1:?vco_table needs an output file} points=${2:-} vdd=${SIGNOFF_VDD:?}
-    local half first run stop fast_mhz step_ps
+    local first half fast_mhz step_ps
     [ -x "$vco_root/build/bin/vcoperiods" ] || { vco_fail "$vco_root/build/bin/vcoperiods is missing; run make first"; return 1; }
     half=$(awk -v v="${vco_swing:-$vdd}" 'BEGIN {print v / 2}')
     : > vco_points.txt
 
-    # Two runs, bands 0 to 7 and 8 to 15, each with its own time step. The first band of a run
-    # switches in a subset of the bank capacitors of every other band of it (codes 8 to 15 all hold
-    # bit 3), so its top is the run's fastest point whatever the bank's weights.
+    # fastest point first, to set the time step at 50 a cycle there. Band 0 switches in no bank
+    # capacitor, so its top is the table's fastest point whatever the bank's weights.
+    echo "0 1.30 0" > vco_table_fast.plan
+    vco_deck vco_table_fast 90 10 vco_table_fast.plan \
+        "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=13 td=50n"
+    ngspice -b vco_table_fast.sp > vco_table_fast.log 2>&1 || { vco_fail "ngspice exited non-zero" vco_table_fast.log; return 1; }
+    vco_check_log vco_table_fast.log || return 1
+    fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 12e-6 / $3}' vco_table_fast.log | tail -n 1)
+    [ -n "$fast_mhz" ] || { vco_fail "band 0 did not run at 1.30 V" vco_table_fast.log; return 1; }
+    # 2 % below the bound, since the bias is still settling in that short run (it read within
+    # 0.05 % of the table at tt and ff_cold)
+    step_ps=$(vco_step_ps "$fast_mhz" 2)
+
+    # Two runs of eight bands side by side, one ngspice each, at that step. Each run reads slow
+    # for its first microsecond or so (band 4 as the first band of a run read 0.6 to 1.1 % below
+    # the same band after four others at ss_hot), so the runs are not cut shorter.
+    local pids=() status=0 pid
     for first in 0 8; do
-        run=vco_table_$first
-
-        # fastest point first, to set the time step at 50 a cycle
-        echo "$first 1.30 0" > "${run}_fast.plan"
-        vco_deck "${run}_fast" 90 10 "${run}_fast.plan" \
-            "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=13 td=50n"
-        ngspice -b "${run}_fast.sp" > "${run}_fast.log" 2>&1 || { vco_fail "ngspice exited non-zero" "${run}_fast.log"; return 1; }
-        vco_check_log "${run}_fast.log" || return 1
-        fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 12e-6 / $3}' "${run}_fast.log" | tail -n 1)
-        [ -n "$fast_mhz" ] || { vco_fail "band $first did not run at 1.30 V" "${run}_fast.log"; return 1; }
-        # 2 % below the bound, since the bias is still settling in that short run (it read within
-        # 0.05 % of the table at tt and ff_cold)
-        step_ps=$(vco_step_ps "$fast_mhz" 2)
-
-        stop=$(vco_schedule "$run" $(seq "$first" $(( first + 7 ))))
-        vco_run "$run" "$stop" "$step_ps" vco_points.txt || return 1
+        vco_table_run "$first" "$step_ps" &
+        pids+=($!)
     done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    (( status == 0 )) || return 1
+    for first in 0 8; do cat "vco_table_$first.points" >> vco_points.txt; done
 
     sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
     if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
@@ -201,14 +212,20 @@ vco_hold() {
     # the step leaves 15 % for it.
     fast_mhz=$(awk '$2 == 0.875 && $3 > fast {fast = $3} END {print fast}' "$table")
     step_ps=$(vco_step_ps "$fast_mhz" 15)
+    # both temperatures side by side, one ngspice each
+    local pids=() status=0 pid
     for temperature in -40 125; do
         run=vco_hold_vmid_${name[$temperature]}
         : > "$run.points"
         # 30 ns a band read within 0.2 % of the sweeps' 0.875 V points at tt
         stop=$(vco_vctrl_points=(0.875); vco_settle_points=(30); vco_schedule "$run" $(seq 0 15))
-        vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" || return 1
+        vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" &
+        pids+=($!)
     done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    (( status == 0 )) || return 1
 
+    pids=()
     for temperature in -40 125; do
         if (( temperature < 0 )); then other=125; else other=-40; fi
         bands=$("$tool" --choose "vco_hold_vmid_${name[$other]}.points") || return 1
@@ -218,8 +235,11 @@ vco_hold() {
             END {print fast}' "$table")
         step_ps=$(vco_step_ps "$fast_mhz" 15)
         stop=$(vco_schedule "$run" $bands)
-        vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" || return 1
+        vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" &
+        pids+=($!)
     done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    (( status == 0 )) || return 1
 
     "$tool" --cold vco_hold_vmid_cold.points --hot vco_hold_vmid_hot.points \
         --cold-sweep vco_hold_sweep_cold.points --hot-sweep vco_hold_sweep_hot.points --cases vco_hold_cases.txt

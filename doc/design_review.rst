@@ -218,10 +218,15 @@ Findings 13 to 17 come from a reading of the plan against the specification.
      - With a 6 % end-band threshold and a 4.8 % pull range, a target 5.3 % beyond the slowest
        band gave lock and no error.
      - serious
-     - Threshold in the BANDTOL register (reset 3 counts), lock over 256 cycles, and a
-       difference of 2 before lock raises the calibration error.
-     - Logic bench (model): targets 2 counts beyond the end bands lock, 4.5 counts beyond raise
-       the error with the loop never released, and BANDTOL 5 takes -4.69 %.
+     - Threshold in the BANDTOL register, lock over 256 cycles, and a difference of 2 before
+       lock raises the calibration error. BANDTOL resets to 6 counts, so that 640 MHz at ff_cold
+       (4.7 counts beyond band 15 at VMID) is released. The extracted ring reaches 7.9 to 28.7
+       counts beyond the end bands at VMID (vco bench), so 6 leaves one count and 1.3 % of drift
+       at the tightest end, band 15 at ss_hot, against the plan's 1.5 %. No target of the range
+       falls there.
+     - Logic bench (model): targets 2 and 4.5 counts beyond band 15 and 2 counts beyond band 0
+       lock, 7.5 counts beyond either raise the error with the loop never released, and BANDTOL
+       3 refuses -4.69 %.
    * - 22
      - With the divided count two REF cycles old after the synchroniser, about 40 % of release
        phases held the difference between -1 and -2, so lock never qualified.

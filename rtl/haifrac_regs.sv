@@ -39,6 +39,9 @@ module haifrac_regs (
     // pump trim at reset, set for the ring's tuning gain; the benches read it from here
     localparam logic [2:0] ICP_RESET = 3'd0;
 
+    // end-band tolerance at reset in search counts; 640 MHz lies 4.7 counts beyond band 15 at ff_cold
+    localparam logic [2:0] BANDTOL_RESET = 3'd6;
+
     // M - a: larger words overflow the first modulator stage
     localparam logic [19:0] FRAC_LIMIT = 20'd1048573;
 
@@ -60,7 +63,7 @@ module haifrac_regs (
             frac <= '0;
             band_setting <= 4'd8;
             icp <= ICP_RESET;
-            band_tolerance <= 3'd3;
+            band_tolerance <= BANDTOL_RESET;
         end else begin
             if (write_ctrl) begin
                 enable <= reg_wdata[0];

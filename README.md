@@ -65,20 +65,23 @@ the corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | **1.808 / 1.753 / 1.781 MHz** | 1.291 / **1.444 / 1.358 MHz** | **640 MHz does not calibrate / 2.023 / 2.033 MHz** | 0.7 to 1.3 MHz (loop_bandwidth) |
-| Phase margin | **47.1 / 48.0 / 47.6 deg** | **50.1 / 47.0 / 48.7 deg** | **none / 50.2 / 50.0 deg** | at least 55 deg (phase_margin) |
-| Lock time from the start write | 15.96 us each | 15.96 / 15.96 / 17.40 us | **none** / 15.96 / 15.96 us | at most 25 us (lock_time) |
-| Kvco at the lock point | 254 / 306 / 374 MHz/V | 178 / 256 / 284 MHz/V | none / 345 / 416 MHz/V | none |
-| Worst fractional spur, eight words | -43.3 dBc | -47.9 dBc | -39.9 dBc | at most -35 dBc (frac_spur) |
-| Pump up / down at ICP 0, reset delay | 32.90 / 32.17 uA, 284 ps | 27.67 / 27.09 uA, 372 ps | 39.05 / 38.17 uA, 228 ps | none |
+| Open-loop unity-gain frequency | 1.066 / 1.028 / 1.047 MHz | 0.756 / 0.859 / 0.800 MHz | 1.251 / 1.169 / 1.176 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | 60.7 / 60.8 / 60.8 deg | 61.8 / 61.7 / 61.8 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
+| Lock time from the start write | 15.96 us each | 15.96 / 15.96 / 17.40 us | 15.96 us each | at most 25 us (lock_time) |
+| Band and Kvco at the lock point | 10, 254 / 6, 306 / 3, 374 MHz/V | 7, 178 / 3, 256 / 0, 284 MHz/V | 15, 297 / 10, 345 / 6, 416 MHz/V | none |
+| Worst fractional spur, eight words | -45.9 dBc | -50.3 dBc | -42.7 dBc | at most -35 dBc (frac_spur) |
+| Pump up / down at ICP 0, reset delay | 32.90 / 32.17 uA, 284 ps | 27.67 / 27.09 uA, 372 ps | 39.04 / 38.17 uA, 228 ps | none |
+| R1 fitted from the filter's response | 10.64 kohm | 12.74 kohm | 8.89 kohm | none |
 
-The re-sized ring tunes at 28 to 43 %/V at the lock points, against the 12.6 %/V for which the
-filter's Icp R1 of 1.05 V gives 1 MHz, and the pump trim reaches only 0.65 of the nominal Icp. The
-crossover therefore sits at 1.3 to 2.0 MHz, near the pole of the 1.8 pF C2, and the phase margin
-falls to 47 to 50 deg. At ff_cold band 15 at VMID lies more than the reset BANDTOL of 3 counts
-above 640 MHz, so that target raises the calibration error although VCTRL could reach it. A ring
-whose gain stays near 20 %/V over the window, or the plan's two-point count setting ICP, is still
-needed. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
+The filter is designed for the extracted ring's gain. The ring tunes at 28 to 46 %/V at the lock
+points, so Kvco/N is 13.9 to 23.2 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
+50 uA), which centres that spread with ICP at its reset code. C1 stays 56 pF and C2 1.8 pF, whose
+pole sits near 8 MHz. The ICP trim is not set by the logic yet (no two-point count), so the
+crossover follows the ring's gain over corners and targets and spans 0.756 to 1.251 MHz. The model
+with the measured pump currents halved gives 0.41 to 0.68 MHz, which the planted fault (pump
+sources at half width) must move out of loop_bandwidth. BANDTOL resets to
+6 counts, so 640 MHz at ff_cold, 4.7 counts beyond band 15 at VMID, is released and locks at
+0.775 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
 jitter is not estimated yet.
 
 ### Ring layout
@@ -138,13 +141,13 @@ processor time on the extracted ring.
 | Divider, 16 at 1400 MHz (above band 0 at VMID at ff_cold) | 0 of 11 to 13 cycles miscounted, CKQ = CKINT/8 | 0 (divider_search_count) | as above |
 | VREF over corners and -40 to 125 C | 1.1957 to 1.2034 V | 1.176 to 1.224 V (bias_vref) | schematic, `signoff sim ... biasreg` at each corner and temperature |
 | VMID | 0.8695 to 0.8799 V | 0.8575 to 0.8925 V (bias_vmid) | as above |
-| Icp times R1 | 1.0543 to 1.0636 V | 0.9975 to 1.1025 V (bias_icp_r1) | as above |
+| Icp times R1, nominal 50 uA and R1 of 10.5 kohm | 0.5345 to 0.5385 V | 0.49875 to 0.55125 V (bias_icp_r1) | as above |
 | VREG at 2 mA | 1.3901 to 1.4055 V | 1.372 to 1.428 V (ldo_vreg) | as above |
 | Regulator rejection at 5 MHz, 2 mA | 33.9 to 56.5 dB | at least 30 dB (ldo_psrr) | as above |
 | VREF at the end of a 100 us supply ramp | 1.1958 to 1.2034 V | 1.176 to 1.224 V (bias_startup_ramp) | schematic, `signoff sim ... startup` at each corner and temperature |
 | VMID ripple and output impedance to 5 MHz, filter released | 0 mV, 1155 to 1513 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature |
-| Filter transimpedance error at 1 MHz / 50 MHz, tt | -0.006 / -0.21 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
-| VCTRL from VMID during preset, DIVR 5 % fast | 0.009 mV at tt | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
+| Filter transimpedance error at 1 MHz / 50 MHz, tt | 0.097 / -0.205 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
+| VCTRL from VMID during preset, DIVR 5 % fast | 0.0096 mV at tt, 0.157 mV at ss_hot, 0.0018 mV at ff_cold | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
 | Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 7 (50 uA) | 2.02 % at tt, 3.14 % at ss_hot, 2.15 % at ff_cold (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump` at each corner |
 | Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 32.8 to 50.2 uA, steps of 5.1 to 7.7 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | as above |
 
@@ -152,7 +155,7 @@ processor time on the extracted ring.
 
 | Figure | Value | Limit (row) | Source and run |
 |---|---|---|---|
-| Logic bench around the model | 0 failures in 43 cases | 0 failures, at least 6 cases (logic_bench, logic_cases) | model with made-up band tables, `signoff sim ... logic` |
+| Logic bench around the model | 0 failures in 44 cases | 0 failures, at least 6 cases (logic_bench, logic_cases) | model with made-up band tables, `signoff sim ... logic` |
 | Outputs unknown after reset | 0 | 0 (logic_reset) | Icarus reset test, same bench |
 | Modulator against its C++ reference | bit-exact over 1.5e5 cycles for 8 words at 20 bits, and every 6-bit word over two periods | bit-exact | RTL in Verilator, `make unit` |
 | Modulator period at 9 bits, six words | 509^3 cycles each | (M - a)^3 | RTL in Verilator, `make mash-period` |
@@ -223,8 +226,8 @@ address and 20-bit data.
 | 1 | NINT | 4:0 | 16 | integer part N |
 | 2 | FRAC | 19:0 | 0 | fraction X; a write of M - a or more is refused and sets the word error |
 | 3 | BAND | 3:0 | 8 | manual band; reads the found band after a calibration |
-| 4 | ICP | 2:0 | 0 | pump current, 13 / (20 - ICP) of the nominal 50 uA (32.5 to 50 uA); the reset code suits the re-sized ring's tuning gain |
-| 5 | BANDTOL | 2:0 | 3 | end-band error threshold in search counts |
+| 4 | ICP | 2:0 | 0 | pump current, 13 / (20 - ICP) of the nominal 50 uA (32.5 to 50 uA); the filter is designed for the reset code |
+| 5 | BANDTOL | 2:0 | 6 | end-band error threshold in search counts |
 | 6 | STATUS | 0 lock, 1 lost lock, 2 calibration done, 3 calibration error, 4 word error, 11:8 band | 0 | writing 1 clears a sticky bit (1, 3, 4) |
 
 `sw/README.md` gives the bring-up sequence and the word arithmetic, and `doc/model.md` the model.

@@ -110,6 +110,12 @@ which they were met.
   and each point lagged the sweep by up to 2 % (band 1's top segment at ss_hot read 15.6 %/V
   against 19.3 %/V). Fix: the settling waits before each count doubled.
 
+- **Band table slow at the start of a run.** Cut into four runs of four bands to run side by
+  side, the table read band 4 at ss_hot 0.6 to 1.1 % below the same band swept after four others,
+  and band 5 up to 1.0 % low, falling to 0.2 % about 1.8 us into the run. The reach margin at
+  ss_hot went from 0.44 % to -0.24 %. Fix: two runs of eight bands side by side, as the bands
+  were split before, both at band 0's time step.
+
 ## Phase detector, pump and filter
 
 - **Up current falling at the top of the window.** 46.7 uA at VCP = 1.30 V at ss_hot. The
@@ -157,15 +163,21 @@ which they were met.
   about 8 % (band 0 to band 15) at every corner, and ss and ff sit about 7 % apart. Each tenth of
   IB_RING moved onto the core copy raises the change by 1.3 to 1.7 %. Not fixed: the hold needs the
   bank or the tuned tail compensated too.
+- **Loop gain of the re-sized ring.** The extracted ring tunes at 28 to 46 %/V at the lock points,
+  about three times the first cut, and with the first cut's R1 of 21 kohm the model's crossover sat
+  at 1.29 to 2.03 MHz with 47 to 50 deg of margin, with ICP at its lowest code. At ff_cold 640 MHz
+  lay 4.7 counts beyond band 15 at VMID and the reset BANDTOL of 3 refused it. Fix: R1 of
+  10.5 kohm with the same C1 and C2, found by rerunning the model on the measured blocks with R1
+  scaled (0.756 to 1.251 MHz and 59.3 to 61.8 deg on the model bench), and BANDTOL reset to 6.
 - **Pulse charge misread at 200 ps steps.** The pump bench read 8.4 % between a 3 ns up and down
   pulse at VCP 1.30 V at tt, against 2.0 % at steps of 25 ps or less. Fix: the pulses get their own
   short run with a 25 ps step.
 - **Time step too small on the pulse run.** With a 20 ps step ngspice stopped on the down pulse's
   breakpoint, first at a current-sensing node with a gain of 1e6, then at the trim pump's held
   source. Fix: currents read from the held sources directly, with a 25 ps step.
-- **Decks rerun by hand without the run folder's settings.** Without `ngbehavior=hsa` from the run
+- **Decks rerun outside signoff without the run folder's settings.** Without `ngbehavior=hsa` from the run
   folder's `.spiceinit`, ngspice reads W as a finger's width, and the trim currents came out out of
-  order. Fix: a deck rerun by hand takes the run folder's `.spiceinit`.
+  order. Fix: a deck rerun outside signoff takes the run folder's `.spiceinit`.
 
 ## Ring layout
 
@@ -280,11 +292,16 @@ which they were met.
 
 - **Operating point of the transistor cycles at ff_cold.** With the extracted ring and the PTAT
   share of IB_RING, the split run's ten transistor cycles at ff_cold stopped at their operating
-  point: gmin and source stepping both failed, and a deck of the same circuit converged or not with
-  the order of its subcircuits. Fix: a 1 Tohm shunt on every node (`.options rshunt=1e12`) in the
-  loop decks, with which source stepping completes on that deck. Not fixed: in the next run on a
-  clean clone the transistor cycles at ff_cold, started from a slightly different settled state,
-  failed again with the shunt in place, so the loop bench gives no figures at ff_cold.
+  point: gmin and source stepping both failed. A 1 Tohm shunt on every node (`.options
+  rshunt=1e12`) let one deck converge, but in the next run on a clean clone the cycles, started
+  from a slightly different settled state, failed again with the shunt in place. Run again with the
+  run folder's settings, that deck cut to 200 ps converged with VCP, VCTRL and the zero node all at
+  the pre-run's 0.834 V, and failed with them all at 0.846 V or at their settled values, with or
+  without the shunt, and with more gmin and source steps or a gmin of 1e-10. Fix: the shunt is
+  gone. A loop deck whose operating point falls back to the transient one runs once more with node
+  sets from its own state 10 ps after a start at the pre-run's preset, which converged on that deck
+  (`run_deck` in `benches/loop_common.sh`). The loop bench prints the number of such runs as
+  `op_retries`.
 - **Split run's oscillator table from an uninitialised counter.** The d_osc table began at 0 Hz and
   CKDIV never toggled. Fix: the counter is set before use.
 - **A redirection in awk.** `printf ..., d > 1 ? d : 1` wrote to a file named 1 and left the
