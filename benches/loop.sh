@@ -143,7 +143,6 @@ columns+=",ipump"
 modulator_file=loop_mash.so
 start_at=$start_ns
 initial="v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}"
-preset_initial=$initial
 
 # deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
 loop_deck() {

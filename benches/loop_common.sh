@@ -85,37 +85,33 @@ check_log() {
     fi
 }
 
-# run_deck NAME [INITIAL] runs NAME.sp into NAME.log, keeping a failed first log as
+# run_deck NAME [START] runs NAME.sp into NAME.log, keeping a failed first log as
 # NAME_first.log. Where the operating point falls back to the transient one, the deck runs once
-# more with node sets from its own state 10 ps after a start at INITIAL (the deck's .ic in place
-# of its own), or with no initial conditions where none is given. At ff_cold the whole core's
-# operating point converged with VCP, VCTRL and the zero node at the preset of 0.834 V and failed
-# at the settled 0.846 V, by gmin and by source stepping, so the node sets come from the preset.
+# more with the initial conditions of START (node=value words) in place of its own for those
+# nodes. At ff_cold the whole core's operating point converged with VCTRL at the preset of
+# 0.834 V and failed at the settled 0.846 V, by gmin and by source stepping, with or without a
+# 1 Tohm shunt on every node, more steps or a larger gmin. VCTRL's C3 is under 1 % of the
+# filter's capacitance, so from the preset it follows VCP through R3 within about 10 ns and
+# moves VCP by about 0.1 mV.
 run_deck() {
     local name=$1 start=${2:-}
     ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
-    if grep -q '^Note: Transient op started' "$name.log"; then
+    if [ -n "$start" ] && grep -q '^Note: Transient op started' "$name.log"; then
         mv "$name.log" "${name}_first.log"
-
-        # the same deck from the other start, for 10 ps
-        awk -v optran="$optran" -v start="$start" -v nodes="${name}_op.ns" '
-            /^\.ic / {if (start != "") print ".ic " start; next}
-            /^\.control/ {printf ".control\nset num_threads=1\n%s\ntran 1p 10p 0 1p\nwrnodev %s\n.endc\n.end\n", optran, nodes; exit}
-            {print}' "$name.sp" > "${name}_op.sp"
-        ngspice -b "${name}_op.sp" > "${name}_op.log" 2>&1 || die "ngspice exited non-zero" "${name}_op.log"
-        check_log "${name}_op.log"
-        grep -q '^\.ic ' "${name}_op.ns" 2>/dev/null || die "no state written by ${name}_op" "${name}_op.log"
-
-        # node sets for every node that the deck's initial conditions leave free
-        awk 'FNR == NR {
-                if ($1 == ".ic") for (i = 2; i <= NF; i++) {split($i, pair, "="); fixed[tolower(pair[1])] = 1}
+        cp "$name.sp" "${name}_first.sp"
+        awk -v start="$start" '
+            BEGIN {n = split(start, words, " "); for (i = 1; i <= n; i++) {split(words[i], pair, "="); value[tolower(pair[1])] = pair[2]}}
+            /^\.ic / {
+                line = ".ic"
+                for (i = 2; i <= NF; i++) {
+                    split($i, pair, "=")
+                    node = tolower(pair[1])
+                    line = line " " pair[1] "=" (node in value ? value[node] : pair[2])
+                }
+                print line
                 next
             }
-            $1 == ".ic" && !(tolower($2) in fixed) {print ".nodeset " $2 "=" $4}' \
-            "$name.sp" "${name}_op.ns" > "${name}_nodeset.spice"
-        awk -v nodes="${name}_nodeset.spice" '/^\.control/ && !done {print ".include \"" nodes "\""; done = 1} {print}' \
-            "$name.sp" > "${name}_retry.sp"
-        mv "${name}_retry.sp" "$name.sp"
+            {print}' "${name}_first.sp" > "$name.sp"
         ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
     fi
     check_log "$name.log"

@@ -230,7 +230,7 @@ split_run() {
     initial="v(xcore.vcp)=${vcp_s} v(xcore.vctrl)=${vctrl_s} v(xcore.xlpf.zero)=${zero_s}"
     enable_at=$never_ns
     loop_deck cycles_pre $(( split_release_ns + margin_ns + 25 )) "$never_ns" "v(ckdiv)"
-    run_deck "cycles_pre" "$preset_initial"
+    run_deck "cycles_pre" "v(xcore.vctrl)=$preset_v"
     "$root/build/bin/phasealign" cycles_pre.txt --period "${ref_period_ns}e-9" --from "${fit_from_ns}e-9" \
         --release "$(( split_release_ns + margin_ns ))e-9" --threshold "$half" > cycles_phase.log 2> cycles_phase.err \
         || die "no divided-clock phase before release" cycles_phase.err
@@ -253,7 +253,7 @@ split_run() {
 meas tran supply_current avg i(vdd) from=${first_ref}n to=$(awk -v r="$first_ref" -v n="$split_cycles" -v p="$ref_period_ns" 'BEGIN {print r + n * p}')n
 echo \"pump_charge_c = \$&pump_charge\"
 echo \"supply_current_a = \$&supply_current\""
-        run_deck "$name" "$preset_initial"
+        run_deck "$name" "v(xcore.vctrl)=$preset_v"
         charge=$(awk '$1 == "pump_charge_c" && $2 == "=" {print $3}' "$name.log" | tail -n 1)
         [ -n "$charge" ] || die "no pump charge in $name" "$name.log"
         charges+=("$charge")

@@ -39,11 +39,10 @@ by ``signoff run``.
      - Kvco/N held to 5.6 to 7.0 MHz/V, Icp R1 within 5 %, filter R1 = 21 kohm, C1 = 56 pF,
        C2 = 0.8 pF, R3 = 10 kohm, C3 = 0.4 pF, at most 0.15 pF on VCTRL.
      - Model bench rows ``loop_bandwidth`` and ``phase_margin`` at every corner, with the pump,
-       reset delay, filter and band table measured at the corner. Met at tt (0.975 to 1.026 MHz,
-       66.5 to 66.9 deg). At ss_hot and ff_cold a target at one end of the range does not
-       calibrate because the ring misses its range there, so both rows are pending. The vco bench
-       prints Kvco/N of 5.43 to 6.60 MHz/V over the corners. Icp R1 is held by
-       ``bias_icp_r1``.
+       reset delay, filter and band table measured at the corner. The first cut met them at tt
+       only (0.975 to 1.026 MHz, 66.5 to 66.9 deg), since its ring missed its range at ss_hot
+       and ff_cold. With the re-sized, extracted ring and R1 of 10.5 kohm (finding 28) both are
+       met at every corner. Icp R1 is held by ``bias_icp_r1``.
    * - 3
      - Pump, filter and ring shared one net, so R3-C3 could not sit between pump and ring. The
        crossover moved to 1.79 MHz, or the third pole was lost.
@@ -295,10 +294,11 @@ Review of the amended plan
        its gain.
      - The ICP register drives the pump's reference trim, 25 uA x 26 / (20 - ICP): 32.5 uA at
        code 0 to the nominal 50 uA at code 7, steps of 5.2 to 7.6 % at tt, and the model scales
-       its pump by the same table. ICP resets to 0 for the re-sized ring's gain. The ring tunes at
-       28 to 43 %/V at the lock points, so the model bench gives 1.29 to 2.03 MHz and 47 to
-       50 deg. ``loop_bandwidth`` and ``phase_margin`` stay pending, and the two-point count is
-       not built.
+       its pump by the same table. ICP resets to 0. The re-sized ring tunes at 28 to 46 %/V at
+       the lock points, so the filter was redesigned for that gain (R1 of 10.5 kohm, C1 56 pF,
+       C2 1.8 pF). Model bench at tt, ss_hot and ff_cold: 0.756 to 1.251 MHz and 59.3 to
+       61.8 deg, met with ICP at its reset code. The two-point count is not built, so Icp
+       Kvco/N spans 1.67 times against the plan's 8 %.
 
 Second reading of the plan
 --------------------------

@@ -174,9 +174,8 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
 configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet. Still
-open are the loop's bandwidth, phase margin and lock time, which the re-sized ring's high and
-uneven tuning gain moves out of their limits; the reference spur, supply-ripple jitter and random
-jitter benches; the logic's OpenROAD flow; and the budgets listed at the end of `signoff/pending`.
+open are the reference spur, supply-ripple jitter and random jitter benches, the logic's OpenROAD
+flow, and the budgets listed at the end of `signoff/pending`.
 
 ## Use
 

@@ -297,11 +297,13 @@ which they were met.
   from a slightly different settled state, failed again with the shunt in place. Run again with the
   run folder's settings, that deck cut to 200 ps converged with VCP, VCTRL and the zero node all at
   the pre-run's 0.834 V, and failed with them all at 0.846 V or at their settled values, with or
-  without the shunt, and with more gmin and source steps or a gmin of 1e-10. Fix: the shunt is
-  gone. A loop deck whose operating point falls back to the transient one runs once more with node
-  sets from its own state 10 ps after a start at the pre-run's preset, which converged on that deck
-  (`run_deck` in `benches/loop_common.sh`). The loop bench prints the number of such runs as
-  `op_retries`.
+  without the shunt, and with more gmin and source steps or a gmin of 1e-10. Node sets from the
+  deck's own state 10 ps after a start at the preset converged on one settled state and failed on
+  the next clean clone's. Fix: the shunt is gone, and a transistor-cycle deck whose operating point
+  falls back to the transient one runs once more with VCTRL alone started at the preset
+  (`run_deck` in `benches/loop_common.sh`). C3 is under 1 % of the filter's capacitance, so VCTRL
+  follows VCP through R3 within about 10 ns and VCP moves by about 0.1 mV. The loop bench prints
+  the number of such runs as `op_retries`.
 - **Split run's oscillator table from an uninitialised counter.** The d_osc table began at 0 Hz and
   CKDIV never toggled. Fix: the counter is set before use.
 - **A redirection in awk.** `printf ..., d > 1 ? d : 1` wrote to a file named 1 and left the

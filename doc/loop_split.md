@@ -106,9 +106,13 @@ operating point at ff_cold failed gmin and source stepping.
 With the pump trim and the ring's bias share, the operating point at ff_cold failed gmin and
 source stepping again, first in the pre-run and then, with the extracted ring, in the transistor
 cycles' pre-run, and a copy of the same deck converged or not with the order of its subcircuits.
-Every loop deck now carries a 1 Tohm shunt on each node (`.options rshunt=1e12`), with which
-source stepping completes on the deck that failed. In the next run on a clean clone the same deck,
-from a slightly different settled state, failed again with the shunt, so ff_cold is still open.
+With the run folder's settings the cycles' deck converges with VCP, VCTRL and the zero node at
+the pre-run's preset (0.834 V) and fails at the settled state (0.846 V), and a 1 Tohm shunt on
+every node, more gmin and source steps or a larger gmin do not change that. A transistor-cycle
+deck whose operating point falls back to the transient one therefore runs once more with VCTRL
+alone started at the preset (`run_deck` in `benches/loop_common.sh`). C3 is under 1 % of the
+filter's capacitance, so VCTRL follows VCP through R3 within about 10 ns and moves VCP by about
+0.1 mV. The bench prints the number of such runs as `op_retries`.
 
 ## Results
 
