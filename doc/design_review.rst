@@ -260,8 +260,8 @@ Review of the amended plan
      - blocking
      - Even bank steps of about 5.6 %, at least 17 %/V of gain, the reach counted on VCTRL 0.55
        to 1.20 V, and BANDTOL as a register.
-     - Row ``vco_reach_margin`` at every corner, met on the extracted ring: 4.26, 0.44 and
-       6.07 % (tt, ss_hot, ff_cold). The lowest gain is 13.6 %/V at ss_hot (band 1 near 1.20 V),
+     - Row ``vco_reach_margin`` at every corner, met on the extracted ring: 4.28, 0.44 and
+       6.09 % (tt, ss_hot, ff_cold). The lowest gain is 13.6 %/V at ss_hot (band 1 near 1.20 V),
        under the plan's 17 %/V, and the four capacitor bits step 2.6 to 9.8 %, since the period
        is linear in the switched capacitance. Even steps stay pending.
    * - 25
@@ -296,7 +296,7 @@ Review of the amended plan
        code 0 to the nominal 50 uA at code 7, steps of 5.2 to 7.6 % at tt, and the model scales
        its pump by the same table. ICP resets to 0. The re-sized ring tunes at 28 to 46 %/V at
        the lock points, so the filter was redesigned for that gain (R1 of 10.5 kohm, C1 56 pF,
-       C2 1.8 pF). Model bench at tt, ss_hot and ff_cold: 0.756 to 1.251 MHz and 59.3 to
+       C2 1.8 pF). Model bench at tt, ss_hot and ff_cold: 0.756 to 1.250 MHz and 59.3 to
        61.8 deg, met with ICP at its reset code. The two-point count is not built, so Icp
        Kvco/N spans 1.67 times against the plan's 8 %.
 

@@ -35,23 +35,24 @@ projection of the whole transistor run (527 MOSFETs with the extracted ring) pas
 corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settling run with bias,
 pfd, cp and lpf as transistors around a behavioural oscillator fitted to the corner's ring sweep
 and a behavioural divider, then ten reference cycles of the whole transistor loop started in lock,
-centred and with the reference 0.5 UI late and early. Run: `signoff sim signoff/haifrac.toml loop
---corner CORNER`, 2026-12-22, extracted ring. The first ff_cold run stopped at the transistor
-cycles' operating point (`doc/failures.md`). Its figures with the repair come from the same bench
-in `.ci/run` on a clean clone, whose verdict judges them, and are not copied here yet.
+centred and with the reference 0.5 UI late and early. Run: the loop bench in `bash .ci/run` on a
+clean clone of 78f73e8, 2026-12-22, extracted ring. At ff_cold the operating point of each
+transistor-cycle deck failed with VCTRL at its settled value, and each deck ran again with VCTRL
+alone started at the preset (`op_retries`, `doc/failures.md`).
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|---|
-| PFD phase error, final 100 cycles | settling | 1.731 UI | 1.685 UI | in the CI run | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | settling | 41.1 ppm | 29.8 ppm | in the CI run | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| Oscillator against N.f times 50 MHz | settling | 14.0 ppm | 3.0 ppm | in the CI run | -100 to 100 ppm (lock_output, lock_output_tt) |
-| Phase residual after the modulator's own phase | settling | 0.061 UI | 0.028 UI | in the CI run | at most 0.15 UI (lock_residual) |
-| Model against the settling run, phase-step response | settling | 2.7 % | 2.8 % | in the CI run | at most 20 % (model_agreement) |
-| Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | in the CI run | 0 (lock_count) |
-| Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | in the CI run | 0 (lock_correction) |
-| Supply power, locked | transistor cycles | 3.35 mW | 2.95 mW | in the CI run | at most 25 mW at tt (power) |
-| Band and preset | ring sweep | 6 at 0.942 V | 3 at 0.984 V | in the CI run | 0.45 to 1.30 V |
-| Projection of the whole run | pre-run counts | 38.7 min | 32.5 min | in the CI run | split above 30 minutes (plan) |
+| PFD phase error, final 100 cycles | settling | 1.703 UI | 1.691 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | settling | 30.0 ppm | 36.6 ppm | 29.0 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| Oscillator against N.f times 50 MHz | settling | 2.9 ppm | 9.9 ppm | 1.6 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Phase residual after the modulator's own phase | settling | 0.045 UI | 0.033 UI | 0.064 UI | at most 0.15 UI (lock_residual) |
+| Model against the settling run, phase-step response | settling | 1.75 % | 1.47 % | 1.77 % | at most 20 % (model_agreement) |
+| Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | 0 of 30 | 0 (lock_count) |
+| Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | 0 | 0 (lock_correction) |
+| Supply power, locked | transistor cycles | 3.35 mW | 2.95 mW | 3.75 mW | at most 25 mW at tt (power) |
+| Decks run again from the preset's VCTRL | transistor cycles | 0 | 0 | 4 | none |
+| Band and preset | ring sweep | 6 at 0.942 V | 3 at 0.984 V | 9 at 0.834 V | 0.45 to 1.30 V |
+| Projection of the whole run | pre-run counts | 38.6 min | 32.5 min | 43.1 min | split above 30 minutes (plan) |
 
 The oscillator of the settling run is behavioural, so its output error is that of the d_osc
 clock, not of CKOUT. The whole run is still made where a corner projects under 30 minutes, and
@@ -59,16 +60,16 @@ prints the same figures from transistors alone.
 
 ### Loop model
 
-Run: the model bench (`benches/model.sh`), `signoff sim signoff/haifrac.toml model --corner
-CORNER`, 2026-12-22 (model, with the pump at ICP 0, reset delay, filter and band table measured at
-the corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz.
+Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of 78f73e8,
+2026-12-22 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
+corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | 1.066 / 1.028 / 1.047 MHz | 0.756 / 0.859 / 0.800 MHz | 1.251 / 1.169 / 1.176 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
-| Phase margin | 60.7 / 60.8 / 60.8 deg | 61.8 / 61.7 / 61.8 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
+| Open-loop unity-gain frequency | 1.018 / 1.028 / 1.047 MHz | 0.756 / 0.859 / 0.800 MHz | 1.250 / 1.171 / 1.176 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | 60.8 / 60.8 / 60.8 deg | 61.8 / 61.7 / 61.8 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
 | Lock time from the start write | 15.96 us each | 15.96 / 15.96 / 17.40 us | 15.96 us each | at most 25 us (lock_time) |
-| Band and Kvco at the lock point | 10, 254 / 6, 306 / 3, 374 MHz/V | 7, 178 / 3, 256 / 0, 284 MHz/V | 15, 297 / 10, 345 / 6, 416 MHz/V | none |
+| Band and Kvco at the lock point | 11, 242 / 6, 306 / 3, 374 MHz/V | 7, 178 / 3, 256 / 0, 284 MHz/V | 15, 297 / 10, 345 / 6, 416 MHz/V | none |
 | Worst fractional spur, eight words | -45.9 dBc | -50.3 dBc | -42.7 dBc | at most -35 dBc (frac_spur) |
 | Pump up / down at ICP 0, reset delay | 32.90 / 32.17 uA, 284 ps | 27.67 / 27.09 uA, 372 ps | 39.04 / 38.17 uA, 228 ps | none |
 | R1 fitted from the filter's response | 10.64 kohm | 12.74 kohm | 8.89 kohm | none |
@@ -77,7 +78,7 @@ The filter is designed for the extracted ring's gain. The ring tunes at 28 to 46
 points, so Kvco/N is 13.9 to 23.2 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
 50 uA), which centres that spread with ICP at its reset code. C1 stays 56 pF and C2 1.8 pF, whose
 pole sits near 8 MHz. The ICP trim is not set by the logic yet (no two-point count), so the
-crossover follows the ring's gain over corners and targets and spans 0.756 to 1.251 MHz. The model
+crossover follows the ring's gain over corners and targets and spans 0.756 to 1.250 MHz. The model
 with the measured pump currents halved gives 0.41 to 0.68 MHz, which the planted fault (pump
 sources at half width) must move out of loop_bandwidth. BANDTOL resets to
 6 counts, so 640 MHz at ff_cold, 4.7 counts beyond band 15 at VMID, is released and locks at
@@ -106,21 +107,21 @@ stage. Run: `signoff run signoff/ring.toml`, 2026-12-22 (extracted layout, capac
 
 ### Oscillator
 
-Run: `signoff sim signoff/haifrac.toml vco --corner CORNER`, 2026-12-22, extracted ring with bias,
-ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. For the
+Run: the vco bench in `bash .ci/run` on a clean clone of 78f73e8, 2026-12-22, extracted ring
+with bias, ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. For the
 temperature hold every band runs at VMID at -40 and 125 C with the corner's process and supply,
 and the bands that the search picks for 640, 800 and 960 MHz at one temperature are swept at the
 other.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Band 15 at 0.45 V | 446.9 MHz | 370.2 MHz | 551.5 MHz | at most 640 MHz (range_low) |
+| Band 15 at 0.45 V | 446.9 MHz | 370.3 MHz | 551.5 MHz | at most 640 MHz (range_low) |
 | Band 0 at 1.30 V | 1327.3 MHz | 1067.1 MHz | 1598.5 MHz | at least 960 MHz (range_high) |
-| Worst overlap of adjacent bands | 69.2 % | 60.8 % | 72.2 % | at least 10 % (band_overlap) |
-| Reach margin, worst target | 4.26 % | 0.44 % | 6.07 % | at least 0 (vco_reach_margin) |
+| Worst overlap of adjacent bands | 69.3 % | 60.8 % | 72.3 % | at least 10 % (band_overlap) |
+| Reach margin, worst target | 4.28 % | 0.44 % | 6.09 % | at least 0 (vco_reach_margin) |
 | Temperature hold, worst of 640, 800 and 960 MHz | 0.222 V | 0.182 V | 0.221 V | at least 0 (vco_temp_hold) |
 | Lowest tuning gain, 0.55 to 1.20 V | 29.9 %/V | 13.6 %/V | 35.4 %/V | 17 %/V (plan) |
-| Kvco/N, lowest to highest | 15.0 to 22.1 MHz/V | 6.8 to 19.0 MHz/V | 17.9 to 24.1 MHz/V | none |
+| Kvco/N, lowest to highest | 15.0 to 22.1 MHz/V | 6.8 to 19.0 MHz/V | 17.9 to 24.2 MHz/V | none |
 | Band 0 at VMID | 1161.5 MHz | 979.8 MHz | 1368.5 MHz | fastest search clock |
 | Ring supply current | 0.46 to 0.82 mA | 0.44 to 0.72 mA | 0.49 to 0.92 mA | none |
 | Band 7 at 0.875 V, 125 C against -40 C | +0.65 % | +4.20 % | -3.03 % | none |
@@ -130,8 +131,8 @@ of its schematic at band 7 and VMID at tt (0.81 at band 0 and 1.30 V, 0.89 at ba
 same bench on the schematic). The tuning gain falls with VCTRL, from about 40 %/V at 0.55 V to
 20 %/V at 1.20 V at ss_hot, and at band 1 near 1.20 V it drops to 13.6 %/V, under the plan's
 17 %/V. The bank of four capacitor bits steps 2.6 to 9.8 % between adjacent bands, not evenly,
-because the period is linear in the switched capacitance. One vco bench takes 32 to 44 minutes of
-processor time on the extracted ring.
+because the period is linear in the switched capacitance. One vco bench takes 32 to 43 minutes of
+processor time on the extracted ring, in two runs of eight bands side by side.
 
 ### Blocks
 

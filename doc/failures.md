@@ -168,7 +168,7 @@ which they were met.
   at 1.29 to 2.03 MHz with 47 to 50 deg of margin, with ICP at its lowest code. At ff_cold 640 MHz
   lay 4.7 counts beyond band 15 at VMID and the reset BANDTOL of 3 refused it. Fix: R1 of
   10.5 kohm with the same C1 and C2, found by rerunning the model on the measured blocks with R1
-  scaled (0.756 to 1.251 MHz and 59.3 to 61.8 deg on the model bench), and BANDTOL reset to 6.
+  scaled (0.756 to 1.250 MHz and 59.3 to 61.8 deg on the model bench in CI), and BANDTOL reset to 6.
 - **Pulse charge misread at 200 ps steps.** The pump bench read 8.4 % between a 3 ns up and down
   pulse at VCP 1.30 V at tt, against 2.0 % at steps of 25 ps or less. Fix: the pulses get their own
   short run with a 25 ps step.
