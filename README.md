@@ -174,7 +174,10 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 `signoff/haifrac.limits.toml`), where the ring is simulated from its extracted layout. Its last line is the
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
-configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet. Still
+configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
+.ci/run` on a clean clone of 78f73e8 ends in `SIGNOFF OPEN haifrac`, with the three planted faults
+caught, after 6140 s on 8 cores, well over the aim of 30 minutes, because the vco, model and loop
+benches each sweep the extracted ring's band table at every corner. Still
 open are the reference spur, supply-ripple jitter and random jitter benches, the logic's OpenROAD
 flow, and the budgets listed at the end of `signoff/pending`.
 
