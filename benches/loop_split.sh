@@ -297,10 +297,13 @@ echo \"supply_current_a = \$&supply_current\""
     echo "correction_sign_errors = $sign_errors"
     echo "power_mw = $power"
     echo "cycles_phase_error_ui = $(awk '$1 == "phase_error_ui" {print $3}' cycles_measure.log)"
-    echo "cosim_retried_steps = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'XSPICE time is behind vtime' || true)"
-    echo "cosim_past_events = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'simulated event is in the past' || true)"
-    echo "cosim_impossible_delays = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'impossible delay' || true)"
-    echo "cosim_past_outputs = $(cat settle.log $(ls cycles_*.log | grep -Ev '_(first|op)\.log$') | grep -c 'requested output in the past' || true)"
+    # logs of the runs that count, without the first logs of decks run again
+    local cycle_logs
+    cycle_logs=$(ls cycles_*.log | grep -v '_first\.log$')
+    echo "cosim_retried_steps = $(cat settle.log $cycle_logs | grep -c 'XSPICE time is behind vtime' || true)"
+    echo "cosim_past_events = $(cat settle.log $cycle_logs | grep -c 'simulated event is in the past' || true)"
+    echo "cosim_impossible_delays = $(cat settle.log $cycle_logs | grep -c 'impossible delay' || true)"
+    echo "cosim_past_outputs = $(cat settle.log $cycle_logs | grep -c 'requested output in the past' || true)"
     echo "op_retries = $(find . -maxdepth 1 -name '*_first.log' | wc -l)"
     echo "settling_tran_points = $settle_points"
     echo "settling_tran_cpu_s = $settle_cpu"

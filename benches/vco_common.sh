@@ -152,6 +152,13 @@ vco_step_ps() {
     awk -v f="$1" -v allowance="$2" 'BEGIN {printf "%.1f\n", int(1e7 / (50 * f * (1 + allowance / 100))) / 10}'
 }
 
+# vco_wait PID... waits for every background run and fails if any failed
+vco_wait() {
+    local pid status=0
+    for pid in "$@"; do wait "$pid" || status=1; done
+    return "$status"
+}
+
 # vco_table_run FIRST STEP_PS sweeps bands FIRST to FIRST + 7 into vco_table_FIRST.points
 vco_table_run() {
     local first=$1 step_ps=$2 run=vco_table_$1 stop
@@ -186,13 +193,12 @@ vco_table() {
     # Two runs of eight bands side by side, one ngspice each, at that step. Each run reads slow
     # for its first microsecond or so (band 4 as the first band of a run read 0.6 to 1.1 % below
     # the same band after four others at ss_hot), so the runs are not cut shorter.
-    local pids=() status=0 pid
+    local pids=()
     for first in 0 8; do
         vco_table_run "$first" "$step_ps" &
         pids+=($!)
     done
-    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-    (( status == 0 )) || return 1
+    vco_wait "${pids[@]}" || return 1
     for first in 0 8; do cat "vco_table_$first.points" >> vco_points.txt; done
 
     sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
@@ -213,7 +219,7 @@ vco_hold() {
     fast_mhz=$(awk '$2 == 0.875 && $3 > fast {fast = $3} END {print fast}' "$table")
     step_ps=$(vco_step_ps "$fast_mhz" 15)
     # both temperatures side by side, one ngspice each
-    local pids=() status=0 pid
+    local pids=()
     for temperature in -40 125; do
         run=vco_hold_vmid_${name[$temperature]}
         : > "$run.points"
@@ -222,8 +228,7 @@ vco_hold() {
         vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" &
         pids+=($!)
     done
-    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-    (( status == 0 )) || return 1
+    vco_wait "${pids[@]}" || return 1
 
     pids=()
     for temperature in -40 125; do
@@ -238,8 +243,7 @@ vco_hold() {
         vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" &
         pids+=($!)
     done
-    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-    (( status == 0 )) || return 1
+    vco_wait "${pids[@]}" || return 1
 
     "$tool" --cold vco_hold_vmid_cold.points --hot vco_hold_vmid_hot.points \
         --cold-sweep vco_hold_sweep_cold.points --hot-sweep vco_hold_sweep_hot.points --cases vco_hold_cases.txt
