@@ -78,9 +78,9 @@ The filter is designed for the extracted ring's gain. The ring tunes at 28 to 46
 points, so Kvco/N is 13.9 to 23.2 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
 50 uA), which centres that spread with ICP at its reset code. C1 stays 56 pF and C2 1.8 pF, whose
 pole sits near 8 MHz. The ICP trim is not set by the logic yet (no two-point count), so the
-crossover follows the ring's gain over corners and targets and spans 0.756 to 1.250 MHz. The model
-with the measured pump currents halved gives 0.41 to 0.68 MHz, which the planted fault (pump
-sources at half width) must move out of loop_bandwidth. BANDTOL resets to
+crossover follows the ring's gain over corners and targets and spans 0.756 to 1.250 MHz. The planted
+fault (pump sources at half width) moves loop_bandwidth out of its limit and is caught in the
+same CI run. BANDTOL resets to
 6 counts, so 640 MHz at ff_cold, 4.7 counts beyond band 15 at VMID, is released and locks at
 0.775 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
 jitter is not estimated yet.
