@@ -45,11 +45,15 @@ loop: setup all
 loop-behavioural: setup all
 	benches/loop_behavioural.sh build/loop_behavioural
 
-# the drawn ring first, then the whole synthesizer; both run whatever the first gives
+# The drawn ring runs beside the whole synthesizer, its report printed after. The synthesizer takes
+# nine jobs on eight cores so that its nine long benches (vco, model and loop at three corners)
+# start together, because at each corner two of them wait for the band table that the third makes.
 signoff: all
-	@status=0; \
-	$(SIGNOFF) run signoff/ring.toml || status=1; \
-	$(SIGNOFF) run signoff/haifrac.toml || status=1; \
+	@status=0; mkdir -p build; \
+	$(SIGNOFF) run signoff/ring.toml > build/signoff_ring.out 2>&1 & ring=$$!; \
+	$(SIGNOFF) run -j 9 signoff/haifrac.toml || status=1; \
+	wait $$ring || status=1; \
+	cat build/signoff_ring.out; \
 	exit $$status
 
 test: setup

@@ -30,6 +30,14 @@ ln -sf "$model_file" loop_mash.so
 awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' "$kit_cells" > kit_cells.spice
 grep -q '^\.ends' kit_cells.spice || die "sky130_fd_sc_hd__buf_2 not found in $kit_cells"
 
+# the pump and filter at the corner for the model, beside the ring sweeps below
+blocks_run() {
+    : > blocks.params
+    blocks_pump blocks.params && blocks_filter blocks.params
+}
+blocks_run > blocks_run.log 2>&1 &
+blocks_pid=$!
+
 band_nodes() {
     local bits="" bit
     for bit in 3 2 1 0; do
@@ -263,8 +271,8 @@ projection=$(awk -v m="$mosfets" -v n="$first_100ns_points" -v stop="$stop_ns" -
 : > loop.params
 vco_table bands.txt || die "no band table"
 echo "band_table = bands.txt" >> loop.params
-blocks_pump loop.params || die "no pump parameters"
-blocks_filter loop.params || die "no filter parameters"
+wait "$blocks_pid" || die "no pump or filter parameters" blocks_run.log
+cat blocks.params >> loop.params
 
 echo "band = $band"
 echo "preset_vctrl_v = $preset_v"

@@ -88,33 +88,44 @@ check_log() {
 # run_deck NAME [START] runs NAME.sp into NAME.log, keeping a failed first log as
 # NAME_first.log. Where the operating point falls back to the transient one, the deck runs once
 # more with the initial conditions of START (node=value words) in place of its own for those
-# nodes. At ff_cold the whole core's operating point converged with VCTRL at the preset of
-# 0.834 V and failed at the settled 0.846 V, by gmin and by source stepping, with or without a
-# 1 Tohm shunt on every node, more steps or a larger gmin. VCTRL's C3 is under 1 % of the
-# filter's capacitance, so from the preset it follows VCP through R3 within about 10 ns and
-# moves VCP by about 0.1 mV.
+# nodes, and every later deck of the bench that is given START takes it from the outset. At
+# ff_cold the whole core's operating point converged with VCTRL at the preset of 0.834 V and
+# failed at the settled 0.846 V, by gmin and by source stepping, with or without a 1 Tohm shunt on
+# every node, more steps or a larger gmin. VCTRL's C3 is under 1 % of the filter's capacitance,
+# so from the preset it follows VCP through R3 within about 10 ns and moves VCP by about 0.1 mV.
+run_deck_from_start=0
 run_deck() {
     local name=$1 start=${2:-}
+    if [ -n "$start" ] && (( run_deck_from_start )); then
+        cp "$name.sp" "${name}_own.sp"
+        run_deck_start "$start" "${name}_own.sp" > "$name.sp"
+    fi
     ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
     if [ -n "$start" ] && grep -q '^Note: Transient op started' "$name.log"; then
         mv "$name.log" "${name}_first.log"
         cp "$name.sp" "${name}_first.sp"
-        awk -v start="$start" '
-            BEGIN {n = split(start, words, " "); for (i = 1; i <= n; i++) {split(words[i], pair, "="); value[tolower(pair[1])] = pair[2]}}
-            /^\.ic / {
-                line = ".ic"
-                for (i = 2; i <= NF; i++) {
-                    split($i, pair, "=")
-                    node = tolower(pair[1])
-                    line = line " " pair[1] "=" (node in value ? value[node] : pair[2])
-                }
-                print line
-                next
-            }
-            {print}' "${name}_first.sp" > "$name.sp"
+        run_deck_start "$start" "${name}_first.sp" > "$name.sp"
+        run_deck_from_start=1
         ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
     fi
     check_log "$name.log"
+}
+
+# the deck with the .ic values of START's nodes replaced
+run_deck_start() {
+    awk -v start="$1" '
+        BEGIN {n = split(start, words, " "); for (i = 1; i <= n; i++) {split(words[i], pair, "="); value[tolower(pair[1])] = pair[2]}}
+        /^\.ic / {
+            line = ".ic"
+            for (i = 2; i <= NF; i++) {
+                split($i, pair, "=")
+                node = tolower(pair[1])
+                line = line " " pair[1] "=" (node in value ? value[node] : pair[2])
+            }
+            print line
+            next
+        }
+        {print}' "$2"
 }
 
 # ngspice's own accounting

@@ -240,7 +240,8 @@ split_run() {
     edge=$(next_edge_ns cycles_phase.log)
     start_at=$(awk -v e="$edge" 'BEGIN {printf "%.4f\n", e - 2}')
 
-    local charges=()
+    # the three offsets side by side, one ngspice each
+    local charges=() pids=()
     for index in "${!split_offsets[@]}"; do
         offset=${split_offsets[index]}
         name=cycles_${split_offset_names[index]}
@@ -253,7 +254,15 @@ split_run() {
 meas tran supply_current avg i(vdd) from=${first_ref}n to=$(awk -v r="$first_ref" -v n="$split_cycles" -v p="$ref_period_ns" 'BEGIN {print r + n * p}')n
 echo \"pump_charge_c = \$&pump_charge\"
 echo \"supply_current_a = \$&supply_current\""
-        run_deck "$name" "v(xcore.vctrl)=$preset_v"
+        run_deck "$name" "v(xcore.vctrl)=$preset_v" &
+        pids+=($!)
+    done
+    for index in "${!pids[@]}"; do
+        wait "${pids[index]}" || die "the ${split_offset_names[index]} cycles failed"
+    done
+
+    for index in "${!split_offsets[@]}"; do
+        name=cycles_${split_offset_names[index]}
         charge=$(awk '$1 == "pump_charge_c" && $2 == "=" {print $3}' "$name.log" | tail -n 1)
         [ -n "$charge" ] || die "no pump charge in $name" "$name.log"
         charges+=("$charge")
@@ -305,6 +314,7 @@ echo \"supply_current_a = \$&supply_current\""
     echo "cosim_impossible_delays = $(cat settle.log $cycle_logs | grep -c 'impossible delay' || true)"
     echo "cosim_past_outputs = $(cat settle.log $cycle_logs | grep -c 'requested output in the past' || true)"
     echo "op_retries = $(find . -maxdepth 1 -name '*_first.log' | wc -l)"
+    echo "op_started_at_preset = $(find . -maxdepth 1 -name '*_own.sp' | wc -l)"
     echo "settling_tran_points = $settle_points"
     echo "settling_tran_cpu_s = $settle_cpu"
     echo "cycles_tran_points = $cycles_points"

@@ -167,13 +167,97 @@ vco_table_run() {
     vco_run "$run" "$stop" "$step_ps" "$run.points"
 }
 
+# subcircuits of NETLIST that the named ones use, themselves included, in the netlist's order
+vco_cells_used() {
+    local netlist=$1
+    shift
+    awk -v wanted="$*" '
+        BEGIN { n = split(wanted, names, " "); for (i = 1; i <= n; i++) need[tolower(names[i])] = 1 }
+        # continuation lines joined to the line they continue
+        /^\+/ { line[count - 1] = line[count - 1] " " substr($0, 2); next }
+        { line[count++] = $0 }
+        END {
+            for (i = 0; i < count; i++) {
+                words = split(line[i], word, " ")
+                if (tolower(word[1]) == ".subckt") { cell = tolower(word[2]); first[cell] = i }
+                else if (tolower(word[1]) == ".ends") last[cell] = i
+                else if (cell != "" && tolower(substr(word[1], 1, 1)) == "x") {
+                    # the cell is the last word without an equals sign
+                    called = ""
+                    for (w = 2; w <= words; w++) if (index(word[w], "=") == 0) called = tolower(word[w])
+                    calls[cell] = calls[cell] " " called
+                }
+            }
+            do {
+                added = 0
+                for (cell in need) {
+                    m = split(calls[cell], callee, " ")
+                    for (j = 1; j <= m; j++) if (!(callee[j] in need)) { need[callee[j]] = 1; added = 1 }
+                }
+            } while (added)
+            for (i = 0; i < count; i++) {
+                split(line[i], word, " ")
+                if (tolower(word[1]) == ".subckt") inside = (tolower(word[2]) in need)
+                if (inside) print line[i]
+                if (tolower(word[1]) == ".ends") inside = 0
+            }
+        }' "$netlist"
+}
+
+# The table's key: the corner's header, the cells that the decks use, the deck writers, ngspice's
+# start-up file and the period tool. The vco, model and loop benches at a corner make the same
+# table, so they share one.
+vco_table_key() {
+    local cells
+    cells=$(vco_blocks | awk 'tolower(substr($1, 1, 1)) == "x" { for (w = 2; w <= NF; w++) if (index($w, "=") == 0) last = $w; print last }')
+    {
+        cat "${SIGNOFF_HEADER:?}"
+        vco_cells_used "${SIGNOFF_NETLIST:?}" $cells
+        declare -f $(compgen -A function vco_)
+        declare -p vco_vctrl_points vco_settle_points vco_warmup_ns vco_window_ns vco_temperature
+        echo "swing ${vco_swing:-} vdd ${SIGNOFF_VDD:?}"
+        if [ -n "${SPICE_USERINIT_DIR:-}" ] && [ -f "$SPICE_USERINIT_DIR/.spiceinit" ]; then
+            grep -v '^setcs sourcepath' "$SPICE_USERINIT_DIR/.spiceinit"
+        fi
+        sha256sum < "$vco_root/build/bin/vcoperiods"
+    } | sha256sum | cut -c1-16
+}
+
 # vco_table OUTFILE [POINTS] writes 'band vctrl_v freq_mhz' lines for every band, and POINTS with
 # the ring's supply current in mA as a fourth column. It runs in the caller's folder on
 # SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf) and needs build/bin/vcoperiods.
+# The first bench to ask for a table makes it in its own folder and keeps it under
+# build/vco_tables; a bench that asks for the same table waits for that one and copies it, with
+# the runs' decks and logs, and says so.
 vco_table() {
-    local outfile=${1:?vco_table needs an output file} points=${2:-} vdd=${SIGNOFF_VDD:?}
-    local first half fast_mhz step_ps
+    local outfile=${1:?vco_table needs an output file} points=${2:-} key store lock status=0
     [ -x "$vco_root/build/bin/vcoperiods" ] || { vco_fail "$vco_root/build/bin/vcoperiods is missing; run make first"; return 1; }
+    key=$(vco_table_key) || { vco_fail "no key for the band table"; return 1; }
+    store=$vco_root/build/vco_tables/$key
+    mkdir -p "$store"
+    exec {lock}> "$store/lock"
+    flock "$lock"
+    if [ -f "$store/made_in" ]; then
+        cp "$store"/vco_table_* "$store/vco_points.txt" .
+        echo "band table: copied from the run in $(cat "$store/made_in")"
+        echo "band_table_shared = 1"
+    else
+        vco_table_make || status=1
+        if (( status == 0 )); then
+            cp vco_table_*.{sp,log,plan,schedule} vco_table_{0,8}.{points,err} vco_points.txt "$store/"
+            pwd > "$store/made_in"
+            echo "band_table_shared = 0"
+        fi
+    fi
+    exec {lock}>&-
+    (( status == 0 )) || return 1
+    sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
+    if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
+}
+
+# the band table's runs into vco_points.txt
+vco_table_make() {
+    local vdd=${SIGNOFF_VDD:?} first half fast_mhz step_ps
     half=$(awk -v v="${vco_swing:-$vdd}" 'BEGIN {print v / 2}')
     : > vco_points.txt
 
@@ -200,9 +284,6 @@ vco_table() {
     done
     vco_wait "${pids[@]}" || return 1
     for first in 0 8; do cat "vco_table_$first.points" >> vco_points.txt; done
-
-    sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
-    if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
 }
 
 # vco_hold TABLE prints the temperature hold at the corner's process and supply: every band at

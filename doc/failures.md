@@ -303,7 +303,9 @@ which they were met.
   falls back to the transient one runs once more with VCTRL alone started at the preset
   (`run_deck` in `benches/loop_common.sh`). C3 is under 1 % of the filter's capacitance, so VCTRL
   follows VCP through R3 within about 10 ns and VCP moves by about 0.1 mV. The loop bench prints
-  the number of such runs as `op_retries`.
+  the number of such runs as `op_retries`. Each of the four decks at ff_cold spent about
+  200 s on its failed first run, so a deck after one that needed the preset now starts there
+  (`op_started_at_preset`).
 - **Split run's oscillator table from an uninitialised counter.** The d_osc table began at 0 Hz and
   CKDIV never toggled. Fix: the counter is set before use.
 - **A redirection in awk.** `printf ..., d > 1 ? d : 1` wrote to a file named 1 and left the

@@ -112,7 +112,10 @@ every node, more gmin and source steps or a larger gmin do not change that. A tr
 deck whose operating point falls back to the transient one therefore runs once more with VCTRL
 alone started at the preset (`run_deck` in `benches/loop_common.sh`). C3 is under 1 % of the
 filter's capacitance, so VCTRL follows VCP through R3 within about 10 ns and moves VCP by about
-0.1 mV. The bench prints the number of such runs as `op_retries`.
+0.1 mV. Once a deck has needed this, every later transistor-cycle deck of the bench starts that
+way from the outset. The bench prints the number of decks run twice as `op_retries` and of those
+started at the preset from the outset as `op_started_at_preset`. The three offset decks (centred,
+late and early) run side by side, one ngspice each.
 
 ## Results
 
