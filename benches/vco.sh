@@ -16,7 +16,8 @@ cat measure.log
 vco_hold bands.txt > hold.log
 cat hold.log
 
-# ngspice's own accounting, and the processor time of the whole bench
+# ngspice's own accounting, with the band table's runs wherever they ran, and the processor time
+# of this bench
 logs=(vco_table_fast.log vco_table_0.log vco_table_8.log
     vco_hold_vmid_cold.log vco_hold_vmid_hot.log vco_hold_sweep_cold.log vco_hold_sweep_hot.log)
 awk -F'= *' -v runs=${#logs[@]} '/^Transient analysis time/ {sum += $2; n++}
