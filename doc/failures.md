@@ -305,7 +305,10 @@ which they were met.
   follows VCP through R3 within about 10 ns and VCP moves by about 0.1 mV. The loop bench prints
   the number of such runs as `op_retries`. Each of the four decks at ff_cold spent about
   200 s on its failed first run, so a deck after one that needed the preset now starts there
-  (`op_started_at_preset`).
+  (`op_started_at_preset`). The preset is no sure start either: the ff_cold cycles' pre-run deck,
+  cut to 0.2 ns and run outside the bench with the run folder's settings, converged by source
+  stepping with VCTRL at 0.834 and 0.845 V and fell to the transient operating point at 0.840 V,
+  with gmin stepping failing at all three. The cause in the circuit is still open.
 - **Split run's oscillator table from an uninitialised counter.** The d_osc table began at 0 Hz and
   CKDIV never toggled. Fix: the counter is set before use.
 - **A redirection in awk.** `printf ..., d > 1 ? d : 1` wrote to a file named 1 and left the
