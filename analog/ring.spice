@@ -1,15 +1,16 @@
 .subckt ring VREG VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 CKR
 
 * fixed tail, mirrored from IB
-* 20 um2 against flicker
-XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The pair is twice as wide as flicker needs, so that the fixed tail stays in saturation with the rail
+* near 0.11 V at the top of the tuning range at ss and 125 C.
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 22x, sets the band centre with the tuned tail at VMID
-XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
+XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=880 nf=1 ad=255.2 as=255.2 pd=1760.58 ps=1760.58
 
 * tuned tail
 * The control device is degenerated so that its current is nearly linear in VCTRL, and it is low-vt so
 * that the lower end of the window (0.45 V) is not lost in subthreshold. Its current reaches the tail
-* through its own mirror rather than through IB, whose 4 pF of gate would slow the tuning path. The
+* through its own mirror rather than through IB, whose 8 pF of gate would slow the tuning path. The
 * mirror runs at up to 70 uA so that CTLN, with 5 pF of gate on it, settles within about 20 ns.
 XMNC CTLP VCTRL DEGEN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * about 10 kohm, sets kvco
