@@ -22,6 +22,16 @@ XMND CTLN CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=
 * 6x
 XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=480 nf=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
 
+* load balance
+* The regulator sags by about 40 mV for a microsecond after a step of the ring's current, so a dummy
+* load draws what the tuned tail does not, and the supply current stays near its top value at every
+* VCTRL. XMNK sinks twice IB, XMPC3 returns half the control current, and XMPZ mirrors the rest 14x,
+* as the supply carries about 7 times the control current.
+XMNK LOADBAL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPC3 LOADBAL CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPY LOADBAL LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPZ VSS LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=140 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+
 * ring
 * The three stages share one starved rail. The pfet_01v8 has |vt| near 0.95 V at L = 0.3 um, which leaves
 * no overdrive at 1.4 V, so the stage devices are low-vt (the pfet at its minimum length of 0.35 um).
