@@ -25,6 +25,7 @@ IMPLANT = 0.125
 WELL = 0.18
 LVT = 0.18
 TAP = 0.41
+LATCHUP = 15.0
 VIA1 = 0.15
 VIA2 = 0.2
 VIA3 = 0.2
@@ -58,7 +59,7 @@ CAP_CLEAR = 1.6
 
 # Stage 1 is mirrored so that its inverter meets stage 2's. The feedback from stage 3 then spans two
 # stages rather than three.
-ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMNC"]
+ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMPC3", "XMPY", "XMPZ", "XMNK", "XMNC"]
 for stage in "123":
     cells = ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
     ORDER += cells[::-1] if stage == "1" else cells
@@ -67,7 +68,8 @@ ORDER += ["XMPTAP", "XMNTAP"]
 # The stage nodes run above the devices next to the capacitors, everything else below the rail. Stage
 # 1's track is short and goes between the other two, which keeps their long runs apart.
 UPPER = ["STAGE2", "STAGE1", "STAGE3"]
-LOWER = ["RAIL", "VREG", "DEGEN", "CTLN", "CTLP", "IB", "VCTRL", "CKR", "BAND0", "BAND1", "BAND2", "BAND3"]
+LOWER = ["RAIL", "VREG", "DEGEN", "CTLN", "CTLP", "LOADBAL", "IB", "VCTRL", "CKR",
+         "BAND0", "BAND1", "BAND2", "BAND3"]
 WIDE = {"VREG": 0.8, "RAIL": 0.8}
 PORTS = ["VREG", "IB", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
 
@@ -157,6 +159,8 @@ class Mos:
         self.finger = snap(device["params"]["w"] / self.count)
         self.well_tap = 2 * TAP if self.pmos else 0.0
         self.diff_width = self.count * self.length + (self.count + 1) * SD
+        # p-diff must lie within the latch-up distance of an n-tap, so a wide pfet gets a tap at each end
+        self.taps = 2 if self.pmos and self.well_tap - 0.3 - TAP + self.diff_width >= LATCHUP else 1
         self.height = self.finger + BAR_GAP + BAR + GATE_GAP + GATE_BAR
         self.columns = []
         self.cap = None
@@ -168,7 +172,8 @@ class Mos:
         self.bars = {"S": SOURCE_BAR, "D": (drain, drain + BAR), "G": (top - GATE_BAR, top), "RAIL": RAIL}
 
     def width(self):
-        need = max(self.well_tap + self.diff_width + 2 * CELL_MARGIN, len(self.columns) * COLUMN_PITCH + 0.5)
+        need = max(self.taps * self.well_tap + self.diff_width + 2 * CELL_MARGIN,
+                   len(self.columns) * COLUMN_PITCH + 0.5)
         if self.cap:
             need = max(need, self.cap.width + CAP_GAP)
         return snap(need)
@@ -219,13 +224,14 @@ class Mos:
 
         # well and its tap
         if self.pmos:
-            tx = x0 + 0.3 + TAP / 2
             art.box("nwell", x0, y0 - WELL, x0 + self.width(), y1 + WELL)
-            art.box("tap", tx - TAP / 2, y0, tx + TAP / 2, y1)
-            art.box("nsdm", tx - TAP / 2 - IMPLANT, y0 - IMPLANT, tx + TAP / 2 + IMPLANT, y1 + IMPLANT)
-            art.strip(tx, y0 + TAP_ENCLOSURE, y1 - TAP_ENCLOSURE)
-            art.box("m1", tx - MCON_STRIP / 2, SOURCE_BAR[0], tx + MCON_STRIP / 2, y1)
-            reach["S"].append(tx)
+            near = x0 + 0.3 + TAP / 2
+            for tx in [near, 2 * dx + self.diff_width - near][:self.taps]:
+                art.box("tap", tx - TAP / 2, y0, tx + TAP / 2, y1)
+                art.box("nsdm", tx - TAP / 2 - IMPLANT, y0 - IMPLANT, tx + TAP / 2 + IMPLANT, y1 + IMPLANT)
+                art.strip(tx, y0 + TAP_ENCLOSURE, y1 - TAP_ENCLOSURE)
+                art.box("m1", tx - MCON_STRIP / 2, SOURCE_BAR[0], tx + MCON_STRIP / 2, y1)
+                reach["S"].append(tx)
 
         # bars, each only as long as its strips and columns need
         for index, (net, terminal, target) in enumerate(self.columns):
@@ -326,6 +332,8 @@ def main(netlist, gds):
         for terminal, net in (("D", m.drain), ("S", m.source), ("G", m.gate)):
             if net != "VSS":
                 m.columns.append((net, terminal, "plate" if m.cap and net == m.cap.bottom else "track"))
+            elif terminal == "D":
+                m.columns.append((net, terminal, "rail"))
         if m.source == degen:
             m.columns.append((degen, res_y, "track"))
         m.columns.sort(key=lambda column: column[2] != "plate")
@@ -353,10 +361,15 @@ def main(netlist, gds):
         for index, (net, terminal, target) in enumerate(m.columns):
             cx = m.column_x(index)
             y_from = m.bar_y(terminal)
-            y_to = plate_low + 0.25 if target == "plate" else tracks[net]["y"]
+            if target == "rail":
+                y_to = m.bar_y("RAIL")
+            else:
+                y_to = plate_low + 0.25 if target == "plate" else tracks[net]["y"]
             art.via1(cx, y_from)
             art.box("m2", cx - COLUMN / 2, min(y_from, y_to) - 0.2, cx + COLUMN / 2, max(y_from, y_to) + 0.2)
-            if target == "track":
+            if target == "rail":
+                art.via1(cx, y_to)
+            elif target == "track":
                 art.via2(cx, y_to)
                 tracks[net]["xs"].append(cx)
             elif net == "VSS":
