@@ -1,16 +1,18 @@
 .subckt ring VREG VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 CKR
 
 * fixed tail, mirrored from IB
-* The pair is twice as wide as flicker needs, so that the fixed tail stays in saturation with the rail
-* near 0.11 V at the top of the tuning range at ss and 125 C.
-XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 20 um2 against flicker
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 22x, sets the band centre with the tuned tail at VMID
-XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=880 nf=1 ad=255.2 as=255.2 pd=1760.58 ps=1760.58
+* At the top of the window at ss_hot the rail falls to about 0.11 V and this device leaves
+* saturation. Twice the width kept it there, but on the drawn ring alone bands 14 and 15 then met at
+* 1.30 V (bit 0's step fell to 0.5 %).
+XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
 
 * tuned tail
 * The control device is degenerated so that its current is nearly linear in VCTRL, and it is low-vt so
 * that the lower end of the window (0.45 V) is not lost in subthreshold. Its current reaches the tail
-* through its own mirror rather than through IB, whose 8 pF of gate would slow the tuning path. The
+* through its own mirror rather than through IB, whose 4 pF of gate would slow the tuning path. The
 * mirror runs at up to 70 uA so that CTLN, with 5 pF of gate on it, settles within about 20 ns.
 XMNC CTLP VCTRL DEGEN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * about 10 kohm, sets kvco
@@ -27,7 +29,7 @@ XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=480 nf=1 ad=139.2 as=139.2 
 * load draws what the tuned tail does not, and the supply current stays near its top value at every
 * VCTRL. XMNK sinks twice IB, XMPC3 returns half the control current, and XMPZ mirrors the rest 14x,
 * as the supply carries about 7 times the control current.
-XMNK LOADBAL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMNK LOADBAL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPC3 LOADBAL CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPY LOADBAL LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPZ VSS LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=140 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58

@@ -192,8 +192,9 @@ Findings 13 to 17 come from a reading of the plan against the specification.
        at 5 MHz is 27.5 dB at ss, -40 C.
      - serious
      - The regulator designed and judged at 0.3 and 0.6 mA as well.
-     - Pending (``ldo_psrr_load``). The vco bench measures the ring's own current, 0.35 to
-       0.58 mA over the corners.
+     - Pending (``ldo_psrr_load``). The ring's dummy load holds its supply current at 0.98 to
+       1.18 mA over VCTRL and corners (vco bench, extracted ring), so the regulator is to be judged
+       near 1 mA as well as at 2 mA.
    * - 19
      - On the schematic band 0 at 1.30 V reached 994 MHz at ss_hot and band 15 at 0.45 V
        613 MHz at ff_cold, with no room for extraction.
@@ -260,10 +261,13 @@ Review of the amended plan
      - blocking
      - Even bank steps of about 5.6 %, at least 17 %/V of gain, the reach counted on VCTRL 0.55
        to 1.20 V, and BANDTOL as a register.
-     - Row ``vco_reach_margin`` at every corner, met on the extracted ring: 4.28, 0.44 and
-       6.09 % (tt, ss_hot, ff_cold). The lowest gain is 13.6 %/V at ss_hot (band 1 near 1.20 V),
-       under the plan's 17 %/V, and the four capacitor bits step 2.6 to 9.8 %, since the period
-       is linear in the switched capacitance. Even steps stay pending.
+     - Rows ``vco_reach_margin`` and ``vco_gain`` at every corner, met on the extracted ring:
+       reach 4.95, 1.87 and 6.46 %, lowest gain 31.6, 20.8 and 36.2 %/V (tt, ss_hot, ff_cold).
+       The gain was first read at 13.6 %/V at ss_hot, because the regulator recovered from each
+       step of the ring's current over about a microsecond. A dummy load in the ring now holds
+       its supply current. The four capacitor bits step 2.7 to 9.2 %, since the period is linear
+       in the switched capacitance, and a current-scaled bit was tried and reverted. Even steps
+       stay pending.
    * - 25
      - A 3.1 ns pump pulse steps VCP by 0.15 V on C2 = 0.8 pF, out of the pump's window at
        ss_hot.
@@ -296,9 +300,9 @@ Review of the amended plan
        code 0 to the nominal 50 uA at code 7, steps of 5.2 to 7.6 % at tt, and the model scales
        its pump by the same table. ICP resets to 0. The re-sized ring tunes at 28 to 46 %/V at
        the lock points, so the filter was redesigned for that gain (R1 of 10.5 kohm, C1 56 pF,
-       C2 1.8 pF). Model bench at tt, ss_hot and ff_cold: 0.756 to 1.250 MHz and 59.3 to
-       61.8 deg, met with ICP at its reset code. The two-point count is not built, so Icp
-       Kvco/N spans 1.67 times against the plan's 8 %.
+       C2 1.8 pF). Model bench at tt, ss_hot and ff_cold: 0.803 to 1.253 MHz and 59.3 to
+       61.8 deg, met with ICP at its reset code. The two-point count is not built, so Kvco/N
+       at the lock points spans 1.57 times against the plan's 8 %.
 
 Second reading of the plan
 --------------------------

@@ -116,6 +116,27 @@ which they were met.
   ss_hot went from 0.44 % to -0.24 %. Fix: two runs of eight bands side by side, as the bands
   were split before, both at band 0's time step.
 
+- **Tuning gain at ss_hot, fixed tail in triode.** At band 1 the rail falls from 0.24 to 0.11 V
+  over VCTRL 0.55 to 1.20 V, because the rising edge is not starved and the added tail current
+  widens the swing. XMNF then leaves saturation and gives back 40 uA of its 402 uA. Attempt: XMNB
+  and XMNF twice as wide at the same ratio of 22. Result on the schematic: the lowest gain at ss_hot
+  went from 15.1 to 15.7 %/V, because most of the shortfall came from the regulator (below). Kept.
+- **Tuning gain at ss_hot, regulator sag after a current step.** The ring's supply current
+  followed VCTRL, and the regulator's slow loop takes about a microsecond to correct a load step.
+  A step of VCTRL from 0.55 to 1.20 V sagged VREG by 42 mV, still 7 mV low after 1 us, and the
+  frequency follows VREG at about 0.6 % per 10 mV. With 40 to 90 ns at each point, the bands swept
+  downward read 4 to 6 %/V under those swept upward: band 1 read 13.6 %/V near 1.20 V on the
+  extracted ring and tunes at 22.8 %/V settled (schematic, 600 ns a point). The same lag put a
+  pole of the regulator into the ring's gain near the loop's bandwidth, which the model does not
+  hold. Fix: a dummy load (XMNK, XMPC3, XMPY, XMPZ) draws from VREG what the tuned tail does not,
+  so the ring's supply current no longer depends on VCTRL. Schematic: 21.9 %/V at ss_hot and
+  35.8 %/V at ff_cold, with the ring at 1.0 to 1.2 mA against 0.45 to 0.92 mA.
+- **Even band steps with a current-scaled bit.** Attempt: band bit 3 scaled every tail current by
+  2.35, with three binary capacitor bits serving each half. Result on the schematic: the step from
+  band 7 to 8 was 11.0 % at ss_hot and 22.0 % at ff_cold, because the period follows the current
+  more closely at ff_cold, and the slow half tuned 10 to 15 %/V faster than the fast half.
+  Reverted. Even steps are still open: a fifth bit (smaller steps overall) was not tried.
+
 ## Phase detector, pump and filter
 
 - **Up current falling at the top of the window.** 46.7 uA at VCP = 1.30 V at ss_hot. The
