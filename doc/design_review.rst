@@ -201,18 +201,19 @@ Findings 13 to 17 come from a reading of the plan against the specification.
      - serious
      - At least 5 % to spare on the schematic, and the ring re-sized from its extracted curves.
      - Bench ``vco`` on the extracted ring, rows ``range_low`` and ``range_high``, met. Band
-       15 at 0.45 V runs at 446.9, 370.2 and 551.5 MHz and band 0 at 1.30 V at 1327.3, 1067.1
-       and 1598.5 MHz (tt, ss_hot, ff_cold), at least 11 % to spare. The extracted ring runs at
-       0.866 of its schematic at band 7 and VMID at tt. Configuration ``signoff/ring.toml``
-       passes drc, lvs, pex and ``ring_band_overlap`` (41.7 % at worst, ss_hot).
+       15 at 0.45 V runs at 446.7, 369.8 and 551.3 MHz and band 0 at 1.30 V at 1341.9, 1096.0
+       and 1606.0 MHz (tt, ss_hot, ff_cold), at least 13 % to spare. The extracted ring runs at
+       0.865 of its schematic at band 7 and VCTRL 0.83 V at tt (ring bench). Configuration
+       ``signoff/ring.toml`` passes drc, lvs, pex and ``ring_band_overlap`` (41.0 % at worst,
+       ss_hot).
    * - 20
      - A band chosen at -40 C may not hold at 125 C, because nothing bounds the ring's drift.
      - serious
      - IB_RING from the bandgap with a PTAT share, at most 1.5 % of drift.
-     - Bench ``vco``, row ``vco_temp_hold``, met on the extracted ring: 0.222, 0.182 and
-       0.221 V of margin to 0.55 to 1.20 V (tt, ss_hot, ff_cold). About three quarters of
-       IB_RING copy the bandgap core current, and band 7 at 0.875 V changes by +0.65, +4.20 and
-       -3.03 % from -40 to 125 C, more than the plan's 1.5 %, but the re-sized ring's gain
+     - Bench ``vco``, row ``vco_temp_hold``, met on the extracted ring: 0.252, 0.192 and
+       0.215 V of margin to 0.55 to 1.20 V (tt, ss_hot, ff_cold). About three quarters of
+       IB_RING copy the bandgap core current, and band 7 at 0.875 V changes by +0.60, +4.08 and
+       -3.05 % from -40 to 125 C, more than the plan's 1.5 %, but the re-sized ring's gain
        covers it.
    * - 21
      - With a 6 % end-band threshold and a 4.8 % pull range, a target 5.3 % beyond the slowest

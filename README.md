@@ -35,24 +35,24 @@ projection of the whole transistor run (527 MOSFETs with the extracted ring) pas
 corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settling run with bias,
 pfd, cp and lpf as transistors around a behavioural oscillator fitted to the corner's ring sweep
 and a behavioural divider, then ten reference cycles of the whole transistor loop started in lock,
-centred and with the reference 0.5 UI late and early. Run: the loop bench in `bash .ci/run` on a
-clean clone of 78f73e8, 2026-12-22, extracted ring. At ff_cold the operating point of each
-transistor-cycle deck failed with VCTRL at its settled value, and each deck ran again with VCTRL
-alone started at the preset (`op_retries`, `doc/failures.md`).
+centred and with the reference 0.5 UI late and early, side by side. Run: the loop bench in `bash
+.ci/run` on a clean clone of 22fb701, 2026-12-23, extracted ring. Every transistor-cycle deck
+found its operating point with VCTRL at its settled value. A deck that does not runs again with
+VCTRL alone started at the preset (`op_retries`, `doc/failures.md`).
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|---|
-| PFD phase error, final 100 cycles | settling | 1.703 UI | 1.691 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | settling | 30.0 ppm | 36.6 ppm | 29.0 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| Oscillator against N.f times 50 MHz | settling | 2.9 ppm | 9.9 ppm | 1.6 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
-| Phase residual after the modulator's own phase | settling | 0.045 UI | 0.033 UI | 0.064 UI | at most 0.15 UI (lock_residual) |
-| Model against the settling run, phase-step response | settling | 1.75 % | 1.47 % | 1.77 % | at most 20 % (model_agreement) |
+| PFD phase error, final 100 cycles | settling | 1.705 UI | 1.695 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | settling | 30.1 ppm | 37.8 ppm | 29.1 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| Oscillator against N.f times 50 MHz | settling | 3.0 ppm | 11.1 ppm | 1.7 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Phase residual after the modulator's own phase | settling | 0.046 UI | 0.035 UI | 0.065 UI | at most 0.15 UI (lock_residual) |
+| Model against the settling run, phase-step response | settling | 1.73 % | 1.55 % | 1.66 % | at most 20 % (model_agreement) |
 | Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | 0 of 30 | 0 (lock_count) |
 | Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | 0 | 0 (lock_correction) |
-| Supply power, locked | transistor cycles | 3.35 mW | 2.95 mW | 3.75 mW | at most 25 mW at tt (power) |
-| Decks run again from the preset's VCTRL | transistor cycles | 0 | 0 | 4 | none |
-| Band and preset | ring sweep | 6 at 0.942 V | 3 at 0.984 V | 9 at 0.834 V | 0.45 to 1.30 V |
-| Projection of the whole run | pre-run counts | 38.6 min | 32.5 min | 43.1 min | split above 30 minutes (plan) |
+| Supply power, locked | transistor cycles | 4.08 mW | 3.58 mW | 4.69 mW | at most 25 mW at tt (power) |
+| Decks run again from the preset's VCTRL | transistor cycles | 0 | 0 | 0 | none |
+| Band and preset | ring sweep | 6 at 0.937 V | 3 at 0.965 V | 9 at 0.836 V | 0.45 to 1.30 V |
+| Projection of the whole run | pre-run counts | 40.6 min | 34.3 min | 44.9 min | split above 30 minutes (plan) |
 
 The oscillator of the settling run is behavioural, so its output error is that of the d_osc
 clock, not of CKOUT. The whole run is still made where a corner projects under 30 minutes, and
@@ -60,29 +60,29 @@ prints the same figures from transistors alone.
 
 ### Loop model
 
-Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of 78f73e8,
-2026-12-22 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
+Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of 22fb701,
+2026-12-23 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
 corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | 1.018 / 1.028 / 1.047 MHz | 0.756 / 0.859 / 0.800 MHz | 1.250 / 1.171 / 1.176 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
-| Phase margin | 60.8 / 60.8 / 60.8 deg | 61.8 / 61.7 / 61.8 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
+| Open-loop unity-gain frequency | 1.037 / 1.056 / 1.052 MHz | 0.803 / 0.866 / 0.874 MHz | 1.253 / 1.186 / 1.195 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | 60.8 / 60.7 / 60.7 deg | 61.8 / 61.7 / 61.6 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
 | Lock time from the start write | 15.96 us each | 15.96 / 15.96 / 17.40 us | 15.96 us each | at most 25 us (lock_time) |
-| Band and Kvco at the lock point | 11, 242 / 6, 306 / 3, 374 MHz/V | 7, 178 / 3, 256 / 0, 284 MHz/V | 15, 297 / 10, 345 / 6, 416 MHz/V | none |
-| Worst fractional spur, eight words | -45.9 dBc | -50.3 dBc | -42.7 dBc | at most -35 dBc (frac_spur) |
+| Band and Kvco at the lock point | 11, 247 / 6, 315 / 3, 376 MHz/V | 7, 190 / 3, 258 / 0, 313 MHz/V | 15, 298 / 10, 350 / 6, 424 MHz/V | none |
+| Worst fractional spur, eight words | -45.9 dBc | -49.6 dBc | -42.6 dBc | at most -35 dBc (frac_spur) |
 | Pump up / down at ICP 0, reset delay | 32.90 / 32.17 uA, 284 ps | 27.67 / 27.09 uA, 372 ps | 39.04 / 38.17 uA, 228 ps | none |
 | R1 fitted from the filter's response | 10.64 kohm | 12.74 kohm | 8.89 kohm | none |
 
-The filter is designed for the extracted ring's gain. The ring tunes at 28 to 46 %/V at the lock
-points, so Kvco/N is 13.9 to 23.2 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
+The filter is designed for the extracted ring's gain. Kvco/N at the lock points is 14.9 to
+23.3 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
 50 uA), which centres that spread with ICP at its reset code. C1 stays 56 pF and C2 1.8 pF, whose
 pole sits near 8 MHz. The ICP trim is not set by the logic yet (no two-point count), so the
-crossover follows the ring's gain over corners and targets and spans 0.756 to 1.250 MHz. The planted
+crossover follows the ring's gain over corners and targets and spans 0.803 to 1.253 MHz. The planted
 fault (pump sources at half width) moves loop_bandwidth out of its limit and is caught in the
 same CI run. BANDTOL resets to
-6 counts, so 640 MHz at ff_cold, 4.7 counts beyond band 15 at VMID, is released and locks at
-0.775 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
+6 counts, so 640 MHz at ff_cold, 4.6 counts beyond band 15 at VMID, is released and locks at
+0.778 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
 jitter is not estimated yet.
 
 ### Ring layout
@@ -91,23 +91,25 @@ jitter is not estimated yet.
 `analog/ring.spice`: one row of devices under the VSS rail's taps, the stage nodes on metal3
 tracks above them and the static nets below the rail, each bank capacitor directly above its
 switch and each fixed capacitor above its stage's PMOS, and the 11.25 um control resistor drawn
-straight. The three stages alternate direction so that stage 3's feedback crosses only one
-stage. Run: `signoff run signoff/ring.toml`, 2026-12-22 (extracted layout, capacitance only).
+straight. The dummy load that holds the ring's supply current sits beside the control mirror.
+The three stages alternate direction so that stage 3's feedback crosses only one stage. Run:
+`signoff run signoff/ring.toml` in `bash .ci/run` on a clean clone of 22fb701, 2026-12-23
+(extracted layout, capacitance only).
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| DRC (KLayout deck and Magic), LVS, extraction | clean, 43 devices and 9 ports match | | | zero errors (drc, lvs, pex) |
-| Area | 9812.7 um^2 | | | none |
-| Wiring capacitance | 599.9 fF | | | none |
-| Worst overlap of adjacent bands, ring alone on 1.40 V with 20 uA | 60.3 % | 41.7 % | 69.2 % | at least 10 % (ring_band_overlap) |
-| Band 15 at 0.45 V to band 0 at 1.30 V, same bench | 448.6 to 1293.6 MHz | 390.6 to 1062.5 MHz | 517.6 to 1515.3 MHz | none |
+| DRC (KLayout deck and Magic), LVS, extraction | clean, 47 devices and 9 ports match | | | zero errors (drc, lvs, pex) |
+| Area | 11538.5 um^2 | | | none |
+| Wiring capacitance | 745.8 fF | | | none |
+| Worst overlap of adjacent bands, ring alone on 1.40 V with 20 uA | 60.1 % | 41.0 % | 69.1 % | at least 10 % (ring_band_overlap) |
+| Band 15 at 0.45 V to band 0 at 1.30 V, same bench | 449.4 to 1292.1 MHz | 390.8 to 1060.2 MHz | 518.5 to 1513.6 MHz | none |
 | Planted faults: bits 0 and 3 of the bank swapped, one bank via left out | caught by ring_band_overlap and by lvs | | | caught (faults) |
 
 ![Ring layout](doc/ring_layout.png)
 
 ### Oscillator
 
-Run: the vco bench in `bash .ci/run` on a clean clone of 78f73e8, 2026-12-22, extracted ring
+Run: the vco bench in `bash .ci/run` on a clean clone of 22fb701, 2026-12-23, extracted ring
 with bias, ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. For the
 temperature hold every band runs at VMID at -40 and 125 C with the corner's process and supply,
 and the bands that the search picks for 640, 800 and 960 MHz at one temperature are swept at the
@@ -115,24 +117,26 @@ other.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Band 15 at 0.45 V | 446.9 MHz | 370.3 MHz | 551.5 MHz | at most 640 MHz (range_low) |
-| Band 0 at 1.30 V | 1327.3 MHz | 1067.1 MHz | 1598.5 MHz | at least 960 MHz (range_high) |
-| Worst overlap of adjacent bands | 69.3 % | 60.8 % | 72.3 % | at least 10 % (band_overlap) |
-| Reach margin, worst target | 4.28 % | 0.44 % | 6.09 % | at least 0 (vco_reach_margin) |
-| Temperature hold, worst of 640, 800 and 960 MHz | 0.222 V | 0.182 V | 0.221 V | at least 0 (vco_temp_hold) |
-| Lowest tuning gain, 0.55 to 1.20 V | 29.9 %/V | 13.6 %/V | 35.4 %/V | 17 %/V (plan) |
-| Kvco/N, lowest to highest | 15.0 to 22.1 MHz/V | 6.8 to 19.0 MHz/V | 17.9 to 24.2 MHz/V | none |
-| Band 0 at VMID | 1161.5 MHz | 979.8 MHz | 1368.5 MHz | fastest search clock |
-| Ring supply current | 0.46 to 0.82 mA | 0.44 to 0.72 mA | 0.49 to 0.92 mA | none |
-| Band 7 at 0.875 V, 125 C against -40 C | +0.65 % | +4.20 % | -3.03 % | none |
+| Band 15 at 0.45 V | 446.7 MHz | 369.8 MHz | 551.3 MHz | at most 640 MHz (range_low) |
+| Band 0 at 1.30 V | 1341.9 MHz | 1096.0 MHz | 1606.0 MHz | at least 960 MHz (range_high) |
+| Worst overlap of adjacent bands | 70.7 % | 64.2 % | 73.1 % | at least 10 % (band_overlap) |
+| Reach margin, worst target | 4.95 % | 1.87 % | 6.46 % | at least 0 (vco_reach_margin) |
+| Temperature hold, worst of 640, 800 and 960 MHz | 0.252 V | 0.192 V | 0.215 V | at least 0 (vco_temp_hold) |
+| Lowest tuning gain, 0.55 to 1.20 V | 31.6 %/V | 20.8 %/V | 36.2 %/V | at least 17 %/V (vco_gain) |
+| Kvco/N, lowest to highest | 15.8 to 22.1 MHz/V | 10.4 to 18.8 MHz/V | 18.3 to 24.1 MHz/V | none |
+| Band 0 at VMID | 1166.0 MHz | 987.7 MHz | 1372.1 MHz | fastest search clock |
+| Ring supply current | 1.06 to 1.08 mA | 0.98 to 1.01 mA | 1.16 to 1.18 mA | none |
+| Band 7 at 0.875 V, 125 C against -40 C | +0.60 % | +4.08 % | -3.05 % | none |
 
-Both ends of the range hold with at least 11 % to spare at every corner. The ring runs at 0.866
-of its schematic at band 7 and VMID at tt (0.81 at band 0 and 1.30 V, 0.89 at band 15 and 0.45 V;
-same bench on the schematic). The tuning gain falls with VCTRL, from about 40 %/V at 0.55 V to
-20 %/V at 1.20 V at ss_hot, and at band 1 near 1.20 V it drops to 13.6 %/V, under the plan's
-17 %/V. The bank of four capacitor bits steps 2.6 to 9.8 % between adjacent bands, not evenly,
-because the period is linear in the switched capacitance. One vco bench takes 32 to 43 minutes of
-processor time on the extracted ring, in two runs of eight bands side by side.
+Both ends of the range hold with at least 13 % to spare at every corner. The ring runs at 0.865
+of its schematic at band 7 and VCTRL 0.83 V at tt (ring bench on 1.40 V with 20 uA, `signoff sim
+... ring --at band=7`, extracted and `--schematic`). A dummy load in the ring draws from VREG what
+the tuned tail does not, so the supply current stays within 3 % over VCTRL and a change of
+VCTRL no longer steps the regulator's load. Without it the regulator took about a microsecond to
+recover, and the table read 13.6 %/V at ss_hot (`doc/failures.md`). The bank of four capacitor
+bits steps 2.7 to 9.2 % between adjacent bands at 0.875 V, not evenly, because the period is
+linear in the switched capacitance. The band table at a corner is made once, by the first of the
+vco, model and loop benches to ask for it, and the other two copy it (`band_table_shared`).
 
 ### Blocks
 
@@ -175,11 +179,12 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
 configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
-.ci/run` on a clean clone of 78f73e8 ends in `SIGNOFF OPEN haifrac`, with the three planted faults
-caught, after 6140 s on 8 cores, well over the aim of 30 minutes, because the vco, model and loop
-benches each sweep the extracted ring's band table at every corner. Still
-open are the reference spur, supply-ripple jitter and random jitter benches, the logic's OpenROAD
-flow, and the budgets listed at the end of `signoff/pending`.
+.ci/run` on a clean clone of 22fb701 ends in `SIGNOFF OPEN haifrac`, with the three planted faults
+caught, after 2487 s on 8 cores, against the aim of about 30 minutes. Of that, the synthesizer's
+rows took 2164 s, set by the three band tables of the extracted ring (about 19 minutes at tt with
+every bench running) and the loop bench that waits for them. Still open are the reference spur,
+supply-ripple jitter and random jitter benches, the logic's OpenROAD flow, and the budgets listed
+at the end of `signoff/pending`.
 
 ## Use
 

@@ -256,6 +256,17 @@ which they were met.
 
 ## Loop benches
 
+- **CI over 100 minutes.** On 78f73e8 `bash .ci/run` took 6140 s on 8 cores. The vco, model and
+  loop benches each made the same band table of the extracted ring at every corner, the loop's
+  three transistor-cycle decks ran one after another, each first failing its operating point at
+  ff_cold, and with eight jobs the loop bench at ff_cold waited for a free one. The faults rerun
+  the model's band tables as well. Fix: one table a corner, kept under build/vco_tables by a key
+  of everything its decks read, which the other benches and the faults' copies reuse; the three
+  decks side by side; the pump and filter runs beside the ring sweeps; nine jobs; the ring's
+  configuration beside the synthesizer's. Result: 2487 s on 22fb701, still over the aim of about
+  30 minutes, set by the three band tables (about 19 minutes at tt with every bench running) and
+  the loop bench that waits for them.
+
 - **Reset of the modulator never applied.** A reset that is low from time zero gives the
   asynchronous flops no edge, so P stayed unknown and the divider stopped. Fix: the wrapper drives
   a reset edge at 1 ps.
