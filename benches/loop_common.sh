@@ -95,13 +95,15 @@ check_log() {
 # so from the preset it follows VCP through R3 within about 10 ns and moves VCP by about 0.1 mV.
 run_deck_from_start=0
 run_deck() {
-    local name=$1 start=${2:-}
+    local name=$1 start=${2:-} started=0
     if [ -n "$start" ] && (( run_deck_from_start )); then
         cp "$name.sp" "${name}_own.sp"
         run_deck_start "$start" "${name}_own.sp" > "$name.sp"
+        started=1
     fi
     ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
-    if [ -n "$start" ] && grep -q '^Note: Transient op started' "$name.log"; then
+    # a deck already started from START would only run the same again
+    if [ -n "$start" ] && (( !started )) && grep -q '^Note: Transient op started' "$name.log"; then
         mv "$name.log" "${name}_first.log"
         cp "$name.sp" "${name}_first.sp"
         run_deck_start "$start" "${name}_first.sp" > "$name.sp"

@@ -179,8 +179,7 @@ vco_cells_used() {
         END {
             for (i = 0; i < count; i++) {
                 words = split(line[i], word, " ")
-                if (tolower(word[1]) == ".subckt") { cell = tolower(word[2]); first[cell] = i }
-                else if (tolower(word[1]) == ".ends") last[cell] = i
+                if (tolower(word[1]) == ".subckt") cell = tolower(word[2])
                 else if (cell != "" && tolower(substr(word[1], 1, 1)) == "x") {
                     # the cell is the last word without an equals sign
                     called = ""
