@@ -202,8 +202,7 @@ Findings 13 to 17 come from a reading of the plan against the specification.
      - At least 5 % to spare on the schematic, and the ring re-sized from its extracted curves.
      - Bench ``vco`` on the extracted ring, rows ``range_low`` and ``range_high``, met. Band
        15 at 0.45 V runs at 446.7, 369.8 and 551.3 MHz and band 0 at 1.30 V at 1341.9, 1096.0
-       and 1606.0 MHz (tt, ss_hot, ff_cold), at least 13 % to spare. The extracted ring runs at
-       0.865 of its schematic at band 7 and VCTRL 0.83 V at tt (ring bench). Configuration
+       and 1606.0 MHz (tt, ss_hot, ff_cold), at least 13 % to spare. Configuration
        ``signoff/ring.toml`` passes drc, lvs, pex and ``ring_band_overlap`` (41.0 % at worst,
        ss_hot).
    * - 20

@@ -128,15 +128,13 @@ other.
 | Ring supply current | 1.06 to 1.08 mA | 0.98 to 1.01 mA | 1.16 to 1.18 mA | none |
 | Band 7 at 0.875 V, 125 C against -40 C | +0.60 % | +4.08 % | -3.05 % | none |
 
-Both ends of the range hold with at least 13 % to spare at every corner. The ring runs at 0.865
-of its schematic at band 7 and VCTRL 0.83 V at tt (ring bench on 1.40 V with 20 uA, `signoff sim
-... ring --at band=7`, extracted and `--schematic`). A dummy load in the ring draws from VREG what
-the tuned tail does not, so the supply current stays within 3 % over VCTRL and a change of
-VCTRL no longer steps the regulator's load. Without it the regulator took about a microsecond to
-recover, and the table read 13.6 %/V at ss_hot (`doc/failures.md`). The bank of four capacitor
-bits steps 2.7 to 9.2 % between adjacent bands at 0.875 V, not evenly, because the period is
-linear in the switched capacitance. The band table at a corner is made once, by the first of the
-vco, model and loop benches to ask for it, and the other two copy it (`band_table_shared`).
+Both ends of the range hold with at least 13 % to spare at every corner. A dummy load in the
+ring draws from VREG what the tuned tail does not, so the ring's supply current stays within 3 %
+over VCTRL. Without it the same bench read 13.6 %/V at ss_hot (CI on 78f73e8), for the cause
+given in `doc/failures.md`. The bank of four capacitor bits steps 2.7 to 9.2 % between adjacent
+bands at 0.875 V, not evenly, because the period is linear in the switched capacitance. The band
+table at a corner is made once, by the first of the vco, model and loop benches to ask for it,
+and the other two copy it (`band_table_shared`).
 
 ### Blocks
 

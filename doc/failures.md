@@ -120,7 +120,10 @@ which they were met.
   over VCTRL 0.55 to 1.20 V, because the rising edge is not starved and the added tail current
   widens the swing. XMNF then leaves saturation and gives back 40 uA of its 402 uA. Attempt: XMNB
   and XMNF twice as wide at the same ratio of 22. Result on the schematic: the lowest gain at ss_hot
-  went from 15.1 to 15.7 %/V, because most of the shortfall came from the regulator (below). Kept.
+  went from 15.1 to 15.7 %/V, because most of the shortfall came from the regulator (below). On
+  the drawn ring alone (ring_band_overlap) bands 14 and 15 then met at 1.30 V, -0.7 % of overlap
+  at tt and ss_hot, since bit 0's step fell to 0.5 %. Fix: the tail back at 440 um, with the
+  dummy load below.
 - **Tuning gain at ss_hot, regulator sag after a current step.** The ring's supply current
   followed VCTRL, and the regulator's slow loop takes about a microsecond to correct a load step.
   A step of VCTRL from 0.55 to 1.20 V sagged VREG by 42 mV, still 7 mV low after 1 us, and the
@@ -213,6 +216,9 @@ which they were met.
   spans two stages.
 - **Picture of zero height.** `LayoutView.save_image` with a height of 0 failed. Fix: the height is
   taken from the cell's aspect ratio.
+- **Latch-up distance on a wide PMOS.** The dummy load's XMPZ (14 fingers, 18.35 um of p-diffusion)
+  had its well tap at one end, and DRC reported LU.3 (p-diffusion over 15 um from an n-tap). Fix: a
+  PMOS that wide gets a second tap at its far end.
 
 ## Divider
 
