@@ -2,6 +2,8 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+# parallel jobs of the build that make test starts with
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup unit test loop loop-behavioural signoff clean
 
@@ -45,18 +47,22 @@ loop: setup all
 loop-behavioural: setup all
 	benches/loop_behavioural.sh build/loop_behavioural
 
-# The drawn ring runs beside the whole synthesizer, its report printed after. The synthesizer takes
-# nine jobs on eight cores so that its nine long benches (vco, model and loop at three corners)
-# start together, because at each corner two of them wait for the band table that the third makes.
+# The drawn ring runs beside the whole synthesizer, and its report is printed first, so that the
+# last line is the synthesizer's verdict. The synthesizer takes nine jobs on eight cores so that
+# its nine long benches (vco, model and loop at three corners) start together. At each corner the
+# first of them to ask makes the band table, and the others wait for it and copy it.
 signoff: all
 	@status=0; mkdir -p build; \
 	$(SIGNOFF) run signoff/ring.toml > build/signoff_ring.out 2>&1 & ring=$$!; \
-	$(SIGNOFF) run -j 9 signoff/haifrac.toml || status=1; \
+	$(SIGNOFF) run -j 9 signoff/haifrac.toml > build/signoff_haifrac.out 2>&1 & synthesizer=$$!; \
 	wait $$ring || status=1; \
 	cat build/signoff_ring.out; \
+	wait $$synthesizer || status=1; \
+	cat build/signoff_haifrac.out; \
 	exit $$status
 
 test: setup
+	$(MAKE) -j$(JOBS) all
 	$(MAKE) unit
 	$(MAKE) signoff
 

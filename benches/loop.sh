@@ -50,7 +50,8 @@ band_nodes() {
 # The oscillator is loaded as in the core (lshift, outbuf into 100 fF) with the divider's input
 # as a capacitor, since lshift keeps that load off the ring. The ring's bias node settles for
 # some 30 ns after the operating point, so 40 periods are counted from 70 ns. The ring starts by
-# itself; a kick of .ic on one of its nodes stopped the operating point at ff_cold.
+# itself; a kick of .ic on one of its nodes stopped the operating point at ff_cold. Steps of 14 ps
+# give 50 a cycle up to 1.43 GHz, above band 0 at VMID at ff_cold.
 sweep() {
     local name=$1 point band vctrl bit
     shift
@@ -70,6 +71,7 @@ sweep() {
         echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
         echo "vctrl vctrl 0 0.875"
         for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
+        echo ".options klu"
         echo ".control"
         echo "set num_threads=1"
         echo "$optran"
@@ -80,7 +82,7 @@ sweep() {
                 if (( (band >> bit) & 1 )); then echo "alter vb$bit dc=$vdd"; else echo "alter vb$bit dc=0"; fi
             done
             echo "alter vctrl dc=$vctrl"
-            echo "tran 10p 160n 0 10p"
+            echo "tran 14p 160n 0 14p"
             echo "meas tran period_${band}_${vctrl/./p} trig v(ckint) val=$half rise=1 td=70n targ v(ckint) val=$half rise=41 td=70n"
             echo "destroy all"
         done
@@ -118,12 +120,21 @@ fi
 read -r band f_band < <(printf '%s\n' "${tried[@]}" | awk '{d = $2 - 819.2; if (d < 0) d = -d; print d, $1, $2}' \
     | sort -g | head -n 1 | awk '{print $2, $3}')
 
+# the chosen band at the band table's control points, in two decks side by side
+sweep sweep_band_low "$band:0.45" "$band:0.55" "$band:0.65" "$band:0.75" &
+sweep_low_pid=$!
+sweep sweep_band_high "$band:1.0" "$band:1.1" "$band:1.2" "$band:1.3" &
+sweep_high_pid=$!
+wait "$sweep_low_pid" || die "ring sweep of band $band failed" sweep_band_low.log
+wait "$sweep_high_pid" || die "ring sweep of band $band failed" sweep_band_high.log
+{
+    for v in 0.45 0.55 0.65 0.75; do echo "$v $(sweep_mhz "$band" "$v" sweep_band_low.log)"; done
+    echo "0.875 $f_band"
+    for v in 1.0 1.1 1.2 1.3; do echo "$v $(sweep_mhz "$band" "$v" sweep_band_high.log)"; done
+} | awk -v band="$band" 'NF == 2 {print band, $1, $2}' > sweep_band.txt
+
 # control voltage for the target, linear between the nearest points of the band
-sweep sweep_band "$band:0.45" "$band:0.65" "$band:1.1" "$band:1.3"
-table=$(for v in 0.45 0.65 1.1 1.3; do
-    f=$(sweep_mhz "$band" "$v" sweep_band.log)
-    if [ -n "$f" ]; then echo "$v $f"; fi
-done; echo "0.875 $f_band")
+table=$(awk '{print $2, $3}' sweep_band.txt)
 preset_v=$(echo "$table" | sort -n | awk -v target=819.2 '
     NF == 2 { v[n] = $1; f[n] = $2; n++ }
     END {
@@ -134,7 +145,8 @@ preset_v=$(echo "$table" | sort -n | awk -v target=819.2 '
             }
     }')
 [ -n "$preset_v" ] || die "band $band does not reach 819.2 MHz between 0.45 and 1.30 V: $(echo $table)"
-kvco=$(echo "$table" | sort -n | awk 'NR == 2 {v = $1; f = $2} NR == 4 {printf "%.2f\n", ($2 - f) / ($1 - v)}')
+kvco=$(echo "$table" | awk '$1 == 0.65 {v = $1; f = $2} $1 == 1.1 {printf "%.2f\n", ($2 - f) / ($1 - v)}')
+[ -n "$kvco" ] || die "band $band did not run at 0.65 and 1.1 V: $(echo $table)"
 
 # whole loop ------------------------------------------------------------------------------
 # vectors of the locked run, in the order that the measurement tools are given
@@ -204,6 +216,9 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 * not converge. It starts by itself within 10 ns.
 .ic ${initial}
 
+* KLU runs the loop decks about 10 % faster; it breaks only .noise
+.options klu
+
 .control
 set num_threads=1
 ${optran}
@@ -267,13 +282,6 @@ projection=$(awk -v m="$mosfets" -v n="$first_100ns_points" -v stop="$stop_ns" -
 "$root/build/bin/phasealign" pre.txt $(phase_arguments "$half") \
     > phase.log 2> phase.err || die "no divided-clock phase before release" phase.err
 
-# blocks at the corner for the model, and the band table that the split run's oscillator takes
-: > loop.params
-vco_table bands.txt || die "no band table"
-echo "band_table = bands.txt" >> loop.params
-wait "$blocks_pid" || die "no pump or filter parameters" blocks_run.log
-cat blocks.params >> loop.params
-
 echo "band = $band"
 echo "preset_vctrl_v = $preset_v"
 awk -v f="$f_preset" 'BEGIN {printf "preset_error_ppm = %.1f\n", (f / 819.2 - 1) * 1e6}'
@@ -317,6 +325,14 @@ else
 fi
 
 # agreement with the model ----------------------------------------------------------------
+# The model takes the corner's band table, which the vco and model benches share, and the pump
+# and filter measured beside the ring sweeps. Only this step waits for the table.
+: > loop.params
+vco_table bands.txt || die "no band table"
+echo "band_table = bands.txt" >> loop.params
+wait "$blocks_pid" || die "no pump or filter parameters" blocks_run.log
+cat blocks.params >> loop.params
+
 # The model starts from the release edge with the core's own frequency at the preset and replays
 # the divided cycles of the locked or settling run.
 awk -v from="$(next_edge_ns "$release_log")" -v half="$ref_period_ns" '$1 >= (from - half / 2) * 1e-9' ratios.txt \

@@ -1,5 +1,5 @@
-# Split run of the loop bench, sourced by loop.sh in its run folder after the ring sweep, the
-# pre-run and the band table. It uses loop.sh's band, preset_v, f_preset, kvco, half and loop_deck.
+# Split run of the loop bench, sourced by loop.sh in its run folder after the ring sweep and the
+# pre-run. It uses loop.sh's band, preset_v, f_preset, kvco, half and loop_deck.
 
 split_settle_model=$root/build/benches/vl/loop_split.so
 split_replay_model=$root/build/benches/vl/loop_replay.so
@@ -99,7 +99,8 @@ DECK
         END { if (n >= 3) printf "%.1f\n", sum / n * 1e12 }' divider_delay.txt
 }
 
-# oscillator table of the chosen band, scaled to the core's frequency at the preset
+# oscillator table of the chosen band from the loop's own sweep, scaled to the core's frequency
+# at the preset
 split_oscillator_table() {
     awk -v band="$band" -v v0="$preset_v" -v f0="$f_preset" '
         BEGIN { n = 0 }
@@ -115,7 +116,7 @@ split_oscillator_table() {
             for (i = 0; i < n; i++) { cntl = cntl " " v[i]; freq = freq " " sprintf("%.6e", f[i] * scale * 1e6) }
             print cntl
             print freq
-        }' bands.txt
+        }' sweep_band.txt
 }
 
 # settling deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS
@@ -156,6 +157,8 @@ adac [oscillator divided q4 q3 q2 q1 q0] [ckint ckdiv p4 p3 p2 p1 p0] dac
 
 .ic v(xcore.vcp)=${preset_v} v(vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}
 
+.options klu
+
 .control
 set num_threads=1
 ${optran}
@@ -187,8 +190,8 @@ split_run() {
     [ -n "$delay_ps" ] || die "no divider delay" divider_delay.log
     split_delay_ps=$(awk -v d="$delay_ps" 'BEGIN {printf "%.1f\n", (d > 1 ? d : 1)}')
     { read -r split_scale_ppm; read -r split_cntl; read -r split_freq; } < <(split_oscillator_table) \
-        || die "band $band has no table around $preset_v V in bands.txt"
-    [ -n "$split_freq" ] || die "band $band has no table around $preset_v V in bands.txt"
+        || die "band $band has no sweep around $preset_v V in sweep_band.txt"
+    [ -n "$split_freq" ] || die "band $band has no sweep around $preset_v V in sweep_band.txt"
 
     # settling run, released as the whole run is
     enable_at=$never_ns

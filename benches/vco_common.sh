@@ -96,7 +96,8 @@ vco_deck() {
             }' "$plan"
         echo "rctrl vctrlsource vctrl 10k"
         echo
-        echo ".options method=trap"
+        echo "* KLU runs these decks about 10 % faster; it breaks only .noise, which no deck here runs"
+        echo ".options method=trap klu"
         echo ".control"
         echo "set num_threads=1"
         echo "* a run that falls back to a transient operating point fails, so that one is cut short"
@@ -159,11 +160,11 @@ vco_wait() {
     return "$status"
 }
 
-# vco_table_run FIRST STEP_PS sweeps bands FIRST to FIRST + 7 into vco_table_FIRST.points
+# vco_table_run FIRST LAST STEP_PS sweeps bands FIRST to LAST into vco_table_FIRST.points
 vco_table_run() {
-    local first=$1 step_ps=$2 run=vco_table_$1 stop
+    local first=$1 last=$2 step_ps=$3 run=vco_table_$1 stop
     : > "$run.points"
-    stop=$(vco_schedule "$run" $(seq "$first" $(( first + 7 ))))
+    stop=$(vco_schedule "$run" $(seq "$first" "$last"))
     vco_run "$run" "$stop" "$step_ps" "$run.points"
 }
 
@@ -243,7 +244,7 @@ vco_table() {
     else
         vco_table_make || status=1
         if (( status == 0 )); then
-            cp vco_table_*.{sp,log,plan,schedule} vco_table_{0,8}.{points,err} vco_points.txt "$store/"
+            cp vco_table_*.{sp,log,plan,schedule} vco_table_{0,7}.{points,err} vco_points.txt "$store/"
             pwd > "$store/made_in"
             echo "band_table_shared = 0"
         fi
@@ -256,33 +257,46 @@ vco_table() {
 
 # the band table's runs into vco_points.txt
 vco_table_make() {
-    local vdd=${SIGNOFF_VDD:?} first half fast_mhz step_ps
-    half=$(awk -v v="${vco_swing:-$vdd}" 'BEGIN {print v / 2}')
+    local first pids=() steps=()
     : > vco_points.txt
 
-    # fastest point first, to set the time step at 50 a cycle there. Band 0 switches in no bank
-    # capacitor, so its top is the table's fastest point whatever the bank's weights.
-    echo "0 1.30 0" > vco_table_fast.plan
-    vco_deck vco_table_fast 90 10 vco_table_fast.plan \
-        "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=13 td=50n"
-    ngspice -b vco_table_fast.sp > vco_table_fast.log 2>&1 || { vco_fail "ngspice exited non-zero" vco_table_fast.log; return 1; }
-    vco_check_log vco_table_fast.log || return 1
-    fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 12e-6 / $3}' vco_table_fast.log | tail -n 1)
-    [ -n "$fast_mhz" ] || { vco_fail "band 0 did not run at 1.30 V" vco_table_fast.log; return 1; }
-    # 2 % below the bound, since the bias is still settling in that short run (it read within
-    # 0.05 % of the table at tt and ff_cold)
-    step_ps=$(vco_step_ps "$fast_mhz" 2)
-
-    # Two runs of eight bands side by side, one ngspice each, at that step. Each run reads slow
-    # for its first microsecond or so (band 4 as the first band of a run read 0.6 to 1.1 % below
-    # the same band after four others at ss_hot), so the runs are not cut shorter.
-    local pids=()
-    for first in 0 8; do
-        vco_table_run "$first" "$step_ps" &
+    # Each run's fastest point first, to set its time step at 50 a cycle there. Band 0 switches in
+    # no bank capacitor, and band 7 the three smaller bits, which weigh less than bit 3 alone in a
+    # monotonic bank, so at 1.30 V each is the fastest of its run.
+    for first in 0 7; do
+        vco_fast_step "$first" > "vco_table_fast_$first.step" &
         pids+=($!)
     done
     vco_wait "${pids[@]}" || return 1
-    for first in 0 8; do cat "vco_table_$first.points" >> vco_points.txt; done
+    for first in 0 7; do steps+=("$(cat "vco_table_fast_$first.step")"); done
+
+    # Two runs side by side, one ngspice each. The slow bands take the longer time step, so the
+    # second run holds nine bands and both take about as long. Each run reads slow for its first
+    # microsecond or so (band 4 as the first band of a run read 0.6 to 1.1 % below the same band
+    # after four others at ss_hot), so the runs are not cut shorter.
+    pids=()
+    vco_table_run 0 6 "${steps[0]}" &
+    pids+=($!)
+    vco_table_run 7 15 "${steps[1]}" &
+    pids+=($!)
+    vco_wait "${pids[@]}" || return 1
+    for first in 0 7; do cat "vco_table_$first.points" >> vco_points.txt; done
+}
+
+# vco_fast_step BAND prints the time step in ps for 50 points a cycle at BAND and 1.30 V, 2 %
+# below the bound, since the bias is still settling in that short run (band 0 read within 0.05 %
+# of the table at tt and ff_cold)
+vco_fast_step() {
+    local band=$1 run=vco_table_fast_$1 half fast_mhz
+    half=$(awk -v v="${vco_swing:-${SIGNOFF_VDD:?}}" 'BEGIN {print v / 2}')
+    echo "$band 1.30 0" > "$run.plan"
+    vco_deck "$run" 90 10 "$run.plan" \
+        "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=13 td=50n"
+    ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
+    vco_check_log "$run.log" || return 1
+    fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 12e-6 / $3}' "$run.log" | tail -n 1)
+    [ -n "$fast_mhz" ] || { vco_fail "band $band did not run at 1.30 V" "$run.log"; return 1; }
+    vco_step_ps "$fast_mhz" 2
 }
 
 # vco_hold TABLE prints the temperature hold at the corner's process and supply: every band at
@@ -319,7 +333,9 @@ vco_hold() {
         fast_mhz=$(awk -v bands=" $bands " '$2 == 1.30 && index(bands, " " $1 " ") && $3 > fast {fast = $3}
             END {print fast}' "$table")
         step_ps=$(vco_step_ps "$fast_mhz" 15)
-        stop=$(vco_schedule "$run" $bands)
+        # the pull window's points only, since the margin is judged against 0.55 to 1.20 V
+        stop=$(vco_vctrl_points=("${vco_vctrl_points[@]:1:7}"); vco_settle_points=("${vco_settle_points[@]:1:7}")
+            vco_schedule "$run" $bands)
         vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" &
         pids+=($!)
     done

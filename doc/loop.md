@@ -11,8 +11,13 @@ d_cosim. The lock word is 819.2 MHz (N = 16, X = 402652).
    and 40 periods are counted from 70 ns, after the ring's bias node has settled.
    The band is searched at VCTRL = 0.875 V most significant bit first, as the band search does,
    and the nearer of the bands on either side of 819.2 MHz is kept. The chosen band is then run at
-   0.45, 0.65, 1.1 and 1.3 V, and the preset is the control voltage that gives 819.2 MHz by linear
-   interpolation. A band that does not reach the target inside 0.45 to 1.30 V fails the bench.
+   the band table's other eight control points (0.45 to 1.30 V) in two decks side by side, and
+   the preset is the control voltage that gives 819.2 MHz by linear interpolation. A band that
+   does not reach the target inside 0.45 to 1.30 V fails the bench. Every sweep deck starts from
+   its own operating point, and in the CI run on 1249033 the chosen band read 0.10 to 0.43 % (tt),
+   0.42 to 1.60 % (ss_hot) and 0.17 to 0.25 % (ff_cold) below the band table, which is counted
+   after microseconds of running ring. The regulator needs about a microsecond to recover from a
+   step of the ring's current, which is the likely cause; it was not run down further.
 2. **Pre-run.** The whole core starts from its operating point with VCP, VCTRL and the R1-C1
    node at the preset (`.ic`), the phase detector disabled and the reference held low. The
    modulator is started at 20 ns. The run measures CKINT over 100 cycles, which gives the
@@ -92,9 +97,11 @@ tail decayed, so a loop that has not settled within the run fails the row.
 
 ## Agreement with the model
 
-After the locked run the bench measures the blocks at the corner as the model bench does: the band
-table (`vco_table` of `benches/vco_common.sh`) and the pump, phase detector and filter
-(`blocks_pump` and `blocks_filter` of `benches/blocks_common.sh`), into `loop.params`. The
+The bench takes the blocks at the corner as the model bench does: the pump, phase detector and
+filter (`blocks_pump` and `blocks_filter` of `benches/blocks_common.sh`), measured beside the
+ring sweep, and the band table (`vco_table` of `benches/vco_common.sh`), which the vco and model
+benches share. Only this last step waits for the table, so the transistor runs go on while it is
+made. The
 measurement tools write two files from the locked run:
 
 | File | One line a | Columns |

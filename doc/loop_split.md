@@ -35,7 +35,7 @@ the ring's and the regulator's input sizes sink the bias currents that those blo
 
 | Part | Model |
 |---|---|
-| oscillator | d_osc on VCTRL, the chosen band's nine points of the corner's band table, scaled so that the preset gives the core's own frequency from the pre-run; 0.15 pF on VCTRL for the ring's input |
+| oscillator | d_osc on VCTRL, the chosen band's nine points of the loop bench's own ring sweep, scaled so that the preset gives the core's own frequency from the pre-run; 0.15 pF on VCTRL for the ring's input |
 | divider and retimer | `benches/loop_split.sv` in d_cosim around `rtl/haifrac_mash.sv`; the word loaded on a CKDIV edge is counted in the cycle that this edge starts, as in the transistor divider |
 | CKINT to CKDIV delay | the d_cosim output delay, from a run of the transistor divider alone at 819.2 MHz with P at 16, loaded by the pfd (`divider_delay_ps`) |
 
@@ -114,8 +114,9 @@ alone started at the preset (`run_deck` in `benches/loop_common.sh`). C3 is unde
 filter's capacitance, so VCTRL follows VCP through R3 within about 10 ns and moves VCP by about
 0.1 mV. Once a deck has needed this, every later transistor-cycle deck of the bench starts that
 way from the outset. The bench prints the number of decks run twice as `op_retries` and of those
-started at the preset from the outset as `op_started_at_preset`. The three offset decks (centred,
-late and early) run side by side, one ngspice each.
+started at the preset from the outset as `op_started_at_preset`. With KLU as the linear solver, the ff_cold cycles' pre-run needed the start from the preset once
+(`signoff sim` on the loop bench at ff_cold, op_retries 1), and the tt and ss_hot decks did not.
+The three offset decks (centred, late and early) run side by side, one ngspice each.
 
 ## Results
 
