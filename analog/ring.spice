@@ -50,39 +50,40 @@ XCF2 STAGE2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCF3 STAGE3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * band bank, stage 1
-* The period is linear in the switched capacitance, so no weights give equal frequency steps. These
-* give the smallest largest step for a span of 2.4 on the schematic (steps of 3.7 to 8.7 %, largest
-* at the fast end).
+* The period is linear in the switched capacitance, so no weights give equal frequency steps. The
+* sizes set the extracted ring's bit weights at VCTRL 0.875 V near the ratios that give the smallest
+* largest step for its span of 2.05 to 2.28 (about 1 : 2.07 : 4.3 : 8.9). Each weight falls short of
+* its capacitor by 1.0 to 2.5 fF of wiring and off switch drain, which weighs most on the small bits.
 * Switch widths scale with their capacitors, so every bit has the same on time constant, and are kept
 * small because their off drains stay in series with the bank in band 0.
-XC10 STAGE1 BANK10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XMS10 BANK10 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
-XC11 STAGE1 BANK11 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
-XMS11 BANK11 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC12 STAGE1 BANK12 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-XMS12 BANK12 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XC13 STAGE1 BANK13 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XMS13 BANK13 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
+XC10 STAGE1 BANK10 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
+XMS10 BANK10 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XC11 STAGE1 BANK11 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
+XMS11 BANK11 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+XC12 STAGE1 BANK12 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+XMS12 BANK12 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
+XC13 STAGE1 BANK13 sky130_fd_pr__cap_mim_m3_1 w=6.77 l=6.77
+XMS13 BANK13 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.4 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38
 
 * band bank, stage 2
-XC20 STAGE2 BANK20 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XMS20 BANK20 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
-XC21 STAGE2 BANK21 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
-XMS21 BANK21 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC22 STAGE2 BANK22 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-XMS22 BANK22 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XC23 STAGE2 BANK23 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XMS23 BANK23 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
+XC20 STAGE2 BANK20 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
+XMS20 BANK20 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XC21 STAGE2 BANK21 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
+XMS21 BANK21 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+XC22 STAGE2 BANK22 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+XMS22 BANK22 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
+XC23 STAGE2 BANK23 sky130_fd_pr__cap_mim_m3_1 w=6.77 l=6.77
+XMS23 BANK23 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.4 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38
 
 * band bank, stage 3
-XC30 STAGE3 BANK30 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XMS30 BANK30 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.45 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
-XC31 STAGE3 BANK31 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
-XMS31 BANK31 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC32 STAGE3 BANK32 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-XMS32 BANK32 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XC33 STAGE3 BANK33 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XMS33 BANK33 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
+XC30 STAGE3 BANK30 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
+XMS30 BANK30 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XC31 STAGE3 BANK31 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
+XMS31 BANK31 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+XC32 STAGE3 BANK32 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+XMS32 BANK32 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
+XC33 STAGE3 BANK33 sky130_fd_pr__cap_mim_m3_1 w=6.77 l=6.77
+XMS33 BANK33 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.4 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38
 
 * tap
 * A replica of a stage on the same rail, so that CKR switches at the middle of the ring swing.
