@@ -139,6 +139,24 @@ which they were met.
   band 7 to 8 was 11.0 % at ss_hot and 22.0 % at ff_cold, because the period follows the current
   more closely at ff_cold, and the slow half tuned 10 to 15 %/V faster than the fast half.
   Reverted. Even steps are still open: a fifth bit (smaller steps overall) was not tried.
+- **Even bank steps from the extracted bit weights.** With four summed bits the largest step is
+  smallest when the first step of every bit (from codes 0, 1, 3 and 7) is the same, and that fixes
+  the weights for a span S = T(15)/T(0). At that bound the steps run 3.2 to 6.2 % at S = 2.0
+  (weights 1 : 2.06 : 4.25 : 8.77), 3.5 to 7.4 % at 2.2 and 3.7 to 8.5 % at 2.4, against equal steps
+  of 4.7, 5.4 and 6.0 %. Attempt: the bits sized from the extracted ring's weights at VCTRL 0.875 V
+  (vco bench in the CI run on 1249033), fitted over the 16 codes at each corner. They came to 1 :
+  2.26 : 4.93 : 10.27 at tt, because each weight falls short of its capacitor by 1.0 fF at ff_cold,
+  1.7 fF at tt and 2.5 fF at ss_hot. Squares of 2.33, 3.32, 4.74 and 6.77 um replaced 2.2, 3.25,
+  4.75 and 6.9 um, with the switches scaled alike. Result on the extracted ring (`signoff sim
+  signoff/haifrac.toml vco` at each corner): weights of 1 : 2.09 : 4.36 : 8.79 at tt, and the
+  largest step fell from 8.84 to 7.50 % at tt, 9.15 to 8.06 % at ss_hot and 8.89 to 7.25 % at
+  ff_cold, against bounds of 7.20, 7.79 and 6.47 % for spans of 2.17, 2.28 and 2.04. The smallest
+  step rose from 2.75 to 3.14 %. Every vco row and ring_band_overlap held, and the reach margin rose
+  at every corner. ff_cold stays furthest from its bound because the kit's low capacitance corner
+  has almost no fringe capacitance (0.03 against 0.19 fF/um at tt), which makes the small bits
+  lighter there, so one set of sizes cannot sit on the bound at all three corners. Not fixed: at the
+  span the corners need, summed capacitor bits cannot step evenly, and even steps need a
+  thermometer-decoded bank or a current-scaled bit.
 
 ## Phase detector, pump and filter
 
