@@ -216,9 +216,7 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 * not converge. It starts by itself within 10 ns.
 .ic ${initial}
 
-* KLU runs the loop decks about 10 % faster; it breaks only .noise
-.options klu
-
+* no KLU here: with it the whole core's operating point at ff_cold failed gmin and source stepping
 .control
 set num_threads=1
 ${optran}

@@ -157,6 +157,7 @@ adac [oscillator divided q4 q3 q2 q1 q0] [ckint ckdiv p4 p3 p2 p1 p0] dac
 
 .ic v(xcore.vcp)=${preset_v} v(vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}
 
+* KLU runs this deck about a fifth faster; it breaks only .noise
 .options klu
 
 .control

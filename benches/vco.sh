@@ -18,7 +18,7 @@ cat hold.log
 
 # ngspice's own accounting, with the band table's runs wherever they ran, and the processor time
 # of this bench
-logs=(vco_table_fast_0.log vco_table_fast_7.log vco_table_0.log vco_table_7.log
+logs=(vco_table_fast_0.log vco_table_fast_7.log vco_table_fast_8.log vco_table_0.log vco_table_7.log
     vco_hold_vmid_cold.log vco_hold_vmid_hot.log vco_hold_sweep_cold.log vco_hold_sweep_hot.log)
 awk -F'= *' -v runs=${#logs[@]} '/^Transient analysis time/ {sum += $2; n++}
     END {if (n == runs) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' "${logs[@]}" \

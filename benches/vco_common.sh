@@ -257,18 +257,19 @@ vco_table() {
 
 # the band table's runs into vco_points.txt
 vco_table_make() {
-    local first pids=() steps=()
+    local first band pids=() steps=()
     : > vco_points.txt
 
     # Each run's fastest point first, to set its time step at 50 a cycle there. Band 0 switches in
-    # no bank capacitor, and band 7 the three smaller bits, which weigh less than bit 3 alone in a
-    # monotonic bank, so at 1.30 V each is the fastest of its run.
-    for first in 0 7; do
-        vco_fast_step "$first" > "vco_table_fast_$first.step" &
+    # no bank capacitor, so it is the fastest of bands 0 to 6. Bands 8 to 15 all hold bit 3, so
+    # the faster of bands 7 and 8 is the fastest of the second run, whatever the bank's weights.
+    for band in 0 7 8; do
+        vco_fast_step "$band" > "vco_table_fast_$band.step" &
         pids+=($!)
     done
     vco_wait "${pids[@]}" || return 1
-    for first in 0 7; do steps+=("$(cat "vco_table_fast_$first.step")"); done
+    steps+=("$(cat vco_table_fast_0.step)")
+    steps+=("$(sort -g vco_table_fast_7.step vco_table_fast_8.step | head -n 1)")
 
     # Two runs side by side, one ngspice each. The slow bands take the longer time step, so the
     # second run holds nine bands and both take about as long. Each run reads slow for its first

@@ -109,6 +109,12 @@ which they were met.
 - **Band table lagging the faster control.** The re-sized ring tunes about three times as fast,
   and each point lagged the sweep by up to 2 % (band 1's top segment at ss_hot read 15.6 %/V
   against 19.3 %/V). Fix: the settling waits before each count doubled.
+- **Time step of the band table's second run.** The table's second run (bands 7 to 15) took its
+  step from band 7 at 1.30 V, the fastest of the run in a monotonic bank. With the capacitors of
+  bits 0 and 3 swapped (the planted fault), band 8 ran faster, the period tool refused its 29.9 ps
+  step as over a fiftieth of the period, and ringbands gave no figure, so the fault was not caught
+  by its row (CI on 879bce6). Fix: the step comes from the faster of bands 7 and 8, since every
+  band from 8 up holds bit 3.
 
 - **Band table slow at the start of a run.** Cut into four runs of four bands to run side by
   side, the table read band 4 at ss_hot 0.6 to 1.1 % below the same band swept after four others,
@@ -373,6 +379,12 @@ which they were met.
   gmin and source stepping. Fix: the bridge reads CKDIV times a step at 1 ns.
 - **Sense source on the pump's side of VCP.** Source stepping failed at ff_cold. Fix: the 0 V
   source sits on the filter's side.
+- **KLU and the whole core's operating point.** With `.options klu` in every loop deck, the
+  ff_cold cycles' pre-run fell back to the transient operating point once (`signoff sim`, old bank
+  sizes), and with the re-weighted bank the pre-run at the preset of 0.910 V failed outright, so
+  the loop bench gave no figure at ff_cold (CI on 879bce6). The same deck without KLU converged.
+  Fix: the decks of the whole core keep the default solver; the ring sweeps, the oscillator's
+  band table and the split run's settling deck, which converged at every corner, keep KLU.
 
 ## Logic
 

@@ -114,8 +114,8 @@ alone started at the preset (`run_deck` in `benches/loop_common.sh`). C3 is unde
 filter's capacitance, so VCTRL follows VCP through R3 within about 10 ns and moves VCP by about
 0.1 mV. Once a deck has needed this, every later transistor-cycle deck of the bench starts that
 way from the outset. The bench prints the number of decks run twice as `op_retries` and of those
-started at the preset from the outset as `op_started_at_preset`. With KLU as the linear solver, the ff_cold cycles' pre-run needed the start from the preset once
-(`signoff sim` on the loop bench at ff_cold, op_retries 1), and the tt and ss_hot decks did not.
+started at the preset from the outset as `op_started_at_preset`. The decks of the whole core use ngspice's default linear solver, because with KLU the ff_cold
+operating point failed (Failures, Loop benches). The settling deck and the ring sweeps use KLU.
 The three offset decks (centred, late and early) run side by side, one ngspice each.
 
 ## Results
