@@ -177,10 +177,12 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
 configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
-.ci/run` on a clean clone of 22fb701 ends in `SIGNOFF OPEN haifrac`, with the three planted faults
-caught, after 2487 s on 8 cores, against the aim of about 30 minutes. Of that, the synthesizer's
-rows took 2164 s, set by the three band tables of the extracted ring (about 19 minutes at tt with
-every bench running) and the loop bench that waits for them. Still open are the reference spur,
+.ci/run` on a clean clone of 7078c2e ends in `SIGNOFF OPEN haifrac`, with the three planted faults
+caught, after 1727 s on 8 cores (the synthesizer's rows 1543 s). The result tables above still give
+the figures of the CI run on 22fb701, before the bank was re-weighted; in the run on 7078c2e the
+vco rows read range_low 448.4 / 371.3 / 553.4 MHz, range_high 1344.4 / 1097.9 / 1609.0 MHz,
+band_overlap 75.0 / 65.0 / 77.4 %, reach margin 5.61 / 2.22 / 7.31 % and lowest gain 30.9 / 20.9 /
+36.3 %/V (tt / ss_hot / ff_cold, extracted ring), and every lock and model row stayed met. Still open are the reference spur,
 supply-ripple jitter and random jitter benches, the logic's OpenROAD flow, and the budgets listed
 at the end of `signoff/pending`.
 
