@@ -1,4 +1,7 @@
-.subckt bias VDD VSS EN IB_CP IB_RING IB_AMP VREF VMID
+.subckt bias VDD VSS EN IB_CP IB_RING IB_AMP VREF VMID FAST
+
+* start-up flag, high while the start-up is active: held low until its timer is built
+XMFAST FAST VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-.subckt ldo VDD VSS EN VREF IB VREG
+.subckt ldo VDD VSS EN FAST VREF IB VREG
 
 * enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

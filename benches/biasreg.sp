@@ -5,8 +5,8 @@ vdd vdd 0 {vdd} ac 1
 vbm vdd vddb 0
 ren vdd en 1k
 
-xb vddb 0 en ibcp ibring ibamp vref vmid bias
-xl vdd 0 en vref ibamp vreg ldo
+xb vddb 0 en ibcp ibring ibamp vref vmid fast bias
+xl vdd 0 en fast vref ibamp vreg ldo
 
 * receiving diodes of the pump and the ring
 vcp ibcp ibcpd 0
@@ -31,7 +31,7 @@ xr1 r1a 0 0 sky130_fd_pr__res_high_po w=1.41 l=44.92
 * regulator copy for the dropout sweep, 4 mA
 vdd2 vdd2 0 {vdd}
 ib2 vdd2 ib2 10u
-xl2 vdd2 0 vdd2 vref ib2 vreg2 ldo
+xl2 vdd2 0 vdd2 0 vref ib2 vreg2 ldo
 il2 vreg2 0 4m
 
 .control

@@ -7,7 +7,7 @@ VPFDEN pfden 0 0
 RBIASEN vdd biasen 1k
 RPRESET vdd preset 1k
 
-XBIAS vdd vss biasen ibcp ibring ibamp vref vmid bias
+XBIAS vdd vss biasen ibcp ibring ibamp vref vmid fast bias
 
 * loads of the other bias outputs, diode nmos as in the ring and regulator
 XMLR ibring ibring vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -5,8 +5,8 @@ vsup sup 0 pwl(0 0 100u {vdd})
 rsup sup vdd 1
 ren vdd en 1k
 
-xb vdd 0 en ibcp ibring ibamp vref vmid bias
-xl vdd 0 en vref ibamp vreg ldo
+xb vdd 0 en ibcp ibring ibamp vref vmid fast bias
+xl vdd 0 en fast vref ibamp vreg ldo
 
 * receiving diodes of the pump and the ring
 xncp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

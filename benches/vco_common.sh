@@ -46,8 +46,8 @@ vco_blocks() {
     echo "vdd vdd 0 {vdd}"
     echo
     echo "* blocks as in the core"
-    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid bias"
-    echo "xldo vdd 0 vdd vref ib_amp vreg ldo"
+    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
+    echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
     echo "* a 0 V source reads the regulator's output current"
     echo "viring vreg vreg_ring 0"
     echo "xring vreg_ring 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
