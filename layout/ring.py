@@ -84,6 +84,8 @@ PORTS = ["VREG", "IB", "FAST", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR
 # the filter capacitors sit above the two tail devices, which have the room
 FILTER_OWNERS = {"XCB1": "XMNF", "XCB2": "XMNT"}
 STAGES = {"1": ["XMP1", "XMN1"], "2": ["XMP2", "XMN2"], "3": ["XMP3", "XMN3"]}
+# a stage pfet's source takes three columns to its track, which fit within the cell as it is
+SOURCE_COLUMNS = 3
 TECH = "sky130A/libs.tech/magic/sky130A.tech"
 
 
@@ -443,6 +445,8 @@ def main(netlist, gds):
                 m.columns.append((net, terminal, "plate" if plate else "track"))
             elif terminal == "D":
                 m.columns.append((net, terminal, "rail"))
+        if any(m.name == stage[0] for stage in STAGES.values()):
+            m.columns += [(m.source, "S", "track")] * (SOURCE_COLUMNS - 1)
         if m.source == degen:
             m.columns.append((degen, res_y, "track"))
         m.columns.sort(key=lambda column: column[2] != "plate")
@@ -578,9 +582,9 @@ def main(netlist, gds):
             m = mos[name]
             vss_loads["stage %s (%s)" % (stage, name)] = (snap(m.x + m.width() / 2), 0.0)
         m = mos[pfet]
-        index = next(i for i, c in enumerate(m.columns) if c[1] == "S")
+        index = [i for i, c in enumerate(m.columns) if c[1] == "S"]
         column = abs(m.bar_y("S") - vreg["y"]) / COLUMN * sheet["m2"] + sheet["via1"] + sheet["via2"]
-        vreg_loads["stage %s (%s)" % (stage, pfet)] = (snap(m.column_x(index)), column)
+        vreg_loads["stage %s (%s)" % (stage, pfet)] = (snap(m.column_x(index[len(index) // 2])), column / len(index))
     results = [
         ("VSS", ladder(sheet["m1"] / (RAIL[1] - RAIL[0]), sheet["m4"] / (RAIL[1] - vss_low), stacks, vss_loads,
                        snap(pin), (left, row_right))),
