@@ -2,16 +2,23 @@
 
 * bias and its filter
 * IB carries the supply ripple of the bias mirrors, which the tail gates would pass on 22 times. About
-* 120 kohm into the MIM and the tail gates' own 3 pF puts a pole near 250 kHz. The MIM's top plate is
-* on VSS so that it ties straight to the metal4 strap. FAST shorts the filter during the start-up, and
-* the switch is small so that it leaves little charge on IBF when it opens.
-* 20 um2 against flicker
+* 165 kohm into the MIM puts a pole near 250 kHz on IBC. IBC drives only one small gate, and its copy
+* returns through a PMOS mirror to the diode XMNH, so the tail gates stay on a low impedance. With the
+* tail gates on the filter node itself, their gate-drain charge held IBF 20 mV off for microseconds
+* after the ring started from its operating point. FAST shorts the resistors during the start-up, and
+* the switch is small so that it leaves little charge on IBC when it opens.
+* 20 um2 against flicker, here and in the copy
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRF1 IB IBM VSS sky130_fd_pr__res_high_po w=0.35 l=65
-XRF2 IBM IBF VSS sky130_fd_pr__res_high_po w=0.35 l=65
-XCB1 VSS IBF sky130_fd_pr__cap_mim_m3_1 w=30 l=6.77
-XCB2 VSS IBF sky130_fd_pr__cap_mim_m3_1 w=30 l=6.77
-XMSB IBF FAST IB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRF1 IB IBM VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRF2 IBM IBC VSS sky130_fd_pr__res_high_po w=0.35 l=90
+* top plates on VSS, so that they tie straight to the metal4 strap
+XCB1 VSS IBC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB2 VSS IBC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMSB IBC FAST IB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNG IBP IBC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPG IBP IBP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPH IBF IBP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNH IBF IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fixed tail, mirrored from IBF
 * 22x, sets the band centre with the tuned tail at VMID

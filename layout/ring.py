@@ -66,7 +66,7 @@ STACK_CLEAR = 0.6
 
 # Stage 1 is mirrored so that its inverter meets stage 2's. The feedback from stage 3 then spans two
 # stages rather than three.
-ORDER = ["XMNB", "XMSB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMPC3", "XMPY", "XMPZ", "XMNK", "XMNC"]
+ORDER = ["XMNB", "XMSB", "XMNG", "XMPG", "XMPH", "XMNH", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMPC3", "XMPY", "XMPZ", "XMNK", "XMNC"]
 for stage in "123":
     cells = ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
     ORDER += cells[::-1] if stage == "1" else cells
@@ -76,7 +76,7 @@ ORDER += ["XMPTAP", "XMNTAP"]
 # 1's track is short and goes between the other two, which keeps their long runs apart.
 UPPER = ["STAGE2", "STAGE1", "STAGE3"]
 # VSS is strapped on metal4 over the tracks above VREG, and VREG over its own track and those below.
-LOWER = ["RAIL", "DEGEN", "IBF", "IB", "CTLN", "CTLP", "VREG", "LOADBAL", "FAST", "VCTRL",
+LOWER = ["RAIL", "DEGEN", "IBF", "IB", "IBC", "IBP", "CTLN", "CTLP", "VREG", "LOADBAL", "FAST", "VCTRL",
          "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
 WIDE = {"VREG": 0.8, "RAIL": 0.8}
 PORTS = ["VREG", "IB", "FAST", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
