@@ -508,7 +508,7 @@ def main(netlist, gds):
     art.box("m1", far - 0.3, res_y - 0.2, far + 0.3, RAIL[1])
     left = min(0.0, far - RES_HEAD)
 
-    # The bias filter folds once under the first tail device, where the lower channel has no
+    # The bias filter folds once, starting under the first tail device where the lower channel has no
     # columns. Each end rises on metal2 to its track, and the two far heads meet on metal1.
     tail = mos[FILTER_OWNERS["XCB1"]]
     rows = [res_y, res_y - FILTER_ROW]
