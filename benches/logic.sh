@@ -7,6 +7,8 @@ folder=${SIGNOFF_DIR:?}
 reset_test=$root/build/benches/logic_reset.vvp
 bench=$root/build/bin/logic_bench
 tables=(logic logic_slow logic_fast)
+# a start-up in the chip's shape, which the start-up cases slow down and delay
+startup=$root/tests/cases/startup_chip.txt
 parameters=()
 for table in "${tables[@]}"; do
     parameters+=("$root/tests/cases/$table.params")
@@ -17,7 +19,7 @@ die() {
     exit 1
 }
 
-for file in "$reset_test" "$bench" "${parameters[@]}"; do
+for file in "$reset_test" "$bench" "${parameters[@]}" "$startup"; do
     [ -f "$file" ] || die "$file is missing (make builds the two programs)"
 done
 cd "$folder"
@@ -31,8 +33,9 @@ unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { print $3 }' reset.log)
 grep -E '^(reset test:|unknown output)' reset.log || true
 
 # cases around the model, every one on the first table and the locks on the other two
-"$bench" "${parameters[@]}" > bench.log 2>&1 || { cat bench.log; die "logic_bench stopped"; }
+"$bench" --rtl "$root/rtl" --startup "$startup" "${parameters[@]}" > bench.log 2>&1 || { cat bench.log; die "logic_bench stopped"; }
 cat bench.log
 grep -qE '^failures = [0-9]+$' bench.log || die "logic_bench printed no failures"
 grep -qE '^cases = [0-9]+$' bench.log || die "logic_bench printed no cases"
+grep -qE '^startup_cycles = [0-9]+$' bench.log || die "logic_bench printed no startup_cycles"
 echo "reset_unknowns = $unknowns"

@@ -3,7 +3,11 @@
 #include <cstdint>
 #include <cstdio>
 #include <exception>
+#include <fstream>
 #include <functional>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -30,6 +34,66 @@ constexpr double frequency_limit_ppm = 100.0;
 constexpr double vctrl_low = 0.45, vctrl_high = 1.30;
 constexpr double lock_after_start_limit = 25e-6;
 constexpr double lock_after_release_limit = 20e-6;
+constexpr double startup_limit = 4e-6;     // bias, regulator and ring bias settled after EN
+constexpr double bringup_timeout = 50e-6;  // HAIFRAC_LOCK_TIMEOUT_US of the bring-up code
+
+// a localparam of the logic, as the logic itself has it
+unsigned rtl_constant(const std::string &path, const std::string &name) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    std::smatch found;
+    std::string source = text.str();
+    std::regex pattern("localparam\\s+logic\\s*\\[[^\\]]*\\]\\s*" + name + "\\s*=\\s*[0-9]+'d([0-9]+)\\s*;");
+    if (!std::regex_search(source, found, pattern))
+        throw std::runtime_error("no " + name + " in " + path);
+    return unsigned(std::stoul(found[1].str()));
+}
+
+// reference cycles of the sequence, read from the logic
+struct Timing {
+    unsigned startup = 0, preset = 0, settle = 0;
+
+    static Timing read(const std::string &rtl) {
+        Timing timing;
+        timing.startup = rtl_constant(rtl + "/haifrac_seq.sv", "STARTUP_CYCLES");
+        timing.preset = rtl_constant(rtl + "/haifrac_seq.sv", "PRESET_CYCLES");
+        timing.settle = rtl_constant(rtl + "/haifrac_band.sv", "SETTLE_CYCLES");
+        return timing;
+    }
+
+    // from the start's own cycle: start-up, preset, search_go and the first trial's settling
+    double first_count_s() const { return (startup + preset + 1 + settle) * reference_period; }
+    double calibration_start_s() const { return (startup + preset) * reference_period; }
+};
+
+// the same start-up, slower or faster by a factor, or later by a time, from EN
+StartupTrace stretched(const StartupTrace &trace, double factor) {
+    StartupTrace result = trace;
+    for (double &time : result.time_s)
+        time *= factor;
+    return result;
+}
+
+StartupTrace delayed(const StartupTrace &trace, double delay) {
+    StartupTrace result = trace;
+    for (double &time : result.time_s)
+        time += delay;
+    result.time_s.insert(result.time_s.begin(), 0.0);
+    result.ring.insert(result.ring.begin(), trace.ring.front());
+    result.pump.insert(result.pump.begin(), trace.pump.front());
+    return result;
+}
+
+// the time from EN until the ring's first edge can come
+double ring_dead_s(const StartupTrace &trace) {
+    double dead = 0.0;
+    for (std::size_t k = 0; k < trace.time_s.size() && trace.ring[k] == 0.0; ++k)
+        dead = trace.time_s[k];
+    return dead;
+}
 
 struct Word {
     unsigned nint;
@@ -141,7 +205,8 @@ void watch(Loop &loop, Watch &seen, double seconds, const std::function<bool(con
 
 class Bench {
 public:
-    Bench(const Parameters &parameters, std::string table) : parameters_(parameters), table_(std::move(table)) {}
+    Bench(const Parameters &parameters, std::string table, const Timing &timing, const StartupTrace &chip)
+        : parameters_(parameters), table_(std::move(table)), timing_(timing), chip_(chip) {}
 
     void run();
     void run_locks();
@@ -176,11 +241,16 @@ private:
     void manual_band();
     void inside_end_band(unsigned band, double counts_inside, unsigned tolerance, double end_scale = 1.0);
     void sequence(Word word, double seconds);
+    void slow_startup(double target_hz);
+    void late_startup(double target_hz);
 
     unsigned nearer_band(double hz) const;
+    unsigned settled_band(Word word);
 
     Parameters parameters_;
     std::string table_;
+    Timing timing_;
+    StartupTrace chip_;
     int failures_ = 0;
     int cases_ = 0;
 };
@@ -484,7 +554,8 @@ void Bench::manual_band() {
     Watch seen;
     seen.from = loop.now();
     watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
-    one.expect(seen.done_at >= 0.0 && seen.since(seen.done_at) < 3.2e-6, "calibration done after the preset, with no search");
+    one.expect(seen.done_at >= 0.0 && seen.since(seen.done_at) < timing_.calibration_start_s() + 0.2e-6,
+               "calibration done after the preset, with no search");
     one.expect(status(loop).band == band && loop.read_register(band_address) == band, "band from the register");
     judge_lock(one, loop, word, seen, seen.done_at + reference_period);
     finish(one);
@@ -614,6 +685,78 @@ void Bench::sequence(Word word, double seconds) {
     finish(one);
 }
 
+// band that the search ends at from a settled start
+unsigned Bench::settled_band(Word word) {
+    Loop loop(parameters_);
+    begin(loop, word, enable | modulator);
+    Watch seen;
+    watch(loop, seen, 20e-6, [](const Status &flags) { return flags.done; });
+    return seen.band_at_done;
+}
+
+// the chip's start-up slowed to settle at the 4 us limit after EN, so that the ring gives no
+// edges for its first microseconds and runs slow while it comes up
+void Bench::slow_startup(double target_hz) {
+    StartupTrace trace = stretched(chip_, startup_limit / chip_.settled_s());
+    Word word = word_for(target_hz);
+    Case one(format("start-up settled %.1f us after EN", trace.settled_s() * 1e6) +
+             format(", ring dead for %.2f us", ring_dead_s(trace) * 1e6) + format(", %.1f MHz", target_hz * 1e-6));
+    one.figure(format("first count opens %.2f us after start", timing_.first_count_s() * 1e6));
+    unsigned expected = settled_band(word);
+
+    Loop loop(parameters_);
+    loop.set_startup(trace);
+    begin(loop, word, enable | modulator);
+    Watch seen;
+    seen.from = loop.now();
+    watch(loop, seen, 40e-6, [](const Status &flags) { return flags.lock || flags.error; });
+    Status flags = status(loop);
+    one.figure("band " + std::to_string(flags.band) + " (settled start " + std::to_string(expected) + ")");
+    one.expect(flags.band == expected, "band as from a settled start");
+    judge_lock(one, loop, word, seen, seen.done_at + reference_period);
+    finish(one);
+}
+
+// The ring gives no edges until 0.5 us after the first count opens, so the search cannot be
+// right. It is judged as the bring-up code sees it, polling STATUS up to its time-out: a
+// calibration error, or a lock whose output is the word's frequency for 20 us after.
+void Bench::late_startup(double target_hz) {
+    double en_to_first_count = timing_.first_count_s() + reference_period;
+    StartupTrace trace = delayed(chip_, en_to_first_count + 0.5e-6 - ring_dead_s(chip_));
+    Word word = word_for(target_hz);
+    Case one(format("ring dead for %.2f us after EN", ring_dead_s(trace) * 1e6) +
+             format(", past the first count, %.1f MHz", target_hz * 1e-6));
+    one.figure(format("first count opens %.2f us after EN", en_to_first_count * 1e6) +
+               format(", start-up settled %.2f us after EN", trace.settled_s() * 1e6));
+    unsigned expected = settled_band(word);
+
+    Loop loop(parameters_);
+    loop.set_startup(trace);
+    begin(loop, word, enable | modulator);
+    Watch seen;
+    seen.from = loop.now();
+    watch(loop, seen, bringup_timeout, [](const Status &flags) { return flags.lock || flags.error; });
+    Status flags = status(loop);
+    std::string band = "band " + std::to_string(flags.band) + " (settled start " + std::to_string(expected) + ")";
+
+    if (flags.lock) {
+        double ppm = frequency_ppm(loop, word, 20e-6);
+        Status after = status(loop);
+        one.figure(format("lock %.2f us after start", seen.since(seen.lock_at) * 1e6) + " in " + band +
+                   format(", output %.1f ppm", ppm) + format(", VCTRL %.3f V", loop.vctrl()));
+        one.expect(std::fabs(ppm) <= frequency_limit_ppm, "a lock that the bring-up code reports is within 100 ppm");
+        one.expect(after.lock && !after.lost && !after.error, "still locked 20 us after, no lost lock");
+    } else if (flags.error) {
+        one.figure(format("calibration error %.2f us after start", seen.since(seen.error_at) * 1e6) + " in " + band +
+                   (flags.band == expected ? "" : ", a wrong band"));
+        one.expect(seen.lock_at < 0.0, "no lock before the calibration error");
+    } else {
+        one.figure("neither lock nor calibration error in " + band);
+        one.expect(false, "lock or calibration error within the bring-up code's 50 us");
+    }
+    finish(one);
+}
+
 // calibration and lock across the range, and between two bands
 void Bench::run_locks() {
     normal_lock("lock at 819.2 MHz", 819.2e6);
@@ -657,6 +800,11 @@ void Bench::run() {
     retune();
     restart_during_search();
 
+    for (double target : {640e6, 819.2e6, 960e6})
+        slow_startup(target);
+    for (double target : {640e6, 819.2e6, 960e6})
+        late_startup(target);
+
     sequence(word_for(819.2e6), 60e-6);
     sequence(Word{16, 1}, 200e-6);
     sequence(Word{16, 524287}, 200e-6);
@@ -666,16 +814,30 @@ void Bench::run() {
 
 // every case on the first table, and the locks alone on the others
 int main(int argc, char **argv) {
-    if (argc < 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMETER_FILE [PARAMETER_FILE ...]\n");
-        return 2;
-    }
+    const std::string usage = "usage: logic_bench --rtl FOLDER --startup TRACE PARAMETER_FILE [PARAMETER_FILE ...]";
     try {
-        int failures = 0, cases = 0;
+        std::string rtl, startup;
+        std::vector<std::string> tables;
         for (int i = 1; i < argc; ++i) {
-            std::string path = argv[i];
-            Bench bench(Parameters::read(path), path.substr(path.rfind('/') + 1));
-            if (i == 1)
+            std::string argument = argv[i];
+            if ((argument == "--rtl" || argument == "--startup") && i + 1 < argc)
+                (argument == "--rtl" ? rtl : startup) = argv[++i];
+            else if (argument.rfind("--", 0) == 0)
+                throw std::runtime_error(usage);
+            else
+                tables.push_back(argument);
+        }
+        if (rtl.empty() || startup.empty() || tables.empty())
+            throw std::runtime_error(usage);
+        Timing timing = Timing::read(rtl);
+        StartupTrace chip = StartupTrace::read(startup);
+        std::printf("startup_cycles = %u\n", timing.startup);
+
+        int failures = 0, cases = 0;
+        for (std::size_t i = 0; i < tables.size(); ++i) {
+            const std::string &path = tables[i];
+            Bench bench(Parameters::read(path), path.substr(path.rfind('/') + 1), timing, chip);
+            if (i == 0)
                 bench.run();
             else
                 bench.run_locks();

@@ -7,6 +7,10 @@ set -euo pipefail
 root=$(pwd)
 source "$root/benches/blocks_common.sh"
 source "$root/benches/vco_common.sh"
+startup_functions=$root/benches/startup_common.sh
+[ -f "$startup_functions" ] || { echo "error: $startup_functions is missing, so there is no start-up trace" >&2; exit 1; }
+source "$startup_functions"
+declare -F startup_trace > /dev/null || { echo "error: $startup_functions defines no startup_trace" >&2; exit 1; }
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 tool=$root/build/bin/haifracmodel
@@ -25,8 +29,12 @@ grep "^ib_cp_ua = " blocks_pump.log
 awk '$1 == "icp_up_ua" {up = $3} $1 == "icp_down_ua" {down = $3}
     END {printf "pump_mismatch_pct = %.2f\n", 200 * (up - down) / (up + down)}' model.params
 
+# the analog's start-up from EN at the corner, which the model's oscillator and pump follow
+startup_trace startup.txt || { echo "error: startup_trace made no trace" >&2; exit 1; }
+[ -s startup.txt ] || { echo "error: startup_trace left startup.txt empty" >&2; exit 1; }
+
 # the model at those parameters
-"$tool" loop --params model.params > model.out 2> model.err || status=$?
+"$tool" loop --params model.params --startup startup.txt > model.out 2> model.err || status=$?
 cat model.out
 if [ "${status:-0}" != 0 ]; then
     cat model.err >&2

@@ -1,7 +1,8 @@
 # event-driven loop model around the Verilated logic, its command-line tool and tests
 
 ALL += build/lib/libhaifracmodel.a build/bin/haifracmodel
-TESTS += build/tests/test_model_filter build/tests/test_model_parts build/tests/test_model_agreement build/tests/test_model_figures
+TESTS += build/tests/test_model_filter build/tests/test_model_parts build/tests/test_model_agreement build/tests/test_model_figures \
+         build/tests/test_model_startup
 
 MODEL_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imodel
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)

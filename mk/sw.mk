@@ -22,12 +22,12 @@ build/tests/test_sw_%: tests/test_sw_%.cpp tests/check.hpp sw/haifrac.h build/sw
 build/tests/test_sw_cli: build/bin/haifracword
 build/tests/test_sw_cli: SW_CXXFLAGS += -DHAIFRACWORD='"$(abspath build/bin/haifracword)"'
 
-# bring-up against the loop model, on the logic bench's made-up band table
+# bring-up against the loop model, on the logic bench's made-up band table, starting as the chip does
 TESTS += build/tests/test_bringup_model
 BRINGUP_PARAMETERS := tests/cases/logic.params
 
 build/tests/test_bringup_model: tests/test_bringup_model.cpp tests/check.hpp sw/haifrac.h build/sw/haifrac.o \
                                 build/lib/libhaifracmodel.a $(MODEL_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(SW_CXXFLAGS) -Imodel -DBRINGUP_PARAMETERS='"$(abspath $(BRINGUP_PARAMETERS))"' \
+	$(CXX) $(SW_CXXFLAGS) -Imodel -DBRINGUP_PARAMETERS='"$(abspath $(BRINGUP_PARAMETERS))"' -DBRINGUP_CASES='"$(abspath tests/cases)"' \
 	    -o $@ $< build/sw/haifrac.o $(MODEL_LINK)

@@ -109,5 +109,7 @@ const std::vector<PhaseSample> &Loop::phase_samples() const { return state_->syn
 void Loop::clear_phase_samples() { state_->synthesizer.samples.clear(); }
 void Loop::on_reference_edge(std::function<void(double)> hook) { state_->hook = std::move(hook); }
 void Loop::set_pump_scale(double scale) { state_->synthesizer.set_pump_scale(scale); }
+void Loop::set_startup(const StartupTrace &trace) { state_->synthesizer.set_startup(trace); }
+double Loop::enable_rise_s() const { return state_->synthesizer.enable_rise(); }
 
 }  // namespace haifrac

@@ -34,6 +34,29 @@ struct Parameters {
     static Parameters read(const std::string &path);
 };
 
+// Start-up of the analog from EN rising, one sample a line: "time_us ring_freq_rel icp_rel", with
+// the ring's frequency over its settled band-table frequency (0 while it gives no edges) and the
+// pump's bias current over its settled value. Lines starting with # are comments. Times are at
+// least 0 and strictly increasing, and the last sample must be settled (1 and 1 within 0.2 %).
+// Between samples both follow straight lines, before the first sample they hold its values, and
+// after the last one they are exactly 1.
+struct StartupTrace {
+    std::vector<double> time_s, ring, pump;
+
+    static StartupTrace read(const std::string &path);
+    static StartupTrace settled();  // one sample at 0 with both at 1
+
+    double settled_s() const { return time_s.back(); }
+    double ring_at(double since_en) const;
+    double pump_at(double since_en) const;
+
+    // The model holds both shares constant over pieces of at most piece_s, each at the value in
+    // its middle, which is the mean of the straight line over it. next_piece gives the end of the
+    // piece that starts at since_en, or infinity from the last sample on.
+    static constexpr double piece_s = 1e-9;
+    double next_piece(double since_en) const;
+};
+
 // ICP at reset, as in the logic's register block; the block benches measure the pump at this code
 constexpr unsigned icp_reset_code = 0;
 
@@ -49,7 +72,8 @@ struct PhaseSample {
 
 // The whole loop around the Verilated logic (haifrac_top). Time starts at 0 with the logic in
 // reset; the constructor releases rst_n after two reference cycles and returns four cycles
-// later, when the register port takes writes.
+// later, when the register port takes writes. EN is the register block's enable, which rises on
+// the enable write, and the oscillator and pump follow the start-up trace from there.
 class Loop {
 public:
     explicit Loop(const Parameters &parameters);
@@ -78,6 +102,10 @@ public:
 
     // bench hook: the pump current scaled on top of the ICP trim
     void set_pump_scale(double scale);
+
+    // the analog's start-up from every rise of EN, settled unless set; set it while EN is low
+    void set_startup(const StartupTrace &trace);
+    double enable_rise_s() const;  // last rise of EN, negative before one
 
 private:
     struct State;

@@ -62,8 +62,9 @@ struct Landing {
 };
 
 // start, search, release and lock at one target, watched for 60 us
-Landing land(const Parameters &parameters, double target_hz) {
+Landing land(const Parameters &parameters, const StartupTrace &startup, double target_hz) {
     Loop loop(parameters);
+    loop.set_startup(startup);
     Landing landing{target_hz};
     double vctrl_sum = 0.0;
     int vctrl_count = 0;
@@ -94,10 +95,12 @@ Landing land(const Parameters &parameters, double target_hz) {
 }
 
 // output phase at the reference edges of a settled loop at N = 16, X, in radians
-double spur_dbc(const Parameters &parameters, std::uint32_t x, double &frequency_hz, bool &locked) {
+double spur_dbc(const Parameters &parameters, const StartupTrace &startup, std::uint32_t x, double &frequency_hz,
+                bool &locked) {
     const std::uint32_t cycle = 1048573;
     const std::size_t record = 1u << 15;
     Loop loop(parameters);
+    loop.set_startup(startup);
     loop.write_register(1, 16);
     loop.write_register(2, x);
     loop.write_register(0, 9);
@@ -122,11 +125,13 @@ double spur_dbc(const Parameters &parameters, std::uint32_t x, double &frequency
 
 int loop_figures(const std::map<std::string, std::string> &found) {
     Parameters parameters = Parameters::read(required(found, "params"));
+    StartupTrace startup = StartupTrace::read(required(found, "startup"));
     const double icp_mean = 0.5 * (parameters.icp_up_a + parameters.icp_down_a);
+    std::printf("startup_settled_us = %.3f\n", startup.settled_s() * 1e6);
 
     std::vector<Landing> landings;
     for (double target : {640e6, 800e6, 960e6})
-        landings.push_back(land(parameters, target));
+        landings.push_back(land(parameters, startup, target));
 
     // linear loop where each target lands, none where it does not lock
     for (const auto &landing : landings) {
@@ -164,7 +169,7 @@ int loop_figures(const std::map<std::string, std::string> &found) {
     for (std::uint32_t x : {1u, 2097u, 10486u, 262143u, 524286u, 524287u, cycle - 2097u, cycle - 1u}) {
         double frequency = 0.0;
         bool locked = false;
-        double dbc = spur_dbc(parameters, x, frequency, locked);
+        double dbc = spur_dbc(parameters, startup, x, frequency, locked);
         if (!locked) {
             std::printf("spur_x%u_locked = 0\n", x);
             std::printf("frac_spur_dbc = inf\n");
@@ -233,6 +238,8 @@ int fit(const std::map<std::string, std::string> &found) {
 int benchmark(const std::map<std::string, std::string> &found) {
     Parameters parameters = Parameters::read(required(found, "params"));
     Loop loop(parameters);
+    if (found.count("startup"))
+        loop.set_startup(StartupTrace::read(found.at("startup")));
     start(loop, 819.2e6, parameters.fref_hz);
     loop.run_for(30e-6);
 

@@ -21,6 +21,31 @@ void Synthesizer::set_reference(double first_rise, double period) {
     reference_edges_ = 0;
 }
 
+void Synthesizer::set_running(bool running) {
+    if (running && !running_) {
+        enable_rise_ = time_;
+        start_piece(0.0);
+    }
+    if (!running)
+        next_piece_ = never;
+    running_ = running;
+}
+
+// shares of the piece that starts since_enable after EN, taken in its middle
+void Synthesizer::start_piece(double since_enable) {
+    double end = startup_.next_piece(since_enable);
+    if (std::isinf(end)) {
+        ring_share_ = pump_share_ = 1.0;
+        next_piece_ = never;
+        return;
+    }
+    double middle = 0.5 * (since_enable + end);
+    ring_share_ = startup_.ring_at(middle);
+    pump_share_ = startup_.pump_at(middle);
+    piece_end_ = end;
+    next_piece_ = enable_rise_ + end;
+}
+
 void Synthesizer::set_preset(bool preset) {
     preset_ = preset;
     if (preset_)
@@ -42,16 +67,16 @@ double pump_trim(unsigned code) {
 
 // into vcp while up, out while down
 double Synthesizer::pump_current() const {
-    double trim = pump_scale_ * pump_trim(icp_code_);
+    double trim = pump_scale_ * pump_share_ * pump_trim(icp_code_);
     return trim * ((up_ ? parameters_.icp_up_a : 0.0) - (down_ ? parameters_.icp_down_a : 0.0));
 }
 
 double Synthesizer::frequency_at(double vctrl) const {
-    return parameters_.bands.frequency(band_, vctrl) * (1.0 + frequency_error_);
+    return parameters_.bands.frequency(band_, vctrl) * (1.0 + frequency_error_) * ring_share_;
 }
 
 double Synthesizer::slope_at(double vctrl) const {
-    return parameters_.bands.slope(band_, vctrl) * (1.0 + frequency_error_);
+    return parameters_.bands.slope(band_, vctrl) * (1.0 + frequency_error_) * ring_share_;
 }
 
 // oscillator cycles over the next h seconds, with f linear in VCTRL about its present value
@@ -141,7 +166,7 @@ void Synthesizer::run_until(double stop, Listener &listener) {
     while (true) {
         // next event other than the oscillator's
         double reference_at = next_reference_;
-        double next = std::min({reference_at, reset_at_, divided_fall_, stop});
+        double next = std::min({reference_at, reset_at_, divided_fall_, next_piece_, stop});
 
         // oscillator: the divided edge after ratio cycles, CKQ every 4 cycles
         double to_go = static_cast<double>(ratio_) - cycles_;
@@ -178,7 +203,9 @@ void Synthesizer::run_until(double stop, Listener &listener) {
         time_ = next;
         if (next == stop)
             return;
-        if (next == reset_at_) {
+        if (next == next_piece_) {
+            start_piece(piece_end_);
+        } else if (next == reset_at_) {
             up_ = down_ = false;
             reset_at_ = never;
         } else if (next == divided_fall_) {

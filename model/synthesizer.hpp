@@ -29,8 +29,8 @@ public:
 
     void run_until(double stop, Listener &listener);
 
-    // inputs from the logic
-    void set_running(bool running) { running_ = running; }
+    // inputs from the logic; EN rising starts the start-up trace
+    void set_running(bool running);
     void set_band(unsigned band) { band_ = band & 15u; }
     void set_preset(bool preset);
     void set_pfd_enable(bool enable);
@@ -39,6 +39,7 @@ public:
     void set_reference(double first_rise, double period);
     void set_frequency_error(double fraction) { frequency_error_ = fraction; }
     void set_pump_scale(double scale) { pump_scale_ = scale; }
+    void set_startup(const StartupTrace &trace) { startup_ = trace; }
     void set_nodes(double vctrl) { filter_.set_nodes(vctrl, vctrl, vctrl); }
     // a divided edge at the present time, which starts a cycle of ratio
     void divided_edge_now(int ratio);
@@ -51,6 +52,9 @@ public:
     unsigned band() const { return band_; }
     unsigned icp_code() const { return icp_code_; }
     double pump_current() const;
+    double enable_rise() const { return enable_rise_; }
+    double ring_share() const { return ring_share_; }
+    double pump_share() const { return pump_share_; }
 
     std::vector<PhaseSample> samples;
     bool recording = true;
@@ -64,6 +68,7 @@ private:
     void reference_rise(double time);
     void divided_rise(double time);
     void settle_sample(double divided_time);
+    void start_piece(double since_enable);
 
     Parameters parameters_;
     LoopFilter filter_;
@@ -76,6 +81,14 @@ private:
     unsigned icp_code_ = icp_reset_code;
     double frequency_error_ = 0.0;
     double pump_scale_ = 1.0;
+
+    // start-up from EN rising, one piece of constant shares at a time
+    StartupTrace startup_ = StartupTrace::settled();
+    double enable_rise_ = -1.0;
+    double piece_end_ = 0.0;  // since EN
+    double next_piece_ = never;
+    double ring_share_ = 1.0;
+    double pump_share_ = 1.0;
 
     // reference
     double first_reference_ = 0.0;

@@ -19,14 +19,15 @@ module haifrac_seq (
     output logic        cal_done,
     output logic        cal_error_set
 );
-    // 2 us for bias and regulator, then 1 us for VCTRL at VMID
-    localparam logic [6:0] STARTUP_CYCLES = 7'd100;
-    localparam logic [6:0] PRESET_CYCLES = 7'd50;
+    // Bias, regulator and the ring's bias settle within 4 us of EN, and EN rises no later than the
+    // start, so the 5 us waited here leave 1 us to spare. Then 1 us for VCTRL at VMID.
+    localparam logic [8:0] STARTUP_CYCLES = 9'd250;
+    localparam logic [8:0] PRESET_CYCLES = 9'd50;
 
     typedef enum logic [2:0] {IDLE, STARTUP, PRESET, SEARCH, HOLD, RUN, FAILED} state_t;
 
     state_t state;
-    logic [6:0] timer;
+    logic [8:0] timer;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -41,7 +42,7 @@ module haifrac_seq (
         end else begin
             search_go <= 1'b0;
             cal_error_set <= 1'b0;
-            timer <= timer + 7'd1;
+            timer <= timer + 9'd1;
 
             // start is decoded from its write, a cycle before enable shows the same write
             if (start) begin
@@ -58,12 +59,12 @@ module haifrac_seq (
             end else
                 case (state)
                     STARTUP:
-                        if (timer == STARTUP_CYCLES - 7'd1) begin
+                        if (timer == STARTUP_CYCLES - 9'd1) begin
                             state <= PRESET;
                             timer <= '0;
                         end
                     PRESET:
-                        if (timer == PRESET_CYCLES - 7'd1) begin
+                        if (timer == PRESET_CYCLES - 9'd1) begin
                             if (manual_band) begin
                                 state <= HOLD;
                                 cal_done <= 1'b1;

@@ -73,7 +73,7 @@ module haifrac_top (
     // modulator, holding P at 16 while released is low
     // released crosses to ckdiv through the modulator's own two-flop synchroniser. word_nint and
     // word_frac cross unsynchronised as a multicycle path: they change only at a start, at least
-    // 150 reference cycles before released rises, and are captured three ckdiv edges after it.
+    // 300 reference cycles before released rises, and are captured three ckdiv edges after it.
     haifrac_mash modulator (
         .clk(ckdiv), .rst_n(rst_n), .start(released), .nint(word_nint), .frac(word_frac), .p(p)
     );

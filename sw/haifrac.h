@@ -16,7 +16,7 @@ extern "C" {
 #define HAIFRAC_RANGE_HIGH_HZ 960e6
 
 /* The logic raises the calibration error when lock is not seen 20 us after release, which
-   comes about 10 us after start. The bring-up polls for 50 us, so its own time-out means that
+   comes 12 to 13.2 us after start. The bring-up polls for 50 us, so its own time-out means that
    the logic never answered (no reference, no register port), not that the loop was slow. */
 #define HAIFRAC_LOCK_TIMEOUT_US 50u
 #define HAIFRAC_POLL_US 1u

@@ -36,9 +36,10 @@ struct LockCase {
     std::uint32_t frac;
 };
 
-void lock_case(const haifrac::Parameters &parameters, const LockCase &item) {
+void lock_case(const haifrac::Parameters &parameters, const haifrac::StartupTrace &startup, const LockCase &item) {
     const std::string name = item.name;
     haifrac::Loop loop(parameters);
+    loop.set_startup(startup);
     loop.run_for(1e-6);
     haifrac_port port = port_of(loop);
     haifrac_outcome outcome{};
@@ -69,8 +70,9 @@ void lock_case(const haifrac::Parameters &parameters, const LockCase &item) {
            name + ": still locked 10 us on, no lost lock, no error");
 }
 
-void error_at_1250(const haifrac::Parameters &parameters) {
+void error_at_1250(const haifrac::Parameters &parameters, const haifrac::StartupTrace &startup) {
     haifrac::Loop loop(parameters);
+    loop.set_startup(startup);
     loop.run_for(1e-6);
     haifrac_port port = port_of(loop);
     haifrac_outcome outcome{};
@@ -86,6 +88,31 @@ void error_at_1250(const haifrac::Parameters &parameters) {
     expect(outcome.word.nint == 25 && outcome.word.frac == 0, "1.25 GHz: word 25 + 0");
 }
 
+// A ring that starts after the search's first count has opened can end the search in a wrong
+// band. The bring-up may then return the calibration error, but never success off frequency.
+void late_ring(const haifrac::Parameters &parameters, const haifrac::StartupTrace &late, double target_hz) {
+    char label[40];
+    std::snprintf(label, sizeof label, "%.1f MHz, late ring", target_hz * 1e-6);
+    const std::string name = label;
+    haifrac::Loop loop(parameters);
+    loop.set_startup(late);
+    loop.run_for(1e-6);
+    haifrac_port port = port_of(loop);
+    haifrac_outcome outcome{};
+    double start = loop.now();
+
+    int result = haifrac_set_frequency(&port, target_hz, &outcome);
+    double returned = loop.now() - start;
+    double cycles = loop.output_cycles(), time = loop.now();
+    loop.run_for(10e-6);
+    double error_ppm = ((loop.output_cycles() - cycles) / (loop.now() - time) / target_hz - 1.0) * 1e6;
+    std::printf("%s: result %d (%s), band %u, returned %.2f us after start, output %.1f ppm from the target\n",
+                name.c_str(), result, haifrac_result_text(result), outcome.band, returned * 1e6, error_ppm);
+    expect(result == HAIFRAC_OK || result == HAIFRAC_CALIBRATION_ERROR, name + ": lock or the calibration error");
+    if (result == HAIFRAC_OK)
+        expect(std::isfinite(error_ppm) && std::fabs(error_ppm) <= 100.0, name + ": success only within 100 ppm");
+}
+
 template <typename Case>
 void run_case(const char *name, Case test, const haifrac::Parameters &parameters) {
     try {
@@ -99,11 +126,15 @@ void run_case(const char *name, Case test, const haifrac::Parameters &parameters
 
 int main(int argc, char **argv) {
     const std::string path = argc > 1 ? argv[1] : BRINGUP_PARAMETERS;
+    const std::string cases = BRINGUP_CASES;
     haifrac::Parameters parameters;
+    haifrac::StartupTrace chip, late;
     try {
         parameters = haifrac::Parameters::read(path);
+        chip = haifrac::StartupTrace::read(cases + "/startup_chip.txt");
+        late = haifrac::StartupTrace::read(cases + "/startup_late.txt");
     } catch (const std::exception &failure) {
-        expect(false, "parameters " + path + ": " + failure.what());
+        expect(false, "inputs: " + std::string(failure.what()));
         return check::summary("test_bringup_model");
     }
 
@@ -113,8 +144,9 @@ int main(int argc, char **argv) {
                               {"960 MHz", 960e6, HAIFRAC_OK, 19, 209715},
                               {"1.1 GHz", 1.1e9, HAIFRAC_OUTSIDE_RANGE, 22, 0}};
     for (const LockCase &item : locks)
-        run_case(item.name, [&item](const haifrac::Parameters &values) { lock_case(values, item); },
-                 parameters);
-    run_case("1.25 GHz", error_at_1250, parameters);
+        run_case(item.name, [&](const haifrac::Parameters &values) { lock_case(values, chip, item); }, parameters);
+    run_case("1.25 GHz", [&](const haifrac::Parameters &values) { error_at_1250(values, chip); }, parameters);
+    for (double target : {640e6, 819.2e6, 960e6})
+        run_case("late ring", [&](const haifrac::Parameters &values) { late_ring(values, late, target); }, parameters);
     return check::summary("test_bringup_model");
 }

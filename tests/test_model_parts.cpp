@@ -140,7 +140,7 @@ int main() {
         loop.run_for(100e-6);
         double frequency = (loop.output_cycles() - cycles) / (loop.now() - begin);
         check::expect(loop.locked(), "locked 25 us after the start");
-        check::near(loop.lock_rise_s() - start, 16e-6, 4e-6, "lock flag about 16 us after the start");
+        check::near(loop.lock_rise_s() - start, 19e-6, 1e-6, "lock flag about 19 us after the start");
         check::near(frequency / (50e6 * (16 + 402652.0 / 1048573.0)) - 1.0, 0.0, 2e-6, "mean output frequency");
         check::expect(loop.read_register(2) == 402652, "FRAC reads back");
     }

@@ -13,9 +13,9 @@ the Verilated logic and the Verilator runtime inside, and the command-line tool
 | Block | Model |
 |---|---|
 | Phase detector | Tri-state. A reference edge sets UP and a divided edge sets DN while PFDEN is high. When both are set, both clear after the reset delay. PFDEN low holds both clear. |
-| Pump | Icp,up while UP, minus Icp,down while DN, each scaled by (20 - ICP_RESET) / (20 - ICP), which is 1 at the reset code, where the block benches measure the pump, and follows the transistor pump's reference trim. It has no compliance limit. |
+| Pump | Icp,up while UP, minus Icp,down while DN, each scaled by (20 - ICP_RESET) / (20 - ICP), which is 1 at the reset code, where the block benches measure the pump, and follows the transistor pump's reference trim, and by the start-up trace's icp_rel. It has no compliance limit. |
 | Filter | R1-C1 from VCP to ground, C2 at VCP, R3 from VCP to VCTRL with C3. PRESET ties the three nodes to VMID. |
-| Oscillator | The band table at the corner, linear in VCTRL between its points and held at its ends. It runs while EN is high. |
+| Oscillator | The band table at the corner, linear in VCTRL between its points and held at its ends, scaled by the start-up trace's ring_freq_rel. It runs while EN is high. |
 | Divider | A divided edge after P oscillator cycles, P read from the logic on each divided edge. While PFDEN is low, CKQ toggles every 4 oscillator cycles. |
 
 With node voltages x = (V_zero, V_CP, V_CTRL), the filter is C x' = -G x + e_CP i. Because G is
@@ -27,6 +27,35 @@ is exact for any step h. The eigenproblem is solved once by Jacobi rotations. Th
 of VCTRL over a step is exact as well, so the oscillator phase over a step is
 f(V0) h + Kvco (∫ VCTRL dt - V0 h), with f and Kvco taken at the VCTRL of the step's start. The
 time of the next divided edge is found by Newton's method on that phase.
+
+## Start-up
+
+EN is the register block's enable bit, which rises on the write that sets it. The bring-up code
+writes CTRL with the enable and then again with start, so EN leads the start by one reference
+cycle, and a start written together with the enable sees both rise on the same edge. From every
+rise of EN the oscillator and the pump follow a start-up trace, measured at the corner by
+`startup_trace` in `benches/startup_common.sh`. Its text file has one sample a line and `#`
+comment lines.
+
+| Column | Meaning |
+|---|---|
+| time_us | time since EN rose, at least 0 and strictly increasing |
+| ring_freq_rel | ring frequency over its settled band-table frequency, 0 while the ring gives no edges |
+| icp_rel | the pump's bias current IB_CP over its settled value |
+
+Both shares follow straight lines between samples and hold the first sample's values before it.
+The last sample must be within 0.2 % of 1 in both columns, and after it both are exactly 1. A
+missing file, a line that is not three numbers, a time that does not increase, a negative share or
+an unsettled last sample fails the read. The model holds both shares constant over pieces of at
+most 1 ns, each at the value in its middle, so the filter and the phase stay exact within a piece.
+A program that builds a `Loop` without a trace gets a settled start, and `haifracmodel loop`
+refuses to run without one.
+
+The sequencer waits `STARTUP_CYCLES` (250 reference cycles, 5 us) after the start, then 1 us of
+preset, and the search's first count opens 6.18 us after the start. The start-up must settle within
+4 us of EN, so a trace within that limit leaves the search and the lock time as a settled start
+gives them. A ring that is still dead or slow when a count opens reads low, and the search ends on
+the fast side of the right band.
 
 ## Parameter file
 
@@ -42,14 +71,16 @@ One `name = value` line each, all required, any other name refused. Lines may ca
 
 ## Figures
 
-`haifracmodel loop --params FILE` starts the loop as the bring-up code does (NINT and FRAC, then
-CTRL = enable and modulator enable, then start) and prints these figures.
+`haifracmodel loop --params FILE --startup FILE` starts the loop as the bring-up code does (NINT
+and FRAC, then CTRL = enable and modulator enable, then start), with the oscillator and the pump
+following the start-up trace from EN, and prints these figures with `startup_settled_us`, the time
+of the trace's last sample.
 
 | Figure | Definition |
 |---|---|
 | bandwidth_mhz | unity-gain frequency of G(s) = Icp Kvco Z(s) / (N s) e^(-s T/2), one line for each of 640, 800 and 960 MHz, with Icp the mean of up and down at the logic's ICP code and Kvco the band table's slope over ±25 mV where the target locks |
 | phase_margin_deg | 180 deg plus the phase of G at that frequency, likewise |
-| lock_time_us | from the start write, the later of the lock flag's last rise and the last PFD phase error beyond 2.5 output periods, over 60 us, one line a target |
+| lock_time_us | from the start write, the later of the lock flag's last rise and the last PFD phase error beyond 2.5 output periods, over 60 us, one line a target, with the start-up trace in effect |
 | frac_spur_dbc | at N = 16 for X = 1, 2097, 10486, 262143, 524286, 524287, M - a - 2097 and M - a - 1, the largest tone from 10 kHz to 25 MHz of the output phase sampled at the reference edges (2^15 samples from 50 us after the start), with the mean and trend removed and a flat-top window, as 20 log10(A/2) for a peak phase A |
 
 A target or word that does not lock prints `inf` under its figure, and `target_MHZ_locked = 0`
@@ -60,7 +91,7 @@ or `spur_xX_locked = 0` beside it. The band, VCTRL, Kvco and ICP code of each ta
 and refuses a fit that misses the run by more than 0.5 dB anywhere from 10 kHz to 100 MHz.
 
 `make model-benchmark` runs 1 ms of locked loop at 819.2 MHz with the design values and prints the
-processor time (`benchmark_cpu_s`).
+processor time (`benchmark_cpu_s`). It takes `--startup FILE` as well, and starts settled without it.
 
 ## Agreement with the transistor loop
 

@@ -40,8 +40,8 @@ calibration error.
 A refused target returns before any register is touched. The loop is left as it stands on every
 outcome, so STATUS can still be read after an error.
 
-The logic raises the calibration error by itself when lock is not seen 20 us after release, about
-30 us after the start. The code gives up after `HAIFRAC_LOCK_TIMEOUT_US` (50 us) of waiting, so a
+The logic raises the calibration error by itself when lock is not seen 20 us after release, at
+most 33.2 us after the start (5 us of start-up wait, 1 us of preset, at most 7.2 us of search). The code gives up after `HAIFRAC_LOCK_TIMEOUT_US` (50 us) of waiting, so a
 time-out means that the logic did not answer, for example with no reference clock. The time is
 counted in calls of the port's wait function, which must therefore wait at least as long as asked.
 
@@ -68,8 +68,11 @@ waited.
 | `test_sw_word` | known words, rounding at both ends of X and the carry, the ratio limits on both sides, bad targets, the range warning |
 | `test_sw_sequence` | the sequence against a scripted register block: write order, lock, error, time-out, refused targets |
 | `test_sw_cli` | `haifracword` run as a program, good and bad input and exit codes |
-| `test_bringup_model` | the bring-up against the loop model with the logic bench's made-up band table (`tests/cases/logic.params`): lock at 640, 819.2 and 960 MHz with the mean output within 100 ppm over the next 10 us, lock with the range warning at 1.1 GHz, which band 0 of that table reaches, and the calibration error at 1.25 GHz, beyond every band |
+| `test_bringup_model` | the bring-up against the loop model with the logic bench's made-up band table (`tests/cases/logic.params`) and a start-up in the chip's shape (`tests/cases/startup_chip.txt`, ring dead for 1.2 us after EN, settled at 3.6 us): lock at 640, 819.2 and 960 MHz with the mean output within 100 ppm over the next 10 us, lock with the range warning at 1.1 GHz, which band 0 of that table reaches, and the calibration error at 1.25 GHz, beyond every band. With the same start-up 5.8 us late (`tests/cases/startup_late.txt`), so that the ring is still dead when the search's first count opens, each of 640, 819.2 and 960 MHz must end in the calibration error or in success within 100 ppm |
 
-In the loop model with that table (`build/tests/test_bringup_model`), the lock flag rose 16.0 us
-after the start at 640, 819.2 and 960 MHz and 17.5 us after it at 1.1 GHz, and the calibration
-error for 1.25 GHz was read 11.1 us after the start, with the search ended at band 0.
+In the loop model with that table and the chip's start-up (`build/tests/test_bringup_model`), the
+lock flag rose 19.0 us after the start at 640, 819.2 and 960 MHz and 20.5 us after it at 1.1 GHz,
+and the calibration error for 1.25 GHz was read 14.1 us after the start, with the search ended at
+band 0. With the late start-up, 640 MHz ended in band 7 instead of 13 and returned the calibration
+error 14.1 us after the start, while 819.2 and 960 MHz, whose bands lie on the fast side of band 8,
+locked in their usual bands within 2 ppm.
