@@ -69,7 +69,7 @@ struct Timing {
     double calibration_start_s() const { return (startup + preset) * reference_period; }
 };
 
-// the same start-up, slower or faster by a factor, or later by a time, from EN
+// the same start-up slower or faster by a factor
 StartupTrace stretched(const StartupTrace &trace, double factor) {
     StartupTrace result = trace;
     for (double &time : result.time_s)
@@ -77,6 +77,7 @@ StartupTrace stretched(const StartupTrace &trace, double factor) {
     return result;
 }
 
+// the same start-up later by a time, with its first sample held from EN
 StartupTrace delayed(const StartupTrace &trace, double delay) {
     StartupTrace result = trace;
     for (double &time : result.time_s)

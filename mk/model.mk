@@ -48,6 +48,10 @@ build/tests/test_model_%: tests/test_model_%.cpp tests/check.hpp build/lib/libha
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -Itests -o $@ $< $(MODEL_LINK)
 
+# the start-up test runs the tool, so it is built first and its path compiled in
+build/tests/test_model_startup: build/bin/haifracmodel
+build/tests/test_model_startup: MODEL_FLAGS += -DHAIFRACMODEL='"$(abspath build/bin/haifracmodel)"'
+
 # 1 ms of locked loop with the Verilated logic, CPU time printed
 .PHONY: model-benchmark
 model-benchmark: build/bin/haifracmodel

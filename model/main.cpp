@@ -129,25 +129,35 @@ int loop_figures(const std::map<std::string, std::string> &found) {
     const double icp_mean = 0.5 * (parameters.icp_up_a + parameters.icp_down_a);
     std::printf("startup_settled_us = %.3f\n", startup.settled_s() * 1e6);
 
+    // A start-up that outlasts the sequencer's wait shows as a search that ends elsewhere than
+    // from a settled start, even where the loop still locks in the other band.
     std::vector<Landing> landings;
-    for (double target : {640e6, 800e6, 960e6})
+    unsigned moved = 0;
+    for (double target : {640e6, 800e6, 960e6}) {
         landings.push_back(land(parameters, startup, target));
+        unsigned settled = land(parameters, StartupTrace::settled(), target).band;
+        if (landings.back().band != settled) {
+            std::printf("target_%d_band_settled_start = %u\n", static_cast<int>(std::lround(target * 1e-6)), settled);
+            ++moved;
+        }
+    }
+    std::printf("startup_band_moved = %u\n", moved);
 
     // linear loop where each target lands, none where it does not lock
     for (const auto &landing : landings) {
         int mhz = static_cast<int>(std::lround(landing.target_hz * 1e-6));
-        LinearLoop linear{icp_mean * pump_trim(landing.icp),
-                          tuning_slope(parameters.bands, landing.band, landing.vctrl),
-                          landing.target_hz / parameters.fref_hz, parameters};
         std::printf("target_%d_band = %u\n", mhz, landing.band);
         std::printf("target_%d_vctrl_v = %.4f\n", mhz, landing.vctrl);
-        std::printf("target_%d_kvco_mhz_v = %.2f\n", mhz, linear.kvco_hz_v * 1e-6);
         std::printf("target_%d_icp_code = %u\n", mhz, landing.icp);
         if (landing.lock_time_s < 0.0) {
             std::printf("bandwidth_mhz = inf\n");
             std::printf("phase_margin_deg = inf\n");
             continue;
         }
+        LinearLoop linear{icp_mean * pump_trim(landing.icp),
+                          tuning_slope(parameters.bands, landing.band, landing.vctrl),
+                          landing.target_hz / parameters.fref_hz, parameters};
+        std::printf("target_%d_kvco_mhz_v = %.2f\n", mhz, linear.kvco_hz_v * 1e-6);
         std::printf("bandwidth_mhz = %.4f\n", linear.crossover_hz() * 1e-6);
         std::printf("phase_margin_deg = %.2f\n", linear.phase_margin_deg());
     }

@@ -152,6 +152,32 @@ int main() {
         check::near(loop.lock_rise_s() - start, 19e-6, 1e-6, "lock flag about 19 us after the start");
     }
 
+    // the tool needs a trace, and names the targets whose search a late ring moved
+    {
+        int status = 0;
+        const std::string parameters = "--params " + cases + "logic.params";
+        check::run_tool(HAIFRACMODEL, "loop " + parameters, status);
+        check::expect(status != 0, "loop without --startup fails");
+        check::run_tool(HAIFRACMODEL, "loop " + parameters + " --startup " + cases + "startup_garbled_order.txt", status);
+        check::expect(status != 0, "loop with a garbled trace fails");
+
+        std::string chip_run = check::run_tool(HAIFRACMODEL, "loop " + parameters + " --startup " + cases + "startup_chip.txt", status);
+        check::expect(status == 0, "loop with the chip's trace runs");
+        check::near(check::figure(chip_run, "startup_band_moved"), 0.0, 0.0, "no band moved by the chip's start-up");
+        check::near(check::figure(chip_run, "lock_time_us"), 18.96, 0.01, "lock 18.96 us after the start write");
+        check::near(check::figure(chip_run, "startup_settled_us"), 3.6, 1e-9, "start-up settled at 3.6 us");
+
+        std::string late_run = check::run_tool(HAIFRACMODEL, "loop " + parameters + " --startup " + cases + "startup_late.txt", status);
+        check::expect(status == 0, "loop with the late trace runs");
+        check::near(check::figure(late_run, "startup_band_moved"), 2.0, 0.0, "two bands moved by the late start-up");
+        check::near(check::figure(late_run, "target_640_band_settled_start"), 13.0, 0.0, "640 MHz in band 13 from a settled start");
+        check::near(check::figure(late_run, "target_640_band"), 7.0, 0.0, "and in band 7 with the ring dead at the first count");
+        check::near(check::figure(late_run, "target_800_band_settled_start"), 8.0, 0.0, "800 MHz in band 8 from a settled start");
+        check::near(check::figure(late_run, "target_960_band"), 3.0, 0.0, "960 MHz in band 3 either way");
+        check::expect(std::isnan(check::figure(late_run, "target_960_band_settled_start")), "960 MHz not named as moved");
+        check::expect(late_run.find("lock_time_us = inf") != std::string::npos, "lock_time inf where a target never locks");
+    }
+
     // garbled and missing traces fail
     check::expect(refused(cases + "startup_garbled_order.txt"), "times that do not increase are refused");
     check::expect(refused(cases + "startup_garbled_fields.txt"), "a line of two fields is refused");

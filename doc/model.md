@@ -55,7 +55,9 @@ The sequencer waits `STARTUP_CYCLES` (250 reference cycles, 5 us) after the star
 preset, and the search's first count opens 6.18 us after the start. The start-up must settle within
 4 us of EN, so a trace within that limit leaves the search and the lock time as a settled start
 gives them. A ring that is still dead or slow when a count opens reads low, and the search ends on
-the fast side of the right band.
+the fast side of the right band. With the model bench's parameters at tt, a trace whose ring starts 0.8 us after the
+first count has opened ends 640 MHz in band 7 instead of 11, where the loop still locks, but at
+0.466 V, outside the 0.55 to 1.20 V window, so lock_time alone does not show it.
 
 ## Parameter file
 
@@ -81,11 +83,12 @@ of the trace's last sample.
 | bandwidth_mhz | unity-gain frequency of G(s) = Icp Kvco Z(s) / (N s) e^(-s T/2), one line for each of 640, 800 and 960 MHz, with Icp the mean of up and down at the logic's ICP code and Kvco the band table's slope over ±25 mV where the target locks |
 | phase_margin_deg | 180 deg plus the phase of G at that frequency, likewise |
 | lock_time_us | from the start write, the later of the lock flag's last rise and the last PFD phase error beyond 2.5 output periods, over 60 us, one line a target, with the start-up trace in effect |
+| startup_band_moved | the number of the three targets whose search ends in another band than from a settled start, each named by `target_MHZ_band_settled_start`, which catches a start-up that outlasts the sequencer's wait even where the loop still locks |
 | frac_spur_dbc | at N = 16 for X = 1, 2097, 10486, 262143, 524286, 524287, M - a - 2097 and M - a - 1, the largest tone from 10 kHz to 25 MHz of the output phase sampled at the reference edges (2^15 samples from 50 us after the start), with the mean and trend removed and a flat-top window, as 20 log10(A/2) for a peak phase A |
 
 A target or word that does not lock prints `inf` under its figure, and `target_MHZ_locked = 0`
-or `spur_xX_locked = 0` beside it. The band, VCTRL, Kvco and ICP code of each target are printed as
-`target_MHZ_*`.
+or `spur_xX_locked = 0` beside it. The band, VCTRL and ICP code of each target are printed as
+`target_MHZ_*`, and so is Kvco where the target locks.
 
 `haifracmodel fit-filter --response FILE` fits the filter elements to the AC run of the model bench
 and refuses a fit that misses the run by more than 0.5 dB anywhere from 10 kHz to 100 MHz.
