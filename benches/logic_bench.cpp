@@ -747,6 +747,7 @@ void Bench::late_startup(double target_hz) {
                    format(", output %.1f ppm", ppm) + format(", VCTRL %.3f V", loop.vctrl()));
         one.expect(std::fabs(ppm) <= frequency_limit_ppm, "a lock that the bring-up code reports is within 100 ppm");
         one.expect(after.lock && !after.lost && !after.error, "still locked 20 us after, no lost lock");
+        one.expect(loop.vctrl() >= vctrl_low && loop.vctrl() <= vctrl_high, "VCTRL in 0.45 to 1.30 V");
     } else if (flags.error) {
         one.figure(format("calibration error %.2f us after start", seen.since(seen.error_at) * 1e6) + " in " + band +
                    (flags.band == expected ? "" : ", a wrong band"));
