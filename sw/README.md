@@ -41,9 +41,10 @@ A refused target returns before any register is touched. The loop is left as it 
 outcome, so STATUS can still be read after an error.
 
 The logic raises the calibration error by itself when lock is not seen 20 us after release, at
-most 33.2 us after the start (5 us of start-up wait, 1 us of preset, at most 7.2 us of search). The code gives up after `HAIFRAC_LOCK_TIMEOUT_US` (50 us) of waiting, so a
-time-out means that the logic did not answer, for example with no reference clock. The time is
-counted in calls of the port's wait function, which must therefore wait at least as long as asked.
+most 33.2 us after the start (5 us of start-up wait, 1 us of preset and at most 7.2 us of search
+come first). The code gives up after `HAIFRAC_LOCK_TIMEOUT_US` (50 us) of waiting, so a time-out
+means that the logic did not answer, for example with no reference clock. The time is counted in
+calls of the port's wait function, which must therefore wait at least as long as asked.
 
 ## Results
 
