@@ -1,7 +1,8 @@
 # event-driven loop model around the Verilated logic, its command-line tool and tests
 
 ALL += build/lib/libhaifracmodel.a build/bin/haifracmodel
-TESTS += build/tests/test_model_filter build/tests/test_model_parts build/tests/test_model_agreement build/tests/test_model_figures
+TESTS += build/tests/test_model_filter build/tests/test_model_parts build/tests/test_model_agreement build/tests/test_model_figures \
+         build/tests/test_model_startup
 
 MODEL_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imodel
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
@@ -46,6 +47,10 @@ build/bin/haifracmodel: model/main.cpp build/lib/libhaifracmodel.a $(MODEL_HEADE
 build/tests/test_model_%: tests/test_model_%.cpp tests/check.hpp build/lib/libhaifracmodel.a $(MODEL_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -Itests -o $@ $< $(MODEL_LINK)
+
+# the start-up test runs the tool, so it is built first and its path compiled in
+build/tests/test_model_startup: build/bin/haifracmodel
+build/tests/test_model_startup: MODEL_FLAGS += -DHAIFRACMODEL='"$(abspath build/bin/haifracmodel)"'
 
 # 1 ms of locked loop with the Verilated logic, CPU time printed
 .PHONY: model-benchmark

@@ -62,8 +62,9 @@ struct Landing {
 };
 
 // start, search, release and lock at one target, watched for 60 us
-Landing land(const Parameters &parameters, double target_hz) {
+Landing land(const Parameters &parameters, const StartupTrace &startup, double target_hz) {
     Loop loop(parameters);
+    loop.set_startup(startup);
     Landing landing{target_hz};
     double vctrl_sum = 0.0;
     int vctrl_count = 0;
@@ -94,10 +95,12 @@ Landing land(const Parameters &parameters, double target_hz) {
 }
 
 // output phase at the reference edges of a settled loop at N = 16, X, in radians
-double spur_dbc(const Parameters &parameters, std::uint32_t x, double &frequency_hz, bool &locked) {
+double spur_dbc(const Parameters &parameters, const StartupTrace &startup, std::uint32_t x, double &frequency_hz,
+                bool &locked) {
     const std::uint32_t cycle = 1048573;
     const std::size_t record = 1u << 15;
     Loop loop(parameters);
+    loop.set_startup(startup);
     loop.write_register(1, 16);
     loop.write_register(2, x);
     loop.write_register(0, 9);
@@ -122,27 +125,39 @@ double spur_dbc(const Parameters &parameters, std::uint32_t x, double &frequency
 
 int loop_figures(const std::map<std::string, std::string> &found) {
     Parameters parameters = Parameters::read(required(found, "params"));
+    StartupTrace startup = StartupTrace::read(required(found, "startup"));
     const double icp_mean = 0.5 * (parameters.icp_up_a + parameters.icp_down_a);
+    std::printf("startup_settled_us = %.3f\n", startup.settled_s() * 1e6);
 
+    // A start-up that outlasts the sequencer's wait shows as a search that ends elsewhere than
+    // from a settled start, even where the loop still locks in the other band.
     std::vector<Landing> landings;
-    for (double target : {640e6, 800e6, 960e6})
-        landings.push_back(land(parameters, target));
+    unsigned moved = 0;
+    for (double target : {640e6, 800e6, 960e6}) {
+        landings.push_back(land(parameters, startup, target));
+        unsigned settled = land(parameters, StartupTrace::settled(), target).band;
+        if (landings.back().band != settled) {
+            std::printf("target_%d_band_settled_start = %u\n", static_cast<int>(std::lround(target * 1e-6)), settled);
+            ++moved;
+        }
+    }
+    std::printf("startup_band_moved = %u\n", moved);
 
     // linear loop where each target lands, none where it does not lock
     for (const auto &landing : landings) {
         int mhz = static_cast<int>(std::lround(landing.target_hz * 1e-6));
-        LinearLoop linear{icp_mean * pump_trim(landing.icp),
-                          tuning_slope(parameters.bands, landing.band, landing.vctrl),
-                          landing.target_hz / parameters.fref_hz, parameters};
         std::printf("target_%d_band = %u\n", mhz, landing.band);
         std::printf("target_%d_vctrl_v = %.4f\n", mhz, landing.vctrl);
-        std::printf("target_%d_kvco_mhz_v = %.2f\n", mhz, linear.kvco_hz_v * 1e-6);
         std::printf("target_%d_icp_code = %u\n", mhz, landing.icp);
         if (landing.lock_time_s < 0.0) {
             std::printf("bandwidth_mhz = inf\n");
             std::printf("phase_margin_deg = inf\n");
             continue;
         }
+        LinearLoop linear{icp_mean * pump_trim(landing.icp),
+                          tuning_slope(parameters.bands, landing.band, landing.vctrl),
+                          landing.target_hz / parameters.fref_hz, parameters};
+        std::printf("target_%d_kvco_mhz_v = %.2f\n", mhz, linear.kvco_hz_v * 1e-6);
         std::printf("bandwidth_mhz = %.4f\n", linear.crossover_hz() * 1e-6);
         std::printf("phase_margin_deg = %.2f\n", linear.phase_margin_deg());
     }
@@ -164,7 +179,7 @@ int loop_figures(const std::map<std::string, std::string> &found) {
     for (std::uint32_t x : {1u, 2097u, 10486u, 262143u, 524286u, 524287u, cycle - 2097u, cycle - 1u}) {
         double frequency = 0.0;
         bool locked = false;
-        double dbc = spur_dbc(parameters, x, frequency, locked);
+        double dbc = spur_dbc(parameters, startup, x, frequency, locked);
         if (!locked) {
             std::printf("spur_x%u_locked = 0\n", x);
             std::printf("frac_spur_dbc = inf\n");
@@ -233,6 +248,8 @@ int fit(const std::map<std::string, std::string> &found) {
 int benchmark(const std::map<std::string, std::string> &found) {
     Parameters parameters = Parameters::read(required(found, "params"));
     Loop loop(parameters);
+    if (found.count("startup"))
+        loop.set_startup(StartupTrace::read(found.at("startup")));
     start(loop, 819.2e6, parameters.fref_hz);
     loop.run_for(30e-6);
 
