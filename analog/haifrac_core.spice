@@ -13,7 +13,7 @@ xoutbuf VDD VSS EN CKBUF CKOUT outbuf
 * phase detector, pump and filter
 xpfd VDD VSS PFDEN REF CKDIV UP UPB DN DNB pfd
 xcp VDD VSS IB_CP ICP2 ICP1 ICP0 UP UPB DN DNB VCP cp
-xlpf VSS VCP VCTRL PRESET VMID lpf
+xlpf VDD VSS VCP VCTRL PRESET VMID lpf
 
 * feedback divider
 xdiv VDD VSS CKINT P4 P3 P2 P1 P0 CKDIV CKQ divider

@@ -1,4 +1,4 @@
-.subckt lpf VSS VCP VCTRL PRESET VMID
+.subckt lpf VDD VSS VCP VCTRL PRESET VMID
 
 * zero, r1 and c1
 * r1 uses the 1.41 um strip of the bias reference resistor, so that icp r1 is a resistor ratio
@@ -47,16 +47,24 @@ XR3 VCP VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=42.2
 XC3 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * preset switches
-* nmos only, since the block has no supply and vmid sits 0.9 V below a preset high
-* the c1 switch is widest to charge c1 from the buffered vmid within the 1 us settling time
-* the vctrl switch is small to keep charge injection and load off vctrl, which r3 ties to vcp anyway
-XMP1 ZERO PRESET VMID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2 VCP PRESET VMID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 VCTRL PRESET VMID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* transmission gates of lvt devices, because at ss and -40 C a standard nmos or pmos passing vmid
+* from a 1.71 V gate has almost no overdrive once the body effect is counted (230 and 2400 kohm um)
+* the c1 gate is widest, 0.73 kohm at ss and -40 C, since c1 takes nearly all of the preset charge
+* the vcp and vctrl gates are half as wide, since r1 and r3 tie them to c1 anyway, and this keeps
+* the off gates' load on vctrl to about 5 ff
+XIP PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPP PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 ZERO PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1P ZERO PRESETB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 VCP PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2P VCP PRESETB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP3 VCTRL PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP3P VCTRL PRESETB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wire
 CW1 VCP VSS 5f
 CW2 VCTRL VSS 3f
 CW3 ZERO VSS 10f
+CW4 PRESETB VSS 3f
 
 .ends lpf

@@ -15,7 +15,7 @@ vring ibring ibringd 0
 xnring ibringd ibringd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loop filter on vmid, in preset for the operating point and released at 1 us, 2 mA on vreg
-xlpf 0 vcp vctrl preset vmid lpf
+xlpf vdd 0 vcp vctrl preset vmid lpf
 vpre presets 0 {vdd}
 vrelease presets presetr pwl(0 0 1u 0 1.0002u {vdd})
 rpre presetr preset 1k

@@ -79,7 +79,7 @@ xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 xbias vdd 0 vdd ibcp ibring ibamp vref vmid fast bias
 xpfd vdd 0 pfden ref divr up upb dn dnb pfd
 xcp vdd 0 ibcp ${trim} up upb dn dnb vcp cp
-xlpf 0 vcp vctrl 0 vmid lpf
+xlpf vdd 0 vcp vctrl 0 vmid lpf
 $(if [ "$stage" = 1 ]; then
     echo "xmring ibring ibring 0 0 sky130_fd_pr__nfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58"
     echo "xmamp ibamp ibamp 0 0 sky130_fd_pr__nfet_01v8 l=2 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58"

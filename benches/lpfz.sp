@@ -1,10 +1,11 @@
 * lpfz: transimpedance from the pump current to VCTRL, lpf against an ideal filter of the loop values
 
 * lpf under test, preset off, ring input load on VCTRL
+VDD vdd 0 {vdd}
 VSS vss 0 0
 VPRE preset 0 0
 VMID vmid 0 0.875
-XLPF vss vcp vctrl preset vmid lpf
+XLPF vdd vss vcp vctrl preset vmid lpf
 CRING vctrl 0 0.15p
 RDC vcp vmid 1e9
 IPUMP 0 vcp dc 0 ac 1m
