@@ -161,11 +161,15 @@ hold_deck power
 hold_deck high
 hold_vmid_check power
 hold_vmid_check high
-echo "vctrl_dev_mv = $(blocks_value dev_mv presethold_power.log)"
-echo "vctrl_dev_high_mv = $(blocks_value dev_mv presethold_high.log)"
+power_mv=$(blocks_value dev_mv presethold_power.log)
+high_mv=$(blocks_value dev_mv presethold_high.log)
+echo "vctrl_dev_mv = $power_mv"
+echo "vctrl_dev_high_mv = $high_mv"
+
 # only printed, since the settling time is set by VMID's buffer more than by the gates
 if grep -q '^not settled' presethold_high.log; then
     echo "the preset from 1.2 V has not settled within 1 % by the end of the first count"
 else
-    echo "preset_settle_us = $(blocks_value settle_us presethold_high.log)"
+    settle_us=$(blocks_value settle_us presethold_high.log)
+    echo "preset_settle_us = $settle_us"
 fi
