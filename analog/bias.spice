@@ -31,23 +31,32 @@ XM12 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XM23 VGC EN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM33 VGV EN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bandgap amplifier, inputs at mid-arm so that an nmos pair has headroom at 125 C
-XM13 LOAD1 ARMB TAIL1 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM14 VGC ARMA TAIL1 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM15 LOAD1 LOAD1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM16 VGC LOAD1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bandgap amplifier. The inputs sit a third of the way up each arm, as low as the nmos pair's
+* headroom at 125 C allows, so that the offset reaches VBG multiplied by 1.5 times the core's
+* ptat gain rather than twice.
+* long pair and long, weakly driven lvt loads for matching: the loads' offset is divided by the
+* pair's gain over theirs
+XM13 LOAD1 ARMB TAIL1 VSS sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM14 VGC ARMA TAIL1 VSS sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM15 LOAD1 LOAD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM16 VGC LOAD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM17 TAIL1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC1 VGC VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Miller capacitor round the core device, about 1 pF. The long pair and the long arm resistors
+* put poles near 1 MHz, and with XC1 alone the core oscillated.
+XC4 VGC VBG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* bandgap core, 4 uA an arm, 8:1 emitters
+* bandgap core, 8:1 emitters. Arm A carries four times the current of arm B (7 and 1.8 uA),
+* so that the larger delta VBE lowers the ptat gain that the amplifier's offset sees.
 * wide for a low drop at -40 C and 1.71 V
 XM18 VBG VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=80 nf=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XR2 VBG ARMA VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
-XR3 ARMA EA VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
-XR4 VBG ARMB VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
-XR5 ARMB EB VSS sky130_fd_pr__res_high_po w=1.41 l=291.43
-* sets the ptat slope, trimmed for equal ends at -40 and 125 C
-XR6 EB EC VSS sky130_fd_pr__res_high_po w=1.41 l=60.75
+XR2 VBG ARMA VSS sky130_fd_pr__res_high_po w=1.41 l=198.64
+XR3 ARMA EA VSS sky130_fd_pr__res_high_po w=1.41 l=97.82
+* arms A and B trimmed together for equal ends at -40 and 125 C
+XR4 VBG ARMB VSS sky130_fd_pr__res_high_po w=1.41 l=794.01
+XR5 ARMB EB VSS sky130_fd_pr__res_high_po w=1.41 l=391.1
+* sets the core current
+XR6 EB EC VSS sky130_fd_pr__res_high_po w=1.41 l=224.3
 XQ1 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3 VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -74,8 +83,9 @@ XM21 VGC KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2
 
 * string follower. The amplifier compares 0.8 of the bandgap with 0.8 of the string top,
 * because at the full 1.23 V its pair runs out of headroom in the slow corner at -40 C.
-XR12 VBG VBGDIV VSS sky130_fd_pr__res_high_po w=1.41 l=106.75
-XR13 VBGDIV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=433.0
+* trims VREF to 1.2 V
+XR12 VBG VBGDIV VSS sky130_fd_pr__res_high_po w=1.41 l=97.07
+XR13 VBGDIV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=442.68
 XM24 LOAD2 VTOPDIV TAIL2 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM25 VGV VBGDIV TAIL2 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM26 LOAD2 LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,7 +109,7 @@ XM31 IB_RING VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=37 nf=1 ad=10.73 as=10.73
 XM46 IB_RING VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=70 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * reference string, 1.41 um like the loop filter's R1. The 48 kohm below VREFRAW sets
-* IB_CP = VREF/48k, and the top resistor trims VREF to 1.2 V.
+* IB_CP = VREF/48k.
 XR7 VTOP VREFRAW VSS sky130_fd_pr__res_high_po w=1.41 l=4.05
 XR8 VREFRAW VTOPDIV VSS sky130_fd_pr__res_high_po w=1.41 l=36.08
 XR11 VTOPDIV MIDTAP VSS sky130_fd_pr__res_high_po w=1.41 l=17.87

@@ -10,7 +10,9 @@ tool=$root/build/bin/vcomeasure
 cd "${SIGNOFF_DIR:?}"
 
 vco_table bands.txt points.txt
-"$tool" points.txt --current > measure.log 2> measure.err || { cat measure.err >&2; exit 1; }
+vmid=$(vco_vmid)
+echo "vmid_v = $vmid"
+"$tool" points.txt --current --vmid "$vmid" > measure.log 2> measure.err || { cat measure.err >&2; exit 1; }
 cat measure.log
 
 vco_hold bands.txt > hold.log

@@ -111,6 +111,31 @@ vco_deck() {
     } > "$name.sp"
 }
 
+# vco_vmid prints the corner's VMID, from an operating point of the blocks with the ring at band 0
+vco_vmid() {
+    local run=vco_vmid vmid
+    {
+        echo "VMID at ${SIGNOFF_CORNER:-the corner}${vco_temperature:+, $vco_temperature C}"
+        echo ".include \"${SIGNOFF_HEADER:?}\""
+        if [ -n "$vco_temperature" ]; then echo ".temp $vco_temperature"; fi
+        echo ".include \"${SIGNOFF_NETLIST:?}\""
+        vco_blocks
+        echo "vctrlsource vctrl 0 0.875"
+        for bit in 3 2 1 0; do echo "vb${bit}source b$bit 0 0"; done
+        echo ".control"
+        echo "set num_threads=1"
+        echo "op"
+        echo "echo \"vmid_level = \$&v(vmid)\""
+        echo ".endc"
+        echo ".end"
+    } > "$run.sp"
+    ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
+    vco_check_log "$run.log" || return 1
+    vmid=$(awk '$1 == "vmid_level" && $2 == "=" {print $3}' "$run.log" | tail -n 1)
+    awk -v v="$vmid" 'BEGIN {exit !(v + 0 > 0.5 && v + 0 < 1.2)}' || { vco_fail "no VMID in $run.log" "$run.log"; return 1; }
+    echo "$vmid"
+}
+
 # vco_schedule RUN BAND... writes RUN.plan and RUN.schedule for the bands in turn over the control
 # points, and prints the run's stop time in ns. The control is swept up and down in turn, so that a
 # band change keeps it.

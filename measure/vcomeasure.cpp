@@ -9,13 +9,15 @@
 namespace {
 
 const char *usage =
-    "usage: vcomeasure TABLE [--current]\n"
+    "usage: vcomeasure TABLE [--current] [--vmid V]\n"
     "TABLE holds one line a point, 'band vctrl_v freq_mhz', for bands 0 (fastest) to 15 on the same\n"
     "ascending control points from 0.45 to 1.30 V. With --current a fourth column, the ring's supply\n"
-    "current in mA, must be present. Frequencies between points are linear. The search is modelled at\n"
-    "VMID = 0.875 V: successive approximation from the most significant bit keeps a bit while the\n"
-    "trial band is faster than the target, then the nearer of the last fast and first slow band is\n"
-    "kept, so either one can end the search. Targets run from 640 to 960 MHz in 0.1 MHz steps.\n"
+    "current in mA, must be present. Frequencies between points are linear. --vmid gives the corner's\n"
+    "own VMID (0.875 V when absent), and the search is modelled at both ends of VMID's tolerance about\n"
+    "it (VREF's spread under mismatch, vmid_tolerance_pct in vcotable.hpp): successive approximation\n"
+    "from the most significant bit keeps a bit while the trial band is faster than the target, then\n"
+    "the nearer of the last fast and first slow band is kept, so either one can end the search.\n"
+    "Targets run from 640 to 960 MHz in 0.1 MHz steps.\n"
     "\n"
     "f_low_mhz              lowest frequency of any band at 0.45 V\n"
     "f_high_mhz             highest frequency of any band at 1.30 V\n"
@@ -38,10 +40,13 @@ const char *usage =
     "                       0.55 V or to 1.20 V, less half the step between the two bands that can\n"
     "                       end the search (or the whole distance from VMID beyond an end band), less\n"
     "                       one count of the search (1/(8 N.f), 6.25 MHz), less 1.5 % of drift, as a\n"
-    "                       share of the target. Of the two bands, the one with the lesser move counts\n"
+    "                       share of the target, at the worse VMID. Of the two bands, the one with\n"
+    "                       the lesser move counts\n"
     "reach_target_mhz       target of that worst case\n"
     "reach_band             band of that worst case\n"
-    "vco_fastest_search_mhz highest frequency of any band at VMID, the fastest that the search meets\n"
+    "reach_vmid_v           VMID of that worst case\n"
+    "vco_fastest_search_mhz highest frequency of any band at the upper VMID, the fastest that the\n"
+    "                       search meets\n"
     "ring_current_ma        highest supply current of the ring over the table (with --current)\n"
     "ring_current_low_ma    lowest of the same\n";
 
@@ -60,15 +65,20 @@ int run(int argc, char **argv) {
         std::fputs(usage, stdout);
         return 0;
     }
-    if (!arguments.options.empty())
-        throw std::runtime_error("unknown option " + arguments.options.front().first);
+    measure::VcoSettings settings;
+    for (const auto &[option, value] : arguments.options) {
+        if (option == "--vmid")
+            settings.vmid_v = cli::parse_number(option, value);
+        else
+            throw std::runtime_error("unknown option " + option);
+    }
     if (arguments.path.empty())
         throw std::runtime_error("no table\n" + std::string(usage));
 
     measure::VcoTable table = measure::read_vco_table(arguments.path);
     if (need_current && table.current_ma[0].empty())
         throw std::runtime_error(arguments.path + " has no current column");
-    measure::VcoFigures figures = measure::measure_vco(table);
+    measure::VcoFigures figures = measure::measure_vco(table, settings);
 
     std::printf("f_low_mhz = %.3f\n", figures.f_low_mhz);
     std::printf("f_high_mhz = %.3f\n", figures.f_high_mhz);
@@ -81,6 +91,7 @@ int run(int argc, char **argv) {
     std::printf("reach_margin_pct = %.3f\n", figures.reach_margin_pct);
     std::printf("reach_target_mhz = %.1f\n", figures.reach_target_mhz);
     std::printf("reach_band = %d\n", figures.reach_band);
+    std::printf("reach_vmid_v = %.4f\n", figures.reach_vmid_v);
     std::printf("vco_fastest_search_mhz = %.3f\n", figures.fastest_search_mhz);
     if (need_current) {
         std::printf("ring_current_ma = %.4f\n", figures.ring_current_ma);

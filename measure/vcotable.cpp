@@ -144,23 +144,36 @@ VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings) {
                                  std::to_string(settings.vctrl_high_v) + " V");
 
     VcoFigures figures;
-    std::array<double, band_count> low{}, high{}, span{}, vmid{}, reach{};
+    std::array<double, band_count> low{}, high{}, span{};
     for (int band = 0; band < band_count; ++band) {
         low[band] = table.freq_mhz[band].front();
         high[band] = table.freq_mhz[band].back();
         span[band] = high[band] - low[band];
         if (!(span[band] > 0))
             throw std::runtime_error(band_name(band) + " does not rise with VCTRL");
-        vmid[band] = table.frequency(band, settings.vmid_v);
-        double up = table.frequency(band, settings.lock_high_v) - vmid[band];
-        double down = vmid[band] - table.frequency(band, settings.lock_low_v);
-        reach[band] = std::min(up, down);
     }
+
+    // VMID at both ends of its tolerance, each inside the lock window
+    const double tolerance = settings.vmid_tolerance_pct / 100;
+    if (!(tolerance >= 0 && tolerance < 1))
+        throw std::runtime_error("the VMID tolerance must be 0 to 100 %");
+    const std::array<double, 2> vmid_levels{settings.vmid_v * (1 - tolerance), settings.vmid_v * (1 + tolerance)};
+    for (double level : vmid_levels)
+        if (!(level > settings.lock_low_v && level < settings.lock_high_v))
+            throw std::runtime_error("VMID of " + std::to_string(level) + " V is outside the lock window");
+    std::array<std::array<double, band_count>, 2> vmid{}, reach{};
+    for (std::size_t side = 0; side < vmid_levels.size(); ++side)
+        for (int band = 0; band < band_count; ++band) {
+            vmid[side][band] = table.frequency(band, vmid_levels[side]);
+            double up = table.frequency(band, settings.lock_high_v) - vmid[side][band];
+            double down = vmid[side][band] - table.frequency(band, settings.lock_low_v);
+            reach[side][band] = std::min(up, down);
+        }
 
     // range
     figures.f_low_mhz = *std::min_element(low.begin(), low.end());
     figures.f_high_mhz = *std::max_element(high.begin(), high.end());
-    figures.fastest_search_mhz = *std::max_element(vmid.begin(), vmid.end());
+    figures.fastest_search_mhz = *std::max_element(vmid[1].begin(), vmid[1].end());
 
     // overlap of adjacent codes
     auto meets_targets = [&](double a, double b) {
@@ -169,7 +182,7 @@ VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings) {
     bool any_pair = false;
     for (int band = 0; band + 1 < band_count; ++band) {
         int slow = band + 1;
-        bool in_order = vmid[band] > vmid[slow];
+        bool in_order = table.frequency(band, settings.vmid_v) > table.frequency(slow, settings.vmid_v);
         double inversion = 0;
         for (std::size_t j = 0; j < points.size(); ++j)
             inversion = std::max(inversion, table.freq_mhz[slow][j] - table.freq_mhz[band][j]);
@@ -188,30 +201,34 @@ VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings) {
     if (!any_pair)
         throw std::runtime_error("no pair of adjacent codes meets the target range");
 
-    // reach margin over the targets, and the bands that serve them
+    // reach margin over the targets and both VMID levels, and the bands that serve them
     std::array<bool, band_count> serves{};
     const double count_mhz = settings.fref_mhz / settings.count_divide;
     int target_steps = static_cast<int>(
         std::lround((settings.target_high_mhz - settings.target_low_mhz) / settings.target_step_mhz));
     bool first_target = true;
-    for (int k = 0; k <= target_steps; ++k) {
-        double target = settings.target_low_mhz + k * settings.target_step_mhz;
-        SearchResult search = search_bands(vmid, target);
-        double residual = search.fast_band == search.slow_band
-                              ? std::fabs(target - vmid[search.fast_band])
-                              : 0.5 * std::fabs(vmid[search.fast_band] - vmid[search.slow_band]);
-        int weaker = reach[search.fast_band] <= reach[search.slow_band] ? search.fast_band : search.slow_band;
-        double margin = reach[weaker] - residual - count_mhz - settings.drift_pct / 100 * target;
-        double percent = 100 * margin / target;
-        if (first_target || percent < figures.reach_margin_pct) {
-            figures.reach_margin_pct = percent;
-            figures.reach_target_mhz = target;
-            figures.reach_band = weaker;
+    for (std::size_t side = 0; side < vmid_levels.size(); ++side)
+        for (int k = 0; k <= target_steps; ++k) {
+            double target = settings.target_low_mhz + k * settings.target_step_mhz;
+            const std::array<double, band_count> &at_vmid = vmid[side];
+            SearchResult search = search_bands(at_vmid, target);
+            double residual = search.fast_band == search.slow_band
+                                  ? std::fabs(target - at_vmid[search.fast_band])
+                                  : 0.5 * std::fabs(at_vmid[search.fast_band] - at_vmid[search.slow_band]);
+            int weaker =
+                reach[side][search.fast_band] <= reach[side][search.slow_band] ? search.fast_band : search.slow_band;
+            double margin = reach[side][weaker] - residual - count_mhz - settings.drift_pct / 100 * target;
+            double percent = 100 * margin / target;
+            if (first_target || percent < figures.reach_margin_pct) {
+                figures.reach_margin_pct = percent;
+                figures.reach_target_mhz = target;
+                figures.reach_band = weaker;
+                figures.reach_vmid_v = vmid_levels[side];
+            }
+            first_target = false;
+            serves[search.fast_band] = true;
+            serves[search.slow_band] = true;
         }
-        first_target = false;
-        serves[search.fast_band] = true;
-        serves[search.slow_band] = true;
-    }
 
     // gain over the lock window of the serving bands, between neighbouring points
     std::vector<double> lock_points{settings.lock_low_v};

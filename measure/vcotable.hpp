@@ -32,7 +32,11 @@ VcoTable read_vco_table(const std::string &path);
 struct VcoSettings {
     double vctrl_low_v = 0.45;
     double vctrl_high_v = 1.30;
+    // the corner's own VMID
     double vmid_v = 0.875;
+    // VMID is a fixed tap of VREF, so it carries VREF's spread under mismatch, held to 3 % by the
+    // row bias_vref_mismatch; the search may run anywhere in that band about vmid_v
+    double vmid_tolerance_pct = 3;
     double lock_low_v = 0.55;
     double lock_high_v = 1.20;
     double target_low_mhz = 640;
@@ -55,6 +59,7 @@ struct VcoFigures {
     double reach_margin_pct = 0;
     double reach_target_mhz = 0;
     int reach_band = -1;
+    double reach_vmid_v = 0;
     double fastest_search_mhz = 0;
     bool has_current = false;
     double ring_current_ma = 0;

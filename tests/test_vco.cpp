@@ -20,9 +20,18 @@
 
 namespace fs = std::filesystem;
 using measure::VcoFigures;
+using measure::VcoSettings;
 using measure::VcoTable;
 
 namespace {
+
+// VMID exactly at its level, for the cases that check the other figures
+VcoSettings exact_vmid(double vmid_v = 0.875) {
+    VcoSettings settings;
+    settings.vmid_v = vmid_v;
+    settings.vmid_tolerance_pct = 0;
+    return settings;
+}
 
 const std::vector<double> points{0.45, 0.55, 0.875, 1.20, 1.30};
 
@@ -53,9 +62,9 @@ struct Bank {
         return out.str();
     }
 
-    VcoFigures figures() const {
+    VcoFigures figures(const VcoSettings &settings = exact_vmid()) const {
         std::istringstream input(text(true));
-        return measure::measure_vco(measure::read_vco_table(input, "bank"));
+        return measure::measure_vco(measure::read_vco_table(input, "bank"), settings);
     }
 };
 
@@ -71,7 +80,7 @@ bool throws(const std::function<void()> &action) {
 bool table_fails(const std::string &text) {
     return throws([&] {
         std::istringstream input(text);
-        measure::measure_vco(measure::read_vco_table(input, "case"));
+        measure::measure_vco(measure::read_vco_table(input, "case"), exact_vmid());
     });
 }
 
@@ -198,6 +207,44 @@ int main() {
         check::near(f.fastest_search_mhz, 940, 1e-9, "fastest at VMID");
     }
 
+    // VMID within its tolerance: the search runs 3 % either side, and the reach shrinks on the side
+    // nearer the window's edge
+    {
+        // centred at 0.875 V both sides lose alike, and the upper side's larger drift decides
+        VcoFigures f = Bank().figures(VcoSettings());
+        double high = 0.875 * 1.03;
+        double scale = 1 + 0.2 * (high - 0.875);
+        double margin = 0.2 * 625 * (1.20 - high) - 12.5 * scale - 6.25 - 0.015 * 653.4;
+        check::near(f.reach_margin_pct, 100 * margin / 653.4, 1e-6, "reach margin with VMID 3 % high");
+        check::near(f.reach_target_mhz, 653.4, 1e-6, "target just below band 14 at the upper VMID");
+        check::expect(f.reach_band == 15, "band 15 has the lesser reach");
+        check::near(f.reach_vmid_v, high, 1e-9, "the upper VMID is the worse");
+        check::near(f.fastest_search_mhz, 1000 * scale, 1e-6, "fastest at the upper VMID");
+        check::expect(f.reach_margin_pct < Bank().figures().reach_margin_pct, "the tolerance costs reach");
+
+        // the corner's VMID above the window's centre: the upper side is the worse
+        f = Bank().figures([] { VcoSettings s; s.vmid_v = 0.9; return s; }());
+        high = 0.9 * 1.03;
+        scale = 1 + 0.2 * (high - 0.875);
+        margin = 0.2 * 625 * (1.20 - high) - 12.5 * scale - 6.25 - 0.015 * 656.7;
+        check::near(f.reach_margin_pct, 100 * margin / 656.7, 1e-6, "reach margin from 0.9 V, 3 % high");
+        check::near(f.reach_target_mhz, 656.7, 1e-6, "target below band 14 at 0.927 V");
+        check::near(f.reach_vmid_v, high, 1e-9, "0.927 V is the worse");
+
+        // and below it: the lower side is the worse
+        f = Bank().figures([] { VcoSettings s; s.vmid_v = 0.85; return s; }());
+        double low = 0.85 * 0.97;
+        scale = 1 + 0.2 * (low - 0.875);
+        margin = 0.2 * 625 * (low - 0.55) - 12.5 * scale - 6.25 - 0.015 * 643.4;
+        check::near(f.reach_margin_pct, 100 * margin / 643.4, 1e-6, "reach margin from 0.85 V, 3 % low");
+        check::near(f.reach_target_mhz, 643.4, 1e-6, "target below band 14 at 0.8245 V");
+        check::near(f.reach_vmid_v, low, 1e-9, "0.8245 V is the worse");
+
+        // a VMID whose tolerance leaves the window fails
+        check::expect(throws([] { Bank().figures([] { VcoSettings s; s.vmid_v = 1.19; return s; }()); }),
+                      "VMID beyond the window fails");
+    }
+
     // currents in both orders
     {
         Bank bank;
@@ -247,12 +294,23 @@ int main() {
         int status = 0;
         std::string output = run_tool((folder / "good.txt").string() + " --current", status);
         check::expect(status == 0, "vcomeasure runs");
-        check::near(check::figure(output, "reach_margin_pct"), 100 * (40.625 - 18.75 - 0.015 * 649.9) / 649.9, 1e-3,
-                    "vcomeasure prints the reach margin");
+        double high = 0.875 * 1.03;
+        double scale = 1 + 0.2 * (high - 0.875);
+        check::near(check::figure(output, "reach_margin_pct"),
+                    100 * (0.2 * 625 * (1.20 - high) - 12.5 * scale - 6.25 - 0.015 * 653.4) / 653.4, 1e-3,
+                    "vcomeasure prints the reach margin at the upper VMID");
+        check::near(check::figure(output, "reach_vmid_v"), high, 1e-4, "vcomeasure prints the worse VMID");
         check::near(check::figure(output, "overlap_pct"), 100 * (1 - 27.125 / (0.17 * 650)), 1e-3,
                     "vcomeasure prints the overlap");
-        check::near(check::figure(output, "vco_fastest_search_mhz"), 1000, 1e-3, "vcomeasure prints the fastest");
+        check::near(check::figure(output, "vco_fastest_search_mhz"), 1000 * scale, 1e-3,
+                    "vcomeasure prints the fastest");
         check::near(check::figure(output, "gain_low_pct_v"), 20 / 1.0325, 1e-3, "vcomeasure prints the lowest gain");
+        output = run_tool((folder / "good.txt").string() + " --vmid 0.85", status);
+        check::near(check::figure(output, "reach_vmid_v"), 0.85 * 0.97, 1e-4, "--vmid sets the corner's VMID");
+        output = run_tool((folder / "good.txt").string() + " --vmid 0.85x", status);
+        check::expect(status != 0 && output.empty(), "a garbled --vmid fails");
+        output = run_tool((folder / "good.txt").string() + " --vmid", status);
+        check::expect(status != 0 && output.empty(), "--vmid without a value fails");
         output = run_tool((folder / "bare.txt").string() + " --current", status);
         check::expect(status != 0 && output.empty(), "--current without a current column fails");
         output = run_tool((folder / "none.txt").string(), status);
