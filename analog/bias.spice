@@ -1,7 +1,5 @@
 .subckt bias VDD VSS EN IB_CP IB_RING IB_AMP VREF VMID FAST
 
-* start-up flag, high while the start-up is active: held low until its timer is built
-XMFAST FAST VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable
 XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,6 +70,25 @@ XM22 KICK2 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2
 * far stronger than the amplifier's pull-up, which is at most its tail current
 XM21 VGC KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* start-up timer
+* TIMER is held low while EN is low and while the core start-up pulls VGC down, and is then
+* charged by half the beta current, so FAST stays high for about 1.5 us after the core
+* has started. In the steady state TIMER sits at VDD and no device of the timer conducts.
+* half the beta current
+XM49 TIMER VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM50 TIMER ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM51 TIMER KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC4 TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC5 TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* long, so that the slow crossing draws little current
+XM52 TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM53 TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM54 FASTB TIMERB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM55 FASTB TIMERB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives the bypass gates of bias, ldo and ring, about 0.5 pF
+XM56 FAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM57 FAST FASTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * string follower. The amplifier compares 0.8 of the bandgap with 0.8 of the string top,
 * because at the full 1.23 V its pair runs out of headroom in the slow corner at -40 C.
 XR12 VBG VBGDIV VSS sky130_fd_pr__res_high_po w=1.41 l=106.75
@@ -81,6 +98,9 @@ XM25 VGV VBGDIV TAIL2 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 p
 XM26 LOAD2 LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM27 VGV LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM28 TAIL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8x more tail while FAST is high, so that VGV slews down from VDD in about 0.3 us
+XM58 TAIL2B VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=64 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM59 TAIL2 FAST TAIL2B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * current outputs, 25 uA a 200 um
 * 2 um long so that the outputs track the string branch within about 1 %
@@ -109,6 +129,12 @@ XR9 MIDTAP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=150.53
 XR10 VREFRAW VREF VSS sky130_fd_pr__res_high_po w=0.69 l=210.9
 XC2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
+* filter bypass while FAST is high. The well sits on VREFRAW, so that no junction on VREF leaks
+* at 125 C. The half-size dummy takes back the channel charge that the switch leaves on VREF
+* when it opens.
+XM47 VREF FASTB VREFRAW VREFRAW sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM48 VREF FAST VREF VREFRAW sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * vmid follower, symmetric ota with 8x outputs, about 1.8 kohm
 XM34 MIDA MIDTAP TAIL3 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM35 MIDB VMID TAIL3 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -120,6 +146,9 @@ XM40 MIDN MIDN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 * short of 8x, cancels the offset from the unequal drain voltages
 XM41 VMID MIDN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XM42 TAIL3 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 2x more tail while FAST is high, against the slew into the filter's preset capacitor
+XM60 TAIL3B VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=60 nf=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM61 TAIL3 FAST TAIL3B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM43 VMID ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * follower compensation. Once the filter is released, VMID carries only the off preset switches,
@@ -136,4 +165,7 @@ C2 VGV VSS 5f
 C3 VBG VSS 2f
 C4 VREF VSS 5f
 C5 MIDTAP VSS 2f
+C6 TIMER VSS 2f
+C7 FASTB VSS 5f
+C8 FAST VSS 20f
 .ends bias

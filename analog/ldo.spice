@@ -5,12 +5,15 @@ XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XM2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 IB ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM15 GATE EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM25 CTRL ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias. The 400 kHz filter keeps the supply ripple that IB carries out of the 40x tail,
 * where it would reach the pass current through the gate mirror.
 XM3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR6 IB IBFILT VSS sky130_fd_pr__res_high_po w=0.69 l=422.88
 XC6 IBFILT VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* filter bypass while FAST is high
+XM20 IBFILT FAST IB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * error amplifier. Degenerated and loaded with 20 pF, it crosses over near 400 kHz,
 * well inside the fast loop, and only removes the fast loop's offset.
@@ -23,6 +26,14 @@ XM7 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=64 nf=4 ad=18.56 as=18.56 pd
 XM8 CTRL LOAD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=64 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XM9 TAIL1 IBFILT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC1 CTRL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* start-up boost. While FAST is high the amplifier gets 9 times its tail and loses its
+* degeneration, so it slews CTRL from 0 V in about 0.2 us and settles the outer loop near 4 MHz.
+* 8x
+XM21 TAILB IBFILT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=64 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM22 TAIL1 FAST TAILB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM23 DEGA FAST TAIL1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM24 DEGB FAST TAIL1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast loop. The pair steers its tail into a pmos diode that the pass device mirrors
 * 20x, so the pass gate is referred to VDD and follows the supply ripple.
@@ -54,4 +65,5 @@ XC5 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 * wire
 C1 GATE VSS 5f
 C2 FB2 VSS 2f
+C3 FAST VSS 10f
 .ends ldo

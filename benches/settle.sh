@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Start-up of bias, regulator and ring from EN and from a supply ramp, against the band search's
+# first count. Run by signoff as a command bench at each corner and temperature.
+set -euo pipefail
+{
+root=$(pwd)
+source "$root/benches/startup_common.sh"
+[ -x "$root/build/bin/startsettle" ] || { echo "error: build/bin/startsettle is missing; run make first" >&2; exit 1; }
+count_open=$(startup_count_open_us)
+cd "${SIGNOFF_DIR:?}"
+
+startup_run settle_en en > en.figures
+startup_run settle_ramp ramp > ramp.figures
+sed 's/^settle_/en_settle_/; s/^ring_freq_mhz/en_ring_freq_mhz/' en.figures
+sed 's/^settle_/ramp_settle_/; s/^ring_freq_mhz/ramp_ring_freq_mhz/' ramp.figures
+
+# worst of both starts against the first count
+awk -F' = ' -v open="$count_open" '$1 == "settle_us" {if ($2 + 0 > worst) worst = $2; n++}
+    END {
+        if (n != 2) exit 1
+        printf "count_open_us = %.3f\nstartup_settle_us = %.4f\nstartup_margin_us = %.4f\n", open, worst, open - worst
+    }' en.figures ramp.figures || { echo "error: a settling time is missing" >&2; exit 1; }
+
+# processor time of each run and of the bench
+for run in settle_en settle_ramp; do
+    awk -F'= *' -v run="$run" '/^Transient analysis time/ {t = $2; n++}
+        END {if (n == 1) printf "%s_tran_cpu_s = %.1f\n", run, t; else exit 1}' "$run.log" \
+        || { echo "error: no transient time in $run.log" >&2; exit 1; }
+done
+times > times.log
+awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
+    printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}' times.log
+exit
+}
