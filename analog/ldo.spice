@@ -27,10 +27,11 @@ XM8 CTRL LOAD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=64 nf=4 ad=18.56 as=18.56 pd
 XM9 TAIL1 IBFILT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC1 CTRL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* start-up boost. While FAST is high the amplifier gets 9 times its tail and loses its
-* degeneration, so it slews CTRL from 0 V in about 0.2 us and settles the outer loop near 4 MHz.
-* 8x
-XM21 TAILB IBFILT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=64 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* start-up boost. While FAST is high the amplifier gets 5 times its tail and loses its
+* degeneration, so it slews CTRL up from 0 V in about 0.4 us. With 9 times the tail the outer
+* loop rang and was still 1.4 % low when FAST fell at ss, -40 C.
+* 4x
+XM21 TAILB IBFILT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM22 TAIL1 FAST TAILB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM23 DEGA FAST TAIL1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM24 DEGB FAST TAIL1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

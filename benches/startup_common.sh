@@ -6,11 +6,15 @@ startup_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 # the ring's filtered bias, the gate net of its fixed tail
 startup_ibf_probe='v(ib_ring)'
 
-# EN rises at this time in the run from EN, and every run stops at startup_stop_us
+# EN rises at this time in the run from EN, and every run stops at startup_stop_us. A quantity
+# must hold its band over the last startup_hold_us, so a run reports settling times up to 4.1 us.
 startup_en_ns=50
-startup_stop_us=5
-# 50 steps a period of band 8 at ff_cold, and a period of 40 steps at least where it is counted
-startup_step_ps=20
+startup_stop_us=4.5
+startup_hold_us=0.4
+# The ring runs through the whole run, so the step is fixed: 48 steps a period of band 8 at tt,
+# and at least 40 wherever the frequency is counted. With a 100 ps limit the simulator took 17
+# steps a period, read the frequency 0.7 % low and left it outside its band at the end.
+startup_step_ps=25
 startup_steps=40
 
 startup_fail() {
@@ -143,7 +147,7 @@ startup_run() {
     fi
     if [ "$start" = en ]; then from=$(awk -v t="$startup_en_ns" 'BEGIN {printf "%.4e", (t + 0.1) * 1e-9}'); fi
     "$startup_root/build/bin/startsettle" "$name.txt" --from "$from" --vdd "${SIGNOFF_VDD:?}" \
-        --steps "$startup_steps" ${trace:+--trace "$trace"} > "$name.figures" 2> "$name.err" \
+        --steps "$startup_steps" --hold "${startup_hold_us}e-6" ${trace:+--trace "$trace"} > "$name.figures" 2> "$name.err" \
         || { startup_fail "no settling figures from $name" "$name.err"; return 1; }
     cat "$name.figures"
 }
