@@ -25,13 +25,14 @@ struct BandTable {
 // Parameter file: "name = value" lines with icp_up_ua, icp_down_ua, reset_delay_ps, r1_kohm,
 // c1_pf, c2_pf, r3_kohm, c3_pf, vmid_v and band_table = PATH (relative to the parameter file's
 // folder unless absolute). Every name is required once; an unknown name, a repeated name or a
-// value that does not parse fails the read.
+// value that does not parse fails the read. Without bands_required the table may be left out, and
+// bands stays empty.
 struct Parameters {
     BandTable bands;
     double icp_up_a, icp_down_a, reset_delay_s, r1_ohm, c1_f, c2_f, r3_ohm, c3_f, vmid_v,
         fref_hz = 50e6;
 
-    static Parameters read(const std::string &path);
+    static Parameters read(const std::string &path, bool bands_required = true);
 };
 
 // ICP at reset, as in the logic's register block; the block benches measure the pump at this code

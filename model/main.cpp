@@ -34,6 +34,21 @@ std::string required(const std::map<std::string, std::string> &found, const std:
     return it->second;
 }
 
+// a whole option as a finite number
+double number(const std::map<std::string, std::string> &found, const std::string &name) {
+    const std::string &text = required(found, name);
+    std::size_t used = 0;
+    double value = NAN;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception &) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw std::runtime_error("--" + name + " takes a number, not '" + text + "'");
+    return value;
+}
+
 // bring-up as the C code does it: word, enable, start; returns the time of the start write
 double start(Loop &loop, double target_hz, double fref) {
     const std::uint32_t cycle = 1048573;
@@ -230,6 +245,26 @@ int fit(const std::map<std::string, std::string> &found) {
     return 0;
 }
 
+// the linear loop's sensitivity |1 / (1 + G)| at one frequency, with the pump at its reset trim
+int sensitivity(const std::map<std::string, std::string> &found) {
+    Parameters parameters = Parameters::read(required(found, "params"), false);
+    const double kvco = number(found, "kvco");
+    const double ratio = number(found, "ratio");
+    const double frequency = number(found, "frequency");
+    if (!(kvco > 0.0) || !(ratio > 0.0) || !(frequency > 0.0))
+        throw std::runtime_error("--kvco, --ratio and --frequency must be positive");
+
+    LinearLoop linear{0.5 * (parameters.icp_up_a + parameters.icp_down_a) * pump_trim(icp_reset_code), kvco, ratio,
+                      parameters};
+    const std::complex<double> gain = linear.open_loop(frequency);
+    std::printf("bandwidth_mhz = %.4f\n", linear.crossover_hz() * 1e-6);
+    std::printf("phase_margin_deg = %.2f\n", linear.phase_margin_deg());
+    std::printf("open_loop_db = %.3f\n", 20.0 * std::log10(std::abs(gain)));
+    std::printf("open_loop_deg = %.2f\n", std::arg(gain) * 180.0 / M_PI);
+    std::printf("sensitivity = %.4f\n", 1.0 / std::abs(1.0 + gain));
+    return 0;
+}
+
 int benchmark(const std::map<std::string, std::string> &found) {
     Parameters parameters = Parameters::read(required(found, "params"));
     Loop loop(parameters);
@@ -252,7 +287,7 @@ int benchmark(const std::map<std::string, std::string> &found) {
 int main(int argc, char **argv) {
     try {
         if (argc < 2)
-            throw std::runtime_error("usage: haifracmodel loop|agree|fit-filter|benchmark --name value ...");
+            throw std::runtime_error("usage: haifracmodel loop|agree|fit-filter|sensitivity|benchmark --name value ...");
         std::string command = argv[1];
         auto found = options(argc, argv, 2);
         if (command == "loop")
@@ -261,6 +296,8 @@ int main(int argc, char **argv) {
             return agree(found);
         if (command == "fit-filter")
             return fit(found);
+        if (command == "sensitivity")
+            return sensitivity(found);
         if (command == "benchmark")
             return benchmark(found);
         throw std::runtime_error("unknown command " + command);

@@ -107,7 +107,7 @@ double BandTable::slope(unsigned band, double vctrl) const {
     return (f[i + 1] - f[i]) / (vctrl_v[i + 1] - vctrl_v[i]);
 }
 
-Parameters Parameters::read(const std::string &path) {
+Parameters Parameters::read(const std::string &path, bool bands_required) {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error("cannot read parameter file " + path);
@@ -151,18 +151,19 @@ Parameters Parameters::read(const std::string &path) {
         si[name] = value * factor;
     }
 
-    auto table = values.find("band_table");
-    if (table == values.end())
-        throw std::runtime_error(path + ": band_table is missing");
-    std::string table_path = table->second;
-    if (table_path.front() != '/') {
-        auto slash = path.rfind('/');
-        if (slash != std::string::npos)
-            table_path = path.substr(0, slash + 1) + table_path;
-    }
-
     Parameters parameters;
-    parameters.bands = BandTable::read(table_path);
+    auto table = values.find("band_table");
+    if (table == values.end() && bands_required)
+        throw std::runtime_error(path + ": band_table is missing");
+    if (table != values.end()) {
+        std::string table_path = table->second;
+        if (table_path.front() != '/') {
+            auto slash = path.rfind('/');
+            if (slash != std::string::npos)
+                table_path = path.substr(0, slash + 1) + table_path;
+        }
+        parameters.bands = BandTable::read(table_path);
+    }
     parameters.icp_up_a = si["icp_up_ua"];
     parameters.icp_down_a = si["icp_down_ua"];
     parameters.reset_delay_s = si["reset_delay_ps"];
