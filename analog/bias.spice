@@ -87,8 +87,8 @@ XM21 VGC KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XM49 TIMER VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM50 TIMER ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM51 TIMER KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC4 TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XC5 TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC6 TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC7 TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * long, so that the slow crossing draws little current
 XM52 TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM53 TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
