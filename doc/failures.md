@@ -71,6 +71,32 @@ which they were met.
   offset delays the point where it takes over. Fix: 0.4 of the beta current, with no fold in the
   same 18 sweeps and the start-up still released at ff, 125 C in 20 mismatch samples.
 
+- **Start-up timer on the full beta current.** The start-up flag FAST fell 0.81 us after EN,
+  before VGV had slewed, so VREF still came through its 1 us filter. Fix: the timer capacitor is
+  charged by half the beta current (FAST falls 0.79 to 1.73 us after EN over the corners).
+- **Filter bypasses alone.** With only the VREF, IBFILT and ring filters bypassed, VGV still slewed
+  about 8 pF on its 3 uA tail (about 2 us) and VMID slewed into the filter's 60 pF. Fix: while FAST
+  is high the string follower's tail runs 8 times and the VMID follower's twice its current.
+- **Regulator boost.** Without the IBFILT bypass VREG had not started 4.4 us after EN. A 9 times
+  amplifier tail rang the outer loop and left VREG 1.4 % low when FAST fell at ss, -40 C (3.32 us
+  from the ramp), a boost without shorting the degeneration was 0.6 to 1.6 us slower, and a boost
+  without the extra fast-loop tail gave 3.1 to 4.3 us. Fix: 5 times the tail with the degeneration
+  shorted, 2.94 us from the ramp at ss, -40 C (bias and regulator alone). A low-threshold VREF
+  bypass switch injected enough charge to take VREF to 2.9 us, so the switch is a standard PMOS
+  with a half-size dummy. CTRL floated near 1.42 V while EN was low, and VREG overshot to 1.75 V
+  when VREF arrived, so CTRL is now pulled to ground while EN is low.
+- **Bandgap offset multiplied by the taps.** Under the kit's mismatch models VREF spread from 1.04
+  to 1.37 V over ten seeds (about 91 mV sigma). Larger devices in the old core gave 24.5 mV sigma,
+  a new core (inputs at a third of each arm, arms at 4:1) with ordinary PMOS loads 12.9 to
+  13.9 mV, and low-threshold loads with only the supply capacitor 4.2 to 5.6 mV but an oscillating
+  core (-62 to -76 deg of margin, VREF ending at 1.26 to 1.33 V in the start-up bench). Two to six
+  30 um units on VGC, or a smaller pair, did not restore the margin within reason. Fix: a Miller
+  capacitor of about 1 pF from VGC to VBG, 7.8 to 8.3 mV sigma (biasmismatch at every corner).
+- **Slower core after the offset fix.** The compensated core settles about twice as slowly (VBG
+  within 0.2 % in 2.85 us at tt and 8.1 us at ss, -40 C after a 1 us ramp, against 1.77 and
+  2.40 us before), which put the start-up from EN at ss, -40 C at 3.83 us (VREG last) against
+  2.76 us before it (settle bench, extracted ring). Not fixed yet: STARTUP_SETTLE_NOTE
+
 ## Oscillator
 
 - **No tuning with standard PMOS.** pfet_01v8 has a threshold of 0.95 to 1.0 V at L of 0.3 um or
@@ -185,7 +211,7 @@ which they were met.
   is printed only with VMID between 0.8 and 0.95 V.
 - **Preset bench window before the bias settled.** The first count was placed 1 us after
   power-up, when VMID was still near 0 V. The bias needs 2 to 4 us. Fix: the count is placed after
-  the sequence's 2 us start-up and 1 us preset. The slow bias start-up itself stays listed.
+  the sequence's start-up wait and preset, read from the sequencer's constants.
 - **Pump currents that depended on the bench's timing.** Segments of one phase offset at a time
   (2 and 4 ns late, then early) gave a down current of 40 uA with 20-cycle segments and 32 uA with
   12-cycle ones, against 50 uA at DC, because the steering node VX drifts with the net charge and
@@ -227,6 +253,15 @@ which they were met.
   folder's `.spiceinit`, ngspice reads W as a finger's width, and the trim currents came out out of
   order. Fix: a deck rerun outside signoff takes the run folder's `.spiceinit`.
 
+- **Standard-threshold preset gates.** At ss, -40 C and 1.71 V a 1 um device passing 0.875 V
+  measured 228 kohm um (NMOS) and 2400 kohm um (PMOS), so 3.5 kohm needed an NMOS of about 65 um.
+  Fix: low-threshold transmission gates, at most 1.9 kohm.
+- **Dummies and a delayed NMOS turn-off on VCTRL.** Half-size dummy gates on VCTRL made the release
+  dip worse (-6.4 mV at tt, -10.6 mV at ff, 125 C, against -5.4 and -7.0 mV), since the dip is
+  VMID's own disturbance coming through the PMOS. A second inverter, so that the NMOS turns off a
+  delay after the PMOS, cut the settled step at tt from -0.15 to -0.02 mV but raised the
+  excursion at ff, 125 C to +9.5 mV. Both reverted.
+
 ## Ring layout
 
 - **Shorted nets.** The first LVS found VREG shorted to VSS, BAND3 to BAND2 and most nets merged:
@@ -243,6 +278,18 @@ which they were met.
 - **Latch-up distance on a wide PMOS.** The dummy load's XMPZ (14 fingers, 18.35 um of p-diffusion)
   had its well tap at one end, and DRC reported LU.3 (p-diffusion over 15 um from an n-tap). Fix: a
   PMOS that wide gets a second tap at its far end.
+
+- **Tail gates on the filter node.** With XMNF and XMNK straight on a filter of about 120 kohm and
+  two 30 x 6.77 um MIMs (poles of 212 to 282 kHz), the ring's own gate-drain charge knocked the node
+  about 20 mV off whenever the ring started or moved: 13 % off in frequency 0.1 us after the
+  operating point, 0.6 % after 2 us, and ring_band_overlap read -9.9, 29.9 and -16.3 % at tt,
+  ss_hot and ff_cold. Fix: the filter node drives one small gate, whose copy returns through a
+  PMOS mirror to a diode on the tail's gates, and the period then holds within 0.04 % from 0.1 to
+  2.9 us.
+- **One source column on each stage PMOS.** It left 10.9 ohm a stage in the column against 1.9 ohm
+  along the new metal4 strap. Fix: three columns in the same cell width.
+- **Strap vias at the wrong margins.** The first strap layout failed m3.4, via3.4 and the 0.4 um
+  spacing of wide metal4. Fixed before the checks.
 
 ## Divider
 
@@ -385,6 +432,20 @@ which they were met.
   the loop bench gave no figure at ff_cold (CI on 879bce6). The same deck without KLU converged.
   Fix: the decks of the whole core keep the default solver; the ring sweeps, the oscillator's
   band table and the split run's settling deck, which converged at every corner, keep KLU.
+
+- **Supply bench timeline.** A search window of 30 periods from 60 ns in a 100 ns run found no
+  edge at band 8 (a failed measure), a ripple from 100 ns measured over two cycles took 315 s a
+  ring run for a figure within 1 ps of one cycle, a SIN source with a phase moved the operating
+  point (ngspice holds its value at the phase before the delay), and an idle pump made from a
+  phase detector with both inputs low held DN high and pulled VCTRL from 0.938 to 0.424 V. Fix: 20
+  periods in 120 ns, one whole cycle from 160 ns, the ripple written as a PWL cosine from its
+  crest, and the idle pump's inputs tied. The first pump part counted the idle filter ripple that
+  the ring runs already hold, so only the difference from an idle pump counts.
+- **Start-up bench step.** With a 100 ps limit ngspice took 17 steps a ring period, read the
+  frequency 0.7 % low and left it outside its band at the end of the run. Fix: a fixed 25 ps step.
+- **Capacitor names of two changes.** The start-up timer's capacitors and the bandgap's new Miller
+  capacitor were both named XC4 when the changes met, and every deck with the bias stopped with
+  "device already exists". Fix: the timer's capacitors renamed.
 
 ## Logic
 
