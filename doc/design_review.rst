@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 limits and the plan. They worked concrete cases by reading and arithmetic and reported twelve
 faults. The plan was corrected for each one, and no limit was eased. The first transistor loop was
 then reviewed with short runs on copies (findings 13 to 23), the amended plan was read again
-(findings 24 to 28), and a second reading of the plan gave five more cases. Faults found while the
-logic, the model and the benches were built are listed last. Each table gives the failing case,
+(findings 24 to 28), a second reading of the plan gave five more cases, and the drawn ring and
+the split loop run were reviewed with short runs on copies (findings 29 to 42). Faults found while
+the logic, the model and the benches were built are listed last, numbered D1 onwards. Each table gives the failing case,
 its severity, the fix, and the test or run that covers it. A test marked pending is not built yet,
 or its row is not met, and stands in ``signoff/pending`` with its reason and figure.
 
@@ -47,7 +48,7 @@ by ``signoff run``.
      - Pump, filter and ring shared one net, so R3-C3 could not sit between pump and ring. The
        crossover moved to 1.79 MHz, or the third pole was lost.
      - serious
-     - Separate pump node VCP. ``lpf`` has ports VSS VCP VCTRL PRESET VMID and the ring takes
+     - Separate pump node VCP. ``lpf`` has ports VDD VSS VCP VCTRL PRESET VMID and the ring takes
        VCTRL.
      - Bench ``lpfz`` (AC), rows ``lpf_z_1meg`` and ``lpf_z_50meg``: VCP-to-VCTRL transimpedance
        against the Z(s) of the plan's elements.
@@ -185,16 +186,17 @@ Findings 13 to 17 come from a reading of the plan against the specification.
      - The VREF filter gives 5 to 8 us of start-up against 2 us, and the NMOS preset switch of C1
        reaches 23.7 kohm at ss, -40 C and 1.71 V.
      - serious
-     - The filter bypassed while the start-up is active, and transmission-gate presets.
-     - Pending (``bias_startup``): after a 1 us ramp VREF settles in 4.3 to 7.4 us.
+     - The filter bypassed while the start-up flag FAST is high, and transmission-gate presets.
+     - As findings 30 and 34.
    * - 18
      - The regulator was judged at 2 mA while the ring draws about 0.44 mA, where its rejection
        at 5 MHz is 27.5 dB at ss, -40 C.
      - serious
-     - The regulator designed and judged at 0.3 and 0.6 mA as well.
-     - Pending (``ldo_psrr_load``). The ring's dummy load holds its supply current at 0.98 to
-       1.18 mA over VCTRL and corners (vco bench, extracted ring), so the regulator is to be judged
-       near 1 mA as well as at 2 mA.
+     - The regulator judged at the ring's own load, which the dummy load in the drawn ring holds
+       at 1.0 to 1.2 mA over VCTRL and corners, as well as at 2 mA.
+     - Bench ``ldoload``, rows ``ldo_vreg_ring_low`` and ``ldo_vreg_ring_high``,
+       ``ldo_psrr_ring_low`` and ``ldo_psrr_ring_high`` (1.0 and 1.2 mA), ``ldo_dropout_ring``
+       and ``ldo_dropout_2ma`` at every corner and at -40, 27 and 125 C. @LDO@
    * - 19
      - On the schematic band 0 at 1.30 V reached 994 MHz at ss_hot and band 15 at 0.45 V
        613 MHz at ff_cold, with no room for extraction.
@@ -347,6 +349,122 @@ checked against the design as built.
        99 s). ``test_mash_rtl`` holds the 6-bit RTL bit-exact to the reference for every word
        over two periods, carries of 2 included.
 
+Review of the drawn ring and the split loop run
+-----------------------------------------------
+
+The landed netlists, benches, logic, model and bring-up code were read again with short
+single-corner decks on copies (findings 29 to 37), and the amended plan was read once more
+(findings 38 to 42). Findings 29, 32, 33, 36, 37, 38 and 40 concern the lock rows, the ring's
+control lag and the calibration, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - Every lock row was judged on the settling run's behavioural oscillator and divider, so a
+       CKOUT at half frequency or a dead output branch still passed.
+     - blocking
+     - Every lock figure from a run in which every analog block is transistors.
+     - Not built yet. The lock rows still come from the split run, as the README says.
+   * - 30
+     - The band search counted a ring whose regulated supply had not started: VREG was still
+       0 V 4.5 us after EN while the first count opened at 3.16 us.
+     - blocking
+     - The start-up flag FAST bypasses the VREF, regulator and ring filters and boosts the
+       followers and the regulator's amplifier while it is high. The sequencer waits 250
+       reference cycles (5 us), and the model's ring and pump follow the start-up measured at
+       the corner from EN.
+     - Bench ``settle`` (extracted ring) from EN and from a 1 us supply ramp, rows
+       ``startup_settle`` (at most 4 us) and ``startup_margin`` at every corner and at -40, 27
+       and 125 C: @SETTLE@. Model rows ``lock_time`` and ``startup_band``. Logic bench: a
+       start-up at the 4 us limit ends in the band of a settled start at 640, 819.2 and
+       960 MHz, and a ring dead past the first count ends in the calibration error at 640 MHz.
+   * - 31
+     - IB_RING came from PMOS mirrors on VDD with no filter, so 10 mV of 5 MHz on VDD gave 43 to
+       46 ps peak to peak at tt against 25 ps.
+     - blocking
+     - IB is filtered inside the ring (about 165 kohm and 3.6 pF, a pole of 234, 179 and 307 kHz
+       at tt, ss_hot and ff_cold), and the filtered copy returns through a PMOS mirror to the
+       tail's diode, so the ring's own gate charge cannot disturb the filter. FAST bypasses it.
+     - Bench ``supply`` at every corner, row ``supply_jitter``: @SUPPLY@. The planted fault
+       ``ring_bias_filter_cap`` leaves the filter's capacitors out.
+   * - 32
+     - The model's phase margin left out 4 to 9 deg of the ring's control lag.
+     - serious
+     - A standing current in the control mirror, and the lag carried in the model.
+     - Not built yet.
+   * - 33
+     - A target just beyond the pull range was released and the bring-up code reported success.
+     - serious
+     - End bands judged at the edge of the pull window, and the bring-up code watches for a
+       hold time after lock.
+     - Not built yet.
+   * - 34
+     - The NMOS preset of C1 was 15.2 kohm at ss, 1.71 V and -40 C, so the preset bench gave
+       28.4 mV against 20 mV.
+     - serious
+     - Low-threshold transmission gates with the filter's own PRESET inverter (lpf gains VDD),
+       at most 1.9 kohm at ss, -40 C and 1.71 V.
+     - Bench ``presethold``, rows ``preset_hold`` (from power-up), ``preset_hold_high`` (from
+       VCTRL at 1.2 V) and ``preset_gate`` at every corner and at -40, 27 and 125 C, over the
+       search's first count read from the RTL. Under 0.03 mV from power-up and under 1e-4 mV
+       from 1.2 V on the run of the design before the fast start-up (schematic).
+   * - 35
+     - The drawn ring's VSS was one metal1 strip of about 61 ohm.
+     - moderate
+     - VSS and VREG strapped on metal4 at every stage, and three source columns on each stage
+       PMOS.
+     - The layout script prints the worst stage-to-pin resistance from its geometry and the
+       kit's sheet resistances: 2.65 ohm on VSS and 5.81 ohm on VREG (58.8 and 17.3 ohm
+       before). The ring configuration stays clean.
+   * - 36
+     - A late division word stalls the divider for good.
+     - moderate
+     - CKDIV missing for some reference cycles raises lost lock and restarts the chain.
+     - Not built yet.
+   * - 37
+     - The fractional spur figure is a bin of shaped noise.
+     - minor
+     - A tone is told from noise by its level over two record lengths.
+     - Not built yet.
+   * - 38
+     - Lock figures taken during the step's decay.
+     - serious
+     - Two transistor runs from one start, without and with the step.
+     - Not built yet.
+   * - 39
+     - A ready signal cannot close the lock budget.
+     - serious
+     - A fast start-up within 4 us of EN at every corner and temperature, and the sequencer's
+       wait of 5 us over it.
+     - As finding 30. The model's lock time, counted from the start write, is @LOCK@.
+   * - 40
+     - No hold time catches a release beyond the reach.
+     - serious
+     - End bands refused at the edge of the pull window.
+     - Not built yet.
+   * - 41
+     - VREF spread from 1.01 to 1.37 V under the kit's mismatch models, because the amplifier's
+       offset was multiplied about 20 times by the mid-arm taps, and the reach treated VMID as
+       exact.
+     - serious
+     - The amplifier's inputs at a third of each arm, the arms at a 4:1 current ratio, a 32/4
+       pair with long low-threshold loads and a Miller capacitor. The reach margin takes VMID
+       at 3 % either side of the corner's own VMID.
+     - Bench ``biasmismatch``, row ``bias_vref_mismatch`` over ten fixed-seed samples at tt,
+       ss_hot and ff_cold: @MISMATCH@. Row ``vco_reach_margin`` at the corner's VMID +-3 %.
+   * - 42
+     - The supply bench saw the ring open loop only.
+     - moderate
+     - The ring's 5 MHz component scaled by the model's |1/(1+G)| at 5 MHz at the corner, and a
+       short run with the phase detector and pump active on the rippled supply.
+     - Bench ``supply``, both parts printed.
 Found during design
 -------------------
 
@@ -359,7 +477,7 @@ Found during design
      - Severity
      - Fix
      - Test or run
-   * - 29
+   * - D1
      - The band search raised the end-band error at band 0 or 15 on whichever side of the end
        band the target lay, so a target between an end band and its neighbour was refused
        although it was in range.
@@ -368,7 +486,7 @@ Found during design
        above it, by more than BANDTOL).
      - Logic bench (model): targets between bands 0 and 1 and between 14 and 15, further than
        BANDTOL from both, are released and either lock or end in the lock detector's error.
-   * - 30
+   * - D2
      - After release VMID carries only the off preset switches, and its follower, compensated
        only by the filter's 56 pF in preset, oscillated at 102 to 146 MHz with 0.75 to 1.09 V
        peak to peak at every corner and temperature.
@@ -378,14 +496,14 @@ Found during design
      - ``biasreg`` releases the filter, rows ``vmid_ripple`` (at most 5 mV) and ``vmid_rout``
        (at most 2 kohm to 5 MHz) at -40, 27 and 125 C at every corner, and the planted fault
        ``vmid_uncompensated``.
-   * - 31
+   * - D3
      - Under the kit's mismatch models VREF spreads from 1.01 to 1.37 V (about 91 mV sigma over
        20 seeds), because the amplifier and PNP offsets are multiplied about 20 times by the
        mid-arm taps. No row runs the bias with mismatch samples.
      - serious
-     - Not fixed yet.
-     - Pending (``bias_vref_mismatch``).
-   * - 32
+     - As finding 41.
+     - As finding 41.
+   * - D4
      - The transistor pump had no ICP port, so the ICP register moved only the model's pump.
      - moderate
      - Ports ICP2..ICP0 switch reference legs of 1, 2 and 4 fingers, so the trim scales up and

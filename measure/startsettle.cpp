@@ -169,6 +169,9 @@ int run(int argc, char **argv) {
             double at = from + k * 50e-9;
             double ring = at < window_time.front() ? 0 : measure::interpolate(window_time, frequency, at) / final_frequency;
             double bias = measure::time_mean(time, icp, std::max(time.front(), at - average), std::max(time.front() + average, at)) / icp_final;
+            // before the bias starts its input reads a small reverse charging current, and the
+            // pump then gives none
+            bias = std::max(0.0, bias);
             char line[96];
             std::snprintf(line, sizeof line, "%.3f %.6f %.6f\n", k * 0.05, ring, bias);
             trace << line;
