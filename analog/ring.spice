@@ -1,36 +1,18 @@
-.subckt ring VREG VSS VCTRL IB FAST BAND3 BAND2 BAND1 BAND0 CKR
+.subckt ring VREG VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 CKR
 
-* bias and its filter
-* IB carries the supply ripple of the bias mirrors, which the tail gates would pass on 22 times. About
-* 165 kohm into the MIM puts a pole near 250 kHz on IBC. IBC drives only one small gate, and its copy
-* returns through a PMOS mirror to the diode XMNH, so the tail gates stay on a low impedance. With the
-* tail gates on the filter node itself, their gate-drain charge held IBF 20 mV off for microseconds
-* after the ring started from its operating point. FAST shorts the resistors during the start-up, and
-* the switch is small so that it leaves little charge on IBC when it opens.
-* 20 um2 against flicker, here and in the copy
+* fixed tail, mirrored from IB
+* 20 um2 against flicker
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRF1 IB IBM VSS sky130_fd_pr__res_high_po w=0.35 l=90
-XRF2 IBM IBC VSS sky130_fd_pr__res_high_po w=0.35 l=90
-* top plates on VSS, so that they tie straight to the metal4 strap
-XCB1 VSS IBC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB2 VSS IBC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XMSB IBC FAST IB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNG IBP IBC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPG IBP IBP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPH IBF IBP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNH IBF IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* fixed tail, mirrored from IBF
 * 22x, sets the band centre with the tuned tail at VMID
 * At the top of the window at ss_hot the rail falls to about 0.11 V and this device leaves
 * saturation. Twice the width kept it there, but on the drawn ring alone bands 14 and 15 then met at
 * 1.30 V (bit 0's step fell to 0.5 %).
-XMNF RAIL IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
+XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
 
 * tuned tail
 * The control device is degenerated so that its current is nearly linear in VCTRL, and it is low-vt so
 * that the lower end of the window (0.45 V) is not lost in subthreshold. Its current reaches the tail
-* through its own mirror rather than through IBF, whose filter would slow the tuning path. The
+* through its own mirror rather than through IB, whose 4 pF of gate would slow the tuning path. The
 * mirror runs at up to 70 uA so that CTLN, with 5 pF of gate on it, settles within about 20 ns.
 XMNC CTLP VCTRL DEGEN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * about 10 kohm, sets kvco
@@ -47,7 +29,7 @@ XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=480 nf=1 ad=139.2 as=139.2 
 * load draws what the tuned tail does not, and the supply current stays near its top value at every
 * VCTRL. XMNK sinks twice IB, XMPC3 returns half the control current, and XMPZ mirrors the rest 14x,
 * as the supply carries about 7 times the control current.
-XMNK LOADBAL IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNK LOADBAL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPC3 LOADBAL CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPY LOADBAL LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPZ VSS LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=140 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58

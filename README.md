@@ -177,14 +177,33 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
 configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
-.ci/run` on a clean clone of 7078c2e ends in `SIGNOFF OPEN haifrac`, with the three planted faults
-caught, after 1727 s on 8 cores (the synthesizer's rows 1543 s). The result tables above still give
-the figures of the CI run on 22fb701, before the bank was re-weighted; in the run on 7078c2e the
-vco rows read range_low 448.4 / 371.3 / 553.4 MHz, range_high 1344.4 / 1097.9 / 1609.0 MHz,
-band_overlap 75.0 / 65.0 / 77.4 %, reach margin 5.61 / 2.22 / 7.31 % and lowest gain 30.9 / 20.9 /
-36.3 %/V (tt / ss_hot / ff_cold, extracted ring), and every lock and model row stayed met. Still open are the reference spur,
-supply-ripple jitter and random jitter benches, the logic's OpenROAD flow, and the budgets listed
-at the end of `signoff/pending`.
+.ci/run` on a clean clone of 7078c2e ended in `SIGNOFF OPEN haifrac` after 1727 s on 8 cores, and
+the result tables above give the figures of the CI runs on 22fb701 and 7078c2e. The start-up,
+preset, bandgap and regulator changes since then have not had a whole CI run that finished: the
+run on 502e90b stopped at the model bench, whose start-up trace held a negative pump share, and it
+also showed that a bias filter then inside the ring cost loop_bandwidth at ss_hot, so that filter
+was taken out again. Still open are the lock rows on transistors alone, the reference spur,
+supply-ripple and random jitter, the logic's OpenROAD flow, the start-up's settling at the slow
+corner, the regulator's dropout at -40 C and its rejection at 1.0 mA at ss, -40 C, and the budgets
+listed at the end of `signoff/pending`.
+
+### Start-up, presets, bandgap and supply ripple
+
+EN raises the bias's start-up flag FAST until a timer on half the beta current has charged 3.4 pF.
+While it is high the VREF filter and the regulator's bias filter are bypassed, the string and VMID
+followers and the regulator's amplifier run at raised currents, and the regulator's control node
+is held at ground while EN is low. The sequencer waits 250 reference cycles (5 us) before its 1 us
+preset, so the search's first count opens 6.14 us after EN, and the loop model's ring and pump
+follow the start-up that its bench measures at the corner. The settle bench (bias, ldo, lshift and
+lpf in preset, schematic, with the extracted ring at band 8, worst of VREF, VMID, VREG, the ring's
+bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) read 3.63 us at tt and
+4.05 us at ss, -40 C against 4 us (`signoff sim` on 502e90b, with the ring's bias filter then in
+place). The presets are low-threshold transmission gates, at most 1.9 kohm at ss, -40 C and 1.71 V,
+and hold VCTRL within 0.03 mV of VMID over the first count from power-up and from 1.2 V at every
+corner and at -40, 27 and 125 C (presethold, schematic). VREF holds 1.178 to 1.210 V over ten
+fixed-seed mismatch samples at each corner (biasmismatch, schematic). The supply bench reads
+55.9, 34.8 and 74.1 ps at tt, ss_hot and ff_cold on the ring without a bias filter (supply bench on
+9d8ab7d, extracted ring), against 25 ps.
 
 ## Use
 

@@ -95,7 +95,17 @@ which they were met.
 - **Slower core after the offset fix.** The compensated core settles about twice as slowly (VBG
   within 0.2 % in 2.85 us at tt and 8.1 us at ss, -40 C after a 1 us ramp, against 1.77 and
   2.40 us before), which put the start-up from EN at ss, -40 C at 3.83 us (VREG last) against
-  2.76 us before it (settle bench, extracted ring). Not fixed yet: STARTUP_SETTLE_NOTE
+  2.76 us before it (settle bench, extracted ring). Not fixed yet: a faster compensation of the new
+  core, or a boost of its amplifier while FAST is high, is the next step.
+
+- **Regulator dropout and light-load rejection at -40 C.** At ss, 1.71 V and -40 C the regulator
+  falls 1 % at 213 mV above VREG at 1.2 and 2 mA alike, and rejects 29.0 dB at 5 MHz with 1.0 mA.
+  Three attempts on a copy, each judged by ldoload at that crossing, were reverted. Low-threshold
+  PMOS loads on the error amplifier (L 1, W 64) moved the dropout to 63 and 91 mV but the rejection
+  to 27.0 and 28.4 dB at 1.0 and 1.2 mA and VREG up by 17 mV. The same loads at L 2 and W 128 gave
+  37 and 64 mV of dropout but 28.2 and 29.6 dB. Twice the fast loop's tail current took the
+  rejection to 9 dB. Not fixed: the amplifier's pair runs out of headroom under its loads at
+  -40 C, and lowering the loads' threshold costs rejection at the ring's load.
 
 ## Oscillator
 
@@ -290,6 +300,15 @@ which they were met.
   along the new metal4 strap. Fix: three columns in the same cell width.
 - **Strap vias at the wrong margins.** The first strap layout failed m3.4, via3.4 and the 0.4 um
   spacing of wide metal4. Fixed before the checks.
+
+- **Bias filter's return mirror.** The ring's bias filtered inside the ring, with the filtered copy
+  returned to the tail's diode through a low-threshold PMOS mirror, cut the supply bench's jitter
+  from 55.9, 34.8 and 74.1 ps to 8.4, 12.7 and 20.4 ps (tt, ss_hot, ff_cold, CI run on 502e90b),
+  but the copy raised the fixed tail's share when hot: the drift of band 7 from -40 to 125 C rose
+  from +4.1 to +7.9 % at ss_hot, the lowest gain there fell from 20.9 to 17.2 %/V, Kvco/N to
+  8.6 MHz/V, and the model's crossover at 960 MHz at ss_hot to 0.658 MHz, under loop_bandwidth's
+  0.7 MHz. The filter, its FAST port and the metal4 straps were taken out again, and wait for a
+  return path that holds the tail's share over temperature.
 
 ## Divider
 
