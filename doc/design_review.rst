@@ -196,7 +196,10 @@ Findings 13 to 17 come from a reading of the plan against the specification.
        at 1.0 to 1.2 mA over VCTRL and corners, as well as at 2 mA.
      - Bench ``ldoload``, rows ``ldo_vreg_ring_low`` and ``ldo_vreg_ring_high``,
        ``ldo_psrr_ring_low`` and ``ldo_psrr_ring_high`` (1.0 and 1.2 mA), ``ldo_dropout_ring``
-       and ``ldo_dropout_2ma`` at every corner and at -40, 27 and 125 C. @LDO@
+       and ``ldo_dropout_2ma`` at every corner and at -40, 27 and 125 C. At ss, 1.71 V and -40 C the regulator falls 1 % at 213 mV
+       above VREG (pending ``ldo_dropout_ring``, ``ldo_dropout_2ma``) and rejects 29.0 dB at
+       1.0 mA (pending ``ldo_psrr_ring_low``), with three reverted attempts in
+       ``doc/failures.md`` (ldoload, schematic).
    * - 19
      - On the schematic band 0 at 1.30 V reached 994 MHz at ss_hot and band 15 at 0.45 V
        613 MHz at ff_cold, with no room for extraction.
@@ -355,7 +358,8 @@ Review of the drawn ring and the split loop run
 The landed netlists, benches, logic, model and bring-up code were read again with short
 single-corner decks on copies (findings 29 to 37), and the amended plan was read once more
 (findings 38 to 42). Findings 29, 32, 33, 36, 37, 38 and 40 concern the lock rows, the ring's
-control lag and the calibration, and are not built yet.
+control lag and the calibration, and are not built yet. The ring's bias filter and straps of
+findings 31 and 35 were built and taken out again.
 
 .. list-table::
    :header-rows: 1
@@ -376,24 +380,26 @@ control lag and the calibration, and are not built yet.
      - The band search counted a ring whose regulated supply had not started: VREG was still
        0 V 4.5 us after EN while the first count opened at 3.16 us.
      - blocking
-     - The start-up flag FAST bypasses the VREF, regulator and ring filters and boosts the
+     - The start-up flag FAST bypasses the VREF and regulator filters and boosts the
        followers and the regulator's amplifier while it is high. The sequencer waits 250
        reference cycles (5 us), and the model's ring and pump follow the start-up measured at
        the corner from EN.
      - Bench ``settle`` (extracted ring) from EN and from a 1 us supply ramp, rows
        ``startup_settle`` (at most 4 us) and ``startup_margin`` at every corner and at -40, 27
-       and 125 C: @SETTLE@. Model rows ``lock_time`` and ``startup_band``. Logic bench: a
+       and 125 C: 3.63 us at tt and 4.05 us at ss, -40 C against 4 us (pending
+       ``startup_settle``), margins of 2.51 and 2.09 us (``signoff sim`` on 502e90b). Model rows ``lock_time`` and ``startup_band``. Logic bench: a
        start-up at the 4 us limit ends in the band of a settled start at 640, 819.2 and
        960 MHz, and a ring dead past the first count ends in the calibration error at 640 MHz.
    * - 31
      - IB_RING came from PMOS mirrors on VDD with no filter, so 10 mV of 5 MHz on VDD gave 43 to
        46 ps peak to peak at tt against 25 ps.
      - blocking
-     - IB is filtered inside the ring (about 165 kohm and 3.6 pF, a pole of 234, 179 and 307 kHz
-       at tt, ss_hot and ff_cold), and the filtered copy returns through a PMOS mirror to the
-       tail's diode, so the ring's own gate charge cannot disturb the filter. FAST bypasses it.
-     - Bench ``supply`` at every corner, row ``supply_jitter``: @SUPPLY@. The planted fault
-       ``ring_bias_filter_cap`` leaves the filter's capacitors out.
+     - Not fixed yet. A filter inside the ring (about 165 kohm and 3.6 pF, the filtered copy
+       returned to the tail's diode through a PMOS mirror, bypassed by FAST) cut the jitter to
+       8.4, 12.7 and 20.4 ps, but its return mirror cost loop_bandwidth at ss_hot (0.658 MHz at
+       960 MHz), and it was taken out (``doc/failures.md``).
+     - Bench ``supply`` at every corner, row ``supply_jitter``: 55.9, 34.8 and 74.1 ps at tt,
+       ss_hot and ff_cold on the ring without a filter (pending).
    * - 32
      - The model's phase margin left out 4 to 9 deg of the ring's control lag.
      - serious
@@ -418,11 +424,9 @@ control lag and the calibration, and are not built yet.
    * - 35
      - The drawn ring's VSS was one metal1 strip of about 61 ohm.
      - moderate
-     - VSS and VREG strapped on metal4 at every stage, and three source columns on each stage
-       PMOS.
-     - The layout script prints the worst stage-to-pin resistance from its geometry and the
-       kit's sheet resistances: 2.65 ohm on VSS and 5.81 ohm on VREG (58.8 and 17.3 ohm
-       before). The ring configuration stays clean.
+     - Not fixed yet. Straps on metal4 at every stage, printed by the layout script at 2.65 ohm on
+       VSS and 5.81 ohm on VREG, came with the ring's bias filter and were taken out with it.
+     - None yet.
    * - 36
      - A late division word stalls the divider for good.
      - moderate
@@ -443,7 +447,8 @@ control lag and the calibration, and are not built yet.
      - serious
      - A fast start-up within 4 us of EN at every corner and temperature, and the sequencer's
        wait of 5 us over it.
-     - As finding 30. The model's lock time, counted from the start write, is @LOCK@.
+     - As finding 30. The model's lock time, counted from the start write, 18.96 to 20.40 us at every corner
+       (model run on the parameters of the CI run on 502e90b with its start-up traces).
    * - 40
      - No hold time catches a release beyond the reach.
      - serious
@@ -458,7 +463,7 @@ control lag and the calibration, and are not built yet.
        pair with long low-threshold loads and a Miller capacitor. The reach margin takes VMID
        at 3 % either side of the corner's own VMID.
      - Bench ``biasmismatch``, row ``bias_vref_mismatch`` over ten fixed-seed samples at tt,
-       ss_hot and ff_cold: @MISMATCH@. Row ``vco_reach_margin`` at the corner's VMID +-3 %.
+       ss_hot and ff_cold: 1.178 to 1.210 V (schematic, biasmismatch on the change's own run). Row ``vco_reach_margin`` at the corner's VMID +-3 %.
    * - 42
      - The supply bench saw the ring open loop only.
      - moderate
