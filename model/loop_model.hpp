@@ -35,6 +35,9 @@ struct Parameters {
     static Parameters read(const std::string &path, bool bands_required = true);
 };
 
+// a whole finite number, or an error that names where it was read
+double parse_number(const std::string &text, const std::string &where);
+
 // Start-up of the analog from EN rising, one sample a line: "time_us ring_freq_rel icp_rel", with
 // the ring's frequency over its settled band-table frequency (0 while it gives no edges) and the
 // pump's bias current over its settled value. Lines starting with # are comments. Times are at

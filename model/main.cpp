@@ -36,17 +36,7 @@ std::string required(const std::map<std::string, std::string> &found, const std:
 
 // a whole option as a finite number
 double number(const std::map<std::string, std::string> &found, const std::string &name) {
-    const std::string &text = required(found, name);
-    std::size_t used = 0;
-    double value = NAN;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception &) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw std::runtime_error("--" + name + " takes a number, not '" + text + "'");
-    return value;
+    return parse_number(required(found, name), "--" + name);
 }
 
 // bring-up as the C code does it: word, enable, start; returns the time of the start write

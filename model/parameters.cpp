@@ -19,7 +19,17 @@ std::string trim(const std::string &text) {
     return text.substr(first, last - first + 1);
 }
 
-double number(const std::string &text, const std::string &where) {
+std::size_t segment(const std::vector<double> &points, double v) {
+    auto upper = std::upper_bound(points.begin(), points.end(), v);
+    std::size_t index = static_cast<std::size_t>(upper - points.begin());
+    if (index == 0)
+        return 0;
+    return std::min(index - 1, points.size() - 2);
+}
+
+}  // namespace
+
+double parse_number(const std::string &text, const std::string &where) {
     std::size_t used = 0;
     double value;
     try {
@@ -31,16 +41,6 @@ double number(const std::string &text, const std::string &where) {
         throw std::runtime_error(where + ": not a number: '" + text + "'");
     return value;
 }
-
-std::size_t segment(const std::vector<double> &points, double v) {
-    auto upper = std::upper_bound(points.begin(), points.end(), v);
-    std::size_t index = static_cast<std::size_t>(upper - points.begin());
-    if (index == 0)
-        return 0;
-    return std::min(index - 1, points.size() - 2);
-}
-
-}  // namespace
 
 BandTable BandTable::read(const std::string &path) {
     std::ifstream file(path);
@@ -60,9 +60,9 @@ BandTable BandTable::read(const std::string &path) {
         std::string band_text, vctrl_text, freq_text, extra;
         if (!(fields >> band_text >> vctrl_text >> freq_text) || (fields >> extra))
             throw std::runtime_error(where + ": expected 'band vctrl_v freq_mhz'");
-        double band = number(band_text, where);
-        double vctrl = number(vctrl_text, where);
-        double freq = number(freq_text, where);
+        double band = parse_number(band_text, where);
+        double vctrl = parse_number(vctrl_text, where);
+        double freq = parse_number(freq_text, where);
         if (band < 0 || band > 15 || band != std::floor(band))
             throw std::runtime_error(where + ": band must be 0 to 15");
         if (!(freq > 0))
@@ -145,7 +145,7 @@ Parameters Parameters::read(const std::string &path, bool bands_required) {
         auto found = values.find(name);
         if (found == values.end())
             throw std::runtime_error(path + ": " + name + " is missing");
-        double value = number(found->second, path + ": " + name);
+        double value = parse_number(found->second, path + ": " + name);
         if (!(value > 0))
             throw std::runtime_error(path + ": " + name + " must be positive");
         si[name] = value * factor;

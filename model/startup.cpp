@@ -11,19 +11,6 @@ namespace haifrac {
 
 namespace {
 
-double field(const std::string &text, const std::string &where) {
-    std::size_t used = 0;
-    double value;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception &) {
-        throw std::runtime_error(where + ": not a number: '" + text + "'");
-    }
-    if (used != text.size() || !std::isfinite(value))
-        throw std::runtime_error(where + ": not a number: '" + text + "'");
-    return value;
-}
-
 // last sample at or before t, or 0 before the first
 std::size_t sample_before(const std::vector<double> &times, double t) {
     auto upper = std::upper_bound(times.begin(), times.end(), t);
@@ -59,9 +46,9 @@ StartupTrace StartupTrace::read(const std::string &path) {
         std::string time_text, ring_text, pump_text, extra;
         if (!(fields >> time_text >> ring_text >> pump_text) || (fields >> extra))
             throw std::runtime_error(where + ": expected 'time_us ring_freq_rel icp_rel'");
-        double time = field(time_text, where) * 1e-6;
-        double ring = field(ring_text, where);
-        double pump = field(pump_text, where);
+        double time = parse_number(time_text, where) * 1e-6;
+        double ring = parse_number(ring_text, where);
+        double pump = parse_number(pump_text, where);
         if (time < 0.0)
             throw std::runtime_error(where + ": time before EN");
         if (!trace.time_s.empty() && !(time > trace.time_s.back()))
