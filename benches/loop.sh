@@ -163,6 +163,8 @@ columns+=",ipump"
 modulator_file=loop_mash.so
 start_at=$start_ns
 initial="v(xcore.vcp)=${preset_v} v(xcore.vctrl)=${preset_v} v(xcore.xlpf.zero)=${preset_v}"
+nodeset_line=""
+core_optran=$optran
 
 # deck NAME STOP_NS FIRST_REFERENCE_NS VECTORS [CONTROL_LINES]
 loop_deck() {
@@ -215,11 +217,12 @@ xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 * The ring gets no kick here: with one, and the divided clock on a bridge, the operating point did
 * not converge. It starts by itself within 10 ns.
 .ic ${initial}
+${nodeset_line}
 
 * no KLU here: with it the whole core's operating point at ff_cold failed gmin and source stepping
 .control
 set num_threads=1
-${optran}
+${core_optran}
 save ${saved}
 stop when time > 100n
 tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
@@ -268,6 +271,12 @@ pre_run() {
 }
 
 # divided-clock phase before release, the step count of the first 100 ns, and the oscillator's
+# the core's own operating point, which every later deck starts from with its first iteration on
+loop_deck core "$pre_stop_ns" "$never_ns" "v(ckdiv)"
+core_nodeset core.sp "$core_include" "$core_cell" "$initial" core.nodeset
+nodeset_line=".include \"core.nodeset\""
+core_optran="optran 1 1 1 100p 2n 0"
+
 # frequency at the preset in the whole core
 f_preset=$(pre_run pre)
 [ -n "$f_preset" ] || die "no oscillator frequency in the pre-run" pre.log

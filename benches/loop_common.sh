@@ -75,6 +75,69 @@ die() {
 # cut to 2 ns and a run that needed it fails.
 optran="optran 0 1 1 100p 2n 0"
 
+# The whole core's operating point as .nodeset lines, which the decks of the core start from with
+# their first iteration on. The divider's TSPC nodes have no DC state of their own, and at ff_cold
+# gmin and source stepping of the whole core from zero failed in most runs. Without its divider the
+# core converged by gmin stepping, the divider alone converged with its clock held at the level that
+# the core gives it, and Newton from both sets of node voltages converged at once.
+# core_nodeset DECK CORE_FILE CORE_CELL HELD OUT, with HELD the deck's .ic words, left out
+core_nodeset() {
+    local deck=$1 core_file=$2 cell=$3 held=$4 out=$5 clock
+    grep -q '^xdiv ' "$core_file" || die "no divider instance in $core_file"
+
+    # core without its divider, the divider's ports loaded
+    sed -e "s/^\.subckt $cell /.subckt ${cell}_open /" \
+        -e 's/^xdiv .*/rdivider_out CKDIV VSS 1meg\ncdivider_in CKINT VSS 10f\nrdivider_q CKQ VSS 1meg/' \
+        "$core_file" > "${cell}_open.spice"
+    awk -v file="$core_file" -v cell="$cell" '
+        /^\.ic / {next}
+        $0 == ".include \"" file "\"" {print ".include \"" cell "_open.spice\""; next}
+        /^xcore / && $NF == cell {$NF = cell "_open"}
+        /^\.control/ {print; print "set num_threads=1"; print "op"; print "wrnodev core_open.ic"; skip = 1; next}
+        /^\.endc/ {skip = 0}
+        !skip' "$deck" > core_open.sp
+    ngspice -b core_open.sp > core_open.log 2>&1 || die "ngspice exited non-zero" core_open.log
+    check_log core_open.log
+    [ -s core_open.ic ] || die "no node voltages from core_open" core_open.log
+
+    # the divider alone, its clock at the core's level and its word at 0 as the bridges give it
+    clock=$(awk -v vdd="$vdd" 'tolower($2) == "v(xcore.ckint)" {print ($4 > vdd / 2 ? vdd : 0)}' core_open.ic)
+    [ -n "$clock" ] || die "no divider clock in core_open.ic"
+    cat > divider_open.sp <<DECK
+divider at the core's operating point
+.include "${header}"
+.include "${netlist}"
+.include "${root}/analog/divider.spice"
+vdd vdd 0 {vdd}
+vclock ckint 0 ${clock}
+xdiv vdd 0 ckint 0 0 0 0 0 ckdiv ckq divider
+rq ckq 0 1meg
+.control
+set num_threads=1
+${optran}
+op
+wrnodev divider_open.ic
+.endc
+.end
+DECK
+    ngspice -b divider_open.sp > divider_open.log 2>&1 || die "ngspice exited non-zero" divider_open.log
+    check_log divider_open.log
+    [ -s divider_open.ic ] || die "no node voltages from divider_open" divider_open.log
+
+    {
+        awk -v held="$held" '
+            BEGIN {
+                n = split(tolower(held), words, " ")
+                for (i = 1; i <= n; i++) {split(words[i], pair, "="); skip[pair[1]] = 1}
+                skip["v(ckdiv)"] = 1; skip["v(ckq)"] = 1
+            }
+            /^\.ic v\(/ && !(tolower($2) in skip) {sub(/^\.ic/, ".nodeset"); print}' core_open.ic
+        awk '/^\.ic v\(xdiv\./ {sub(/^\.ic v\(xdiv\./, ".nodeset v(xcore.xdiv."); print}
+            /^\.ic v\((ckdiv|ckq)\)/ {sub(/^\.ic/, ".nodeset"); print}' divider_open.ic
+    } > "$out"
+    grep -q 'xcore\.xdiv\.' "$out" || die "no divider nodes in $out"
+}
+
 # ngspice errors that void a run
 check_log() {
     if grep -q '^Note: Transient op started' "$1"; then
