@@ -126,7 +126,9 @@ XM32 IB_AMP VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=1 ad=23.2 as=23.2 pd
 * 4.7 uA
 XM31 IB_RING VGV VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=37 nf=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
 * 15.5 uA, as long as the core device
-XM46 IB_RING VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=70 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* The core of the mismatch repair runs 3 % more current, which took IB_RING 2 to 4 % above the
+* currents that the bands are centred on and 640 MHz at ff_cold beyond band 15's tolerance.
+XM46 IB_RING VGC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=67.5 nf=1 ad=19.575 as=19.575 pd=135.58 ps=135.58
 
 * reference string, 1.41 um like the loop filter's R1. The 48 kohm below VREFRAW sets
 * IB_CP = VREF/48k.

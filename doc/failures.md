@@ -97,6 +97,12 @@ which they were met.
   2.40 us before), which put the start-up from EN at ss, -40 C at 3.83 us (VREG last) against
   2.76 us before it (settle bench, extracted ring). Not fixed yet: a faster compensation of the new
   core, or a boost of its amplifier while FAST is high, is the next step.
+- **Ring current raised by the new core.** The mismatch repair's core runs about 3 % more current,
+  and the copy of it in IB_RING rose from 20.30 to 20.93 uA at tt, 22.35 to 22.80 uA at ff_cold
+  and 18.89 to 19.68 uA at ss_hot (bias operating point, schematic). Band 15 at VMID at ff_cold
+  then gave 678.6 MHz, 6.2 counts above 640 MHz against BANDTOL's 6, so the model raised the
+  calibration error there and printed no loop_bandwidth, phase_margin or lock_time at ff_cold (CI on
+  3594b9d). Fix: XM46 at W = 67.5, which gives 20.36, 22.20 and 19.12 uA.
 
 - **Regulator dropout and light-load rejection at -40 C.** At ss, 1.71 V and -40 C the regulator
   falls 1 % at 213 mV above VREG at 1.2 and 2 mA alike, and rejects 29.0 dB at 5 MHz with 1.0 mA.
@@ -451,6 +457,16 @@ which they were met.
   the loop bench gave no figure at ff_cold (CI on 879bce6). The same deck without KLU converged.
   Fix: the decks of the whole core keep the default solver; the ring sweeps, the oscillator's
   band table and the split run's settling deck, which converged at every corner, keep KLU.
+- **The divider's dynamic nodes at the operating point.** With the start-up bias in place, the
+  ff_cold pre-run fell back to the transient operating point and the loop bench gave no figure
+  there (CI on 3594b9d). Run with signoff's own ngspice settings, the whole core failed gmin and
+  source stepping with VCTRL held or free, and converged at one of six gmin and tolerance settings
+  tried. Without its divider the core converged by gmin stepping at once. The TSPC cells hold
+  nodes that only their clock sets, so at DC those rest on leakage near the switching point, which
+  is the cause left open above. Fix: every deck of the whole core starts from node sets taken from
+  the core without its divider and from the divider alone with its clock held at the level that
+  the core gives it (`core_nodeset` in `benches/loop_common.sh`), with ngspice's first iteration
+  on, and Newton converges from them at once.
 
 - **Supply bench timeline.** A search window of 30 periods from 60 ns in a 100 ns run found no
   edge at band 8 (a failed measure), a ripple from 100 ns measured over two cycles took 315 s a
