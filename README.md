@@ -36,9 +36,11 @@ corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settli
 pfd, cp and lpf as transistors around a behavioural oscillator fitted to the corner's ring sweep
 and a behavioural divider, then ten reference cycles of the whole transistor loop started in lock,
 centred and with the reference 0.5 UI late and early, side by side. Run: the loop bench in `bash
-.ci/run` on a clean clone of 22fb701, 2026-12-23, extracted ring. Every transistor-cycle deck
-found its operating point with VCTRL at its settled value. A deck that does not runs again with
-VCTRL alone started at the preset (`op_retries`, `doc/failures.md`).
+.ci/run` on a clean clone of 22fb701, 2026-12-23, extracted ring. Every deck of the whole core
+starts its operating point from node sets of the core without its divider and of the divider
+alone, since the divider's TSPC nodes have no DC state of their own (`doc/failures.md`). A deck
+that still falls back to the transient operating point runs again with VCTRL alone started at
+the preset (`op_retries`).
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|---|
