@@ -38,11 +38,17 @@ XM13 LOAD1 ARMB TAIL1 VSS sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 
 XM14 VGC ARMA TAIL1 VSS sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM15 LOAD1 LOAD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM16 VGC LOAD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM17 TAIL1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* twice the beta current. At the beta current alone the loop settled with a time constant
+* near 0.4 us, and VBG took 2.2 to 3.9 us to come within 0.2 % after its start-up overshoot.
+XM17 TAIL1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC1 VGC VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Miller capacitor round the core device, about 1 pF. The long pair and the long arm resistors
 * put poles near 1 MHz, and with XC1 alone the core oscillated.
 XC4 VGC VBG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 0.25 pF across XR4. ARMB sits on about 80 kohm and the pair's gate, so without it the
+* input lagged VBG and the core overshot its start by 0.2 V. It also holds the doubled tail free
+* of ringing.
+XC5 VBG ARMB sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 * bandgap core, 8:1 emitters. Arm A carries four times the current of arm B (7 and 1.8 uA),
 * so that the larger delta VBE lowers the ptat gain that the amplifier's offset sees.
@@ -79,12 +85,19 @@ XM22 KICK2 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2
 * far stronger than the amplifier's pull-up, which is at most its tail current
 XM21 VGC KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* boost bias, a copy of the beta current that feeds only the boosted follower tails. When the
+* boosts open their drains collapse, and on VBN that charge moved the bandgap by 2 % at FAST's fall.
+XM68 VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM69 VBNF VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM70 VBNF ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * start-up timer
 * TIMER is held low while EN is low and while the core start-up pulls VGC down, and is then
-* charged by half the beta current, so FAST stays high for about 1.5 us after the core
-* has started. In the steady state TIMER sits at VDD and no device of the timer conducts.
-* half the beta current
-XM49 TIMER VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* charged by 0.4 of the beta current, so FAST falls 1.2 to 2.3 us after EN. In the steady
+* state TIMER sits at VDD and no device of the timer conducts.
+* 0.4 of the beta current. With half of it FAST fell at 125 C before the regulator's outer
+* loop had settled, and VREG then took 3.7 us from the ramp.
+XM49 TIMER VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XM50 TIMER ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM51 TIMER KICK2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC6 TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -101,15 +114,17 @@ XM57 FAST FASTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 
 * string follower. The amplifier compares 0.8 of the bandgap with 0.8 of the string top,
 * because at the full 1.23 V its pair runs out of headroom in the slow corner at -40 C.
 * trims VREF to 1.2 V
-XR12 VBG VBGDIV VSS sky130_fd_pr__res_high_po w=1.41 l=97.07
+XR12 VBG VBGDIV VSS sky130_fd_pr__res_high_po w=1.41 l=100.35
 XR13 VBGDIV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=442.68
 XM24 LOAD2 VTOPDIV TAIL2 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM25 VGV VBGDIV TAIL2 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM26 LOAD2 LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM27 VGV LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM28 TAIL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8x more tail while FAST is high, so that VGV slews down from VDD in about 0.3 us
-XM58 TAIL2B VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=64 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* 4x more tail while FAST is high, against the slew of VGV down from VDD. With 8x the
+* amplifier's offset moved VREFRAW by up to 0.8 % between the two tails, which VREF then took
+* through its filter after FAST fell.
+XM58 TAIL2B VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM59 TAIL2 FAST TAIL2B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * current outputs, 25 uA a 200 um
@@ -157,7 +172,7 @@ XM40 MIDN MIDN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XM41 VMID MIDN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XM42 TAIL3 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 2x more tail while FAST is high, against the slew into the filter's preset capacitor
-XM60 TAIL3B VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=60 nf=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM60 TAIL3B VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=60 nf=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XM61 TAIL3 FAST TAIL3B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM43 VMID ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -30,8 +30,9 @@ XC1 CTRL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * start-up boost. While FAST is high the amplifier gets 5 times its tail and loses its
 * degeneration, so it slews CTRL up from 0 V in about 0.4 us. With 9 times the tail the outer
 * loop rang and was still 1.4 % low when FAST fell at ss, -40 C.
-* 4x
-XM21 TAILB IBFILT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 4x, mirrored from IB rather than IBFILT, because the charge that it drops when FAST falls
+* took IBFILT about 2 us to recover through the filter, and VREG with it
+XM21 TAILB IB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM22 TAIL1 FAST TAILB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM23 DEGA FAST TAIL1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM24 DEGB FAST TAIL1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
