@@ -142,13 +142,13 @@ and the other two copy it (`band_table_shared`).
 |---|---|---|---|
 | Divider, every ratio 9 to 23 at 960 MHz with 15/16 and 13 to 20 in turn | 0 of 85 to 86 cycles miscounted at tt, ss_hot and ff_cold | 0 (divider_count) | schematic, `signoff sim ... divider` at each corner |
 | Divider, 16 at 1400 MHz (above band 0 at VMID at ff_cold) | 0 of 11 to 13 cycles miscounted, CKQ = CKINT/8 | 0 (divider_search_count) | as above |
-| VREF over corners and -40 to 125 C | 1.1957 to 1.2034 V | 1.176 to 1.224 V (bias_vref) | schematic, `signoff sim ... biasreg` at each corner and temperature |
-| VMID | 0.8695 to 0.8799 V | 0.8575 to 0.8925 V (bias_vmid) | as above |
-| Icp times R1, nominal 50 uA and R1 of 10.5 kohm | 0.5345 to 0.5385 V | 0.49875 to 0.55125 V (bias_icp_r1) | as above |
-| VREG at 2 mA | 1.3901 to 1.4055 V | 1.372 to 1.428 V (ldo_vreg) | as above |
-| Regulator rejection at 5 MHz, 2 mA | 33.9 to 56.5 dB | at least 30 dB (ldo_psrr) | as above |
-| VREF at the end of a 100 us supply ramp | 1.1958 to 1.2034 V | 1.176 to 1.224 V (bias_startup_ramp) | schematic, `signoff sim ... startup` at each corner and temperature |
-| VMID ripple and output impedance to 5 MHz, filter released | 0 mV, 1155 to 1513 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature |
+| VREF over corners and -40 to 125 C | 1.1955 to 1.2037 V | 1.176 to 1.224 V (bias_vref) | schematic, `signoff sim ... biasreg` at each corner and temperature on c316749 |
+| VMID | 0.8707 to 0.8772 V | 0.8575 to 0.8925 V (bias_vmid) | as above |
+| Icp times R1, nominal 50 uA and R1 of 10.5 kohm | 0.5344 to 0.5387 V | 0.49875 to 0.55125 V (bias_icp_r1) | as above |
+| VREG at 2 mA | 1.3923 to 1.4012 V | 1.372 to 1.428 V (ldo_vreg) | as above |
+| Regulator rejection at 5 MHz, 2 mA | 35.9 to 63.0 dB | at least 30 dB (ldo_psrr) | as above |
+| VREF at the end of a 100 us supply ramp | 1.1979 to 1.2074 V | 1.176 to 1.224 V (bias_startup_ramp) | schematic, `signoff sim ... startup` at each corner and temperature on c316749 |
+| VMID ripple and output impedance to 5 MHz, filter released | 0.02 mV, 1166 to 1526 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature on c316749 |
 | Filter transimpedance error at 1 MHz / 50 MHz, tt | 0.097 / -0.205 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
 | VCTRL from VMID during preset, DIVR 5 % fast | 0.0096 mV at tt, 0.157 mV at ss_hot, 0.0018 mV at ff_cold | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
 | Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 7 (50 uA) | 2.02 % at tt, 3.14 % at ss_hot, 2.15 % at ff_cold (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump` at each corner |
@@ -183,25 +183,25 @@ preset, bandgap and regulator changes since then have not had a whole CI run tha
 run on 502e90b stopped at the model bench, whose start-up trace held a negative pump share, and it
 also showed that a bias filter then inside the ring cost loop_bandwidth at ss_hot, so that filter
 was taken out again. Still open are the lock rows on transistors alone, the reference spur,
-supply-ripple and random jitter, the logic's OpenROAD flow, the start-up's settling at the slow
-corner, the regulator's dropout at -40 C and its rejection at 1.0 mA at ss, -40 C, and the budgets
-listed at the end of `signoff/pending`.
+supply-ripple and random jitter, the logic's OpenROAD flow, the regulator's dropout at -40 C and its
+rejection at 1.0 mA at ss, -40 C, and the budgets listed at the end of `signoff/pending`.
 
 ### Start-up, presets, bandgap and supply ripple
 
-EN raises the bias's start-up flag FAST until a timer on half the beta current has charged 3.4 pF.
+EN raises the bias's start-up flag FAST until a timer on 0.4 of the beta current has charged 3.4 pF.
 While it is high the VREF filter and the regulator's bias filter are bypassed, the string and VMID
 followers and the regulator's amplifier run at raised currents, and the regulator's control node
 is held at ground while EN is low. The sequencer waits 250 reference cycles (5 us) before its 1 us
 preset, so the search's first count opens 6.14 us after EN, and the loop model's ring and pump
 follow the start-up that its bench measures at the corner. The settle bench (bias, ldo, lshift and
 lpf in preset, schematic, with the extracted ring at band 8, worst of VREF, VMID, VREG, the ring's
-bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) read 3.63 us at tt and
-4.05 us at ss, -40 C against 4 us (`signoff sim` on 502e90b, with the ring's bias filter then in
-place). The presets are low-threshold transmission gates, at most 1.9 kohm at ss, -40 C and 1.71 V,
+bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) reads 2.33 to 2.59 us at
+tt, 2.72 to 3.01 us at ss_hot and 1.95 to 2.18 us at ff_cold over -40, 27 and 125 C against 4 us,
+which leaves at least 3.13 us before the first count (`signoff sim` on c316749). The presets are
+low-threshold transmission gates, at most 1.9 kohm at ss, -40 C and 1.71 V,
 and hold VCTRL within 0.03 mV of VMID over the first count from power-up and from 1.2 V at every
-corner and at -40, 27 and 125 C (presethold, schematic). VREF holds 1.178 to 1.210 V over ten
-fixed-seed mismatch samples at each corner (biasmismatch, schematic). The supply bench reads
+corner and at -40, 27 and 125 C (presethold, schematic). VREF holds 1.182 to 1.223 V over ten
+fixed-seed mismatch samples at each corner (biasmismatch on c316749, schematic). The supply bench reads
 55.9, 34.8 and 74.1 ps at tt, ss_hot and ff_cold on the ring without a bias filter (supply bench on
 9d8ab7d, extracted ring), against 25 ps.
 

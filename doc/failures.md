@@ -95,8 +95,50 @@ which they were met.
 - **Slower core after the offset fix.** The compensated core settles about twice as slowly (VBG
   within 0.2 % in 2.85 us at tt and 8.1 us at ss, -40 C after a 1 us ramp, against 1.77 and
   2.40 us before), which put the start-up from EN at ss, -40 C at 3.83 us (VREG last) against
-  2.76 us before it (settle bench, extracted ring). Not fixed yet: a faster compensation of the new
-  core, or a boost of its amplifier while FAST is high, is the next step.
+  2.76 us before it (settle bench, extracted ring). On 3594b9d the same bench read 4.79 us from EN
+  and 5.05 us from the ramp at ss, -40 C, VREG last and VREF at 4.06 and 4.50 us. Fixed by the
+  five changes below. With them the bench reads 3.01, 2.88 and 2.72 us at ss_hot, 2.59, 2.47 and
+  2.33 us at tt and 2.18, 2.11 and 1.95 us at ff_cold at -40, 27 and 125 C (`signoff sim` on
+  c316749, worse of EN and the ramp, always the ramp), with VMID or the ring's frequency last.
+- **Bandgap amplifier starved and lagging at start.** While VBG is below about 1.1 V the pair's
+  inputs, a third of the way up the arms, leave its tail in triode, and ARMB, on about 80 kohm and
+  the pair's gate, lags VBG. The amplifier kept pulling VGC down until VBG passed about 1.36 V, so
+  VBG overshot to 1.41 to 1.46 V and came back with a time constant near 0.4 us (bias and regulator
+  alone with a 1.15 kohm load, schematic, ss, -40 C). Four attempts failed there. Four times the
+  tail while FAST is high made the core oscillate between 0.80 and 1.69 V, and twice the tail still
+  rang at about 1.3 MHz. Fast low-threshold loads (L 1, W 4) switched across the mirror while FAST
+  is high kept it stable but moved VBG by 3 % through their drain-voltage offset, and any tail
+  boost moved VBG by 0.25 to 0.5 % between the two tails, which the slow loop then had to remove.
+  0.5 pF from VBG to ARMB alone cut the overshoot to 1.30 V but left a tail of about 1 us, and 3 to
+  7 pF on ARMA to match the two lags put VBG's settling at 4.3 to 5.9 us. Fix: twice the beta current
+  in the tail at all times, with about 0.25 pF across XR4 (XC5). A 0.5 mV step of the amplifier's
+  offset settles within 2 % in 0.65 us against 1.34 us, and VBG comes within 0.2 % 1.7 us after EN
+  and 2.3 us after the start of the ramp, against 3.3 and 3.9 us (the same decks). The larger tail
+  raises VBG by 0.5 to 0.7 %, which XR12 takes back (97.07 to 100.35 um). DC sweeps of VDD from 0 to
+  2 V and back show no second state at any corner at -40, 27 and 125 C (at most 0.33 mV between
+  the two sweeps), and VREF stays within 1.1817 to 1.2233 V over the ten mismatch samples at each
+  corner (biasmismatch, sigma 10.3 to 11.1 mV against 8.0 mV at ss_hot before). The wider sigma
+  comes from a new draw of the samples, since devices were added: the same netlist with the old
+  tail and no XC5 gives 11.3 mV at ss_hot. The doubled tail and the boost bias below raise the
+  bias's power from 0.24 to 0.42 mW to 0.25 to 0.44 mW (biasreg at every corner and temperature).
+- **Boost charge on VBN.** When FAST fell, the drains of the follower boost mirrors collapsed, and
+  their gate charge pulled VBN down by 22 mV and the bandgap amplifier's tail with it. VBG dipped
+  2.5 % and took about 1 us to recover. Fix: the boost mirrors hang on their own copy of the beta
+  current (VBNF), and VBG no longer moves when FAST falls.
+- **String follower offset with its boost.** With 8 times the tail while FAST was high, the
+  follower's offset moved VREFRAW by about 0.4 % between the two tails at 125 C, and VREF took
+  that step through its filter after FAST fell. Fix: 4 times the tail (VREF 2.85 to 2.67 us and
+  VREG 3.78 to 3.66 us from the ramp at ss, 125 C, bias and regulator alone).
+- **Regulator boost charge on IBFILT.** The collapse of the regulator's boost tail drew IBFILT down
+  by about 4 mV, and IBFILT, with about 8 pF of gates behind 196 kohm, took about 2 us to recover
+  and moved VREG by up to 1 %. Fix: the boost tail is mirrored from IB (VREG 2.78 to 2.35 us from
+  the ramp at ss, -40 C, bias and regulator alone). ldoload at ss, -40 C is unchanged (29.02 and
+  30.39 dB at 1.0 and 1.2 mA, 213.6 mV of dropout at 1.2 mA).
+- **Start-up flag too short when hot.** The timer runs on the beta current, which rises with
+  temperature, so at 125 C FAST fell before the regulator's outer loop had settled, and VREG took
+  3.66 us from the ramp at ss, 125 C. Fix: 0.4 of the beta current in the timer in place of half.
+  The worst over tt, ss_hot and ff_cold at -40, 27 and 125 C is then 2.96 us (VMID from the ramp
+  at ss, -40 C, bias and regulator alone).
 
 - **Regulator dropout and light-load rejection at -40 C.** At ss, 1.71 V and -40 C the regulator
   falls 1 % at 213 mV above VREG at 1.2 and 2 mA alike, and rejects 29.0 dB at 5 MHz with 1.0 mA.
