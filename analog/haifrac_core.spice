@@ -6,7 +6,7 @@ xbias VDD VSS EN IB_CP IB_RING IB_AMP VREF VMID FAST bias
 xldo VDD VSS EN FAST VREF IB_AMP VREG ldo
 
 * oscillator and output
-xring VREG VSS VCTRL IB_RING BAND3 BAND2 BAND1 BAND0 CKR ring
+xring VREG VSS VCTRL IB_RING FAST BAND3 BAND2 BAND1 BAND0 CKR ring
 xlshift VDD VSS VREG CKR CKINT CKBUF lshift
 xoutbuf VDD VSS EN CKBUF CKOUT outbuf
 

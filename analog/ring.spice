@@ -1,18 +1,48 @@
-.subckt ring VREG VSS VCTRL IB BAND3 BAND2 BAND1 BAND0 CKR
+.subckt ring VREG VSS VCTRL IB FAST BAND3 BAND2 BAND1 BAND0 CKR
 
-* fixed tail, mirrored from IB
-* 20 um2 against flicker
-XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* bias and its filter
+* IB carries the supply ripple of the bias mirrors, which the tail gates would pass on 22 times. About
+* 165 kohm into the MIM puts a pole near 250 kHz on IBC. IBC drives only the copy XMNG, whose current
+* returns through a PMOS mirror to the diode XMNH, so the tail gates stay on a low impedance. With the
+* tail gates on the filter node itself, their gate-drain charge held IBF 20 mV off for microseconds
+* after the ring started from its operating point. FAST shorts the resistors during the start-up, and
+* the switch is small so that it leaves little charge on IBC when it opens.
+* Each pair of the copy is cascoded by a lower-threshold device on its own gate, so that both drains
+* of a pair sit at the same voltage. With plain mirrors the copy's drains followed a PMOS VSG, which
+* falls by 0.24 V from -40 to 125 C, and the tail current rose 7.6 % against IB over that range at ss.
+* 20 um2 against flicker, here and in the copy
+XMNB SB IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* holds SB near 0.12 V, just above the mirror's saturation
+XMNBQ IB IB SB VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRF1 IB IBM VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRF2 IBM IBC VSS sky130_fd_pr__res_high_po w=0.35 l=90
+* top plates on VSS, so that they tie straight to the metal4 strap
+XCB1 VSS IBC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB2 VSS IBC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMSB IBC FAST IB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNG SG IBC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNGQ IBP IBC SG VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Standard threshold, so that a low-threshold cascode fits under the shared gate. The width keeps IBP
+* at 0.21 V at ss and -40 C, where XMNGQ has least room.
+XMPG YG IBP VREG VREG sky130_fd_pr__pfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* each cascode in its own well on its source
+XMPGQ IBP IBP YG YG sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPH YH IBP VREG VREG sky130_fd_pr__pfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPHQ IBF IBP YH YH sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* the unit of the fixed tail
+XMNH IBF IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* fixed tail, mirrored from IBF
 * 22x, sets the band centre with the tuned tail at VMID
 * At the top of the window at ss_hot the rail falls to about 0.11 V and this device leaves
 * saturation. Twice the width kept it there, but on the drawn ring alone bands 14 and 15 then met at
 * 1.30 V (bit 0's step fell to 0.5 %).
-XMNF RAIL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
+XMNF RAIL IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
 
 * tuned tail
 * The control device is degenerated so that its current is nearly linear in VCTRL, and it is low-vt so
 * that the lower end of the window (0.45 V) is not lost in subthreshold. Its current reaches the tail
-* through its own mirror rather than through IB, whose 4 pF of gate would slow the tuning path. The
+* through its own mirror rather than through IBF, whose filter would slow the tuning path. The
 * mirror runs at up to 70 uA so that CTLN, with 5 pF of gate on it, settles within about 20 ns.
 XMNC CTLP VCTRL DEGEN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * about 10 kohm, sets kvco
@@ -29,7 +59,7 @@ XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=480 nf=1 ad=139.2 as=139.2 
 * load draws what the tuned tail does not, and the supply current stays near its top value at every
 * VCTRL. XMNK sinks twice IB, XMPC3 returns half the control current, and XMPZ mirrors the rest 14x,
 * as the supply carries about 7 times the control current.
-XMNK LOADBAL IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNK LOADBAL IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPC3 LOADBAL CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPY LOADBAL LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPZ VSS LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=140 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58

@@ -62,7 +62,7 @@ sweep() {
         echo "vdd vdd 0 {vdd}"
         echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
         echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
-        echo "xring vreg 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
+        echo "xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"
         echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
         echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
         echo "cint ckint 0 10f"

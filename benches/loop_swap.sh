@@ -43,7 +43,7 @@ oscillator() {
     else
         echo "* transistor oscillator chain"
         echo "xldo vdd 0 vdd fast vref ibamp vreg ldo"
-        echo "xring vreg 0 vctrl ibring ${bits} ckr ring"
+        echo "xring vreg 0 vctrl ibring fast ${bits} ckr ring"
         echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
         echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
         echo "cout ckout 0 100f"

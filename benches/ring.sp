@@ -27,7 +27,7 @@ VEN en_source 0 {vdd}
 REN en_source en 1k
 
 * blocks and loads
-XRING vreg 0 vctrl ib band3 band2 band1 band0 ckr ring
+XRING vreg 0 vctrl ib 0 band3 band2 band1 band0 ckr ring
 XLSHIFT vdd 0 vreg ckr ckint ckbuf lshift
 XOUTBUF vdd 0 en ckbuf ckout outbuf
 CDIV ckint 0 10f

@@ -15,7 +15,7 @@ vco_blocks() {
     echo "vreg vreg 0 $vco_swing"
     echo "viring vreg vreg_ring 0"
     echo "iib 0 ib_ring 20u"
-    echo "xring vreg_ring 0 vctrl ib_ring b3 b2 b1 b0 ckint ring"
+    echo "xring vreg_ring 0 vctrl ib_ring 0 b3 b2 b1 b0 ckint ring"
     echo "* the level shifter's input gates"
     echo "cckr ckint 0 5f"
 }

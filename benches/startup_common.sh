@@ -3,8 +3,8 @@
 
 startup_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
-# the ring's bias, the gate net of its fixed tail
-startup_ibf_probe='v(ib_ring)'
+# the ring's filtered bias, the gate net of its fixed tail
+startup_ibf_probe='v(xring.ibf)'
 
 # EN rises at this time in the run from EN, and every run stops at startup_stop_us. A quantity
 # must hold its band over the last startup_hold_us, so a run reports settling times up to 5.6 us.

@@ -34,7 +34,7 @@ ring_step_ps=6
 pump_step_ps=20
 
 # instances shared by every deck of this bench
-ring_line="xring vreg 0 vctrl ib_ring b3 b2 b1 b0 ckr ring"
+ring_line="xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"
 lpf_line="xlpf vdd 0 vcp vctrl 0 vmid lpf"
 
 # band bits through 1 kohm from the supply, as the register block drives them

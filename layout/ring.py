@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import sys
 
 import klayout.db as db
@@ -6,7 +8,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "m4label": (71, 5),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
     "lvtn": (125, 44), "m1label": (68, 5), "m3label": (70, 5),
 }
@@ -37,6 +39,8 @@ RES_IMPLANT = 0.11
 RES_NPC = 0.095
 RES_RPM = 0.2
 RPM_WIDTH = 1.27
+M4_SPACE = 0.4
+VIA_PITCH = 0.5
 
 # floorplan
 # long bias devices take tall fingers, the fast ones short fingers with shared drains
@@ -56,10 +60,15 @@ TRACK_SPACE = 0.4
 STAGE_SPACE = 0.6
 CAP_GAP = 1.6
 CAP_CLEAR = 1.6
+FILTER_ROW = 2.5
+FILTER_OFFSET = 2.6
+STACK_CLEAR = 0.6
 
 # Stage 1 is mirrored so that its inverter meets stage 2's. The feedback from stage 3 then spans two
 # stages rather than three.
-ORDER = ["XMNB", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMPC3", "XMPY", "XMPZ", "XMNK", "XMNC"]
+# Each cascode pfet sits in a well of its own on its source, so an nfet stands between it and every
+# other pfet.
+ORDER = ["XMNB", "XMNBQ", "XMPGQ", "XMNG", "XMPG", "XMPH", "XMNGQ", "XMPHQ", "XMSB", "XMNH", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMPC3", "XMPY", "XMPZ", "XMNK", "XMNC"]
 for stage in "123":
     cells = ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
     ORDER += cells[::-1] if stage == "1" else cells
@@ -68,10 +77,18 @@ ORDER += ["XMPTAP", "XMNTAP"]
 # The stage nodes run above the devices next to the capacitors, everything else below the rail. Stage
 # 1's track is short and goes between the other two, which keeps their long runs apart.
 UPPER = ["STAGE2", "STAGE1", "STAGE3"]
-LOWER = ["RAIL", "VREG", "DEGEN", "CTLN", "CTLP", "LOADBAL", "IB", "VCTRL", "CKR",
-         "BAND0", "BAND1", "BAND2", "BAND3"]
+# VSS is strapped on metal4 over the tracks above VREG, and VREG over its own track and those below.
+LOWER = ["RAIL", "DEGEN", "IBF", "SB", "IB", "IBC", "SG", "IBP", "YG", "YH", "CTLN", "CTLP", "VREG", "LOADBAL", "FAST", "VCTRL",
+         "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
 WIDE = {"VREG": 0.8, "RAIL": 0.8}
-PORTS = ["VREG", "IB", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
+PORTS = ["VREG", "IB", "FAST", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
+
+# the filter capacitors sit above the two tail devices, which have the room
+FILTER_OWNERS = {"XCB1": "XMNF", "XCB2": "XMNT"}
+STAGES = {"1": ["XMP1", "XMN1"], "2": ["XMP2", "XMN2"], "3": ["XMP3", "XMN3"]}
+# a stage pfet's source takes three columns to its track, which fit within the cell as it is
+SOURCE_COLUMNS = 3
+TECH = "sky130A/libs.tech/magic/sky130A.tech"
 
 
 def snap(value):
@@ -250,6 +267,7 @@ class Mim:
     def __init__(self, name, device):
         self.name = name
         self.top, self.bottom = device["nodes"]
+        self.filter = self.top == "VSS"
         self.width = device["params"]["w"]
         self.length = device["params"]["l"]
 
@@ -268,10 +286,11 @@ class Mim:
         # bottom plate reaches down towards the channel
         art.box("m3", plate_x - 0.25, plate_low, plate_x + 0.25, y)
 
-        # top plate drop to its stage track
+        # top plate drop to its stage track, or for a filter capacitor to the VSS strap
         drop = x1 - 0.35
         art.box("m4", drop - 0.2, track_y, drop + 0.2, y + 0.5)
-        art.via3(drop, track_y)
+        if not self.filter:
+            art.via3(drop, track_y)
         return drop
 
 
@@ -299,24 +318,115 @@ def bank_via(art, x, y):
     art.via2(x, y)
 
 
+def via_stack(art, low, high, y):
+    # metal1 to metal4 at the rail, as many vias as the gap between columns takes
+    count = int((high - low - 0.4) / VIA_PITCH + 1e-9) + 1
+    start = (low + high - (count - 1) * VIA_PITCH) / 2
+    art.box("m2", low, y - 0.2, high, y + 0.2)
+    art.box("m3", low, y - 0.2, high, y + 0.2)
+    for i in range(count):
+        x = start + i * VIA_PITCH
+        art.square("via1", x, y, VIA1)
+        art.square("via2", x, y, VIA2)
+        art.square("via3", x, y, VIA3)
+    return start, count
+
+
+def sheet_resistances():
+    # ohms per square and per via from the kit's typical extraction style
+    wanted = {"m1": "(allm1)/metal1", "m2": "(allm2)/metal2", "m3": "(allm3)/metal3",
+              "m4": "(allm4)/metal4", "via1": "m2c", "via2": "m3c", "via3": "via3"}
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), TECH)
+    found = {}
+    inside = False
+    with open(path) as tech:
+        for line in tech:
+            words = line.split()
+            if words[:2] == ["style", "ngspice"]:
+                inside = True
+            elif inside and words[:1] == ["style"]:
+                break
+            elif inside and len(words) >= 3 and words[0] in ("resist", "contact") and words[1] not in found \
+                    and re.fullmatch(r"[0-9.]+", words[2]):
+                found[words[1]] = float(words[2]) / 1000
+    missing = [name for name in wanted.values() if name not in found]
+    if missing:
+        raise SystemExit("no resistance for %s in %s" % (", ".join(missing), TECH))
+    return {key: found[name] for key, name in wanted.items()}
+
+
+def resistance(edges, source, sink):
+    # nodal analysis with the sink grounded and 1 A into the source; nodes are numbered along the
+    # row, so the elimination fills in little
+    rows = {}
+    for a, b, ohms in edges:
+        for i, j, g in ((a, a, 1 / ohms), (b, b, 1 / ohms), (a, b, -1 / ohms), (b, a, -1 / ohms)):
+            rows.setdefault(i, {})
+            rows[i][j] = rows[i].get(j, 0.0) + g
+    del rows[sink]
+    for row in rows.values():
+        row.pop(sink, None)
+    current = {node: 0.0 for node in rows}
+    current[source] = 1.0
+    order = sorted(rows)
+    for k in order:
+        pivot = rows[k][k]
+        for i in [i for i in rows[k] if i > k]:
+            factor = rows[i][k] / pivot
+            for j, g in rows[k].items():
+                if j >= k:
+                    rows[i][j] = rows[i].get(j, 0.0) - factor * g
+            current[i] -= factor * current[k]
+    voltage = {}
+    for k in reversed(order):
+        voltage[k] = (current[k] - sum(g * voltage[j] for j, g in rows[k].items() if j > k)) / rows[k][k]
+    return voltage[source]
+
+
+def ladder(lower, upper, links, loads, pin, span):
+    # two strips along the row, lower and upper in ohms per um, links as {x: ohms} between them,
+    # loads as {name: (x, series ohms)} on the lower strip, which runs over span only, and the pin on
+    # the upper one
+    xs = sorted(set(links) | {x for x, _ in loads.values()} | {pin})
+    index = {x: k for k, x in enumerate(xs)}
+    edges = []
+    for k in range(1, len(xs)):
+        step = xs[k] - xs[k - 1]
+        if span[0] <= xs[k - 1] and xs[k] <= span[1]:
+            edges.append((2 * k - 2, 2 * k, step * lower))
+        edges.append((2 * k - 1, 2 * k + 1, step * upper))
+    for x, ohms in links.items():
+        edges.append((2 * index[x], 2 * index[x] + 1, ohms))
+    worst = None
+    for name, (x, series) in loads.items():
+        ohms = resistance(edges, 2 * index[x], 2 * index[pin] + 1)
+        if worst is None or series + ohms > sum(worst[1:]):
+            worst = (name, ohms, series)
+    return worst
+
+
 def main(netlist, gds):
     devices = read_netlist(netlist)
     art = Drawing()
     mos = {name: Mos(name, devices[name]) for name in ORDER}
     caps = [Mim(name, device) for name, device in sorted(devices.items())
             if device["model"].startswith("sky130_fd_pr__cap_mim")]
-    resistor = next(device for device in devices.values() if "res_high_po" in device["model"])
+    resistor = devices["XRD"]
     degen = resistor["nodes"][0]
+    filters = [devices["XRF1"], devices["XRF2"]]
+    sheet = sheet_resistances()
 
     # each capacitor sits above its band switch, or the fixed load above the stage's pfet
     for cap in caps:
-        if cap.bottom == "VSS":
+        if cap.filter:
+            owner = mos[FILTER_OWNERS[cap.name]]
+        elif cap.bottom == "VSS":
             owner = next(m for m in mos.values() if m.pmos and m.drain == cap.top)
         else:
             owner = next(m for m in mos.values() if m.drain == cap.bottom)
         owner.cap = cap
 
-    # lower channel, from the rail down, and the resistor below it
+    # lower channel, from the rail down, and the resistors below it
     tracks = {}
     y = RAIL[0] - 0.5
     for net in LOWER:
@@ -325,15 +435,20 @@ def main(netlist, gds):
         y -= height + TRACK_SPACE
     res_y = y - 1.0
 
-    # vertical columns, the bottom plate's first
+    # vertical columns, the bottom plate's first; a filter plate rises from its own track
     for m in mos.values():
         if m.cap and m.cap.bottom == "VSS":
             m.columns.append(("VSS", "RAIL", "plate"))
+        if m.cap and m.cap.filter:
+            m.columns.append((m.cap.bottom, "TRACK", "plate"))
         for terminal, net in (("D", m.drain), ("S", m.source), ("G", m.gate)):
             if net != "VSS":
-                m.columns.append((net, terminal, "plate" if m.cap and net == m.cap.bottom else "track"))
+                plate = m.cap and not m.cap.filter and net == m.cap.bottom
+                m.columns.append((net, terminal, "plate" if plate else "track"))
             elif terminal == "D":
                 m.columns.append((net, terminal, "rail"))
+        if any(m.name == stage[0] for stage in STAGES.values()):
+            m.columns += [(m.source, "S", "track")] * (SOURCE_COLUMNS - 1)
         if m.source == degen:
             m.columns.append((degen, res_y, "track"))
         m.columns.sort(key=lambda column: column[2] != "plate")
@@ -354,18 +469,24 @@ def main(netlist, gds):
     channel_top = y - STAGE_SPACE
     cap_bottom = channel_top + CAP_CLEAR
     plate_low = channel_top + 0.4
+    rail_y = sum(RAIL) / 2
 
     for name in ORDER:
         m = mos[name]
         m.draw(art)
         for index, (net, terminal, target) in enumerate(m.columns):
             cx = m.column_x(index)
-            y_from = m.bar_y(terminal)
+            if terminal == "TRACK":
+                y_from = tracks[net]["y"]
+                art.via2(cx, y_from)
+                tracks[net]["xs"].append(cx)
+            else:
+                y_from = m.bar_y(terminal)
+                art.via1(cx, y_from)
             if target == "rail":
                 y_to = m.bar_y("RAIL")
             else:
                 y_to = plate_low + 0.25 if target == "plate" else tracks[net]["y"]
-            art.via1(cx, y_from)
             art.box("m2", cx - COLUMN / 2, min(y_from, y_to) - 0.2, cx + COLUMN / 2, max(y_from, y_to) + 0.2)
             if target == "rail":
                 art.via1(cx, y_to)
@@ -376,7 +497,9 @@ def main(netlist, gds):
                 art.via2(cx, y_to)
             else:
                 bank_via(art, cx, y_to)
-        if m.cap:
+        if m.cap and m.cap.filter:
+            m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0), plate_low, rail_y)
+        elif m.cap:
             track = tracks[m.cap.top]
             track["xs"].append(m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0), plate_low, track["y"]))
 
@@ -387,21 +510,91 @@ def main(netlist, gds):
     art.box("m1", far - 0.3, res_y - 0.2, far + 0.3, RAIL[1])
     left = min(0.0, far - RES_HEAD)
 
+    # The bias filter folds once, starting under the first tail device where the lower channel has no
+    # columns. Each end rises on metal2 to its track, and the two far heads meet on metal1.
+    tail = mos[FILTER_OWNERS["XCB1"]]
+    rows = [res_y, res_y - FILTER_ROW]
+    starts = [tail.column_x(len(tail.columns)) + 0.5]
+    starts.append(starts[0] + FILTER_OFFSET)
+    ends = []
+    for device, row, start in zip(filters, rows, starts):
+        right = start - RES_HEAD / 2 + device["params"]["l"] + 2 * RES_HEAD
+        if right + RES_RPM > far - RES_HEAD / 2 - 1.0 and start < near:
+            raise SystemExit("the bias filter runs into the degeneration resistor")
+        head, end = draw_resistor(art, device, right, row)
+        net = device["nodes"][0] if device is filters[0] else device["nodes"][1]
+        art.via1(head, row)
+        art.box("m2", head - COLUMN / 2, row - 0.2, head + COLUMN / 2, tracks[net]["y"] + 0.2)
+        art.via2(head, tracks[net]["y"])
+        tracks[net]["xs"].append(head)
+        ends.append(end)
+    art.box("m1", ends[0] - 0.2, rows[0] - 0.2, ends[1] + 0.3, rows[0] + 0.2)
+    art.box("m1", ends[1] - 0.3, rows[1] - 0.2, ends[1] + 0.3, rows[0] + 0.2)
+
     # substrate tap under the rail, the only one
     art.box("tap", left + 0.3, 0.08, row_right - 0.3, 0.52)
     art.box("psdm", left + 0.3 - IMPLANT, 0.08 - IMPLANT, row_right - 0.3 + IMPLANT, 0.52 + IMPLANT)
     art.contacts(left + 0.42, row_right - 0.42, lambda x: (x, 0.3))
     art.box("li", left + 0.34, 0.135, row_right - 0.34, 0.465)
     art.box("m1", left, RAIL[0], row_right, RAIL[1])
-    art.label("m1label", "VSS", left + 1.0, 0.3)
 
     for net, track in tracks.items():
         if not track["xs"]:
             raise SystemExit("track %s has no connection" % net)
         half = track["height"] / 2
         art.box("m3", min(track["xs"]) - 0.3, track["y"] - half, max(track["xs"]) + 0.3, track["y"] + half)
-        if net in PORTS:
+        if net in PORTS and net != "VREG":
             art.label("m3label", net, min(track["xs"]), track["y"])
+
+    # supply straps on metal4, VSS over the rail and the tracks above VREG, VREG over the rest
+    vreg = tracks["VREG"]
+    vreg_top = vreg["y"] + vreg["height"] / 2
+    vss_low = vreg_top + M4_SPACE
+    vreg_low = tracks["BAND3"]["y"] - tracks["BAND3"]["height"] / 2
+    art.box("m4", left, vss_low, row_right, RAIL[1])
+    art.box("m4", left, vreg_low, row_right, vreg_top)
+    pin = left + 1.0
+    art.label("m4label", "VSS", pin, (vss_low + RAIL[1]) / 2)
+    art.label("m4label", "VREG", pin, (vreg_low + vreg_top) / 2)
+
+    # VSS stacks in every gap between columns that takes one, and vias all along VREG's track
+    stacks = {}
+    cells = [mos[name] for name in ORDER]
+    for m, following in zip(cells, cells[1:] + [None]):
+        low = m.column_x(len(m.columns) - 1) + COLUMN / 2 + 0.15 + 0.05
+        high = (following.x + CELL_MARGIN if following else row_right) - 0.15 - 0.05
+        if high - low >= 0.5:
+            start, count = via_stack(art, low, high, rail_y)
+            stacks[snap(start + (count - 1) * VIA_PITCH / 2)] = \
+                (sheet["via1"] + sheet["via2"] + sheet["via3"]) / count
+    vreg_left, vreg_right = min(vreg["xs"]) - 0.3, max(vreg["xs"]) + 0.3
+    links = {}
+    x = vreg_left + 0.3
+    while x < vreg_right - 0.2:
+        for dy in (-0.2, 0.2):
+            art.square("via3", x, vreg["y"] + dy, VIA3)
+        links[snap(x)] = sheet["via3"] / 2
+        x += 1.0
+
+    # worst resistance from a stage to each supply pin
+    vss_loads, vreg_loads = {}, {}
+    for stage, (pfet, nfet) in STAGES.items():
+        names = [name for name in ORDER if name[-2:-1] == stage or name in (pfet, nfet)]
+        for name in names:
+            m = mos[name]
+            vss_loads["stage %s (%s)" % (stage, name)] = (snap(m.x + m.width() / 2), 0.0)
+        m = mos[pfet]
+        index = [i for i, c in enumerate(m.columns) if c[1] == "S"]
+        column = abs(m.bar_y("S") - vreg["y"]) / COLUMN * sheet["m2"] + sheet["via1"] + sheet["via2"]
+        vreg_loads["stage %s (%s)" % (stage, pfet)] = (snap(m.column_x(index[len(index) // 2])), column / len(index))
+    results = [
+        ("VSS", ladder(sheet["m1"] / (RAIL[1] - RAIL[0]), sheet["m4"] / (RAIL[1] - vss_low), stacks, vss_loads,
+                       snap(pin), (left, row_right))),
+        ("VREG", ladder(sheet["m3"] / vreg["height"], sheet["m4"] / (vreg_top - vreg_low), links, vreg_loads,
+                        snap(pin), (vreg_left, vreg_right))),
+    ]
+    for net, (name, ohms, series) in results:
+        print("%s pin to %s: %.2f ohm on the rails and straps, %.2f ohm in its own column" % (net, name, ohms, series))
 
     art.layout.write(gds)
 
