@@ -92,6 +92,8 @@ jitter is not estimated yet.
 tracks above them and the static nets below the rail, each bank capacitor directly above its
 switch and each fixed capacitor above its stage's PMOS, and the 11.25 um control resistor drawn
 straight. The dummy load that holds the ring's supply current sits beside the control mirror.
+The bias filter's two MIM capacitors sit above the two tail devices, its resistor folds once under
+the lower channel, and VSS and VREG are strapped on metal4 along the row.
 The three stages alternate direction so that stage 3's feedback crosses only one stage. Run:
 `signoff run signoff/ring.toml` in `bash .ci/run` on a clean clone of 22fb701, 2026-12-23
 (extracted layout, capacitance only).
@@ -104,6 +106,11 @@ The three stages alternate direction so that stage 3's feedback crosses only one
 | Worst overlap of adjacent bands, ring alone on 1.40 V with 20 uA | 60.1 % | 41.0 % | 69.1 % | at least 10 % (ring_band_overlap) |
 | Band 15 at 0.45 V to band 0 at 1.30 V, same bench | 449.4 to 1292.1 MHz | 390.8 to 1060.2 MHz | 518.5 to 1513.6 MHz | none |
 | Planted faults: bits 0 and 3 of the bank swapped, one bank via left out | caught by ring_band_overlap and by lvs | | | caught (faults) |
+
+The table predates the ring's bias filter. With the filter the cell covers 25703 um^2 and is
+DRC and LVS clean (`signoff run signoff/ring.toml --only drc,lvs` on 25b57e1), and the worst band
+overlap reads 64.4, 45.6 and 73.0 % at tt, ss_hot and ff_cold (`signoff sim ... ringbands` on
+25b57e1).
 
 ![Ring layout](doc/ring_layout.png)
 
@@ -180,10 +187,9 @@ configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed
 .ci/run` on a clean clone of 7078c2e ended in `SIGNOFF OPEN haifrac` after 1727 s on 8 cores, and
 the result tables above give the figures of the CI runs on 22fb701 and 7078c2e. The start-up,
 preset, bandgap and regulator changes since then have not had a whole CI run that finished: the
-run on 502e90b stopped at the model bench, whose start-up trace held a negative pump share, and it
-also showed that a bias filter then inside the ring cost loop_bandwidth at ss_hot, so that filter
-was taken out again. Still open are the lock rows on transistors alone, the reference spur,
-supply-ripple and random jitter, the logic's OpenROAD flow, the start-up's settling at the slow
+run on 502e90b stopped at the model bench, whose start-up trace held a negative pump share. Still
+open are the lock rows on transistors alone, the reference spur, random jitter, the loop's
+crossover at 960 MHz at ss_hot, the logic's OpenROAD flow, the start-up's settling at the slow
 corner, the regulator's dropout at -40 C and its rejection at 1.0 mA at ss, -40 C, and the budgets
 listed at the end of `signoff/pending`.
 
@@ -201,9 +207,15 @@ bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) read 3.
 place). The presets are low-threshold transmission gates, at most 1.9 kohm at ss, -40 C and 1.71 V,
 and hold VCTRL within 0.03 mV of VMID over the first count from power-up and from 1.2 V at every
 corner and at -40, 27 and 125 C (presethold, schematic). VREF holds 1.178 to 1.210 V over ten
-fixed-seed mismatch samples at each corner (biasmismatch, schematic). The supply bench reads
-55.9, 34.8 and 74.1 ps at tt, ss_hot and ff_cold on the ring without a bias filter (supply bench on
-9d8ab7d, extracted ring), against 25 ps.
+fixed-seed mismatch samples at each corner (biasmismatch, schematic).
+
+IB_RING carries the supply ripple of the bias mirrors, which the ring's fixed tail would pass on 22
+times. The ring filters it with about 165 kohm and 3.6 pF (a pole near 210 kHz) and returns a copy
+of the filtered current to a diode on the tail's gates through a mirror cascoded on each pair's
+gate, so that the copy holds within 0.7 % of IB from -40 to 125 C (schematic, DC). FAST shorts the
+filter's resistors during the start-up. The supply bench reads 9.77, 13.83 and 19.85 ps at tt,
+ss_hot and ff_cold, under its 25 ps (`signoff sim` on 25b57e1, extracted ring). Without the filter
+it read 55.9, 34.8 and 74.1 ps (9d8ab7d).
 
 ## Use
 

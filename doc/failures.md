@@ -309,6 +309,26 @@ which they were met.
   8.6 MHz/V, and the model's crossover at 960 MHz at ss_hot to 0.658 MHz, under loop_bandwidth's
   0.7 MHz. The filter, its FAST port and the metal4 straps were taken out again, and wait for a
   return path that holds the tail's share over temperature.
+- **Drain voltages of the return mirror.** The hot rise of the tail's share came from the copy's
+  drain voltages. At DC, with the ring alone at ss, 20 uA into IB and VREG at 1.40 V, the return
+  carried 19.31, 20.02 and 20.79 uA at -40, 27 and 125 C. The low-threshold PMOS diode's VSG fell
+  from 0.83 to 0.59 V over that range, so the copy's drain IBP rose from 0.58 to 0.81 V while
+  XMNB's fell from 0.71 to 0.62 V, and XMPH against XMPG saw the same difference, so the two
+  channel-length errors added. The FAST switch leaks under 1e-24 A at 125 C. Fix: each pair is
+  cascoded by a lower-threshold device on the pair's own gate, low-threshold NMOS over XMNB and
+  XMNG and low-threshold PMOS in wells of their own under a standard-threshold XMPG and XMPH, so
+  both drains of a pair sit at the same voltage. The copy then carries 19.80, 19.86 and 19.94 uA at
+  ss and holds within 0.6 % at tt and ff. Runs on 25b57e1 (`signoff sim`, extracted ring) gave
+  9.77, 13.83 and 19.85 ps on the supply bench at tt, ss_hot and ff_cold. At ss_hot band 7 drifts
+  +4.84 % from -40 to 125 C, the lowest gain is 19.06 %/V, the reach margin 0.88 % and the model's
+  crossover at 960 MHz 0.658 MHz, against +4.35 %, 18.60 %/V, 0.74 % and 0.673 MHz on 3594b9d
+  without the filter. loop_bandwidth at ss_hot is missed with or without the filter, because the
+  ring without it now tunes at 18.60 %/V there against 20.9 %/V on 7078c2e. The filter costs 2 %
+  of that crossover: the copy sits 0.3 to 1 % under IB, so band 1 runs slightly slower and locks
+  960 MHz at 1.005 V against 0.990 V, where the gain is lower. Every vco row holds at tt and
+  ff_cold (lowest gain 30.9 and 35.9 %/V), and ring_band_overlap reads 64.4, 45.6 and 73.0 %. The
+  copy adds about 37 uA to the ring's supply current, which reaches 1.24 mA at ff_cold, above the
+  1.2 mA at which the regulator's ring rows are judged.
 
 ## Divider
 
