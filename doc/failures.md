@@ -328,7 +328,9 @@ which they were met.
   960 MHz at 1.005 V against 0.990 V, where the gain is lower. Every vco row holds at tt and
   ff_cold (lowest gain 30.9 and 35.9 %/V), and ring_band_overlap reads 64.4, 45.6 and 73.0 %. The
   copy adds about 37 uA to the ring's supply current, which reaches 1.24 mA at ff_cold, above the
-  1.2 mA at which the regulator's ring rows are judged.
+  1.2 mA at which the regulator's ring rows are judged. With the planted fault that leaves out the
+  filter's capacitors the supply bench reads 225 ps at ff_cold (`signoff sim` on fb3330d with the
+  patch), so the fault is caught.
 
 ## Divider
 
