@@ -193,9 +193,10 @@ Findings 13 to 17 come from a reading of the plan against the specification.
        at 5 MHz is 27.5 dB at ss, -40 C.
      - serious
      - The regulator judged at the ring's own load, which the dummy load in the drawn ring holds
-       at 1.0 to 1.2 mA over VCTRL and corners, as well as at 2 mA.
+       at 1.0 to 1.25 mA over VCTRL and corners (1.08 to 1.24 mA with the ring's bias filter),
+       as well as at 2 mA.
      - Bench ``ldoload``, rows ``ldo_vreg_ring_low`` and ``ldo_vreg_ring_high``,
-       ``ldo_psrr_ring_low`` and ``ldo_psrr_ring_high`` (1.0 and 1.2 mA), ``ldo_dropout_ring``
+       ``ldo_psrr_ring_low`` and ``ldo_psrr_ring_high`` (1.0 and 1.25 mA), ``ldo_dropout_ring``
        and ``ldo_dropout_2ma`` at every corner and at -40, 27 and 125 C. At ss, 1.71 V and -40 C the regulator falls 1 % at 213 mV
        above VREG (pending ``ldo_dropout_ring``, ``ldo_dropout_2ma``) and rejects 29.0 dB at
        1.0 mA (pending ``ldo_psrr_ring_low``), with three reverted attempts in
