@@ -360,7 +360,8 @@ The landed netlists, benches, logic, model and bring-up code were read again wit
 single-corner decks on copies (findings 29 to 37), and the amended plan was read once more
 (findings 38 to 42). Findings 29, 32, 33, 36, 37, 38 and 40 concern the lock rows, the ring's
 control lag and the calibration, and are not built yet. The ring's bias filter and straps of
-findings 31 and 35 were built and taken out again.
+findings 31 and 35 were built, taken out for the gain they cost when hot, and built again with a
+cascoded return.
 
 .. list-table::
    :header-rows: 1
@@ -387,20 +388,24 @@ findings 31 and 35 were built and taken out again.
        the corner from EN.
      - Bench ``settle`` (extracted ring) from EN and from a 1 us supply ramp, rows
        ``startup_settle`` (at most 4 us) and ``startup_margin`` at every corner and at -40, 27
-       and 125 C: 3.63 us at tt and 4.05 us at ss, -40 C against 4 us (pending
-       ``startup_settle``), margins of 2.51 and 2.09 us (``signoff sim`` on 502e90b). Model rows ``lock_time`` and ``startup_band``. Logic bench: a
+       and 125 C: 2.33 to 2.59 us at tt, 2.72 to 3.01 us at ss_hot and 1.95 to 2.18 us at
+       ff_cold against 4 us, margins of at least 3.13 us (``signoff sim`` on c316749, after the
+       bandgap's start-up repairs in ``doc/failures.md``). Model rows ``lock_time`` and ``startup_band``. Logic bench: a
        start-up at the 4 us limit ends in the band of a settled start at 640, 819.2 and
        960 MHz, and a ring dead past the first count ends in the calibration error at 640 MHz.
    * - 31
      - IB_RING came from PMOS mirrors on VDD with no filter, so 10 mV of 5 MHz on VDD gave 43 to
        46 ps peak to peak at tt against 25 ps.
      - blocking
-     - Not fixed yet. A filter inside the ring (about 165 kohm and 3.6 pF, the filtered copy
-       returned to the tail's diode through a PMOS mirror, bypassed by FAST) cut the jitter to
-       8.4, 12.7 and 20.4 ps, but its return mirror cost loop_bandwidth at ss_hot (0.658 MHz at
-       960 MHz), and it was taken out (``doc/failures.md``).
-     - Bench ``supply`` at every corner, row ``supply_jitter``: 55.9, 34.8 and 74.1 ps at tt,
-       ss_hot and ff_cold on the ring without a filter (pending).
+     - A filter inside the ring (about 165 kohm and 3.6 pF, a pole near 210 kHz, bypassed by
+       FAST), whose filtered copy returns to the tail's diode through a mirror cascoded on each
+       pair's gate. The first return, without cascodes, raised the fixed tail's share by 7.6 %
+       from -40 to 125 C and cost loop_bandwidth at ss_hot; the cascoded copy holds within 0.7 %
+       (``doc/failures.md``).
+     - Bench ``supply`` at every corner, row ``supply_jitter``: 9.77, 13.83 and 19.85 ps at tt,
+       ss_hot and ff_cold (``signoff sim`` on 25b57e1, extracted ring), against 55.9, 34.8 and
+       74.1 ps without the filter. Fault ``ring_bias_filter_cap`` (the filter capacitor left
+       out) reads 225 ps at ff_cold.
    * - 32
      - The model's phase margin left out 4 to 9 deg of the ring's control lag.
      - serious
@@ -425,9 +430,8 @@ findings 31 and 35 were built and taken out again.
    * - 35
      - The drawn ring's VSS was one metal1 strip of about 61 ohm.
      - moderate
-     - Not fixed yet. Straps on metal4 at every stage, printed by the layout script at 2.65 ohm on
-       VSS and 5.81 ohm on VREG, came with the ring's bias filter and were taken out with it.
-     - None yet.
+     - Straps on metal4 at every stage, drawn again with the ring's bias filter.
+     - The ring's DRC and LVS in its own configuration (``signoff run signoff/ring.toml``).
    * - 36
      - A late division word stalls the divider for good.
      - moderate
