@@ -547,6 +547,14 @@ which they were met.
   capacitor were both named XC4 when the changes met, and every deck with the bias stopped with
   "device already exists". Fix: the timer's capacitors renamed.
 
+- **A tie between bands read as a moved start.** At ss_hot, 640 MHz lies 3.0 counts above band 7
+  and 3.0 counts below band 6 at VMID, within 0.1 count (model bench, `signoff sim` on ddb113c).
+  The search from the start-up trace ended in band 6 and from a settled start in band 7, so
+  startup_band read 1, although the ring had settled about 3 us before the first count. Which
+  band wins such a tie rests on the ring's phase at the first window, one edge either way. Not
+  fixed: the row's comparison must tell a tie within a count from a start-up that outlasts the
+  wait, and until then startup_band stands pending at ss_hot.
+
 ## Logic
 
 - **Search not stopped by a new start.** A start during the band search left the search running,
