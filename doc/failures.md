@@ -555,6 +555,12 @@ which they were met.
   fixed: the row's comparison must tell a tie within a count from a start-up that outlasts the
   wait, and until then startup_band stands pending at ss_hot.
 
+- **Model and settle benches timed out in CI.** On aef6905 the model bench's start-up trace at tt
+  and ss_hot and two settle runs at ff_cold were stopped by their time-outs of 45 and 30 minutes,
+  on 8 cores loaded to about 16 by the whole CI, with the ring's bias filter adding devices to every
+  ring deck. Fix: time-outs of 90 minutes for the model bench and 60 for the settle bench, as the
+  loop bench has. CI's wall time, about 100 minutes, stays far over its aim of 30.
+
 ## Logic
 
 - **Search not stopped by a new start.** A start during the band search left the search running,
