@@ -270,13 +270,13 @@ pre_run() {
     awk '$1 == "ckint_period" && $2 == "=" {printf "%.6f\n", 100e-6 / $3}' "$1.log" | tail -n 1
 }
 
-# divided-clock phase before release, the step count of the first 100 ns, and the oscillator's
 # the core's own operating point, which every later deck starts from with its first iteration on
 loop_deck core "$pre_stop_ns" "$never_ns" "v(ckdiv)"
 core_nodeset core.sp "$core_include" "$core_cell" "$initial" core.nodeset
 nodeset_line=".include \"core.nodeset\""
 core_optran="optran 1 1 1 100p 2n 0"
 
+# divided-clock phase before release, the step count of the first 100 ns, and the oscillator's
 # frequency at the preset in the whole core
 f_preset=$(pre_run pre)
 [ -n "$f_preset" ] || die "no oscillator frequency in the pre-run" pre.log
