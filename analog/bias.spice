@@ -39,7 +39,7 @@ XM14 VGC ARMA TAIL1 VSS sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd
 XM15 LOAD1 LOAD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM16 VGC LOAD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * twice the beta current. At the beta current alone the loop settled with a time constant
-* near 0.4 us, and VBG took 2.2 to 3.9 us to come within 0.2 % after its start-up overshoot.
+* near 0.4 us, and VBG took 3.3 us from EN and 3.9 us from the ramp to come within 0.2 %.
 XM17 TAIL1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC1 VGC VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Miller capacitor round the core device, about 1 pF. The long pair and the long arm resistors
@@ -93,7 +93,7 @@ XM70 VBNF ENB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 
 * start-up timer
 * TIMER is held low while EN is low and while the core start-up pulls VGC down, and is then
-* charged by 0.4 of the beta current, so FAST falls 1.2 to 2.3 us after EN. In the steady
+* charged by XM49 from the beta current, so FAST falls 1.2 to 2.3 us after EN. In the steady
 * state TIMER sits at VDD and no device of the timer conducts.
 * 0.4 of the beta current. With half of it FAST fell at 125 C before the regulator's outer
 * loop had settled, and VREG then took 3.7 us from the ramp.
@@ -122,8 +122,8 @@ XM26 LOAD2 LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd
 XM27 VGV LOAD2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM28 TAIL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4x more tail while FAST is high, against the slew of VGV down from VDD. With 8x the
-* amplifier's offset moved VREFRAW by up to 0.8 % between the two tails, which VREF then took
-* through its filter after FAST fell.
+* amplifier's offset moved VREFRAW by about 0.4 % between the two tails at 125 C, which VREF
+* then took through its filter after FAST fell.
 XM58 TAIL2B VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM59 TAIL2 FAST TAIL2B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -1,12 +1,13 @@
 .subckt ring VREG VSS VCTRL IB FAST BAND3 BAND2 BAND1 BAND0 CKR
 
 * bias and its filter
-* IB carries the supply ripple of the bias mirrors, which the tail gates would pass on 22 times. About
-* 165 kohm into the MIM puts a pole near 250 kHz on IBC. IBC drives only the copy XMNG, whose current
-* returns through a PMOS mirror to the diode XMNH, so the tail gates stay on a low impedance. With the
-* tail gates on the filter node itself, their gate-drain charge held IBF 20 mV off for microseconds
-* after the ring started from its operating point. FAST shorts the resistors during the start-up, and
-* the switch is small so that it leaves little charge on IBC when it opens.
+* IB carries the supply ripple of the bias mirrors, which the tail gates would pass on 22 times.
+* About 165 kohm into the MIM puts a pole near 250 kHz on IBC. IBC drives only the copy XMNG and its
+* cascode XMNGQ, whose current returns through a PMOS mirror to the diode XMNH, so the tail gates
+* stay on a low impedance. With the tail gates on the filter node itself, their gate-drain charge
+* held IBF 20 mV off for microseconds after the ring started from its operating point. FAST shorts
+* the resistors during the start-up, and the switch is small so that it leaves little charge on IBC
+* when it opens.
 * Each pair of the copy is cascoded by a lower-threshold device on its own gate, so that both drains
 * of a pair sit at the same voltage. With plain mirrors the copy's drains followed a PMOS VSG, which
 * falls by 0.24 V from -40 to 125 C, and the tail current rose 7.6 % against IB over that range at ss.

@@ -173,3 +173,9 @@ blocks_filter() {
     "$tool" fit-filter --response blocks_filter.txt >> "$outfile" 2> blocks_filter.err \
         || { blocks_fail "no filter fit" blocks_filter.err; return 1; }
 }
+
+# pump and filter into blocks.params, for a bench that runs them in the background
+blocks_run() {
+    : > blocks.params
+    blocks_pump blocks.params && blocks_filter blocks.params
+}

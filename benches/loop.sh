@@ -31,10 +31,6 @@ awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' "$kit_cells" > kit_cells.spi
 grep -q '^\.ends' kit_cells.spice || die "sky130_fd_sc_hd__buf_2 not found in $kit_cells"
 
 # the pump and filter at the corner for the model, beside the ring sweeps below
-blocks_run() {
-    : > blocks.params
-    blocks_pump blocks.params && blocks_filter blocks.params
-}
 blocks_run > blocks_run.log 2>&1 &
 blocks_pid=$!
 
@@ -135,16 +131,8 @@ wait "$sweep_high_pid" || die "ring sweep of band $band failed" sweep_band_high.
 
 # control voltage for the target, linear between the nearest points of the band
 table=$(awk '{print $2, $3}' sweep_band.txt)
-preset_v=$(echo "$table" | sort -n | awk -v target=819.2 '
-    NF == 2 { v[n] = $1; f[n] = $2; n++ }
-    END {
-        for (i = 0; i + 1 < n; i++)
-            if ((f[i] - target) * (f[i + 1] - target) <= 0 && f[i + 1] != f[i]) {
-                printf "%.4f\n", v[i] + (target - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
-                exit
-            }
-    }')
-[ -n "$preset_v" ] || die "band $band does not reach 819.2 MHz between 0.45 and 1.30 V: $(echo $table)"
+read -r preset_v _ < <(echo "$table" | sort -n | crossing 819.2) || true
+[ -n "${preset_v:-}" ] || die "band $band does not reach 819.2 MHz between 0.45 and 1.30 V: $(echo $table)"
 kvco=$(echo "$table" | awk '$1 == 0.65 {v = $1; f = $2} $1 == 1.1 {printf "%.2f\n", ($2 - f) / ($1 - v)}')
 [ -n "$kvco" ] || die "band $band did not run at 0.65 and 1.1 V: $(echo $table)"
 
@@ -244,7 +232,7 @@ DECK
 # correction_sign_errors is 1 otherwise.
 # pump_slope WRDATA PHASES COLUMN CYCLES
 pump_slope() {
-    tail -n "$4" "$2" | awk -v column="$3" -v period="${ref_period_ns}e-9" -v kvco="$kvco" -v ui="$fout" '
+    tail -n "$4" "$2" | awk -v column="$3" -v period="${ref_period_ns}e-9" -v kvco="$kvco" -v ui="$fout" -v n=0 -v k=0 '
         FNR == NR { edge[n] = $1; phase[n] = $2; bound[n] = $1 - period / 2; n++; next }
         FNR == 1 { bound[n] = edge[n - 1] + period / 2 }
         {

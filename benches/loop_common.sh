@@ -194,5 +194,22 @@ run_deck_start() {
 }
 
 # ngspice's own accounting
+# control voltage where a band crosses TARGET_MHZ and the gain there, linear between the nearest
+# of the "vctrl_v freq_mhz" lines on stdin, which are in ascending VCTRL; prints nothing when the
+# band never crosses
+# crossing TARGET_MHZ
+crossing() {
+    awk -v target="$1" -v n=0 '
+        NF == 2 { v[n] = $1; f[n] = $2; n++ }
+        END {
+            for (i = 0; i + 1 < n; i++)
+                if ((f[i] - target) * (f[i + 1] - target) <= 0 && f[i + 1] != f[i]) {
+                    slope = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+                    printf "%.4f %.3f\n", v[i] + (target - f[i]) / slope, slope
+                    exit
+                }
+        }'
+}
+
 tran_points() { awk -F'= *' '/^Transient timepoints/ {print $2}' "$1" | tail -n 1; }
 tran_seconds() { awk -F'= *' '/^Transient analysis time/ {print $2}' "$1" | tail -n 1; }

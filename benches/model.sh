@@ -18,19 +18,25 @@ tool=$root/build/bin/haifracmodel
 cd "${SIGNOFF_DIR:?}"
 started=$(date +%s)
 
+# Pump, filter and the analog's start-up from EN run beside the band table, which the vco bench
+# may still be making. The model's oscillator and pump follow that start-up.
+blocks_run > blocks_run.log 2>&1 &
+blocks_pid=$!
+startup_trace startup.txt > startup_run.log 2>&1 &
+startup_pid=$!
+
 # block parameters
 : > model.params
 vco_table bands.txt
 echo "band_table = bands.txt" >> model.params
-blocks_pump model.params
-blocks_filter model.params
+wait "$blocks_pid" || { cat blocks_run.log >&2; echo "error: no pump or filter parameters" >&2; exit 1; }
+cat blocks.params >> model.params
 grep -v "^band_table" model.params | sed "s/^# //"
 grep "^ib_cp_ua = " blocks_pump.log
 awk '$1 == "icp_up_ua" {up = $3} $1 == "icp_down_ua" {down = $3}
     END {printf "pump_mismatch_pct = %.2f\n", 200 * (up - down) / (up + down)}' model.params
 
-# the analog's start-up from EN at the corner, which the model's oscillator and pump follow
-startup_trace startup.txt || { echo "error: startup_trace made no trace" >&2; exit 1; }
+wait "$startup_pid" || { cat startup_run.log >&2; echo "error: startup_trace made no trace" >&2; exit 1; }
 [ -s startup.txt ] || { echo "error: startup_trace left startup.txt empty" >&2; exit 1; }
 
 # the model at those parameters

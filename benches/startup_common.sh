@@ -7,9 +7,10 @@ startup_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 startup_ibf_probe='v(xring.ibf)'
 
 # EN rises at this time in the run from EN, and every run stops at startup_stop_us. A quantity
-# must hold its band over the last startup_hold_us, so a run reports settling times up to 5.6 us.
+# must hold its band over the last startup_hold_us, so a run reports settling times up to 4.2 us,
+# just past the 4 us row; a later settling fails the bench.
 startup_en_ns=50
-startup_stop_us=6.0
+startup_stop_us=4.6
 startup_hold_us=0.4
 # The ring runs through the whole run, so the step is fixed: 48 steps a period of band 8 at tt,
 # and at least 40 wherever the frequency is counted. With a 100 ps limit the simulator took 17

@@ -62,10 +62,6 @@ supply_source() {
 }
 
 # pump and filter at the corner for the loop's sensitivity, beside the ring search
-blocks_run() {
-    : > blocks.params
-    blocks_pump blocks.params && blocks_filter blocks.params
-}
 blocks_run > blocks_run.log 2>&1 &
 blocks_pid=$!
 
@@ -166,16 +162,7 @@ fi
 sort -g -o sweep_band.txt sweep_band.txt
 
 # the lock point and the gain there, linear between the nearest points of the band
-read -r vlock kvco < <(awk -v target=819.2 '
-    { v[n] = $1; f[n] = $2; n++ }
-    END {
-        for (i = 0; i + 1 < n; i++)
-            if ((f[i] - target) * (f[i + 1] - target) <= 0 && f[i + 1] != f[i]) {
-                slope = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
-                printf "%.4f %.3f\n", v[i] + (target - f[i]) / slope, slope
-                exit
-            }
-    }' sweep_band.txt)
+read -r vlock kvco < <(crossing 819.2 < sweep_band.txt) || true
 [ -n "${vlock:-}" ] || die "band $band does not reach 819.2 MHz from 0.55 to 1.20 V: $(tr '\n' ' ' < sweep_band.txt)"
 initial="v(vcp)=$vlock v(vctrl)=$vlock v(xlpf.zero)=$vlock"
 

@@ -9,18 +9,22 @@ tool=$root/build/bin/vcomeasure
 [ -x "$tool" ] || { echo "error: $tool is missing; run make first" >&2; exit 1; }
 cd "${SIGNOFF_DIR:?}"
 
+# the temperature hold beside the band table
+vco_hold > hold.log 2> hold.err &
+hold_pid=$!
 vco_table bands.txt points.txt
 vmid=$(vco_vmid)
 echo "vmid_v = $vmid"
 "$tool" points.txt --current --vmid "$vmid" > measure.log 2> measure.err || { cat measure.err >&2; exit 1; }
 cat measure.log
 
-vco_hold bands.txt > hold.log
+wait "$hold_pid" || { cat hold.err >&2; echo "error: no temperature hold" >&2; exit 1; }
 cat hold.log
 
 # ngspice's own accounting, with the band table's runs wherever they ran, and the processor time
 # of this bench
 logs=(vco_table_fast_0.log vco_table_fast_7.log vco_table_fast_8.log vco_table_0.log vco_table_7.log
+    vco_hold_fast_vmid.log vco_hold_fast_cold.log vco_hold_fast_hot.log
     vco_hold_vmid_cold.log vco_hold_vmid_hot.log vco_hold_sweep_cold.log vco_hold_sweep_hot.log)
 awk -F'= *' -v runs=${#logs[@]} '/^Transient analysis time/ {sum += $2; n++}
     END {if (n == runs) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' "${logs[@]}" \

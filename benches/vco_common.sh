@@ -309,34 +309,43 @@ vco_table_make() {
     for first in 0 7; do cat "vco_table_$first.points" >> vco_points.txt; done
 }
 
-# vco_fast_step BAND prints the time step in ps for 50 points a cycle at BAND and 1.30 V, 2 %
-# below the bound, since the bias is still settling in that short run (band 0 read within 0.05 %
-# of the table at tt and ff_cold)
-vco_fast_step() {
-    local band=$1 run=vco_table_fast_$1 half fast_mhz
+# vco_fast_mhz RUN BAND VCTRL prints the frequency in MHz of a short run at BAND and VCTRL, read
+# while the bias is still settling (band 0 at 1.30 V read within 0.05 % of the table at tt and
+# ff_cold)
+vco_fast_mhz() {
+    local run=$1 band=$2 vctrl=$3 half fast_mhz
     half=$(awk -v v="${vco_swing:-${SIGNOFF_VDD:?}}" 'BEGIN {print v / 2}')
-    echo "$band 1.30 0" > "$run.plan"
+    echo "$band $vctrl 0" > "$run.plan"
     vco_deck "$run" 90 10 "$run.plan" \
         "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=13 td=50n"
     ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
     vco_check_log "$run.log" || return 1
     fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 12e-6 / $3}' "$run.log" | tail -n 1)
-    [ -n "$fast_mhz" ] || { vco_fail "band $band did not run at 1.30 V" "$run.log"; return 1; }
+    [ -n "$fast_mhz" ] || { vco_fail "band $band did not run at $vctrl V" "$run.log"; return 1; }
+    echo "$fast_mhz"
+}
+
+# vco_fast_step BAND prints the time step in ps for 50 points a cycle at BAND and 1.30 V, 2 %
+# below the bound, since the bias is still settling in that short run
+vco_fast_step() {
+    local fast_mhz
+    fast_mhz=$(vco_fast_mhz "vco_table_fast_$1" "$1" 1.30) || return 1
     vco_step_ps "$fast_mhz" 2
 }
 
-# vco_hold TABLE prints the temperature hold at the corner's process and supply: every band at
-# VMID at -40 and at 125 C, then the bands that the targets choose at each of them swept at the
-# other. The corner's TABLE sets the time steps. It needs build/bin/vcohold.
+# vco_hold prints the temperature hold at the corner's process and supply: every band at VMID at
+# -40 and at 125 C, then the bands that the targets choose at each of them swept at the other. It
+# needs build/bin/vcohold. Its time steps come from short runs of its own rather than from the band
+# table, so that it runs beside the table.
 vco_hold() {
-    local table=${1:?vco_hold needs the band table} tool=$vco_root/build/bin/vcohold
-    local temperature other run stop fast_mhz step_ps bands
+    local tool=$vco_root/build/bin/vcohold
+    local temperature other run stop fast_mhz step_ps bands lowest
     local -A name=([-40]=cold [125]=hot)
     [ -x "$tool" ] || { vco_fail "$tool is missing; run make first"; return 1; }
 
-    # A run at the other end of the temperature range can be faster than the corner's table, so
-    # the step leaves 15 % for it.
-    fast_mhz=$(awk '$2 == 0.875 && $3 > fast {fast = $3} END {print fast}' "$table")
+    # A run at the other end of the temperature range can be faster than the corner's own, so the
+    # step leaves 15 % for it. Band 0 is the fastest at VMID.
+    fast_mhz=$(vco_fast_mhz vco_hold_fast_vmid 0 0.875) || return 1
     step_ps=$(vco_step_ps "$fast_mhz" 15)
     # both temperatures side by side, one ngspice each
     local pids=()
@@ -350,19 +359,23 @@ vco_hold() {
     done
     vco_wait "${pids[@]}" || return 1
 
+    # a higher band is slower, so the lowest chosen band at 1.30 V sets each sweep's step
     pids=()
     for temperature in -40 125; do
         if (( temperature < 0 )); then other=125; else other=-40; fi
         bands=$("$tool" --choose "vco_hold_vmid_${name[$other]}.points") || return 1
         run=vco_hold_sweep_${name[$temperature]}
         : > "$run.points"
-        fast_mhz=$(awk -v bands=" $bands " '$2 == 1.30 && index(bands, " " $1 " ") && $3 > fast {fast = $3}
-            END {print fast}' "$table")
-        step_ps=$(vco_step_ps "$fast_mhz" 15)
-        # the pull window's points only, since the margin is judged against 0.55 to 1.20 V
-        stop=$(vco_vctrl_points=("${vco_vctrl_points[@]:1:7}"); vco_settle_points=("${vco_settle_points[@]:1:7}")
-            vco_schedule "$run" $bands)
-        vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points" &
+        (
+            lowest=$(printf '%s\n' $bands | sort -n | head -n 1)
+            [ -n "$lowest" ] || { vco_fail "no band chosen at $other C"; exit 1; }
+            fast_mhz=$(vco_fast_mhz "vco_hold_fast_${name[$temperature]}" "$lowest" 1.30) || exit 1
+            step_ps=$(vco_step_ps "$fast_mhz" 15)
+            # the pull window's points only, since the margin is judged against 0.55 to 1.20 V
+            stop=$(vco_vctrl_points=("${vco_vctrl_points[@]:1:7}"); vco_settle_points=("${vco_settle_points[@]:1:7}")
+                vco_schedule "$run" $bands)
+            vco_temperature=$temperature vco_run "$run" "$stop" "$step_ps" "$run.points"
+        ) &
         pids+=($!)
     done
     vco_wait "${pids[@]}" || return 1

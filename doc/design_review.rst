@@ -388,24 +388,31 @@ cascoded return.
        the corner from EN.
      - Bench ``settle`` (extracted ring) from EN and from a 1 us supply ramp, rows
        ``startup_settle`` (at most 4 us) and ``startup_margin`` at every corner and at -40, 27
-       and 125 C: 2.33 to 2.59 us at tt, 2.72 to 3.01 us at ss_hot and 1.95 to 2.18 us at
-       ff_cold against 4 us, margins of at least 3.13 us (``signoff sim`` on c316749, after the
-       bandgap's start-up repairs in ``doc/failures.md``). Model rows ``lock_time`` and ``startup_band``. Logic bench: a
+       and 125 C: 2.79 to 3.13 us at tt, 2.76 to 3.55 us at ss_hot and 1.95 to 2.71 us at
+       ff_cold against 4 us, margins of at least 2.59 us (CI on 391be82, with the ring's bias
+       filter). Model rows ``lock_time`` and ``startup_band``. Logic bench: a
        start-up at the 4 us limit ends in the band of a settled start at 640, 819.2 and
        960 MHz, and a ring dead past the first count ends in the calibration error at 640 MHz.
    * - 31
      - IB_RING came from PMOS mirrors on VDD with no filter, so 10 mV of 5 MHz on VDD gave 43 to
        46 ps peak to peak at tt against 25 ps.
      - blocking
-     - A filter inside the ring (about 165 kohm and 3.6 pF, a pole near 210 kHz, bypassed by
+     - A filter inside the ring (about 165 kohm and 3.6 pF, a pole near 250 kHz, bypassed by
        FAST), whose filtered copy returns to the tail's diode through a mirror cascoded on each
        pair's gate. The first return, without cascodes, raised the fixed tail's share by 7.6 %
-       from -40 to 125 C and cost loop_bandwidth at ss_hot; the cascoded copy holds within 0.7 %
-       (``doc/failures.md``).
-     - Bench ``supply`` at every corner, row ``supply_jitter``: 9.77, 13.83 and 19.85 ps at tt,
-       ss_hot and ff_cold (``signoff sim`` on 25b57e1, extracted ring), against 55.9, 34.8 and
-       74.1 ps without the filter. Fault ``ring_bias_filter_cap`` (the filter capacitor left
-       out) reads 225 ps at ff_cold.
+       from -40 to 125 C and cost loop_bandwidth at ss_hot; the cascoded copy moves by at most
+       0.7 % over temperature and sits 0.3 to 1 % under IB (``doc/failures.md``).
+     - Bench ``supply`` at every corner, row ``supply_jitter``: 9.13, 13.42 and 19.93 ps at tt,
+       ss_hot and ff_cold (CI on 391be82, extracted ring), against 55.9, 34.8 and 74.1 ps
+       without the filter, and 14.4 ps at ss, -40 C and 1.71 V (``signoff sim``).
+     - Bench ``ringbias`` at every corner and temperature, row ``ring_tail_ripple``: the fixed
+       tail's current ripple per volt of 5 MHz on VDD, a small-signal run of bias, regulator and
+       extracted ring at the ring's metastable operating point, read by a unit of the tail on the
+       filtered bias. It gave 7.57, 5.35 and 10.23 %/V at tt, ss_hot and ff_cold, 5.98 %/V at ss,
+       -40 C, and 64.0 %/V at tt without the filter's capacitors (``signoff sim``, the last on the
+       schematic of a patched copy). Fault ``ring_bias_filter_cap`` (the filter capacitors left
+       out) is caught by this row. It read 225 ps in the supply bench at ff_cold, but that bench
+       takes some 43 minutes of processor time a corner, which the fault ran again at every corner.
    * - 32
      - The model's phase margin left out 4 to 9 deg of the ring's control lag.
      - serious
@@ -425,8 +432,8 @@ cascoded return.
        at most 1.9 kohm at ss, -40 C and 1.71 V.
      - Bench ``presethold``, rows ``preset_hold`` (from power-up), ``preset_hold_high`` (from
        VCTRL at 1.2 V) and ``preset_gate`` at every corner and at -40, 27 and 125 C, over the
-       search's first count read from the RTL. Under 0.03 mV from power-up and under 1e-4 mV
-       from 1.2 V on the run of the design before the fast start-up (schematic).
+       search's first count read from the RTL: at most 0.0002 mV from power-up and from 1.2 V,
+       and gates of 416 to 1905 ohm (schematic, CI on 391be82).
    * - 35
      - The drawn ring's VSS was one metal1 strip of about 61 ohm.
      - moderate
@@ -468,7 +475,8 @@ cascoded return.
        pair with long low-threshold loads and a Miller capacitor. The reach margin takes VMID
        at 3 % either side of the corner's own VMID.
      - Bench ``biasmismatch``, row ``bias_vref_mismatch`` over ten fixed-seed samples at tt,
-       ss_hot and ff_cold: 1.178 to 1.210 V (schematic, biasmismatch on the change's own run). Row ``vco_reach_margin`` at the corner's VMID +-3 %.
+       ss_hot and ff_cold: 1.1817 to 1.2233 V (schematic, CI on aef6905). Row ``vco_reach_margin``
+       at the corner's VMID +-3 %.
    * - 42
      - The supply bench saw the ring open loop only.
      - moderate

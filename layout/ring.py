@@ -62,7 +62,6 @@ CAP_GAP = 1.6
 CAP_CLEAR = 1.6
 FILTER_ROW = 2.5
 FILTER_OFFSET = 2.6
-STACK_CLEAR = 0.6
 
 # Stage 1 is mirrored so that its inverter meets stage 2's. The feedback from stage 3 then spans two
 # stages rather than three.
@@ -77,7 +76,8 @@ ORDER += ["XMPTAP", "XMNTAP"]
 # The stage nodes run above the devices next to the capacitors, everything else below the rail. Stage
 # 1's track is short and goes between the other two, which keeps their long runs apart.
 UPPER = ["STAGE2", "STAGE1", "STAGE3"]
-# VSS is strapped on metal4 over the tracks above VREG, and VREG over its own track and those below.
+# VSS is strapped on metal4 over the tracks above VREG, and VREG over its own track and those below it
+# as far as BAND3.
 LOWER = ["RAIL", "DEGEN", "IBF", "SB", "IB", "IBC", "SG", "IBP", "YG", "YH", "CTLN", "CTLP", "VREG", "LOADBAL", "FAST", "VCTRL",
          "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
 WIDE = {"VREG": 0.8, "RAIL": 0.8}
@@ -546,7 +546,7 @@ def main(netlist, gds):
         if net in PORTS and net != "VREG":
             art.label("m3label", net, min(track["xs"]), track["y"])
 
-    # supply straps on metal4, VSS over the rail and the tracks above VREG, VREG over the rest
+    # supply straps on metal4, VSS over the rail and the tracks above VREG, VREG from its track to BAND3
     vreg = tracks["VREG"]
     vreg_top = vreg["y"] + vreg["height"] / 2
     vss_low = vreg_top + M4_SPACE

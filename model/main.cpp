@@ -135,16 +135,29 @@ int loop_figures(const std::map<std::string, std::string> &found) {
     std::printf("startup_settled_us = %.3f\n", startup.settled_s() * 1e6);
 
     // A start-up that outlasts the sequencer's wait shows as a search that ends elsewhere than
-    // from a settled start, even where the loop still locks in the other band.
+    // from a settled start, even where the loop still locks in the other band. The search counts
+    // CKQ = CKOUT/8 over 64 reference cycles, 8 f/fref, and each count is off by up to one edge,
+    // so between two bands whose settled counts at VMID lie less than two counts apart in their
+    // distance from the target, the ring's phase at the windows decides; such a tie is printed
+    // and is not a moved start. A slow start pushes the search by a whole band step, 3 to 8
+    // counts at 640 MHz.
+    auto count_distance = [&](unsigned band, double target) {
+        return 8.0 * std::fabs(parameters.bands.frequency(band, parameters.vmid_v) - target) / parameters.fref_hz;
+    };
     std::vector<Landing> landings;
     unsigned moved = 0;
     for (double target : {640e6, 800e6, 960e6}) {
         landings.push_back(land(parameters, startup, target));
         unsigned settled = land(parameters, StartupTrace::settled(), target).band;
-        if (landings.back().band != settled) {
-            std::printf("target_%d_band_settled_start = %u\n", static_cast<int>(std::lround(target * 1e-6)), settled);
+        unsigned band = landings.back().band;
+        if (band == settled)
+            continue;
+        int mhz = static_cast<int>(std::lround(target * 1e-6));
+        double excess = count_distance(band, target) - count_distance(settled, target);
+        std::printf("target_%d_band_settled_start = %u\n", mhz, settled);
+        std::printf("target_%d_count_excess = %.2f\n", mhz, excess);
+        if (excess >= 2.0)
             ++moved;
-        }
     }
     std::printf("startup_band_moved = %u\n", moved);
 

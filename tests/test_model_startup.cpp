@@ -176,6 +176,16 @@ int main() {
         check::near(check::figure(late_run, "target_960_band"), 3.0, 0.0, "960 MHz in band 3 either way");
         check::expect(std::isnan(check::figure(late_run, "target_960_band_settled_start")), "960 MHz not named as moved");
         check::expect(late_run.find("lock_time_us = inf") != std::string::npos, "lock_time inf where a target never locks");
+        check::expect(check::figure(late_run, "target_640_count_excess") >= 2.0, "640 MHz moved by at least two counts");
+
+        // 640 MHz midway between bands 13 and 14: the chip's trace and a settled start end on either
+        // side of the tie, which the count's one-edge resolution cannot tell apart
+        std::string tie_run = check::run_tool(HAIFRACMODEL, "loop --params " + cases + "logic_tie.params --startup " + cases + "startup_chip.txt", status);
+        check::expect(status == 0, "loop with the tie table runs");
+        check::near(check::figure(tie_run, "target_640_band"), 13.0, 0.0, "640 MHz in band 13 with the chip's start-up");
+        check::near(check::figure(tie_run, "target_640_band_settled_start"), 14.0, 0.0, "and in band 14 from a settled start");
+        check::near(check::figure(tie_run, "target_640_count_excess"), 0.0, 0.01, "both bands equally far from the target");
+        check::near(check::figure(tie_run, "startup_band_moved"), 0.0, 0.0, "a tie is not a moved start");
     }
 
     // garbled and missing traces fail

@@ -31,12 +31,11 @@ same corner. Each names the run that made it. A figure in bold misses its limit 
 ### Lock on transistors
 
 The loop at 819.2 MHz, released from its own ring sweep with a 5 ns reference step. The
-projection of the whole transistor run (527 MOSFETs with the extracted ring) passes 30 minutes a
-corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settling run with bias,
+projection of the whole transistor run with the extracted ring passes 30 minutes a corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settling run with bias,
 pfd, cp and lpf as transistors around a behavioural oscillator fitted to the corner's ring sweep
 and a behavioural divider, then ten reference cycles of the whole transistor loop started in lock,
 centred and with the reference 0.5 UI late and early, side by side. Run: the loop bench in `bash
-.ci/run` on a clean clone of 22fb701, 2026-12-23, extracted ring. Every deck of the whole core
+.ci/run` on a clean clone of 391be82, 2026-12-24, extracted ring. Every deck of the whole core
 starts its operating point from node sets of the core without its divider and of the divider
 alone, since the divider's TSPC nodes have no DC state of their own (`doc/failures.md`). A deck
 that still falls back to the transient operating point runs again with VCTRL alone started at
@@ -44,17 +43,17 @@ the preset (`op_retries`).
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|---|
-| PFD phase error, final 100 cycles | settling | 1.705 UI | 1.695 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | settling | 30.1 ppm | 37.8 ppm | 29.1 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| Oscillator against N.f times 50 MHz | settling | 3.0 ppm | 11.1 ppm | 1.7 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
-| Phase residual after the modulator's own phase | settling | 0.046 UI | 0.035 UI | 0.065 UI | at most 0.15 UI (lock_residual) |
-| Model against the settling run, phase-step response | settling | 1.73 % | 1.55 % | 1.66 % | at most 20 % (model_agreement) |
+| PFD phase error, final 100 cycles | settling | 1.708 UI | 1.692 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | settling | 30.6 ppm | 38.7 ppm | 29.1 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| Oscillator against N.f times 50 MHz | settling | 3.4 ppm | 12.0 ppm | 1.8 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Phase residual after the modulator's own phase | settling | 0.049 UI | 0.033 UI | 0.065 UI | at most 0.15 UI (lock_residual) |
+| Model against the settling run, phase-step response | settling | 1.62 % | 3.42 % | 1.74 % | at most 20 % (model_agreement) |
 | Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | 0 of 30 | 0 (lock_count) |
 | Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | 0 | 0 (lock_correction) |
-| Supply power, locked | transistor cycles | 4.08 mW | 3.58 mW | 4.69 mW | at most 25 mW at tt (power) |
+| Supply power, locked | transistor cycles | 4.16 mW | 3.68 mW | 4.77 mW | at most 25 mW at tt (power) |
 | Decks run again from the preset's VCTRL | transistor cycles | 0 | 0 | 0 | none |
-| Band and preset | ring sweep | 6 at 0.937 V | 3 at 0.965 V | 9 at 0.836 V | 0.45 to 1.30 V |
-| Projection of the whole run | pre-run counts | 40.6 min | 34.3 min | 44.9 min | split above 30 minutes (plan) |
+| Band and preset | ring sweep | 5 at 0.811 V | 3 at 0.994 V | 9 at 0.830 V | 0.45 to 1.30 V |
+| Projection of the whole run | pre-run counts | 47.0 min | 38.7 min | 50.5 min | split above 30 minutes (plan) |
 
 The oscillator of the settling run is behavioural, so its output error is that of the d_osc
 clock, not of CKOUT. The whole run is still made where a corner projects under 30 minutes, and
@@ -62,29 +61,34 @@ prints the same figures from transistors alone.
 
 ### Loop model
 
-Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of 22fb701,
-2026-12-23 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
+Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of 391be82,
+2026-12-24 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
 corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | 1.037 / 1.056 / 1.052 MHz | 0.803 / 0.866 / 0.874 MHz | 1.253 / 1.186 / 1.195 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
-| Phase margin | 60.8 / 60.7 / 60.7 deg | 61.8 / 61.7 / 61.6 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
-| Lock time from the start write | 15.96 us each | 15.96 / 15.96 / 17.40 us | 15.96 us each | at most 25 us (lock_time) |
-| Band and Kvco at the lock point | 11, 247 / 6, 315 / 3, 376 MHz/V | 7, 190 / 3, 258 / 0, 313 MHz/V | 15, 298 / 10, 350 / 6, 424 MHz/V | none |
-| Worst fractional spur, eight words | -45.9 dBc | -49.6 dBc | -42.6 dBc | at most -35 dBc (frac_spur) |
-| Pump up / down at ICP 0, reset delay | 32.90 / 32.17 uA, 284 ps | 27.67 / 27.09 uA, 372 ps | 39.04 / 38.17 uA, 228 ps | none |
+| Open-loop unity-gain frequency | 1.042 / 1.045 / 1.019 MHz | 0.884 / 0.799 / 0.861 MHz | 1.260 / 1.195 / 1.190 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | 60.7 / 60.7 / 60.7 deg | 61.6 / 61.8 / 61.6 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
+| Lock time from the start write | 18.96 us each | 18.96 / 18.96 / 20.40 us | 18.96 us each | at most 25 us (lock_time) |
+| Band and Kvco at the lock point | 11, 248 / 6, 311 / 3, 363 MHz/V | 6, 212 / 3, 237 / 0, 308 MHz/V | 15, 300 / 10, 353 / 6, 422 MHz/V | none |
+| Targets whose search the start-up moved by two counts or more | 0 | 0 | 0 | 0 (startup_band) |
+| Worst fractional spur, eight words | -46.2 dBc | -49.9 dBc | -42.7 dBc | at most -35 dBc (frac_spur) |
+| Pump up / down at ICP 0, reset delay | 32.88 / 32.15 uA, 284 ps | 27.61 / 27.03 uA, 372 ps | 39.04 / 38.17 uA, 228 ps | none |
 | R1 fitted from the filter's response | 10.64 kohm | 12.74 kohm | 8.89 kohm | none |
 
-The filter is designed for the extracted ring's gain. Kvco/N at the lock points is 14.9 to
-23.3 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
+The filter is designed for the extracted ring's gain. Kvco/N at the lock points is 14.8 to
+23.4 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
 50 uA), which centres that spread with ICP at its reset code. C1 stays 56 pF and C2 1.8 pF, whose
 pole sits near 8 MHz. The ICP trim is not set by the logic yet (no two-point count), so the
-crossover follows the ring's gain over corners and targets and spans 0.803 to 1.253 MHz. The planted
+crossover follows the ring's gain over corners and targets and spans 0.799 to 1.260 MHz. The
+oscillator and pump follow the start-up measured at the corner, and lock time counts from the start
+write. At ss_hot 640 MHz lies 3.0 counts from both band 6 and band 7 at VMID, so the search ends in
+either by the ring's phase at its windows. It ended in band 6 here and in band 7 from a settled start,
+which the startup_band row takes as a tie. The planted
 fault (pump sources at half width) moves loop_bandwidth out of its limit and is caught in the
 same CI run. BANDTOL resets to
-6 counts, so 640 MHz at ff_cold, 4.6 counts beyond band 15 at VMID, is released and locks at
-0.778 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
+6 counts, so 640 MHz at ff_cold, about 4.4 counts beyond band 15 at VMID, is released and locks
+at 0.783 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
 jitter is not estimated yet.
 
 ### Ring layout
@@ -97,28 +101,23 @@ straight. The dummy load that holds the ring's supply current sits beside the co
 The bias filter's two MIM capacitors sit above the two tail devices, its resistor folds once under
 the lower channel, and VSS and VREG are strapped on metal4 along the row.
 The three stages alternate direction so that stage 3's feedback crosses only one stage. Run:
-`signoff run signoff/ring.toml` in `bash .ci/run` on a clean clone of 22fb701, 2026-12-23
+`signoff run signoff/ring.toml` in `bash .ci/run` on a clean clone of 391be82, 2026-12-24
 (extracted layout, capacitance only).
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| DRC (KLayout deck and Magic), LVS, extraction | clean, 47 devices and 9 ports match | | | zero errors (drc, lvs, pex) |
-| Area | 11538.5 um^2 | | | none |
-| Wiring capacitance | 745.8 fF | | | none |
-| Worst overlap of adjacent bands, ring alone on 1.40 V with 20 uA | 60.1 % | 41.0 % | 69.1 % | at least 10 % (ring_band_overlap) |
-| Band 15 at 0.45 V to band 0 at 1.30 V, same bench | 449.4 to 1292.1 MHz | 390.8 to 1060.2 MHz | 518.5 to 1513.6 MHz | none |
+| DRC (KLayout deck and Magic), LVS, extraction | clean, 60 devices and 10 ports match | | | zero errors (drc, lvs, pex) |
+| Area | 25703 um^2 | | | none |
+| Wiring capacitance | 1435 fF | | | none |
+| Worst overlap of adjacent bands, ring alone on 1.40 V with 20 uA | 64.4 % | 45.6 % | 73.0 % | at least 10 % (ring_band_overlap) |
+| Band 15 at 0.45 V to band 0 at 1.30 V, same bench | 442.1 to 1285.8 MHz | 382.9 to 1060.8 MHz | 510.3 to 1507.7 MHz | none |
 | Planted faults: bits 0 and 3 of the bank swapped, one bank via left out | caught by ring_band_overlap and by lvs | | | caught (faults) |
-
-The table predates the ring's bias filter. With the filter the cell covers 25703 um^2 and is
-DRC and LVS clean (`signoff run signoff/ring.toml --only drc,lvs` on 25b57e1), and the worst band
-overlap reads 64.4, 45.6 and 73.0 % at tt, ss_hot and ff_cold (`signoff sim ... ringbands` on
-25b57e1).
 
 ![Ring layout](doc/ring_layout.png)
 
 ### Oscillator
 
-Run: the vco bench in `bash .ci/run` on a clean clone of 22fb701, 2026-12-23, extracted ring
+Run: the vco bench in `bash .ci/run` on a clean clone of 391be82, 2026-12-24, extracted ring
 with bias, ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. For the
 temperature hold every band runs at VMID at -40 and 125 C with the corner's process and supply,
 and the bands that the search picks for 640, 800 and 960 MHz at one temperature are swept at the
@@ -126,52 +125,65 @@ other.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Band 15 at 0.45 V | 446.7 MHz | 369.8 MHz | 551.3 MHz | at most 640 MHz (range_low) |
-| Band 0 at 1.30 V | 1341.9 MHz | 1096.0 MHz | 1606.0 MHz | at least 960 MHz (range_high) |
-| Worst overlap of adjacent bands | 70.7 % | 64.2 % | 73.1 % | at least 10 % (band_overlap) |
-| Reach margin, worst target | 4.95 % | 1.87 % | 6.46 % | at least 0 (vco_reach_margin) |
-| Temperature hold, worst of 640, 800 and 960 MHz | 0.252 V | 0.192 V | 0.215 V | at least 0 (vco_temp_hold) |
-| Lowest tuning gain, 0.55 to 1.20 V | 31.6 %/V | 20.8 %/V | 36.2 %/V | at least 17 %/V (vco_gain) |
-| Kvco/N, lowest to highest | 15.8 to 22.1 MHz/V | 10.4 to 18.8 MHz/V | 18.3 to 24.1 MHz/V | none |
-| Band 0 at VMID | 1166.0 MHz | 987.7 MHz | 1372.1 MHz | fastest search clock |
-| Ring supply current | 1.06 to 1.08 mA | 0.98 to 1.01 mA | 1.16 to 1.18 mA | none |
-| Band 7 at 0.875 V, 125 C against -40 C | +0.60 % | +4.08 % | -3.05 % | none |
+| Band 15 at 0.45 V | 448.5 MHz | 374.2 MHz | 548.9 MHz | at most 640 MHz (range_low) |
+| Band 0 at 1.30 V | 1340.1 MHz | 1097.0 MHz | 1596.8 MHz | at least 960 MHz (range_high) |
+| Worst overlap of adjacent bands | 75.0 % | 64.3 % | 77.6 % | at least 10 % (band_overlap) |
+| Reach margin, worst target | 4.54 % | 1.21 % | 6.00 % | at least 0 (vco_reach_margin) |
+| Temperature hold, worst of 640, 800 and 960 MHz | 0.215 V | 0.157 V | 0.184 V | at least 0 (vco_temp_hold) |
+| Lowest tuning gain, 0.55 to 1.20 V | 30.9 %/V | 20.2 %/V | 36.5 %/V | at least 17 %/V (vco_gain) |
+| Kvco/N, lowest to highest | 15.8 to 22.0 MHz/V | 10.1 to 18.5 MHz/V | 18.3 to 24.3 MHz/V | none |
+| Band 0 at VMID | 1176.8 MHz | 999.4 MHz | 1375.3 MHz | fastest search clock |
+| Ring supply current | 1.11 to 1.12 mA | 1.03 to 1.06 mA | 1.20 to 1.22 mA | none |
+| Band 7 at 0.875 V, 125 C against -40 C | +1.69 % | +5.23 % | -2.00 % | none |
 
-Both ends of the range hold with at least 13 % to spare at every corner. A dummy load in the
-ring draws from VREG what the tuned tail does not, so the ring's supply current stays within 3 %
+Both ends of the range hold with at least 14 % to spare at every corner. A dummy load in the
+ring draws from VREG what the tuned tail does not, so the ring's supply current moves by at most 3.2 %
 over VCTRL. Without it the same bench read 13.6 %/V at ss_hot (CI on 78f73e8), for the cause
-given in `doc/failures.md`. The bank of four capacitor bits steps 2.7 to 9.2 % between adjacent
+given in `doc/failures.md`. The bank of four capacitor bits steps 3.3 to 8.0 % between adjacent
 bands at 0.875 V, not evenly, because the period is linear in the switched capacitance. The band
 table at a corner is made once, by the first of the vco, model and loop benches to ask for it,
 and the other two copy it (`band_table_shared`).
 
 ### Blocks
 
-| Figure | Value | Limit (row) | Source and run |
+Run: `bash .ci/run` on a clean clone of 391be82, 2026-12-24. The rows with temperatures are taken at
+each corner at -40, 27 and 125 C. A figure in bold misses its limit.
+
+| Figure | Value | Limit (row) | Source |
 |---|---|---|---|
-| Divider, every ratio 9 to 23 at 960 MHz with 15/16 and 13 to 20 in turn | 0 of 85 to 86 cycles miscounted at tt, ss_hot and ff_cold | 0 (divider_count) | schematic, `signoff sim ... divider` at each corner |
-| Divider, 16 at 1400 MHz (above band 0 at VMID at ff_cold) | 0 of 11 to 13 cycles miscounted, CKQ = CKINT/8 | 0 (divider_search_count) | as above |
-| VREF over corners and -40 to 125 C | 1.1955 to 1.2037 V | 1.176 to 1.224 V (bias_vref) | schematic, `signoff sim ... biasreg` at each corner and temperature on c316749 |
-| VMID | 0.8707 to 0.8772 V | 0.8575 to 0.8925 V (bias_vmid) | as above |
-| Icp times R1, nominal 50 uA and R1 of 10.5 kohm | 0.5344 to 0.5387 V | 0.49875 to 0.55125 V (bias_icp_r1) | as above |
-| VREG at 2 mA | 1.3923 to 1.4012 V | 1.372 to 1.428 V (ldo_vreg) | as above |
-| Regulator rejection at 5 MHz, 2 mA | 35.9 to 63.0 dB | at least 30 dB (ldo_psrr) | as above |
-| VREF at the end of a 100 us supply ramp | 1.1979 to 1.2074 V | 1.176 to 1.224 V (bias_startup_ramp) | schematic, `signoff sim ... startup` at each corner and temperature on c316749 |
-| VMID ripple and output impedance to 5 MHz, filter released | 0.02 mV, 1166 to 1526 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic, `signoff sim ... biasreg` at each corner and temperature on c316749 |
-| Filter transimpedance error at 1 MHz / 50 MHz, tt | 0.097 / -0.205 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic, `signoff sim ... lpfz` |
-| VCTRL from VMID during preset, DIVR 5 % fast | 0.0096 mV at tt, 0.157 mV at ss_hot, 0.0018 mV at ff_cold | at most 20 mV (preset_hold) | schematic, `signoff sim ... presethold` |
-| Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 7 (50 uA) | 2.02 % at tt, 3.14 % at ss_hot, 2.15 % at ff_cold (worse end) | at most 5 % (pump_pulse_mismatch) | schematic, `signoff sim ... pump` at each corner |
-| Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 32.8 to 50.2 uA, steps of 5.1 to 7.7 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | as above |
+| Divider, every ratio 9 to 23 at 960 MHz with 15/16 and 13 to 20 in turn | 0 miscounted at tt, ss_hot and ff_cold | 0 (divider_count) | schematic |
+| Divider, 16 at the fastest search clock (band 0 at VMID at ff_cold) | 0 miscounted, CKQ = CKINT/8 | 0 (divider_search_count) | schematic |
+| VREF over corners and -40 to 125 C | 1.1955 to 1.2037 V | 1.176 to 1.224 V (bias_vref) | schematic |
+| VREF over ten fixed-seed mismatch samples at each corner | 1.1817 to 1.2233 V | 1.164 to 1.236 V (bias_vref_mismatch) | schematic |
+| VMID | 0.8707 to 0.8772 V | 0.8575 to 0.8925 V (bias_vmid) | schematic |
+| Icp times R1, nominal 50 uA and R1 of 10.5 kohm | 0.5344 to 0.5387 V | 0.49875 to 0.55125 V (bias_icp_r1) | schematic |
+| VREF at the end of a 100 us supply ramp | 1.1979 to 1.2074 V | 1.176 to 1.224 V (bias_startup_ramp) | schematic |
+| Start-up settling from EN and from a 1 us supply ramp, worse start | 1.95 to 3.55 us | at most 4 us (startup_settle) | extracted ring, schematic elsewhere |
+| Margin from settling to the search's first count | 2.59 to 4.19 us | at least 0 (startup_margin) | as above |
+| VREG at 2 mA | 1.3923 to 1.4012 V | 1.372 to 1.428 V (ldo_vreg) | schematic |
+| VREG at 1.0 and 1.25 mA, the ring's own load | 1.3927 to 1.4022 V | 1.372 to 1.428 V (ldo_vreg_ring_low, ldo_vreg_ring_high) | schematic |
+| Regulator rejection at 5 MHz, 2 mA | 35.9 to 63.1 dB | at least 30 dB (ldo_psrr) | schematic |
+| Regulator rejection at 5 MHz, 1.25 mA | 30.8 to 43.0 dB | at least 30 dB (ldo_psrr_ring_high) | schematic |
+| Regulator rejection at 5 MHz, 1.0 mA | **29.0** to 41.3 dB, 29.02 dB at ss, -40 C | at least 30 dB (ldo_psrr_ring_low) | schematic |
+| Dropout at 1.25 mA and at 2 mA, VREG down 1 % | 49.6 to **221.6** mV and 66.7 to **222.3** mV, over 200 mV at -40 C at every corner | at most 200 mV (ldo_dropout_ring, ldo_dropout_2ma) | schematic |
+| Jitter from 10 mV peak of 5 MHz on VDD | 9.13 ps at tt, 13.42 ps at ss_hot, 19.93 ps at ff_cold | at most 25 ps (supply_jitter) | extracted ring, schematic elsewhere |
+| Ring's fixed tail current against VDD at 5 MHz, small signal | 7.57 %/V at tt, 5.35 %/V at ss_hot, 10.23 %/V at ff_cold (`signoff sim ringbias` at each corner) | at most 12 %/V (ring_tail_ripple) | extracted ring, schematic elsewhere |
+| VMID ripple and output impedance to 5 MHz, filter released | 0.0013 to 0.024 mV, 1166 to 1526 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic |
+| Filter transimpedance error at 1 MHz / 50 MHz, tt | 0.094 / -0.276 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic |
+| Preset gates, largest resistance | 416 to 1905 ohm (1905 ohm at ss, -40 C, 1.71 V) | at most 3.5 kohm (preset_gate) | schematic |
+| VCTRL from VMID during preset, DIVR 5 % fast, from power-up and from 1.2 V | at most 0.0002 mV | at most 20 mV (preset_hold, preset_hold_high) | schematic |
+| Pump charge, 3 ns up against 3 ns down pulse at VCP 0.45 and 1.30 V, ICP 7 (50 uA) | 2.02 % at tt, 3.14 % at ss_hot, 2.15 % at ff_cold (worse end) | at most 5 % (pump_pulse_mismatch) | schematic |
+| Pump current at ICP 0 to 7, VCP 0.875 V, 25 uA bias | 32.8 to 50.2 uA, steps of 5.1 to 7.7 % | steps at most 8 % and positive (pump_trim_step, pump_trim_monotonic) | schematic |
 
 ### Logic and software
 
 | Figure | Value | Limit (row) | Source and run |
 |---|---|---|---|
-| Logic bench around the model | 0 failures in 44 cases | 0 failures, at least 6 cases (logic_bench, logic_cases) | model with made-up band tables, `signoff sim ... logic` |
+| Logic bench around the model | 0 failures in 50 cases | 0 failures, at least 6 cases (logic_bench, logic_cases) | model with made-up band tables, CI on 391be82 |
 | Outputs unknown after reset | 0 | 0 (logic_reset) | Icarus reset test, same bench |
 | Modulator against its C++ reference | bit-exact over 1.5e5 cycles for 8 words at 20 bits, and every 6-bit word over two periods | bit-exact | RTL in Verilator, `make unit` |
 | Modulator period at 9 bits, six words | 509^3 cycles each | (M - a)^3 | RTL in Verilator, `make mash-period` |
-| Bring-up at 819.2 MHz, 1.25 GHz | lock 16.03 us after start, within 0.3 ppm; calibration error 11.1 us after start | lock; the error flag | model with a made-up band table, `make unit` |
+| Bring-up at 819.2 MHz, 1.25 GHz, with the chip's start-up | lock seen 19.10 us after start, within 0.2 ppm; calibration error 14.1 us after start | lock; the error flag | model with a made-up band table, `make unit` on 391be82 |
 
 The rows of the specification that are not met or not built yet are listed, each with its reason
 and figure, in `signoff/pending`. The design review's findings and their tests are in
@@ -186,38 +198,41 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
 configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
-.ci/run` on a clean clone of 7078c2e ended in `SIGNOFF OPEN haifrac` after 1727 s on 8 cores, and
-the result tables above give the figures of the CI runs on 22fb701 and 7078c2e. The start-up,
-preset, bandgap and regulator changes since then have not had a whole CI run that finished: the
-run on 502e90b stopped at the model bench, whose start-up trace held a negative pump share. Still
-open are the lock rows on transistors alone, the reference spur, random jitter, the loop's
-crossover at 960 MHz at ss_hot, the logic's OpenROAD flow, the regulator's dropout at -40 C and its rejection at 1.0 mA at ss, -40 C, and the budgets
-listed at the end of `signoff/pending`.
+.ci/run` on a clean clone of 391be82 ended in `SIGNOFF OPEN haifrac` after 7457 s on 8 cores, with
+50 of 61 items passed, all four planted faults caught and every failed row on the pending list. The
+result tables above give its figures. Still open are the reference spur, random jitter, the
+logic's OpenROAD flow, the regulator's dropout at -40 C and its rejection at 1.0 mA at ss, -40 C,
+and the budgets listed at the end of `signoff/pending`. The lock rows still take the split run
+described above. CI's wall time is far over its aim of 30 minutes, mostly in the settle bench at
+nine corner-temperatures and in the vco, model and loop benches.
 
 ### Start-up, presets, bandgap and supply ripple
 
-EN raises the bias's start-up flag FAST until a timer on 0.4 of the beta current has charged 3.4 pF.
-While it is high the VREF filter and the regulator's bias filter are bypassed, the string and VMID
+The bias's start-up flag FAST is high while EN is low and stays high after EN until a timer on 0.4
+of the beta current has charged 3.4 pF. While EN is low every boost that it drives is off. While it
+is high after EN the VREF filter and the regulator's bias filter are bypassed, the string and VMID
 followers and the regulator's amplifier run at raised currents, and the regulator's control node
 is held at ground while EN is low. The sequencer waits 250 reference cycles (5 us) before its 1 us
 preset, so the search's first count opens 6.14 us after EN, and the loop model's ring and pump
 follow the start-up that its bench measures at the corner. The settle bench (bias, ldo, lshift and
 lpf in preset, schematic, with the extracted ring at band 8, worst of VREF, VMID, VREG, the ring's
-bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) reads 2.33 to 2.59 us at
-tt, 2.72 to 3.01 us at ss_hot and 1.95 to 2.18 us at ff_cold over -40, 27 and 125 C against 4 us,
-which leaves at least 3.13 us before the first count (`signoff sim` on c316749). The presets are
+bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) reads 2.79 to 3.13 us at
+tt, 2.76 to 3.55 us at ss_hot and 1.95 to 2.71 us at ff_cold over -40, 27 and 125 C against 4 us,
+which leaves at least 2.59 us before the first count (CI on 391be82). The presets are
 low-threshold transmission gates, at most 1.9 kohm at ss, -40 C and 1.71 V,
-and hold VCTRL within 0.03 mV of VMID over the first count from power-up and from 1.2 V at every
-corner and at -40, 27 and 125 C (presethold, schematic). VREF holds 1.182 to 1.223 V over ten
-fixed-seed mismatch samples at each corner (biasmismatch on c316749, schematic).
+and hold VCTRL within 0.0002 mV of VMID over the first count from power-up and from 1.2 V at every
+corner and at -40, 27 and 125 C (presethold, schematic, CI on 391be82). VREF holds 1.182 to
+1.223 V over ten fixed-seed mismatch samples at each corner (biasmismatch, schematic, same run).
 
 IB_RING carries the supply ripple of the bias mirrors, which the ring's fixed tail would pass on 22
-times. The ring filters it with about 165 kohm and 3.6 pF (a pole near 210 kHz) and returns a copy
+times. The ring filters it with about 165 kohm and 3.6 pF (a pole near 250 kHz) and returns a copy
 of the filtered current to a diode on the tail's gates through a mirror cascoded on each pair's
-gate, so that the copy holds within 0.7 % of IB from -40 to 125 C (schematic, DC). FAST shorts the
-filter's resistors during the start-up. The supply bench reads 9.77, 13.83 and 19.85 ps at tt,
-ss_hot and ff_cold, under its 25 ps (`signoff sim` on 25b57e1, extracted ring). Without the filter
-it read 55.9, 34.8 and 74.1 ps (9d8ab7d).
+gate. The copy moves by at most 0.7 % from -40 to 125 C and sits 0.3 to 1 % under IB (schematic, DC). FAST shorts the
+filter's resistors during the start-up. The supply bench reads 9.13, 13.42 and 19.93 ps at tt,
+ss_hot and ff_cold, under its 25 ps (CI on 391be82, extracted ring), and 14.4 ps at ss, -40 C and
+1.71 V, where the regulator's rejection at 1.0 mA is lowest (`signoff sim` at ss_hot with the
+temperature at -40 C, after the lock-point fix in `doc/failures.md`). Without the filter it read
+55.9, 34.8 and 74.1 ps (9d8ab7d).
 
 ## Use
 

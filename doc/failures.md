@@ -248,6 +248,19 @@ which they were met.
   lighter there, so one set of sizes cannot sit on the bound at all three corners. Not fixed: at the
   span the corners need, summed capacitor bits cannot step evenly, and even steps need a
   thermometer-decoded bank or a current-scaled bit.
+- **Control lag at the low end of the window.** CTLP and CTLN carry about 2 and 5 pF of gate and
+  run on a few microamps at VCTRL 0.55 V, so a VCTRL step reached the frequency late. The mean
+  delay of the frequency step for a 20 mV step through the filter's 10 kohm (band 8, schematic) was
+  24.3 ns at tt and 0.55 V and 11.7 ns at 0.94 V. Attempt: a standing current taken from IBF and
+  drawn from CTLP, so that both control mirrors carry it, with XMNF narrowed by the same current
+  times the 6x mirror ratio and XMNK widened by the half that XMPC3 returns. With 2x IB (40 uA) the
+  delay on the schematic fell to 9.2 ns at tt and 0.55 V, 11.5 ns at ss_hot and 0.55 V and 10.9 ns
+  at ss_hot and 0.90 V, and on the extracted ring from 29.3 to 12.5 ns at ss_hot and 0.55 V. 3x IB
+  gave 7.9 ns at tt and 0.55 V, and 2x IB pushed into CTLN from IBP (CTLP left alone) gave
+  13.2 ns. Every version cost gain at the top of the window at ss_hot: band 1 between 1.10 and 1.20 V fell from 18.4 to 16.2 %/V with 2x IB and to 15.2 %/V with 3x IB on
+  the schematic, and from 18.7 to 16.4 %/V on the extracted ring, against a vco gain row of 17 %/V
+  whose margin at ss_hot is 3.2 %/V. The standing current cannot exceed about 3.7x IB, where XMNF
+  reaches zero width. Not fixed: below 8 ns the mirrors need less gate area as well as more current.
 
 ## Phase detector, pump and filter
 
@@ -379,7 +392,9 @@ which they were met.
   copy adds about 37 uA to the ring's supply current, which reaches 1.24 mA at ff_cold, above the
   1.2 mA at which the regulator's ring rows are judged. With the planted fault that leaves out the
   filter's capacitors the supply bench reads 225 ps at ff_cold (`signoff sim` on fb3330d with the
-  patch), so the fault is caught.
+  patch), so the fault is caught. On the merged design, with the bandgap's start-up repairs and
+  XM46 at W 67.5, loop_bandwidth at ss_hot is met: 0.799 to 0.884 MHz over the three targets
+  (model bench, `signoff sim` on ddb113c and again on 391be82, extracted ring).
 
 ## Divider
 
@@ -551,15 +566,41 @@ which they were met.
   and 3.0 counts below band 6 at VMID, within 0.1 count (model bench, `signoff sim` on ddb113c).
   The search from the start-up trace ended in band 6 and from a settled start in band 7, so
   startup_band read 1, although the ring had settled about 3 us before the first count. Which
-  band wins such a tie rests on the ring's phase at the first window, one edge either way. Not
-  fixed: the row's comparison must tell a tie within a count from a start-up that outlasts the
-  wait, and until then startup_band stands pending at ss_hot.
+  band wins such a tie rests on the ring's phase at the first window, one edge either way. Fix:
+  a band that differs counts as moved only when its settled count at VMID lies at least two
+  counts farther from the target than the settled start's band, since each of the two counts
+  that the search compares is off by up to one edge; the bench prints that excess. A made-up
+  tie table (tests/cases/logic_tie.params) ends in band 13 with the chip's start-up and in
+  band 14 from a settled start, with an excess of 0.00, and is not counted as moved.
 
 - **Model and settle benches timed out in CI.** On aef6905 the model bench's start-up trace at tt
   and ss_hot and two settle runs at ff_cold were stopped by their time-outs of 45 and 30 minutes,
   on 8 cores loaded to about 16 by the whole CI, with the ring's bias filter adding devices to every
   ring deck. Fix: time-outs of 90 minutes for the model bench and 60 for the settle bench, as the
-  loop bench has. CI's wall time, about 100 minutes, stays far over its aim of 30.
+  loop bench has. The vco bench at ff_cold took 52 minutes of its 60 in that run, and 41 in the CI
+  run on 391be82, so it has 90 minutes too. CI's wall time, about 110 minutes, stays far over its
+  aim of 30.
+
+- **Lock point from a point at 0 V.** The supply bench's lock point and gain came from an awk
+  table indexed by a counter that was never set, so the first point went under an empty index and
+  a point of 0 MHz at 0 V stood in its place. Where the target lay between the first two points,
+  the lock point and gain were read against that false point. At ss, -40 C and 1.71 V the bench
+  held band 2 at 0.859 V with 953 MHz/V against 0.834 V and 371 MHz/V, so the loop's sensitivity
+  at 5 MHz read 1.67 for 1.19, and jitter_pp_ps 22.4 for 14.4 ps. The CI corners put their lock
+  points above the first interval and were not touched. The same table in the loop bench's
+  preset, and the phases in its pump-charge fit of the whole run, where the first cycle's phase
+  read 0, had the same fault. Fix: every such counter starts at 0.
+
+- **CI over two hours.** With the start-up, preset and supply rows at every corner and
+  temperature, a whole CI run took 6273 to 7457 s on 8 cores. Two waits set most of it. The
+  planted fault of the ring's bias filter reran the supply bench, some 43 minutes of processor
+  time a corner, at every corner after the rows had run. The vco bench ran its temperature hold,
+  some 45 minutes of processor time a corner, only after its band table, because the hold took its
+  time steps from the table. Fix: the fault is caught by a small-signal row on the ring's tail
+  current (ringbias, 64 %/V without the filter's capacitors against 5.4 to 10.2 %/V with them), the
+  hold takes its steps from short runs of its own and runs beside the table, the model bench runs
+  its pump, filter and start-up beside the table, and the start-up runs stop at 4.6 us, which still
+  shows settling up to 4.2 us against the 4 us row.
 
 ## Logic
 

@@ -83,7 +83,7 @@ of the trace's last sample.
 | bandwidth_mhz | unity-gain frequency of G(s) = Icp Kvco Z(s) / (N s) e^(-s T/2), one line for each of 640, 800 and 960 MHz, with Icp the mean of up and down at the logic's ICP code and Kvco the band table's slope over ±25 mV where the target locks |
 | phase_margin_deg | 180 deg plus the phase of G at that frequency, likewise |
 | lock_time_us | from the start write, the later of the lock flag's last rise and the last PFD phase error beyond 2.5 output periods, over 60 us, one line a target, with the start-up trace in effect |
-| startup_band_moved | the number of the three targets whose search ends in another band than from a settled start, each named by `target_MHZ_band_settled_start`, which catches a start-up that outlasts the sequencer's wait even where the loop still locks |
+| startup_band_moved | the number of the three targets whose search ends in another band than from a settled start and at least two counts farther from the target, which catches a start-up that outlasts the sequencer's wait even where the loop still locks; each target whose band differs is named by `target_MHZ_band_settled_start` and `target_MHZ_count_excess`, the search's count (8 f/fref at VMID from the band table) of its band less that of the settled start's band, both as distances from the target. Each count is off by up to one CKQ edge, so bands less than two counts apart in distance are a tie that the ring's phase at the windows decides |
 | frac_spur_dbc | at N = 16 for X = 1, 2097, 10486, 262143, 524286, 524287, M - a - 2097 and M - a - 1, the largest tone from 10 kHz to 25 MHz of the output phase sampled at the reference edges (2^15 samples from 50 us after the start), with the mean and trend removed and a flat-top window, as 20 log10(A/2) for a peak phase A |
 
 A target or word that does not lock prints `inf` under its figure, and `target_MHZ_locked = 0`
