@@ -48,13 +48,15 @@ loop-behavioural: setup all
 	benches/loop_behavioural.sh build/loop_behavioural
 
 # The drawn ring runs beside the whole synthesizer, and its report is printed first, so that the
-# last line is the synthesizer's verdict. The synthesizer takes nine jobs on eight cores so that
-# its nine long benches (vco, model and loop at three corners) start together. At each corner the
-# first of them to ask makes the band table, and the others wait for it and copy it.
+# last line is the synthesizer's verdict. The synthesizer takes 18 jobs on eight cores, so that the
+# band table's users at three corners and the start-up runs at nine corners and temperatures start
+# together: a bench that waits for a table holds its job without using a core, and the long benches
+# that nothing waits for run at a lower priority. At each corner the first bench to ask makes the
+# band table, and the others wait for it and copy it.
 signoff: all
 	@status=0; mkdir -p build; \
 	$(SIGNOFF) run signoff/ring.toml > build/signoff_ring.out 2>&1 & ring=$$!; \
-	$(SIGNOFF) run -j 9 signoff/haifrac.toml > build/signoff_haifrac.out 2>&1 & synthesizer=$$!; \
+	$(SIGNOFF) run -j 18 signoff/haifrac.toml > build/signoff_haifrac.out 2>&1 & synthesizer=$$!; \
 	wait $$ring || status=1; \
 	cat build/signoff_ring.out; \
 	wait $$synthesizer || status=1; \

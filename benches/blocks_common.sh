@@ -3,6 +3,7 @@
 # SIGNOFF_NETLIST and appends 'name = value' lines to the file it is given.
 
 blocks_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$blocks_root/benches/shared_common.sh"
 
 blocks_fail() {
     echo "error: $1" >&2
@@ -175,7 +176,31 @@ blocks_filter() {
 }
 
 # pump and filter into blocks.params, for a bench that runs them in the background
-blocks_run() {
+blocks_make() {
     : > blocks.params
     blocks_pump blocks.params && blocks_filter blocks.params
+}
+
+# The loop, model and supply benches at a corner measure the same pump and filter, and the planted
+# pump fault reruns the model bench. The key: the corner's header, the cells that the decks use,
+# the trim at reset, the deck writers, ngspice's start-up file and the filter's fitting tool.
+blocks_key() {
+    {
+        cat "${SIGNOFF_HEADER:?}"
+        cells_used "${SIGNOFF_NETLIST:?}" bias ldo lpf pfd cp
+        icp_reset_nodes
+        declare -f cells_used spice_init_text shared_run $(compgen -A function blocks_)
+        echo "vdd ${SIGNOFF_VDD:?} kit ${PDK_ROOT:?}"
+        spice_init_text
+        sha256sum < "$blocks_root/build/bin/haifracmodel"
+    } | sha256sum | cut -c1-16
+}
+
+# blocks_run writes blocks.params, made here or copied from the bench that made it
+blocks_run() {
+    local key
+    key=$(blocks_key) || { blocks_fail "no key for the pump and filter runs"; return 1; }
+    shared_run "$blocks_root/build/block_runs/$key" \
+        "blocks.params blocks_cells.spice blocks_pump.sp blocks_pump.log blocks_filter.sp blocks_filter.log blocks_filter.txt" \
+        blocks_make
 }

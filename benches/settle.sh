@@ -9,8 +9,12 @@ source "$root/benches/startup_common.sh"
 count_open=$(startup_count_open_us)
 cd "${SIGNOFF_DIR:?}"
 
-startup_run settle_en en > en.figures
-startup_run settle_ramp ramp > ramp.figures
+# The ramp runs beside the run from EN, which is shared with the model bench's trace at the
+# corner's own temperature and may be waited for.
+startup_run settle_ramp ramp > ramp.figures 2> ramp.err &
+ramp_pid=$!
+startup_en_shared > en.figures
+wait "$ramp_pid" || { cat ramp.err >&2; exit 1; }
 sed 's/^settle_/en_settle_/; s/^ring_freq_mhz/en_ring_freq_mhz/' en.figures
 sed 's/^settle_/ramp_settle_/; s/^ring_freq_mhz/ramp_ring_freq_mhz/' ramp.figures
 
@@ -22,7 +26,7 @@ awk -F' = ' -v open="$count_open" '$1 == "settle_us" {if ($2 + 0 > worst) worst 
     }' en.figures ramp.figures || { echo "error: a settling time is missing" >&2; exit 1; }
 
 # processor time of each run and of the bench
-for run in settle_en settle_ramp; do
+for run in startup_en settle_ramp; do
     awk -F'= *' -v run="$run" '/^Transient analysis time/ {t = $2; n++}
         END {if (n == 1) printf "%s_tran_cpu_s = %.1f\n", run, t; else exit 1}' "$run.log" \
         || { echo "error: no transient time in $run.log" >&2; exit 1; }

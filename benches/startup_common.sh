@@ -2,6 +2,7 @@
 # source this file
 
 startup_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$startup_root/benches/shared_common.sh"
 
 # the ring's filtered bias, the gate net of its fixed tail
 startup_ibf_probe='v(xring.ibf)'
@@ -153,9 +154,37 @@ startup_run() {
     cat "$name.figures"
 }
 
+# The run from EN at a corner and temperature is one deck for the settle bench and for the model
+# bench's trace, and the planted pump fault reruns the model bench on the same deck. Its key: the
+# corner's header without its comments (signoff names a temperature there when a bench sets one),
+# the cells that the deck uses, the deck writers, ngspice's start-up file and the settling tool.
+startup_en_key() {
+    {
+        grep -v '^\*' "${SIGNOFF_HEADER:?}"
+        cells_used "${SIGNOFF_NETLIST:?}" bias ldo ring lshift lpf
+        declare -f cells_used spice_init_text shared_run $(compgen -A function startup_)
+        declare -p startup_ibf_probe startup_en_ns startup_stop_us startup_hold_us startup_step_ps startup_steps
+        echo "vdd ${SIGNOFF_VDD:?}"
+        spice_init_text
+        sha256sum < "$startup_root/build/bin/startsettle"
+    } | sha256sum | cut -c1-16
+}
+
+# startup_en_shared prints the settling figures of the run from EN and leaves its trace in
+# startup_en.trace. Its deck, log, figures and trace are kept under build/startup_runs, for the
+# other benches that ask for the same run.
+startup_en_shared() {
+    local key
+    [ -x "$startup_root/build/bin/startsettle" ] || { startup_fail "build/bin/startsettle is missing; run make first"; return 1; }
+    key=$(startup_en_key) || { startup_fail "no key for the run from EN"; return 1; }
+    shared_run "$startup_root/build/startup_runs/$key" "startup_en.sp startup_en.log startup_en.figures startup_en.trace" \
+        startup_run startup_en en startup_en.trace > /dev/null || return 1
+    cat startup_en.figures
+}
+
 # startup_trace OUTFILE writes the run from EN as 'time_us ring_freq_rel icp_rel' lines
 startup_trace() {
     local outfile=${1:?startup_trace needs an output file}
-    [ -x "$startup_root/build/bin/startsettle" ] || { startup_fail "build/bin/startsettle is missing; run make first"; return 1; }
-    startup_run startup_trace en "$outfile" > startup_trace.figures || return 1
+    startup_en_shared > startup_trace.figures || return 1
+    cp startup_en.trace "$outfile"
 }

@@ -269,7 +269,7 @@ pump_deck pump_quiet quiet active
 pump_deck idle_ripple ripple idle
 pump_deck idle_quiet quiet idle
 
-# both ring runs side by side, then the pump runs in pairs
+# both ring runs side by side, then the four pump runs side by side
 run_pair() {
     local pids=() name
     for name in "$@"; do
@@ -284,8 +284,7 @@ run_pair() {
     for name in "$@"; do check_log "$name.log"; done
 }
 run_pair ring_ripple ring_quiet
-run_pair pump_ripple pump_quiet
-run_pair idle_ripple idle_quiet
+run_pair pump_ripple pump_quiet idle_ripple idle_quiet
 
 # loop sensitivity at the ripple frequency ------------------------------------------------
 "$root/build/bin/haifracmodel" sensitivity --params blocks.params --kvco "${kvco}e6" --ratio "$ratio" \

@@ -9,8 +9,9 @@ tool=$root/build/bin/vcomeasure
 [ -x "$tool" ] || { echo "error: $tool is missing; run make first" >&2; exit 1; }
 cd "${SIGNOFF_DIR:?}"
 
-# the temperature hold beside the band table
-vco_hold > hold.log 2> hold.err &
+# the temperature hold beside the band table, at a lower priority, since the model and loop benches
+# wait for the table and nothing waits for the hold
+( renice -n 5 -p "$BASHPID" > /dev/null && vco_hold ) > hold.log 2> hold.err &
 hold_pid=$!
 vco_table bands.txt points.txt
 vmid=$(vco_vmid)

@@ -1,6 +1,7 @@
 # oscillator band table at the corner, for the benches that source this file
 
 vco_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$vco_root/benches/shared_common.sh"
 
 # Control points, ascending, and the wait before each is counted. The control mirror runs on a
 # few microamps at the low end and settles more slowly there, so the low points wait longer. The
@@ -193,42 +194,6 @@ vco_table_run() {
     vco_run "$run" "$stop" "$step_ps" "$run.points"
 }
 
-# subcircuits of NETLIST that the named ones use, themselves included, in the netlist's order
-vco_cells_used() {
-    local netlist=$1
-    shift
-    awk -v wanted="$*" '
-        BEGIN { n = split(wanted, names, " "); for (i = 1; i <= n; i++) need[tolower(names[i])] = 1 }
-        # continuation lines joined to the line they continue
-        /^\+/ { line[count - 1] = line[count - 1] " " substr($0, 2); next }
-        { line[count++] = $0 }
-        END {
-            for (i = 0; i < count; i++) {
-                words = split(line[i], word, " ")
-                if (tolower(word[1]) == ".subckt") cell = tolower(word[2])
-                else if (cell != "" && tolower(substr(word[1], 1, 1)) == "x") {
-                    # the cell is the last word without an equals sign
-                    called = ""
-                    for (w = 2; w <= words; w++) if (index(word[w], "=") == 0) called = tolower(word[w])
-                    calls[cell] = calls[cell] " " called
-                }
-            }
-            do {
-                added = 0
-                for (cell in need) {
-                    m = split(calls[cell], callee, " ")
-                    for (j = 1; j <= m; j++) if (!(callee[j] in need)) { need[callee[j]] = 1; added = 1 }
-                }
-            } while (added)
-            for (i = 0; i < count; i++) {
-                split(line[i], word, " ")
-                if (tolower(word[1]) == ".subckt") inside = (tolower(word[2]) in need)
-                if (inside) print line[i]
-                if (tolower(word[1]) == ".ends") inside = 0
-            }
-        }' "$netlist"
-}
-
 # The table's key: the corner's header, the cells that the decks use, the deck writers, ngspice's
 # start-up file and the period tool. The vco, model and loop benches at a corner make the same
 # table, so they share one.
@@ -237,13 +202,11 @@ vco_table_key() {
     cells=$(vco_blocks | awk 'tolower(substr($1, 1, 1)) == "x" { for (w = 2; w <= NF; w++) if (index($w, "=") == 0) last = $w; print last }')
     {
         cat "${SIGNOFF_HEADER:?}"
-        vco_cells_used "${SIGNOFF_NETLIST:?}" $cells
-        declare -f $(compgen -A function vco_)
+        cells_used "${SIGNOFF_NETLIST:?}" $cells
+        declare -f cells_used spice_init_text $(compgen -A function vco_)
         declare -p vco_vctrl_points vco_settle_points vco_warmup_ns vco_window_ns vco_temperature
         echo "swing ${vco_swing:-} vdd ${SIGNOFF_VDD:?}"
-        if [ -n "${SPICE_USERINIT_DIR:-}" ] && [ -f "$SPICE_USERINIT_DIR/.spiceinit" ]; then
-            grep -v '^setcs sourcepath' "$SPICE_USERINIT_DIR/.spiceinit"
-        fi
+        spice_init_text
         sha256sum < "$vco_root/build/bin/vcoperiods"
     } | sha256sum | cut -c1-16
 }

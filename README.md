@@ -100,7 +100,12 @@ switch and each fixed capacitor above its stage's PMOS, and the 11.25 um control
 straight. The dummy load that holds the ring's supply current sits beside the control mirror.
 The bias filter's two MIM capacitors sit above the two tail devices, its resistor folds once under
 the lower channel, and VSS and VREG are strapped on metal4 along the row.
-The three stages alternate direction so that stage 3's feedback crosses only one stage. Run:
+The three stages alternate direction so that stage 3's feedback crosses only one stage. Magic
+writes each finger as a device of its own, 229 for the ring's 41 transistors; `layout/merge_fingers.py`
+merges the fingers of equal width back into devices of nf fingers (40 devices, every capacitor kept),
+and that netlist is the ring's extracted netlist in both configurations, while lvs matches Magic's
+own extraction. A deck of the ring with its bias and regulator runs about 2.2 times as fast, and
+the vco bench's frequencies at tt moved by at most 0.04 % (`doc/failures.md`). Run:
 `signoff run signoff/ring.toml` in `bash .ci/run` on a clean clone of 391be82, 2026-12-24
 (extracted layout, capacitance only).
 

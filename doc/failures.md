@@ -601,6 +601,24 @@ which they were met.
   hold takes its steps from short runs of its own and runs beside the table, the model bench runs
   its pump, filter and start-up beside the table, and the start-up runs stop at 4.6 us, which still
   shows settling up to 4.2 us against the 4 us row.
+- **CI still over two hours.** A clean-clone CI on c6ef5c1 was stopped after 92 minutes, with
+  the settle bench's 18 start-up runs still running and the faults not begun. Three causes, read
+  from a sample of every ngspice's processor time every 20 s. The synthesizer ran nine jobs, and
+  the model bench at two corners held two of them while it waited for the band table, so the
+  settle bench started only after the tables, 57 minutes in; the load fell to 9 on 8 cores for the
+  last half hour of the tables. Every deck of the extracted ring simulated Magic's fingers as
+  devices of their own, 229 transistors for the ring's 41, so a deck of the ring with its bias and
+  regulator held 321 transistors where the circuit has 147; a band-table deck took 1000 to 1500
+  processor seconds and a start-up run some 700 at that load. And one pump run of 1.06 us ran in
+  the loop, model and supply benches at each corner, and one start-up run from EN in the settle
+  and model benches. Fix: layout/merge_fingers.py merges the fingers into devices of nf fingers,
+  which signoff takes as the ring's extracted netlist (lvs still matches Magic's own extraction).
+  The 90 ns run of band 0 at 1.30 V ran 2.2 times as fast and read its period 0.026 % shorter, and
+  the vco bench at tt moved by at most 0.04 % in frequency (reach margin 4.538 to 4.548 %,
+  temperature hold 0.2144 to 0.2161 V, gain 30.935 to 30.938 %/V; signoff sim with both netlists).
+  The pump and filter runs and the run from EN are made once and copied by every bench that asks
+  (benches/shared_common.sh). The synthesizer takes 18 jobs, the band table's users first, with
+  the settle, supply and ring-alone benches and the vco bench's temperature hold at nice 5.
 
 ## Logic
 
