@@ -49,10 +49,11 @@ loop-behavioural: setup all
 
 # The drawn ring runs beside the whole synthesizer, and its report is printed first, so that the
 # last line is the synthesizer's verdict. The synthesizer takes 18 jobs on eight cores, so that the
-# band table's users at three corners and the start-up runs at nine corners and temperatures start
-# together: a bench that waits for a table holds its job without using a core, and the long benches
-# that nothing waits for run at a lower priority. At each corner the first bench to ask makes the
-# band table, and the others wait for it and copy it.
+# benches of the locked rows at three corners (vco, supply, loop, model and logic) and most of the
+# settle bench's nine corners and temperatures start together: a bench that waits for a band table
+# holds its job without using a core, and the long benches that nothing waits for run at a lower
+# priority. At each corner the first bench to ask makes the band table, and the others wait for it
+# and copy it.
 signoff: all
 	@status=0; mkdir -p build; \
 	$(SIGNOFF) run signoff/ring.toml > build/signoff_ring.out 2>&1 & ring=$$!; \

@@ -1,4 +1,4 @@
-# netlist helpers for the benches that source this file
+# netlist helpers and runs shared between benches, for the benches that source this file
 
 # subcircuits of NETLIST that the named ones use, themselves included, in the netlist's order
 cells_used() {

@@ -30,49 +30,55 @@ same corner. Each names the run that made it. A figure in bold misses its limit 
 
 ### Lock on transistors
 
-The loop at 819.2 MHz, released from its own ring sweep with a 5 ns reference step. The
-projection of the whole transistor run with the extracted ring passes 30 minutes a corner, so every corner takes the split run (`doc/loop_split.md`): a 5 us settling run with bias,
-pfd, cp and lpf as transistors around a behavioural oscillator fitted to the corner's ring sweep
-and a behavioural divider, then ten reference cycles of the whole transistor loop started in lock,
-centred and with the reference 0.5 UI late and early, side by side. Run: the loop bench in `bash
-.ci/run` on a clean clone of 391be82, 2026-12-24, extracted ring. Every deck of the whole core
+The loop at 819.2 MHz, released from its own ring sweep with a 5 ns reference step. A corner
+whose whole transistor run projects over 30 minutes takes the split run (`doc/loop_split.md`): a 5
+us settling run with bias, pfd, cp and lpf as transistors around a behavioural oscillator fitted to
+the corner's ring sweep and a behavioural divider, then ten reference cycles of the whole
+transistor loop started in lock, centred and with the reference 0.5 UI late and early, side by
+side. With the ring's fingers merged (`doc/failures.md`) the projection fell under 30 minutes at
+ss_hot, so ss_hot ran the whole transistor loop, 5 us with every block as transistors, and its
+figures are from transistors alone; tt and ff_cold took the split run. The projection's constant
+was calibrated on an earlier netlist and read 27.1 minutes at ss_hot, where the run took 3328 s of
+transient time in CI, so it no longer tells the two apart at 30 minutes. Run: the loop bench in
+`bash .ci/run` on a clean clone of aab54e2, 2026-12-24, extracted ring. Every deck of the whole core
 starts its operating point from node sets of the core without its divider and of the divider
 alone, since the divider's TSPC nodes have no DC state of their own (`doc/failures.md`). A deck
 that still falls back to the transient operating point runs again with VCTRL alone started at
 the preset (`op_retries`).
 
-| Figure | Run | tt | ss_hot | ff_cold | Limit (row) |
+| Figure | Run (tt, ff_cold; ss_hot) | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|---|
-| PFD phase error, final 100 cycles | settling | 1.708 UI | 1.692 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | settling | 30.6 ppm | 38.7 ppm | 29.1 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| Oscillator against N.f times 50 MHz | settling | 3.4 ppm | 12.0 ppm | 1.8 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
-| Phase residual after the modulator's own phase | settling | 0.049 UI | 0.033 UI | 0.065 UI | at most 0.15 UI (lock_residual) |
-| Model against the settling run, phase-step response | settling | 1.62 % | 3.42 % | 1.74 % | at most 20 % (model_agreement) |
-| Divided cycles miscounted | transistor cycles | 0 of 30 | 0 of 30 | 0 of 30 | 0 (lock_count) |
-| Pump charge against a 0.5 UI late and early reference, wrong sign | transistor cycles | 0 | 0 | 0 | 0 (lock_correction) |
-| Supply power, locked | transistor cycles | 4.16 mW | 3.68 mW | 4.77 mW | at most 25 mW at tt (power) |
-| Decks run again from the preset's VCTRL | transistor cycles | 0 | 0 | 0 | none |
-| Band and preset | ring sweep | 5 at 0.811 V | 3 at 0.994 V | 9 at 0.830 V | 0.45 to 1.30 V |
-| Projection of the whole run | pre-run counts | 47.0 min | 38.7 min | 50.5 min | split above 30 minutes (plan) |
+| PFD phase error, final 100 cycles | settling; whole | 1.708 UI | 1.594 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error from the phase slope | settling; whole | 30.7 ppm | -49.8 ppm | 29.2 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| Oscillator against N.f times 50 MHz | settling; whole | 3.5 ppm | -31.7 ppm | 1.8 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Phase residual after the modulator's own phase | settling; whole | 0.049 UI | 0.039 UI | 0.065 UI | at most 0.15 UI (lock_residual) |
+| Model against the run, phase-step response | settling; whole | 1.62 % | 11.83 % | 1.79 % | at most 20 % (model_agreement) |
+| Divided cycles miscounted | transistor cycles; whole | 0 of 30 | 0 of 248 | 0 of 30 | 0 (lock_count) |
+| Pump charge against the phase error, wrong sign | transistor cycles; whole | 0 | 0 | 0 | 0 (lock_correction) |
+| Supply power, locked | transistor cycles; whole | 4.16 mW | 3.68 mW | 4.76 mW | at most 25 mW at tt (power) |
+| Decks run again from the preset's VCTRL | all | 0 | 0 | 0 | none |
+| Band and preset | ring sweep | 5 at 0.810 V | 3 at 0.987 V | 9 at 0.834 V | 0.45 to 1.30 V |
+| Projection of the whole run | pre-run counts | 32.6 min | 27.1 min | 35.2 min | split above 30 minutes (plan) |
 
-The oscillator of the settling run is behavioural, so its output error is that of the d_osc
-clock, not of CKOUT. The whole run is still made where a corner projects under 30 minutes, and
-prints the same figures from transistors alone.
+The oscillator of the settling run is behavioural, so its output error at tt and ff_cold is that
+of the d_osc clock, not of CKOUT. At ss_hot the model's agreement with the whole run is 11.8 %,
+within its row but against 3.4 % with the split run's settling run (CI on 391be82); the model's
+start printed a frequency error of -7444 ppm there. Its cause has not been looked into yet.
 
 ### Loop model
 
-Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of 391be82,
+Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of aab54e2,
 2026-12-24 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
 corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | 1.042 / 1.045 / 1.019 MHz | 0.884 / 0.799 / 0.861 MHz | 1.260 / 1.195 / 1.190 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
-| Phase margin | 60.7 / 60.7 / 60.7 deg | 61.6 / 61.8 / 61.6 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
+| Open-loop unity-gain frequency | 1.043 / 1.046 / 1.020 MHz | 0.795 / 0.809 / 0.861 MHz | 1.261 / 1.196 / 1.191 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Phase margin | 60.7 / 60.7 / 60.7 deg | 61.8 / 61.7 / 61.6 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
 | Lock time from the start write | 18.96 us each | 18.96 / 18.96 / 20.40 us | 18.96 us each | at most 25 us (lock_time) |
-| Band and Kvco at the lock point | 11, 248 / 6, 311 / 3, 363 MHz/V | 6, 212 / 3, 237 / 0, 308 MHz/V | 15, 300 / 10, 353 / 6, 422 MHz/V | none |
+| Band and Kvco at the lock point | 11, 248 / 6, 312 / 3, 364 MHz/V | 7, 189 / 3, 240 / 0, 309 MHz/V | 15, 300 / 10, 353 / 6, 422 MHz/V | none |
 | Targets whose search the start-up moved by two counts or more | 0 | 0 | 0 | 0 (startup_band) |
-| Worst fractional spur, eight words | -46.2 dBc | -49.9 dBc | -42.7 dBc | at most -35 dBc (frac_spur) |
+| Worst fractional spur, eight words | -46.1 dBc | -49.9 dBc | -42.7 dBc | at most -35 dBc (frac_spur) |
 | Pump up / down at ICP 0, reset delay | 32.88 / 32.15 uA, 284 ps | 27.61 / 27.03 uA, 372 ps | 39.04 / 38.17 uA, 228 ps | none |
 | R1 fitted from the filter's response | 10.64 kohm | 12.74 kohm | 8.89 kohm | none |
 
@@ -80,11 +86,12 @@ The filter is designed for the extracted ring's gain. Kvco/N at the lock points 
 23.4 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
 50 uA), which centres that spread with ICP at its reset code. C1 stays 56 pF and C2 1.8 pF, whose
 pole sits near 8 MHz. The ICP trim is not set by the logic yet (no two-point count), so the
-crossover follows the ring's gain over corners and targets and spans 0.799 to 1.260 MHz. The
+crossover follows the ring's gain over corners and targets and spans 0.795 to 1.261 MHz. The
 oscillator and pump follow the start-up measured at the corner, and lock time counts from the start
 write. At ss_hot 640 MHz lies 3.0 counts from both band 6 and band 7 at VMID, so the search ends in
-either by the ring's phase at its windows. It ended in band 6 here and in band 7 from a settled start,
-which the startup_band row takes as a tie. The planted
+either by the ring's phase at its windows. It ended in band 7 here, from the start-up trace and from a
+settled start alike; an earlier run (391be82) ended in band 6 from the trace, which the
+startup_band row takes as a tie. The planted
 fault (pump sources at half width) moves loop_bandwidth out of its limit and is caught in the
 same CI run. BANDTOL resets to
 6 counts, so 640 MHz at ff_cold, about 4.4 counts beyond band 15 at VMID, is released and locks
@@ -122,7 +129,7 @@ the vco bench's frequencies at tt moved by at most 0.04 % (`doc/failures.md`). R
 
 ### Oscillator
 
-Run: the vco bench in `bash .ci/run` on a clean clone of 391be82, 2026-12-24, extracted ring
+Run: the vco bench in `bash .ci/run` on a clean clone of aab54e2, 2026-12-24, extracted ring
 with bias, ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. For the
 temperature hold every band runs at VMID at -40 and 125 C with the corner's process and supply,
 and the bands that the search picks for 640, 800 and 960 MHz at one temperature are swept at the
@@ -130,16 +137,16 @@ other.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Band 15 at 0.45 V | 448.5 MHz | 374.2 MHz | 548.9 MHz | at most 640 MHz (range_low) |
-| Band 0 at 1.30 V | 1340.1 MHz | 1097.0 MHz | 1596.8 MHz | at least 960 MHz (range_high) |
-| Worst overlap of adjacent bands | 75.0 % | 64.3 % | 77.6 % | at least 10 % (band_overlap) |
-| Reach margin, worst target | 4.54 % | 1.21 % | 6.00 % | at least 0 (vco_reach_margin) |
-| Temperature hold, worst of 640, 800 and 960 MHz | 0.215 V | 0.157 V | 0.184 V | at least 0 (vco_temp_hold) |
-| Lowest tuning gain, 0.55 to 1.20 V | 30.9 %/V | 20.2 %/V | 36.5 %/V | at least 17 %/V (vco_gain) |
-| Kvco/N, lowest to highest | 15.8 to 22.0 MHz/V | 10.1 to 18.5 MHz/V | 18.3 to 24.3 MHz/V | none |
-| Band 0 at VMID | 1176.8 MHz | 999.4 MHz | 1375.3 MHz | fastest search clock |
-| Ring supply current | 1.11 to 1.12 mA | 1.03 to 1.06 mA | 1.20 to 1.22 mA | none |
-| Band 7 at 0.875 V, 125 C against -40 C | +1.69 % | +5.23 % | -2.00 % | none |
+| Band 15 at 0.45 V | 448.6 MHz | 375.2 MHz | 547.3 MHz | at most 640 MHz (range_low) |
+| Band 0 at 1.30 V | 1340.6 MHz | 1099.0 MHz | 1595.0 MHz | at least 960 MHz (range_high) |
+| Worst overlap of adjacent bands | 75.0 % | 64.3 % | 77.7 % | at least 10 % (band_overlap) |
+| Reach margin, worst target | 4.55 % | 1.22 % | 6.24 % | at least 0 (vco_reach_margin) |
+| Temperature hold, worst of 640, 800 and 960 MHz | 0.216 V | 0.166 V | 0.188 V | at least 0 (vco_temp_hold) |
+| Lowest tuning gain, 0.55 to 1.20 V | 30.9 %/V | 20.2 %/V | 36.6 %/V | at least 17 %/V (vco_gain) |
+| Kvco/N, lowest to highest | 15.8 to 22.1 MHz/V | 10.1 to 18.5 MHz/V | 18.3 to 24.4 MHz/V | none |
+| Band 0 at VMID | 1177.1 MHz | 1001.2 MHz | 1372.9 MHz | fastest search clock |
+| Ring supply current | 1.11 to 1.12 mA | 1.03 to 1.06 mA | 1.19 to 1.21 mA | none |
+| Band 7 at 0.875 V, 125 C against -40 C | +1.64 % | +5.04 % | -1.93 % | none |
 
 Both ends of the range hold with at least 14 % to spare at every corner. A dummy load in the
 ring draws from VREG what the tuned tail does not, so the ring's supply current moves by at most 3.2 %
@@ -203,13 +210,16 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
 configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
-.ci/run` on a clean clone of 391be82 ended in `SIGNOFF OPEN haifrac` after 7457 s on 8 cores, with
-50 of 61 items passed, all four planted faults caught and every failed row on the pending list. The
-result tables above give its figures. Still open are the reference spur, random jitter, the
-logic's OpenROAD flow, the regulator's dropout at -40 C and its rejection at 1.0 mA at ss, -40 C,
-and the budgets listed at the end of `signoff/pending`. The lock rows still take the split run
-described above. CI's wall time is far over its aim of 30 minutes, mostly in the settle bench at
-nine corner-temperatures and in the vco, model and loop benches.
+.ci/run` on a clean clone of aab54e2 ended in `SIGNOFF OPEN haifrac` after 4656 s on 8 cores, with
+51 of 62 items passed, all four planted faults caught and every failed row on the pending list. The
+result tables above give its figures where they name that run. Still open are the reference spur,
+random jitter, the logic's OpenROAD flow, the regulator's dropout at -40 C and its rejection at 1.0
+mA at ss, -40 C, and the budgets listed at the end of `signoff/pending`. Lock rows at tt and
+ff_cold still take the split run described above. CI's wall time is still over its aim of 30
+minutes. It fell from 7457 s (391be82) with the ring's fingers merged, the pump and start-up runs
+shared between benches and 18 jobs with the long benches that nothing waits for at a lower
+priority (`doc/failures.md`); the whole transistor run at ss_hot, 3328 s of transient time, and the
+settle bench's 15 runs now set most of it.
 
 ### Start-up, presets, bandgap and supply ripple
 
@@ -221,9 +231,10 @@ is held at ground while EN is low. The sequencer waits 250 reference cycles (5 u
 preset, so the search's first count opens 6.14 us after EN, and the loop model's ring and pump
 follow the start-up that its bench measures at the corner. The settle bench (bias, ldo, lshift and
 lpf in preset, schematic, with the extracted ring at band 8, worst of VREF, VMID, VREG, the ring's
-bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) reads 2.79 to 3.13 us at
-tt, 2.76 to 3.55 us at ss_hot and 1.95 to 2.71 us at ff_cold over -40, 27 and 125 C against 4 us,
-which leaves at least 2.59 us before the first count (CI on 391be82). The presets are
+bias and its frequency within 0.2 %, worse of EN and a 1 us supply ramp) reads 2.75 to 3.04 us at
+tt, 2.72 to 3.27 us at ss_hot and 1.95 to 2.67 us at ff_cold over -40, 27 and 125 C against 4 us,
+which leaves at least 2.87 us before the first count (CI on aab54e2, with the ring's fingers
+merged; 2.76 to 3.55 us on 391be82 with Magic's netlist as written). The presets are
 low-threshold transmission gates, at most 1.9 kohm at ss, -40 C and 1.71 V,
 and hold VCTRL within 0.0002 mV of VMID over the first count from power-up and from 1.2 V at every
 corner and at -40, 27 and 125 C (presethold, schematic, CI on 391be82). VREF holds 1.182 to
@@ -233,8 +244,13 @@ IB_RING carries the supply ripple of the bias mirrors, which the ring's fixed ta
 times. The ring filters it with about 165 kohm and 3.6 pF (a pole near 250 kHz) and returns a copy
 of the filtered current to a diode on the tail's gates through a mirror cascoded on each pair's
 gate. The copy moves by at most 0.7 % from -40 to 125 C and sits 0.3 to 1 % under IB (schematic, DC). FAST shorts the
-filter's resistors during the start-up. The supply bench reads 9.13, 13.42 and 19.93 ps at tt,
-ss_hot and ff_cold, under its 25 ps (CI on 391be82, extracted ring), and 14.4 ps at ss, -40 C and
+filter's resistors during the start-up. The supply bench reads 9.31, 13.25 and 24.15 ps at tt,
+ss_hot and ff_cold, under its 25 ps (CI on aab54e2, extracted ring with its fingers merged). At
+ff_cold 819.2 MHz lies between bands 9 and 10 at VMID, 17.0 and 17.3 MHz away, and the search
+took band 9, which locks at 0.829 V; with Magic's netlist as written it took band 10, at 0.920 V,
+and read 19.93 ps (`signoff sim` at ff_cold on aab54e2 with that netlist). Band 9's lower lock
+point raises both the ring's part (20.8 against 18.6 ps) and the pump's (3.3 against 1.3 ps), so
+ff_cold holds only 0.85 ps of margin in band 9. 14.4 ps at ss, -40 C and
 1.71 V, where the regulator's rejection at 1.0 mA is lowest (`signoff sim` at ss_hot with the
 temperature at -40 C, after the lock-point fix in `doc/failures.md`). Without the filter it read
 55.9, 34.8 and 74.1 ps (9d8ab7d).

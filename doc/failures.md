@@ -613,9 +613,16 @@ which they were met.
   the loop, model and supply benches at each corner, and one start-up run from EN in the settle
   and model benches. Fix: layout/merge_fingers.py merges the fingers into devices of nf fingers,
   which signoff takes as the ring's extracted netlist (lvs still matches Magic's own extraction).
-  The 90 ns run of band 0 at 1.30 V ran 2.2 times as fast and read its period 0.026 % shorter, and
-  the vco bench at tt moved by at most 0.04 % in frequency (reach margin 4.538 to 4.548 %,
-  temperature hold 0.2144 to 0.2161 V, gain 30.935 to 30.938 %/V; signoff sim with both netlists).
+  The 90 ns run of band 0 at 1.30 V ran 2.2 times as fast and read its period 0.026 % shorter. The
+  vco bench's frequencies moved by up to 0.04 % at tt, -0.1 to -0.3 % at ff_cold and +0.2 to
+  +0.3 % at ss_hot (reach margin 4.54, 1.21 and 6.00 % before, 4.55, 1.22 and 6.24 % after; CI
+  runs on c6ef5c1 and aab54e2). At ff_cold the supply bench's search then took band 9 in place of
+  band 10, which lie 17.0 and 17.3 MHz from 819.2 MHz, and supply_jitter read 24.15 ps in band 9
+  against 19.93 ps in band 10 with Magic's netlist as written (`signoff sim` at ff_cold); both
+  bands are ones the chip's search can take, and both meet the 25 ps row. With fewer devices the
+  loop's projection at ss_hot fell to 27.1 minutes, under the split's 30, so ss_hot ran the whole
+  transistor loop, which took 3328 s of transient time: the projection's constant, calibrated on
+  an earlier netlist, now reads low by about 1.7 times.
   The pump and filter runs and the run from EN are made once and copied by every bench that asks
   (benches/shared_common.sh). The synthesizer takes 18 jobs, the band table's users first, with
   the settle, supply and ring-alone benches and the vco bench's temperature hold at nice 5.
