@@ -5,9 +5,9 @@ Magic writes each finger of a drawn transistor as a device of its own: the drawn
 transistors come out as 229. Fingers of one type and length whose gate, bulk and the pair of
 diffusion nets are the same are one transistor of nf fingers: W is the sum of their widths, nf
 their count, and AD, AS, PD and PS the sums over the nets that each finger's drain and source
-touch. BSIM4 bins and computes each finger at W / nf, so where every finger has the same width,
-as the drawn ring's do, the merged device is the same transistor. Fingers of unequal width or
-with nf of their own are left as they are. Every other line, the parasitic capacitors among
+touch. BSIM4 bins and computes each finger at W / nf, so fingers are grouped by width as well,
+and each group is the same transistor as its fingers; the drawn ring's fingers of one device all
+have one width. Devices with nf of their own are left as they are. Every other line, the parasitic capacitors among
 them, is written unchanged.
 
 usage: merge_fingers.py IN.spice OUT.spice
@@ -46,15 +46,9 @@ def parse_device(line):
     return positional[0], positional[1:5], positional[5], params
 
 
-def number(text):
-    """A SPICE number without a unit suffix, as Magic writes them."""
-    return float(text)
-
-
 def merge(lines):
     out = []
     merged_groups = 0
-    fingers_in = 0
     index = 0
     while index < len(lines):
         line = lines[index]
@@ -68,7 +62,6 @@ def merge(lines):
         index += 1
         body = []
         groups = {}
-        order = []
         while index < len(lines) and not lines[index].lower().startswith(".ends"):
             device = parse_device(lines[index])
             if device is None or device[3].get("nf", "1") != "1":
@@ -86,7 +79,6 @@ def merge(lines):
                 out.append(item)
                 continue
             devices = groups[item]
-            fingers_in += len(devices)
             name, (d, g, s, b), model, params = devices[0]
             if len(devices) == 1:
                 out.append(format_device(name, d, g, s, b, model, params))
@@ -95,11 +87,11 @@ def merge(lines):
             area = {d: 0.0, s: 0.0}
             perimeter = {d: 0.0, s: 0.0}
             for _, (fd, _, fs, _), _, fp in devices:
-                area[fd] += number(fp.get("ad", "0"))
-                perimeter[fd] += number(fp.get("pd", "0"))
-                area[fs] += number(fp.get("as", "0"))
-                perimeter[fs] += number(fp.get("ps", "0"))
-            width = number(params["w"]) * len(devices)
+                area[fd] += float(fp.get("ad", "0"))
+                perimeter[fd] += float(fp.get("pd", "0"))
+                area[fs] += float(fp.get("as", "0"))
+                perimeter[fs] += float(fp.get("ps", "0"))
+            width = float(params["w"]) * len(devices)
             merged = {
                 "w": f"{width:.6g}",
                 "l": params["l"],
@@ -117,7 +109,7 @@ def merge(lines):
         if index < len(lines):
             out.append(lines[index])
             index += 1
-    return out, merged_groups, fingers_in
+    return out, merged_groups
 
 
 def format_device(name, d, g, s, b, model, params):
@@ -130,7 +122,7 @@ def main():
         return 2
     with open(sys.argv[1]) as handle:
         lines = logical_lines(handle.read())
-    out, merged_groups, _ = merge(lines)
+    out, merged_groups = merge(lines)
     devices_in = sum(1 for line in lines if parse_device(line) is not None)
     if devices_in == 0:
         print(f"error: no transistor in {sys.argv[1]}", file=sys.stderr)
