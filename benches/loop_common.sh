@@ -193,7 +193,6 @@ run_deck_start() {
         {print}' "$2"
 }
 
-# ngspice's own accounting
 # control voltage where a band crosses TARGET_MHZ and the gain there, linear between the nearest
 # of the "vctrl_v freq_mhz" lines on stdin, which are in ascending VCTRL; prints nothing when the
 # band never crosses
@@ -211,5 +210,6 @@ crossing() {
         }'
 }
 
+# ngspice's own accounting
 tran_points() { awk -F'= *' '/^Transient timepoints/ {print $2}' "$1" | tail -n 1; }
 tran_seconds() { awk -F'= *' '/^Transient analysis time/ {print $2}' "$1" | tail -n 1; }
