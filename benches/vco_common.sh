@@ -203,7 +203,7 @@ vco_table_key() {
     {
         cat "${SIGNOFF_HEADER:?}"
         cells_used "${SIGNOFF_NETLIST:?}" $cells
-        declare -f cells_used spice_init_text $(compgen -A function vco_)
+        declare -f cells_used spice_init_text shared_run $(compgen -A function vco_)
         declare -p vco_vctrl_points vco_settle_points vco_warmup_ns vco_window_ns vco_temperature
         echo "swing ${vco_swing:-} vdd ${SIGNOFF_VDD:?}"
         spice_init_text
@@ -218,27 +218,19 @@ vco_table_key() {
 # build/vco_tables; a bench that asks for the same table waits for that one and copies it, with
 # the runs' decks and logs, and says so.
 vco_table() {
-    local outfile=${1:?vco_table needs an output file} points=${2:-} key store lock status=0
+    local outfile=${1:?vco_table needs an output file} points=${2:-} key store made_in
     [ -x "$vco_root/build/bin/vcoperiods" ] || { vco_fail "$vco_root/build/bin/vcoperiods is missing; run make first"; return 1; }
     key=$(vco_table_key) || { vco_fail "no key for the band table"; return 1; }
     store=$vco_root/build/vco_tables/$key
-    mkdir -p "$store"
-    exec {lock}> "$store/lock"
-    flock "$lock"
-    if [ -f "$store/made_in" ]; then
-        cp "$store"/vco_table_* "$store/vco_points.txt" .
-        echo "band table: copied from the run in $(cat "$store/made_in")"
-        echo "band_table_shared = 1"
+    shared_run "$store" "$(echo vco_table_fast_{0,7,8}.{sp,log,plan} vco_table_{0,7}.{sp,log,plan,schedule,points,err}) vco_points.txt" \
+        vco_table_make || return 1
+    made_in=$(cat "$store/made_in")
+    if [ "$made_in" = "$(pwd)" ]; then
+        echo "band_table_shared = 0"
     else
-        vco_table_make || status=1
-        if (( status == 0 )); then
-            cp vco_table_*.{sp,log,plan,schedule} vco_table_{0,7}.{points,err} vco_points.txt "$store/"
-            pwd > "$store/made_in"
-            echo "band_table_shared = 0"
-        fi
+        echo "band table: copied from the run in $made_in"
+        echo "band_table_shared = 1"
     fi
-    exec {lock}>&-
-    (( status == 0 )) || return 1
     sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
     if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
 }
