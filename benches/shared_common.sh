@@ -67,3 +67,29 @@ shared_run() {
     exec {lock}>&-
     return "$status"
 }
+
+# Processor time. ngspice's "Transient analysis time" is elapsed time, which on a loaded machine
+# measures the load rather than the run, so runs are timed by their own user and system time.
+
+# timed LOG COMMAND... runs COMMAND with its output in LOG and its processor seconds in LOG.cpu,
+# and returns COMMAND's status
+timed() {
+    local log=$1 status=0 TIMEFORMAT='%3U %3S'
+    shift
+    { time "$@" > "$log" 2>&1; } 2> "$log.time" || status=$?
+    awk 'NF == 2 && $1 ~ /^[0-9.]+$/ && $2 ~ /^[0-9.]+$/ {printf "%.3f\n", $1 + $2; n++} END {exit n != 1}' \
+        "$log.time" > "$log.cpu" || { echo "error: no processor time for $log" >&2; return 1; }
+    return "$status"
+}
+
+# cpu_seconds LOG... prints the processor seconds of the timed runs, summed, and fails where a run
+# has none
+cpu_seconds() {
+    local log sum=0 seconds
+    for log in "$@"; do
+        seconds=$(cat "$log.cpu" 2> /dev/null) || { echo "error: no processor time for $log" >&2; return 1; }
+        [[ $seconds =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "error: no processor time for $log" >&2; return 1; }
+        sum=$(awk -v a="$sum" -v b="$seconds" 'BEGIN {printf "%.1f", a + b}')
+    done
+    echo "$sum"
+}
