@@ -48,25 +48,32 @@ band_nodes() {
 # some 30 ns after the operating point, so 40 periods are counted from 70 ns. The ring starts by
 # itself; a kick of .ic on one of its nodes stopped the operating point at ff_cold. Steps of 14 ps
 # give 50 a cycle up to 1.43 GHz, above band 0 at VMID at ff_cold.
+# the oscillator and its supplies as in the core, with the instance names of the core, so that a
+# node of these decks is the core's node under xcore
+ring_blocks() {
+    local bit
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    echo "vdd vdd 0 {vdd}"
+    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
+    echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
+    echo "xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"
+    echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
+    echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
+    echo "cint ckint 0 10f"
+    echo "cout ckout 0 100f"
+    echo "* pump bias sink"
+    echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+    echo "vctrl vctrl 0 0.875"
+    for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
+}
+
 sweep() {
     local name=$1 point band vctrl bit
     shift
     {
         echo "ring sweep at ${SIGNOFF_CORNER:-the corner}"
-        echo ".include \"$header\""
-        echo ".include \"$netlist\""
-        echo "vdd vdd 0 {vdd}"
-        echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
-        echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
-        echo "xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"
-        echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
-        echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
-        echo "cint ckint 0 10f"
-        echo "cout ckout 0 100f"
-        echo "* pump bias sink"
-        echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
-        echo "vctrl vctrl 0 0.875"
-        for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
+        ring_blocks
         echo ".options klu"
         echo ".control"
         echo "set num_threads=1"
@@ -85,7 +92,7 @@ sweep() {
         echo ".endc"
         echo ".end"
     } > "$name.sp"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ring sweep failed" "$name.log"
+    timed "$name.log" ngspice -b "$name.sp" || die "ring sweep failed" "$name.log"
     check_log "$name.log"
 }
 
@@ -136,10 +143,57 @@ read -r preset_v _ < <(echo "$table" | sort -n | crossing 819.2) || true
 kvco=$(echo "$table" | awk '$1 == 0.65 {v = $1; f = $2} $1 == 1.1 {printf "%.2f\n", ($2 - f) / ($1 - v)}')
 [ -n "$kvco" ] || die "band $band did not run at 0.65 and 1.1 V: $(echo $table)"
 
+# warm state ------------------------------------------------------------------------------
+# A DC operating point leaves the regulator and ring some 0.7 % of frequency from where they
+# settle, and they take about 2 us to get there. So the oscillator and its supplies run at the
+# band and preset first, and every deck of the whole core starts from their node voltages under
+# xcore. The band bits, VDD, VCTRL and CKOUT are the core's ports or the filter's, so they are
+# left to the core's own decks.
+warm_state() {
+    local bits bit index=3
+    bits=($(band_nodes "$band"))
+    {
+        echo "warm state at ${SIGNOFF_CORNER:-the corner}, band ${band}, preset ${preset_v} V"
+        ring_blocks | sed -e "s/^vctrl vctrl 0 .*/vctrl vctrl 0 ${preset_v}/"
+        echo ".options klu"
+        echo ".control"
+        echo "set num_threads=1"
+        echo "$optran"
+        for bit in "${bits[@]}"; do
+            if [ "$bit" = vdd ]; then echo "alter vb$index dc=$vdd"; fi
+            index=$(( index - 1 ))
+        done
+        echo "tran ${max_step_ps}p ${warm_ns}n 0 ${max_step_ps}p"
+        echo "meas tran warm_period trig v(ckint) val=$half rise=1 td=$(( warm_ns - 200 ))n targ v(ckint) val=$half rise=101 td=$(( warm_ns - 200 ))n"
+        echo "wrnodev warm.ic"
+        echo ".endc"
+        echo ".end"
+    } > warm.sp
+    timed warm.log ngspice -b warm.sp || die "the warm state failed" warm.log
+    check_log warm.log
+    warm_mhz=$(awk '$1 == "warm_period" && $2 == "=" {printf "%.4f\n", 100e-6 / $3}' warm.log | tail -n 1)
+    [ -n "$warm_mhz" ] || die "the ring did not run in the warm state" warm.log
+    awk '
+        /^\.ic v\(/ {
+            node = tolower($2)
+            sub(/^v\(/, "", node)
+            sub(/\)$/, "", node)
+            if (node ~ /^(vdd|vctrl|ckout|b[0-3])$/) next
+            printf ".ic v(xcore.%s) = %s\n", node, $4
+            n++
+        }
+        END { exit n < 100 }' warm.ic > warm_core.ic || die "too few node voltages in warm.ic" warm.ic
+    grep -q '^\.ic v(xcore\.vreg) = ' warm_core.ic || die "no VREG in warm.ic" warm.ic
+    grep -q '^\.ic v(xcore\.xring\.' warm_core.ic || die "no ring nodes in warm.ic" warm.ic
+}
+warm_state
+# the warm nodes as node=value words, which the core's node sets leave to the .ic lines
+warm_words=$(awk '{printf "%s=%s ", $2, $4}' warm_core.ic)
+
 # whole loop ------------------------------------------------------------------------------
 # vectors of the locked run, in the order that the measurement tools are given
-saved="v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(ckout) v(p4) v(p3) v(p2) v(p1) v(p0)"
-columns="ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0"
+saved="v(ref) v(ckdiv) i(vdd) v(xcore.ckint) v(ckout) v(p4) v(p3) v(p2) v(p1) v(p0) v(xcore.vctrl)"
+columns="ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0,vctrl"
 
 # the whole core from the sweep's preset, as the pre-run and the locked run take it, with a 0 V
 # source that reads the pump current
@@ -201,10 +255,9 @@ xp2 d2 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 xp1 d1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
 xp0 d0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 
-* preset from the sweep, or the settled state in the split run
-* The ring gets no kick here: with one, and the divided clock on a bridge, the operating point did
-* not converge. It starts by itself within 10 ns.
+* preset from the sweep, or the settled state in the split run, and the warm oscillator
 .ic ${initial}
+.include "warm_core.ic"
 ${nodeset_line}
 
 * no KLU here: with it the whole core's operating point at ff_cold failed gmin and source stepping
@@ -212,13 +265,8 @@ ${nodeset_line}
 set num_threads=1
 ${core_optran}
 save ${saved}
-stop when time > 100n
 tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p
-rusage tranpoints trantime
-inventory
-delete all
-resume
-rusage tranpoints trantime
+rusage tranpoints
 wrdata $1.txt ${vectors}
 ${extra}
 .endc
@@ -260,37 +308,47 @@ pre_run() {
 
 # the core's own operating point, which every later deck starts from with its first iteration on
 loop_deck core "$pre_stop_ns" "$never_ns" "v(ckdiv)"
-core_nodeset core.sp "$core_include" "$core_cell" "$initial" core.nodeset
+core_nodeset core.sp "$core_include" "$core_cell" "$initial $warm_words" core.nodeset
 nodeset_line=".include \"core.nodeset\""
 core_optran="optran 1 1 1 100p 2n 0"
 
-# divided-clock phase before release, the step count of the first 100 ns, and the oscillator's
-# frequency at the preset in the whole core
+# The ring's drift over the whole core's first microsecond from the warm state, with the pfd
+# disabled and VCTRL held by the filter, beside the pre-run. Each window holds 100 periods.
+drift_run() {
+    loop_deck drift "$drift_stop_ns" "$never_ns" "v(ckdiv)" \
+        "meas tran drift_early trig v(xcore.ckint) val=$half rise=2 targ v(xcore.ckint) val=$half rise=102
+meas tran drift_late trig v(xcore.ckint) val=$half rise=1 td=$(( drift_stop_ns - 150 ))n targ v(xcore.ckint) val=$half rise=101 td=$(( drift_stop_ns - 150 ))n"
+    run_deck drift
+    awk '$1 == "drift_early" && $2 == "=" {early = $3} $1 == "drift_late" && $2 == "=" {late = $3}
+        END {if (early == "" || late == "") exit 1; printf "ring_drift_pct = %.4f\n", (early / late - 1) * 100}' drift.log
+}
+drift_run > drift.figures 2> drift.err &
+drift_pid=$!
+
+# divided-clock phase before release, and the oscillator's frequency at the preset in the whole core
 f_preset=$(pre_run pre)
 [ -n "$f_preset" ] || die "no oscillator frequency in the pre-run" pre.log
-first_100ns_points=$(awk -F'= *' '/^Transient timepoints/ {print $2; exit}' pre.log)
-[ -n "$first_100ns_points" ] || die "no step count of the first 100 ns" pre.log
-mosfets=$(awk '/^Circuit Inventory/ {on = 1} on && /^(BSIM|MOS|HiSIM|PSP|EKV)[^:]*: *[0-9]+$/ {n += $NF} END {print n + 0}' pre.log)
-(( mosfets > 0 )) || die "no MOSFETs in the inventory of the pre-run" pre.log
-projection=$(awk -v m="$mosfets" -v n="$first_100ns_points" -v stop="$stop_ns" -v c="$mosfet_step_us" \
-    'BEGIN {printf "%.2f\n", m * n * stop / 100 * c / 60e6}')
 "$root/build/bin/phasealign" pre.txt $(phase_arguments "$half") \
     > phase.log 2> phase.err || die "no divided-clock phase before release" phase.err
 
 echo "band = $band"
 echo "preset_vctrl_v = $preset_v"
+echo "warm_mhz = $warm_mhz"
 awk -v f="$f_preset" 'BEGIN {printf "preset_error_ppm = %.1f\n", (f / 819.2 - 1) * 1e6}'
+awk -v f="$f_preset" -v w="$warm_mhz" 'BEGIN {printf "preset_against_warm_ppm = %.1f\n", (f / w - 1) * 1e6}'
 echo "kvco_mhz_v = $kvco"
-echo "mosfets = $mosfets"
-echo "first_100ns_points = $first_100ns_points"
-echo "projection_min = $projection"
 
-if awk -v p="$projection" -v limit="$split_above_min" 'BEGIN {exit !(p > limit)}'; then
+# Every corner runs the whole transistor loop; the split run is kept for LOOP_RUN=split outside CI.
+case ${LOOP_RUN:-whole} in
+    whole | split) ;;
+    *) die "LOOP_RUN is whole or split, not ${LOOP_RUN}" ;;
+esac
+if [ "${LOOP_RUN:-whole}" = split ]; then
     source "$root/benches/loop_split.sh"
     split_run
     release_log=settle_phase.log
 else
-    # locked run
+    # whole run
     first=$(reference_first_ns phase.log)
     enable_at=$(enable_ns phase.log)
     loop_deck loop "$stop_ns" "$first" "$saved"
@@ -301,11 +359,11 @@ else
     # every divided cycle from the modulator's start
     "$root/build/bin/countcheck" loop.txt --columns "${columns/divr/ckdiv}" --vdd "$vdd" --from "${start_ns}e-9" \
         > count.log 2> count.err || die "count check failed" count.err
-    pump_slope loop.txt phases.txt 11 100 > correction.log || die "no pump charge against phase" loop.txt
+    pump_slope loop.txt phases.txt 12 100 > correction.log || die "no pump charge against phase" loop.txt
     release_log=phase.log
 
     echo "split = 0"
-    echo "run: whole transistor loop gives every figure"
+    echo "run: whole transistor loop, started from the warm state, gives every figure"
     cat measure.log
     cat count.log
     cat correction.log
@@ -316,8 +374,11 @@ else
     echo "cosim_past_outputs = $(grep -c 'requested output in the past' loop.log || true)"
     echo "tran_points = $(tran_points loop.log)"
     echo "op_retries = $(find . -maxdepth 1 -name '*_first.log' | wc -l)"
-    echo "tran_cpu_s = $(tran_seconds loop.log)"
+    echo "run_cpu_s = $(cpu_seconds loop.log)"
 fi
+
+wait "$drift_pid" || die "no drift of the ring" drift.err
+cat drift.figures
 
 # agreement with the model ----------------------------------------------------------------
 # The model takes the corner's band table, which the vco and model benches share, and the pump
@@ -336,5 +397,10 @@ awk -v from="$(next_edge_ns "$release_log")" -v half="$ref_period_ns" '$1 >= (fr
     --band "$band" --vctrl "$preset_v" --preset-frequency "${f_preset}e6" > agree.log 2> agree.err \
     || die "model agreement failed" agree.err
 cat agree.log
+
+# processor time of this bench and of every run that it waited for
+times > times.log
+awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
+    printf "cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}' times.log
 exit
 }

@@ -1,5 +1,7 @@
 # shared timeline and stimulus of the loop benches (sourced)
 
+source "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/shared_common.sh"
+
 fout=819.2e6
 ref_period_ns=20
 # lock word N + X/(M - a), the mean ratio that the output is held to
@@ -23,12 +25,10 @@ edge_ps=200
 # 50 steps a cycle of the output
 max_step_ps=24
 
-# CPU time of the transistor loop per MOSFET and time step, and the projection of the whole run
-# above which the split run takes its place. The constant is the tt run's transient time over its
-# MOSFETs and the time points that the projection gives it: 1697 s, 381 MOSFETs and 8929 points
-# in the first 100 ns, times 50. Its locked run took 459630 points, 3 % more than projected.
-mosfet_step_us=9.98
-split_above_min=30
+# The oscillator and its supplies run this long at the band and preset before the whole core
+# starts from their node voltages, and the ring's drift is read over this much of the pre-run.
+warm_ns=2500
+drift_stop_ns=1050
 
 # reference with 200 ps edges, low until first_ns, then rising every 20 ns
 reference_pwl() {
@@ -96,7 +96,7 @@ core_nodeset() {
         /^\.control/ {print; print "set num_threads=1"; print "op"; print "wrnodev core_open.ic"; skip = 1; next}
         /^\.endc/ {skip = 0}
         !skip' "$deck" > core_open.sp
-    ngspice -b core_open.sp > core_open.log 2>&1 || die "ngspice exited non-zero" core_open.log
+    timed core_open.log ngspice -b core_open.sp || die "ngspice exited non-zero" core_open.log
     check_log core_open.log
     [ -s core_open.ic ] || die "no node voltages from core_open" core_open.log
 
@@ -120,7 +120,7 @@ wrnodev divider_open.ic
 .endc
 .end
 DECK
-    ngspice -b divider_open.sp > divider_open.log 2>&1 || die "ngspice exited non-zero" divider_open.log
+    timed divider_open.log ngspice -b divider_open.sp || die "ngspice exited non-zero" divider_open.log
     check_log divider_open.log
     [ -s divider_open.ic ] || die "no node voltages from divider_open" divider_open.log
 
@@ -164,14 +164,15 @@ run_deck() {
         run_deck_start "$start" "${name}_own.sp" > "$name.sp"
         started=1
     fi
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
+    timed "$name.log" ngspice -b "$name.sp" || die "ngspice exited non-zero" "$name.log"
     # a deck already started from START would only run the same again
     if [ -n "$start" ] && (( !started )) && grep -q '^Note: Transient op started' "$name.log"; then
         mv "$name.log" "${name}_first.log"
+        mv "$name.log.cpu" "${name}_first.log.cpu"
         cp "$name.sp" "${name}_first.sp"
         run_deck_start "$start" "${name}_first.sp" > "$name.sp"
         run_deck_from_start=1
-        ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
+        timed "$name.log" ngspice -b "$name.sp" || die "ngspice exited non-zero" "$name.log"
     fi
     check_log "$name.log"
 }
@@ -210,6 +211,5 @@ crossing() {
         }'
 }
 
-# ngspice's own accounting
+# ngspice's own step count
 tran_points() { awk -F'= *' '/^Transient timepoints/ {print $2}' "$1" | tail -n 1; }
-tran_seconds() { awk -F'= *' '/^Transient analysis time/ {print $2}' "$1" | tail -n 1; }

@@ -165,7 +165,7 @@ set num_threads=1
 ${optran}
 save ${4}
 tran ${max_step_ps}p ${2}n 0 ${max_step_ps}p
-rusage tranpoints trantime
+rusage tranpoints
 wrdata $1.txt ${4}
 .endc
 .end
@@ -210,7 +210,7 @@ split_run() {
         --ratios ratios.txt --phases phases.txt > settle_measure.log 2> settle_measure.err \
         || die "loop measurement failed" settle_measure.err
     settle_points=$(tran_points settle.log)
-    settle_cpu=$(tran_seconds settle.log)
+    settle_cpu=$(cpu_seconds settle.log)
 
     # settled state and words at one reference edge
     local state_ref state_phase state_div state_at vcp_s vctrl_s zero_s
@@ -239,7 +239,7 @@ split_run() {
         --release "$(( split_release_ns + margin_ns ))e-9" --threshold "$half" > cycles_phase.log 2> cycles_phase.err \
         || die "no divided-clock phase before release" cycles_phase.err
     cycles_points=$(( cycles_points + $(tran_points cycles_pre.log) ))
-    cycles_cpu=$(awk -v a="$cycles_cpu" -v b="$(tran_seconds cycles_pre.log)" 'BEGIN {print a + b}')
+    cycles_cpu=$(cpu_seconds cycles_pre.log)
     local edge
     edge=$(next_edge_ns cycles_phase.log)
     start_at=$(awk -v e="$edge" 'BEGIN {printf "%.4f\n", e - 2}')
@@ -276,7 +276,7 @@ echo \"supply_current_a = \$&supply_current\""
         count_errors=$(( count_errors + $(awk '$1 == "count_errors" {print $3}' "$name.count") ))
         counted=$(( counted + $(awk '$1 == "counted_cycles" {print $3}' "$name.count") ))
         cycles_points=$(( cycles_points + $(tran_points "$name.log") ))
-        cycles_cpu=$(awk -v a="$cycles_cpu" -v b="$(tran_seconds "$name.log")" 'BEGIN {print a + b}')
+        cycles_cpu=$(awk -v a="$cycles_cpu" -v b="$(cpu_seconds "$name.log")" 'BEGIN {print a + b}')
     done
 
     # power of the centred run over its ten cycles, and its phase error over the last nine
@@ -300,7 +300,7 @@ echo \"supply_current_a = \$&supply_current\""
     echo "run: transistor cycles centred, late and early give count_errors counted_cycles correction_sign_errors, the centred one power_mw"
     echo "divider_delay_ps = $delay_ps"
     echo "oscillator_scale_ppm = $split_scale_ppm"
-    grep -Ev '^(power_mw|ref_edges|divr_edges) ' settle_measure.log
+    grep -Ev '^(power_mw|ref_edges|divr_edges|settled_vctrl_v|vctrl_span_mv) ' settle_measure.log
     echo "settled_vctrl_v = $vctrl_s"
     echo "count_errors = $count_errors"
     echo "counted_cycles = $counted"
@@ -320,7 +320,7 @@ echo \"supply_current_a = \$&supply_current\""
     echo "op_retries = $(find . -maxdepth 1 -name '*_first.log' | wc -l)"
     echo "op_started_at_preset = $(find . -maxdepth 1 -name '*_own.sp' | wc -l)"
     echo "settling_tran_points = $settle_points"
-    echo "settling_tran_cpu_s = $settle_cpu"
+    echo "settling_cpu_s = $settle_cpu"
     echo "cycles_tran_points = $cycles_points"
-    echo "cycles_tran_cpu_s = $cycles_cpu"
+    echo "cycles_cpu_s = $cycles_cpu"
 }

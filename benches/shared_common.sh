@@ -72,11 +72,12 @@ shared_run() {
 # measures the load rather than the run, so runs are timed by their own user and system time.
 
 # timed LOG COMMAND... runs COMMAND with its output in LOG and its processor seconds in LOG.cpu,
-# and returns COMMAND's status
+# and returns COMMAND's status. The time is taken in a subshell of its own, whose only child is
+# COMMAND: the calling shell's time would also count a background job that it reaps meanwhile.
 timed() {
-    local log=$1 status=0 TIMEFORMAT='%3U %3S'
+    local log=$1 status=0
     shift
-    { time "$@" > "$log" 2>&1; } 2> "$log.time" || status=$?
+    ( TIMEFORMAT='%3U %3S'; time "$@" > "$log" 2>&1 ) 2> "$log.time" || status=$?
     awk 'NF == 2 && $1 ~ /^[0-9.]+$/ && $2 ~ /^[0-9.]+$/ {printf "%.3f\n", $1 + $2; n++} END {exit n != 1}' \
         "$log.time" > "$log.cpu" || { echo "error: no processor time for $log" >&2; return 1; }
     return "$status"
