@@ -54,6 +54,11 @@ double median_period(const std::vector<double> &edges) {
     return *middle;
 }
 
+// e = -(df/f) fout t when divr runs fast by df/f
+double slope_ppm(const std::vector<double> &times, const std::vector<double> &errors_ui, double fout) {
+    return -fit(times, errors_ui).slope / fout * 1e6;
+}
+
 }  // namespace
 
 PhaseFigures measure_phase(const std::vector<double> &ref, const std::vector<double> &divr,
@@ -86,6 +91,7 @@ PhaseFigures measure_phase(const std::vector<double> &ref, const std::vector<dou
     const std::size_t first = usable.size() - count;
     figures.start = usable[first - 1];
     figures.stop = usable.back();
+    figures.fout = fout;
     figures.ref_edges = cycles;
     figures.divr_edges = std::lower_bound(divr.begin(), divr.end(), figures.stop + half) -
                          std::lower_bound(divr.begin(), divr.end(), figures.start + half);
@@ -108,9 +114,7 @@ PhaseFigures measure_phase(const std::vector<double> &ref, const std::vector<dou
         sum_error += errors[k];
     }
     figures.phase_mean_ui = sum_error / count;
-
-    // e = -(df/f) fout t when divr runs fast by df/f
-    figures.freq_error_ppm = -fit(times, errors).slope / fout * 1e6;
+    figures.freq_error_ppm = slope_ppm(times, errors, fout);
     return figures;
 }
 
@@ -167,8 +171,10 @@ std::vector<int> cycle_words(const std::vector<double> &time, const std::array<c
 
 ResidualFigures measure_residual(const PhaseFigures &phase, const std::vector<int> &words, double ratio) {
     const std::size_t count = phase.errors_ui.size();
-    if (count < 2 || phase.nearest.size() != count)
+    if (count < 2 || phase.nearest.size() != count || phase.times.size() != count)
         throw std::runtime_error("the residual needs the phase errors of the window");
+    if (!(phase.fout > 0.0))
+        throw std::runtime_error("the residual needs the output frequency of the window");
 
     // e_k - (sum of words over the divided cycles from the first edge - k ratio)
     std::vector<double> residual;
@@ -193,6 +199,40 @@ ResidualFigures measure_residual(const PhaseFigures &phase, const std::vector<in
     figures.residual_mean_ui /= double(count);
     for (double value : residual)
         figures.residual_ui = std::max(figures.residual_ui, std::fabs(value - figures.residual_mean_ui));
+    figures.freq_error_ppm = slope_ppm(phase.times, residual, phase.fout);
+    return figures;
+}
+
+SettledFigures measure_settled(const std::vector<double> &time, const std::vector<double> &value, double start,
+                               double stop, double longest_step) {
+    if (value.size() != time.size())
+        throw std::runtime_error("the settled value needs a column on the time grid");
+    if (!(longest_step > 0.0))
+        throw std::runtime_error("the settled value needs a positive longest step");
+
+    SettledFigures figures;
+    figures.mean = time_mean(time, value, start, stop);
+
+    auto check_step = [&](double from, double to) {
+        if (to - from > longest_step)
+            throw std::runtime_error("missing samples: no sample from " + std::to_string(from * 1e9) + " to " +
+                                     std::to_string(to * 1e9) + " ns in the window");
+    };
+
+    // the window's ends and every sample between them
+    const std::size_t first = std::upper_bound(time.begin(), time.end(), start) - time.begin();
+    const std::size_t last = std::lower_bound(time.begin(), time.end(), stop) - time.begin();
+    double low = interpolate(time, value, start), high = low;
+    double previous = start;
+    for (std::size_t i = first; i < last; ++i) {
+        check_step(previous, time[i]);
+        low = std::min(low, value[i]);
+        high = std::max(high, value[i]);
+        previous = time[i];
+    }
+    check_step(previous, stop);
+    const double end = interpolate(time, value, stop);
+    figures.span = std::max(high, end) - std::min(low, end);
     return figures;
 }
 

@@ -24,6 +24,7 @@ struct PhaseFigures {
     int divr_edges = 0;
     double start = 0.0;
     double stop = 0.0;
+    double fout = 0.0;
     // the window's ref edges, each with its phase error and the index of its nearest divr edge
     std::vector<double> times;
     std::vector<double> errors_ui;
@@ -48,6 +49,14 @@ struct EdgeError {
 struct ResidualFigures {
     double residual_ui = 0.0;
     double residual_mean_ui = 0.0;
+    // slope of the residual, signed as PhaseFigures::freq_error_ppm
+    double freq_error_ppm = 0.0;
+};
+
+// a node's mean and peak-to-peak over the window
+struct SettledFigures {
+    double mean = 0.0;
+    double span = 0.0;
 };
 
 std::vector<EdgeError> edge_errors(const std::vector<double> &ref, const std::vector<double> &divr);
@@ -73,5 +82,10 @@ std::vector<int> cycle_words(const std::vector<double> &time, const std::array<c
 // Phase error after the modulator's own phase, the running sum of words - ratio from the window's
 // first divr edge, is taken out. words[i] is the ratio of the cycle from divr edge i to i + 1.
 ResidualFigures measure_residual(const PhaseFigures &phase, const std::vector<int> &words, double ratio);
+
+// Time-weighted mean and peak-to-peak from start to stop. A step between samples longer than
+// longest_step inside the window fails, since the node is then not sampled there.
+SettledFigures measure_settled(const std::vector<double> &time, const std::vector<double> &value, double start,
+                               double stop, double longest_step);
 
 }  // namespace measure

@@ -18,13 +18,17 @@ const char *usage =
     "                   [--hysteresis 0.1] [--current-sign -1] [--columns ref,divr,ivdd]\n"
     "                   [--ratio N.f] [--ratios FILE] [--phases FILE] FILE\n"
     "FILE is written by ngspice wrdata, one time value pair per vector, in the order of --columns.\n"
-    "The vectors read are ref, divr, ivdd, ckout and p4 to p0; other names mark vectors to skip.\n"
-    "Power is printed only with an ivdd vector. A current sign of -1 reads a supplying source as\n"
-    "negative, which is ngspice's convention. With ckout, output_error_ppm compares the output\n"
-    "against --ratio times the reference. With all of p4 to p0, phase_residual_ui is the phase\n"
-    "error after the modulator's own phase is taken out, and --ratios writes one line a divided\n"
-    "cycle (its first divr edge, s, and its ratio). --phases writes one line a ref edge (its time\n"
-    "and the phase error to the nearest divr edge, s, positive when divr is late).\n";
+    "The vectors read are ref, divr, ivdd, ckout, vctrl and p4 to p0; other names mark vectors\n"
+    "to skip. Power is printed only with an ivdd vector. A current sign of -1 reads a supplying\n"
+    "source as negative, which is ngspice's convention. With ckout, output_error_ppm compares the\n"
+    "output against --ratio times the reference. With vctrl, settled_vctrl_v and vctrl_span_mv\n"
+    "are its time-weighted mean and peak-to-peak over the window, which must hold a sample in\n"
+    "every tenth of a reference cycle. With all of p4 to p0, phase_residual_ui is the phase error\n"
+    "after the modulator's own phase is taken out, freq_error_ppm is the slope of that residual\n"
+    "and freq_error_raw_ppm the slope of the phase error itself, which is freq_error_ppm without\n"
+    "them. --ratios writes one line a divided cycle (its first divr edge, s, and its ratio), and\n"
+    "--phases one line a ref edge (its time and the phase error to the nearest divr edge, s,\n"
+    "positive when divr is late).\n";
 
 bool has_column(const std::vector<std::string> &names, const std::string &role) {
     return std::count(names.begin(), names.end(), role) > 0;
@@ -125,6 +129,13 @@ int run(int argc, char **argv) {
         words = measure::cycle_words(time, p, divr_edges, settings.vdd);
         residual = measure::measure_residual(figures.phase, words, ratio);
     }
+    measure::SettledFigures control;
+    const bool has_control = has_column(names, "vctrl");
+    if (has_control) {
+        const double reference_period = (figures.phase.stop - figures.phase.start) / settings.cycles;
+        control = measure::measure_settled(time, table.columns[cli::find_column(names, "vctrl")],
+                                           figures.phase.start, figures.phase.stop, 0.1 * reference_period);
+    }
 
     if (!ratios_path.empty()) {
         std::FILE *file = std::fopen(ratios_path.c_str(), "w");
@@ -148,11 +159,19 @@ int run(int argc, char **argv) {
 
     std::printf("phase_error_ui = %.6g\n", figures.phase.phase_error_ui);
     std::printf("phase_mean_ui = %.6g\n", figures.phase.phase_mean_ui);
-    std::printf("freq_error_ppm = %.6g\n", figures.phase.freq_error_ppm);
+    if (has_words) {
+        std::printf("freq_error_ppm = %.6g\n", residual.freq_error_ppm);
+        std::printf("freq_error_raw_ppm = %.6g\n", figures.phase.freq_error_ppm);
+    } else
+        std::printf("freq_error_ppm = %.6g\n", figures.phase.freq_error_ppm);
     if (has_output)
         std::printf("output_error_ppm = %.6g\n", output_error);
     if (has_words)
         std::printf("phase_residual_ui = %.6g\n", residual.residual_ui);
+    if (has_control) {
+        std::printf("settled_vctrl_v = %.6g\n", control.mean);
+        std::printf("vctrl_span_mv = %.6g\n", control.span * 1e3);
+    }
     if (figures.has_power)
         std::printf("power_mw = %.6g\n", figures.power_mw);
     std::printf("ref_edges = %d\n", figures.phase.ref_edges);

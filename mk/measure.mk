@@ -25,7 +25,7 @@ build/tests/test_edgephase: tests/test_edgephase.cpp tests/check.hpp measure/edg
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -Itests -o $@ tests/test_edgephase.cpp measure/edgephase.cpp
 
-# output error, phase residual and the files for the model, under the lock word's own modulator pattern
+# output error, phase residual and its slope, settled vctrl and the files for the model, under the lock word's own modulator pattern
 build/tests/test_loopfigures: tests/test_loopfigures.cpp tests/check.hpp model/mash.cpp model/mash.hpp $(MEASURE_SOURCES) $(MEASURE_HEADERS) build/bin/loopmeasure
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -std=c++20 -Itests -DLOOPMEASURE='"$(abspath build/bin/loopmeasure)"' -o $@ tests/test_loopfigures.cpp model/mash.cpp $(MEASURE_SOURCES)

@@ -274,6 +274,38 @@ void test_modulated(const Cases &cases) {
     check::expect(figure(later.out, "counted_cycles") == whole_cycles(early) - 6, "cycles after --from");
 }
 
+// 103 whole cycles, the lock run's 100 and a few more; then one ratio one long, and one short
+void test_known_length(const Cases &cases) {
+    Run run;
+    run.words = modulated(101, 11);
+    run.ratios = run.words;
+    run.build();
+    run.write(cases.folder / "length.txt", order);
+    ToolResult result = cases.count("length");
+    check::expect(result.status == "0", "103 cycles: tool runs");
+    check::expect(figure(result.out, "counted_cycles") == 103, "103 cycles: exactly 103 counted");
+    check::expect(figure(result.out, "count_errors") == 0, "103 cycles: no error");
+
+    for (int change : {1, -1}) {
+        const int cycle = change > 0 ? 40 : 77;
+        const std::string name = change > 0 ? "one ratio long" : "one ratio short";
+        Run wrong = run;
+        wrong.signals.clear();
+        wrong.divided_edges.clear();
+        wrong.ratios[cycle] += change;
+        wrong.build();
+        wrong.write(cases.folder / "wrong.txt", order);
+        ToolResult counted = cases.count("wrong", "--list yes");
+        check::expect(figure(counted.out, "count_errors") == 1, name + ": count_errors 1");
+        check::expect(figure(counted.out, "counted_cycles") == 103, name + ": still 103 counted");
+        char listed[96];
+        std::snprintf(listed, sizeof listed, "whole cycle %.4f to %.4f ns: %d edges, commanded %d",
+                      wrong.divided_edges[cycle] * 1e9, wrong.divided_edges[cycle + 1] * 1e9,
+                      wrong.words[cycle] + change, wrong.words[cycle]);
+        check::expect(counted.out.find(listed) != std::string::npos, name + ": listed as its own cycle");
+    }
+}
+
 // one CKINT edge lost inside a cycle
 void test_dropped_edge(const Cases &cases) {
     Run run;
@@ -389,6 +421,7 @@ int main(int argc, char **argv) {
     Cases cases(argc > 1 ? argv[1] : COUNTCHECK);
     test_divide_by_17(cases);
     test_modulated(cases);
+    test_known_length(cases);
     test_dropped_edge(cases);
     test_settle(cases);
     test_stall(cases);

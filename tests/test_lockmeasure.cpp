@@ -285,6 +285,58 @@ void test_too_few() {
     check::expect(throws([&] { lock(dead, 20); }, "too few edges"), "dead divider fails");
 }
 
+// A step from 1.0 to 0.5 V at 50 ns in a window from 20 to 80 ns, sampled ten times as densely
+// before the step, so that a mean over samples instead of time reads about 0.95 V.
+void test_settled() {
+    std::vector<double> time, step;
+    for (double t = 0.0; t < 50e-9 - 1e-15; t += 0.1e-9)
+        time.push_back(t);
+    for (double t = 50e-9; t <= 100e-9 + 1e-15; t += 1e-9)
+        time.push_back(t);
+    for (double t : time)
+        step.push_back(t < 50e-9 ? 1.0 : 0.5);
+    measure::SettledFigures settled = measure::measure_settled(time, step, 20e-9, 80e-9, 2e-9);
+    check::near(settled.mean, 0.75, 1e-3, "step: time-weighted mean");
+    check::near(settled.span, 0.5, 1e-9, "step: peak-to-peak");
+
+    // ramps up and down, the window's ends between samples
+    std::vector<double> rising, falling;
+    for (double t : time) {
+        rising.push_back(0.6 + 4e6 * t);
+        falling.push_back(1.1 - 4e6 * t);
+    }
+    measure::SettledFigures up = measure::measure_settled(time, rising, 20.05e-9, 80.5e-9, 2e-9);
+    check::near(up.mean, 0.6 + 4e6 * 50.275e-9, 1e-9, "rising ramp: mean at the window's middle");
+    check::near(up.span, 4e6 * 60.45e-9, 1e-9, "rising ramp: span");
+    measure::SettledFigures down = measure::measure_settled(time, falling, 20.05e-9, 80.5e-9, 2e-9);
+    check::near(down.mean, 1.1 - 4e6 * 50.275e-9, 1e-9, "falling ramp: mean at the window's middle");
+    check::near(down.span, 4e6 * 60.45e-9, 1e-9, "falling ramp: span");
+
+    // samples missing inside the window, and a window outside the run
+    std::vector<double> sparse_time, sparse_value;
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] < 60e-9 || time[i] > 64.5e-9) {
+            sparse_time.push_back(time[i]);
+            sparse_value.push_back(step[i]);
+        }
+    check::expect(throws([&] { measure::measure_settled(sparse_time, sparse_value, 20e-9, 80e-9, 2e-9); },
+                         "missing samples"),
+                  "gap in the window fails");
+    check::expect(throws([&] { measure::measure_settled(sparse_time, sparse_value, 20e-9, 62e-9, 2e-9); },
+                         "missing samples"),
+                  "gap at the window's end fails");
+    check::expect(throws([&] { measure::measure_settled(sparse_time, sparse_value, 62e-9, 90e-9, 2e-9); },
+                         "missing samples"),
+                  "gap at the window's start fails");
+    check::near(measure::measure_settled(sparse_time, sparse_value, 20e-9, 59e-9, 2e-9).span, 0.5, 1e-9,
+                "window that stops before the gap");
+    check::expect(throws([&] { measure::measure_settled(time, step, 20e-9, 120e-9, 2e-9); }, "outside the run"),
+                  "window past the run fails");
+    std::vector<double> short_column(step.begin(), step.end() - 1);
+    check::expect(throws([&] { measure::measure_settled(time, short_column, 20e-9, 80e-9, 2e-9); }, "time grid"),
+                  "column shorter than the grid fails");
+}
+
 // fault files, each with the message it must raise
 struct Fault {
     std::string name;
@@ -369,7 +421,7 @@ void test_tool(const std::string &tool, const Cases &cases) {
     expect_tool_failure(tool, cases.folder, "--columns ref,divr " + cases.quoted("plain"), "column names");
 
     // a third vector other than the supply current: same phase, no power line
-    ToolResult unpowered = run_tool(tool, cases.folder, "--cycles 20 --columns ref,divr,vctrl " + cases.quoted("plain"));
+    ToolResult unpowered = run_tool(tool, cases.folder, "--cycles 20 --columns ref,divr,vcp " + cases.quoted("plain"));
     check::expect(unpowered.status == "0", "tool passes a file without a supply column");
     check::expect(unpowered.out.find("power_mw") == std::string::npos, "no power without a supply column");
     check::near(figure(unpowered.out, "phase_error_ui"), 0.24576, 1e-4, "phase error without a supply column");
@@ -398,6 +450,7 @@ int main(int argc, char **argv) {
     guarded("worst", test_worst);
     guarded("nearest", test_nearest);
     guarded("too few", test_too_few);
+    guarded("settled", test_settled);
     guarded("files", [&] {
         Cases cases;
         test_reader(cases);

@@ -43,24 +43,44 @@ std::vector<int> lock_word_ratios(int count) {
     return words;
 }
 
-// A locked loop: the divided edges follow the words at exactly ratio times the reference,
-// offset by the residual (UI) of each cycle.
+// The case file holds 130 ratios of the lock word, one a line, from the model's modulator after
+// 1001 steps. Over its final 100 cycles that pattern alone moves the raw slope by 26 ppm.
+std::vector<int> recorded_ratios() {
+    const std::string path = "tests/cases/lock_words.txt";
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot open " + path);
+    std::vector<int> words;
+    for (int word = 0; input >> word;)
+        words.push_back(word);
+    if (!input.eof() || words.size() != 130)
+        throw std::runtime_error(path + " must hold 130 ratios");
+    return words;
+}
+
+// A locked loop: the divided edges follow the words at ratio times the reference, offset by the
+// residual (UI) of each cycle. The oscillator runs fast by offset_ppm.
 struct Locked {
     std::vector<double> ref;
     std::vector<double> divr;
     std::vector<int> words;
 };
 
-Locked locked(int cycles, const std::function<double(int)> &residual_ui) {
+Locked locked(const std::vector<int> &words, const std::function<double(int)> &residual_ui, double offset_ppm = 0.0) {
     Locked run;
-    run.words = lock_word_ratios(cycles);
+    run.words = words;
+    const double divided_period = oscillator_period / (1.0 + offset_ppm * 1e-6);
     double divided = 100e-9 + 0.2 / fout;
-    for (int k = 0; k < cycles; ++k) {
+    for (std::size_t k = 0; k < words.size(); ++k) {
         run.ref.push_back(100e-9 + k * period);
-        run.divr.push_back(divided + residual_ui(k) / fout);
-        divided += run.words[k] * oscillator_period;
+        run.divr.push_back(divided + residual_ui(int(k)) / fout);
+        divided += run.words[k] * divided_period;
     }
     return run;
+}
+
+Locked locked(int cycles, const std::function<double(int)> &residual_ui, double offset_ppm = 0.0) {
+    return locked(lock_word_ratios(cycles), residual_ui, offset_ppm);
 }
 
 measure::PhaseFigures window(const Locked &run, int cycles = 100) {
@@ -141,6 +161,37 @@ void test_residual() {
                   "too few words fails");
 }
 
+// frequency offset under the recorded modulator pattern, both signs
+void test_frequency() {
+    const std::vector<int> words = recorded_ratios();
+    auto steady = [](int) { return 0.2; };
+    const Locked centred = locked(words, steady);
+    const double pattern_ppm = window(centred).freq_error_ppm;
+    check::expect(std::fabs(pattern_ppm) > 20.0, "the pattern alone moves the raw slope past 20 ppm");
+    check::near(measure::measure_residual(window(centred), words, ratio).freq_error_ppm, 0.0, 0.02,
+                "residual slope on frequency");
+
+    for (double offset : {40.0, -40.0}) {
+        const std::string name = offset > 0 ? "40 ppm fast" : "40 ppm slow";
+        const Locked run = locked(words, steady, offset);
+        const measure::PhaseFigures phase = window(run);
+        const double figure = measure::measure_residual(phase, words, ratio).freq_error_ppm;
+        check::near(figure, offset, 0.05, name + ": residual slope");
+        check::near(phase.freq_error_ppm, offset + pattern_ppm, 0.05, name + ": raw slope holds the pattern");
+        check::expect(std::fabs(phase.freq_error_ppm - offset) > 20.0, name + ": raw slope off by over 20 ppm");
+    }
+
+    // words one cycle late leave part of the pattern in
+    const Locked fast = locked(words, steady, 40.0);
+    std::vector<int> late_words(words.begin() + 1, words.end());
+    check::expect(std::fabs(measure::measure_residual(window(fast), late_words, ratio).freq_error_ppm - 40.0) > 1.0,
+                  "words one cycle late miss the offset");
+
+    std::vector<int> few(words.begin(), words.begin() + 60);
+    check::expect(throws([&] { measure::measure_residual(window(fast), few, ratio); }, "no word"),
+                  "recorded words short of the window fail");
+}
+
 // output edges at ratio times the reference, off by a known amount
 std::vector<double> output_edges(double start, double stop, double error_ppm, double jitter, unsigned seed) {
     std::mt19937 random(seed);
@@ -181,7 +232,7 @@ void test_output() {
 }
 
 // a waveform file with every vector of the loop bench
-const char *columns = "ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0";
+const char *columns = "ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0,vctrl";
 
 struct Ramp {
     std::vector<double> rises;
@@ -203,10 +254,17 @@ struct Ramp {
     }
 };
 
+// control voltage falling 0.1 V/us from 0.9 V
+double falling_control(double time) { return 0.9 - 0.1e6 * time; }
+
 struct Waveforms {
     Locked run;
     std::vector<double> output;
     double stop;
+    std::function<double(double)> control = falling_control;
+    // rows left out, as a file with missing samples
+    double gap_start = 0.0;
+    double gap_stop = 0.0;
 };
 
 // P changes 300 ps after the divided edge that starts its cycle, as the modulator's does
@@ -220,11 +278,14 @@ void write_waveforms(const fs::path &path, const Waveforms &waves, const std::st
         throw std::runtime_error("cannot write " + path.string());
     std::size_t row = 0;
     for (double time = 0.0; time < waves.stop; time += 20e-12, ++row) {
+        if (time > waves.gap_start && time < waves.gap_stop)
+            continue;
         auto cycle = std::upper_bound(waves.run.divr.begin(), waves.run.divr.end(), time - 300e-12);
         int word = cycle == waves.run.divr.begin() ? 16 : waves.run.words[cycle - waves.run.divr.begin() - 1];
         std::vector<double> values{ref.at(time), divr.at(time), -2e-3, 0.0, flat_output ? 0.0 : ckout.at(time)};
         for (int bit = 4; bit >= 0; --bit)
             values.push_back(bit == bit_stuck_half ? 0.9 : ((word >> bit) & 1) * 1.8);
+        values.push_back(waves.control(time));
         for (double value : values)
             std::fprintf(file, "% .10e % .10e ", time, value);
         std::fprintf(file, "\n");
@@ -306,6 +367,10 @@ void test_tool(const std::string &tool) {
     check::near(figure(good.out, "phase_residual_ui"), expected_residual(phase, wobble), 2e-3, "tool phase residual");
     check::expect(figure(good.out, "phase_error_ui") > 0.3, "tool phase error holds the pattern");
 
+    // settled control voltage over the window, 320 to 720 ns
+    check::near(figure(good.out, "settled_vctrl_v"), falling_control(520e-9), 1e-6, "tool settled vctrl");
+    check::near(figure(good.out, "vctrl_span_mv"), 40.0, 1e-3, "tool vctrl span");
+
     // ratio file: every divided edge that starts a whole cycle, with that cycle's word
     std::ifstream ratios(folder / "ratios.txt");
     int lines = 0, wrong = 0;
@@ -331,12 +396,44 @@ void test_tool(const std::string &tool) {
     check::expect(lines == int(waves.run.ref.size()), "one phase line a reference edge");
     check::expect(wrong == 0, "phase lines hold the edge and the late-positive error");
 
+    // a step in the control voltage at 620 ns, three quarters of the window before it
+    Waveforms stepped = waves;
+    stepped.control = [](double time) { return time < 620e-9 ? 0.7 : 0.78; };
+    write_waveforms(folder / "stepped.txt", stepped);
+    ToolResult step = run_tool(tool, folder, with_ratio + "'" + (folder / "stepped.txt").string() + "'");
+    check::near(figure(step.out, "settled_vctrl_v"), 0.72, 1e-4, "tool vctrl mean across a step");
+    check::near(figure(step.out, "vctrl_span_mv"), 80.0, 1e-3, "tool vctrl span across a step");
+
+    // the residual's slope against the raw one, both signs, and the raw slope alone without P
+    for (double offset : {40.0, -40.0}) {
+        const std::string name = offset > 0 ? "tool 40 ppm fast" : "tool 40 ppm slow";
+        Waveforms shifted{locked(32, [](int) { return 0.25; }, offset), {}, 0.0};
+        shifted.stop = shifted.run.ref.back() + 15e-9;
+        shifted.output = output_edges(50e-9, shifted.stop, offset, 0.0, 15);
+        write_waveforms(folder / "offset.txt", shifted);
+        const std::string offset_file = "'" + (folder / "offset.txt").string() + "'";
+        ToolResult result = run_tool(tool, folder, with_ratio + offset_file);
+        const double expected_raw = window(shifted.run, 20).freq_error_ppm;
+        check::near(figure(result.out, "freq_error_ppm"), offset, 0.05, name + ": residual slope");
+        check::near(figure(result.out, "freq_error_raw_ppm"), expected_raw, 0.05, name + ": raw slope beside it");
+        check::expect(std::fabs(expected_raw - offset) > 100.0, name + ": raw slope off by over 100 ppm");
+
+        ToolResult unmodulated = run_tool(
+            tool, folder, "--cycles 20 --ratio " + std::string(ratio_text) +
+                              " --columns ref,divr,ivdd,ckint,ckout,x4,x3,x2,x1,x0,vctrl " + offset_file);
+        check::near(figure(unmodulated.out, "freq_error_ppm"), expected_raw, 0.05, name + ": raw slope without P");
+        check::expect(unmodulated.out.find("freq_error_raw_ppm") == std::string::npos,
+                      name + ": no raw line without P");
+    }
+
     // failures
     expect_failure(tool, folder, common + file, "no ratio");
-    expect_failure(tool, folder, "--cycles 20 --ratio 16.384 --columns ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,vctrl " + file,
+    expect_failure(tool, folder, "--cycles 20 --ratio 16.384 --columns ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,vcp,vctrl " + file,
                    "four of five P bits");
-    expect_failure(tool, folder, "--cycles 20 --ratio 16.384 --columns ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1 " + file,
+    expect_failure(tool, folder, "--cycles 20 --ratio 16.384 --columns ref,divr,ivdd,ckint,ckout,p4,p3,p2,p1,p0 " + file,
                    "a vector left out of the names");
+    expect_failure(tool, folder, "--cycles 20 --ratio 16.384 --columns ref,divr,ivdd,vctrl,ckout,p4,p3,p2,p1,p0,vctrl " + file,
+                   "vctrl named twice");
     expect_failure(tool, folder, with_ratio + "'" + (folder / "missing.txt").string() + "'", "missing file");
 
     write_waveforms(folder / "garbled.txt", waves, " 1.0e-8 0.0 1.0e-8 0.O");
@@ -345,6 +442,16 @@ void test_tool(const std::string &tool) {
     expect_failure(tool, folder, with_ratio + "'" + (folder / "flat.txt").string() + "'", "output without edges");
     write_waveforms(folder / "half.txt", waves, "", false, 2);
     expect_failure(tool, folder, with_ratio + "'" + (folder / "half.txt").string() + "'", "P bit between levels");
+
+    // 10 ns of rows missing while ref is high, so every rising edge is kept
+    Waveforms sparse = waves;
+    sparse.gap_start = 502e-9;
+    sparse.gap_stop = 512e-9;
+    write_waveforms(folder / "sparse.txt", sparse);
+    const std::string sparse_arguments = with_ratio + "'" + (folder / "sparse.txt").string() + "'";
+    expect_failure(tool, folder, sparse_arguments, "rows missing in the window");
+    check::expect(run_tool(tool, folder, sparse_arguments).err.find("missing samples") != std::string::npos,
+                  "rows missing in the window: named as missing samples");
 }
 
 // word order on P: p4 is the most significant bit
@@ -375,6 +482,7 @@ void guarded(const std::string &name, const std::function<void()> &test) {
 int main(int argc, char **argv) {
     const std::string tool = argc > 1 ? argv[1] : LOOPMEASURE;
     guarded("residual", test_residual);
+    guarded("frequency", test_frequency);
     guarded("output", test_output);
     guarded("words", test_words);
     guarded("tool", [&] { test_tool(tool); });
