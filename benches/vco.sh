@@ -9,9 +9,9 @@ tool=$root/build/bin/vcomeasure
 [ -x "$tool" ] || { echo "error: $tool is missing; run make first" >&2; exit 1; }
 cd "${SIGNOFF_DIR:?}"
 
-# the temperature hold beside the band table, at a lower priority, since the model and loop benches
-# wait for the table and nothing waits for the hold
-( renice -n 5 -p "$BASHPID" > /dev/null && vco_hold ) > hold.log 2> hold.err &
+# the temperature hold beside the band table, at the lowest priority, since the model and loop
+# benches wait for the table and nothing waits for the hold
+( renice -n 19 -p "$BASHPID" > /dev/null && vco_hold ) > hold.log 2> hold.err &
 hold_pid=$!
 vco_table bands.txt points.txt
 vmid=$(vco_vmid)
@@ -22,14 +22,16 @@ cat measure.log
 wait "$hold_pid" || { cat hold.err >&2; echo "error: no temperature hold" >&2; exit 1; }
 cat hold.log
 
-# ngspice's own accounting, with the band table's runs wherever they ran, and the processor time
-# of this bench
-logs=(vco_table_fast_0.log vco_table_fast_7.log vco_table_fast_8.log vco_table_0.log vco_table_7.log
-    vco_hold_fast_vmid.log vco_hold_fast_cold.log vco_hold_fast_hot.log
-    vco_hold_vmid_cold.log vco_hold_vmid_hot.log vco_hold_sweep_cold.log vco_hold_sweep_hot.log)
-awk -F'= *' -v runs=${#logs[@]} '/^Transient analysis time/ {sum += $2; n++}
-    END {if (n == runs) printf "tran_cpu_s = %.1f\n", sum; else exit 1}' "${logs[@]}" \
-    || { echo "error: no transient time in the logs" >&2; exit 1; }
+# processor time of the band table's runs where this bench made the table, of the hold's runs and
+# of the whole bench
+if (( vco_table_made )); then
+    table_cpu=$(cpu_seconds vco_table_fast_{0,7,8}.log vco_table_{0,7}.log)
+    echo "table_cpu_s = $table_cpu"
+else
+    echo "table_cpu_s: not counted here, as the band table was copied"
+fi
+hold_cpu=$(cpu_seconds vco_hold_fast_{vmid,cold,hot}.log vco_hold_{vmid,sweep}_{cold,hot}.log)
+echo "hold_cpu_s = $hold_cpu"
 # times runs in this shell, since a pipe would give it a subshell with no children of its own
 times > times.log
 awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");

@@ -130,7 +130,7 @@ vco_vmid() {
         echo ".endc"
         echo ".end"
     } > "$run.sp"
-    ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
+    timed "$run.log" ngspice -b "$run.sp" || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
     vco_check_log "$run.log" || return 1
     vmid=$(awk '$1 == "vmid_level" && $2 == "=" {print $3}' "$run.log" | tail -n 1)
     awk -v v="$vmid" 'BEGIN {exit !(v + 0 > 0.5 && v + 0 < 1.2)}' || { vco_fail "no VMID in $run.log" "$run.log"; return 1; }
@@ -168,7 +168,7 @@ vco_schedule() {
 vco_run() {
     local run=$1 stop=$2 step=$3 outfile=$4 vdd=${SIGNOFF_VDD:?}
     vco_deck "$run" "$stop" "$step" "$run.plan" "wrdata $run.txt v(ckint) i(viring)"
-    ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
+    timed "$run.log" ngspice -b "$run.sp" || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
     vco_check_log "$run.log" || return 1
     "$vco_root/build/bin/vcoperiods" "$run.txt" --schedule "$run.schedule" --vdd "${vco_swing:-$vdd}" --columns ckint,iring \
         >> "$outfile" 2> "$run.err" || { vco_fail "no band table from $run" "$run.err"; return 1; }
@@ -216,18 +216,20 @@ vco_table_key() {
 # SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf) and needs build/bin/vcoperiods.
 # The first bench to ask for a table makes it in its own folder and keeps it under
 # build/vco_tables; a bench that asks for the same table waits for that one and copies it, with
-# the runs' decks and logs, and says so.
+# the runs' decks and logs, and says so. vco_table_made is 1 where the table was made, 0 where copied.
 vco_table() {
     local outfile=${1:?vco_table needs an output file} points=${2:-} key store made_in
     [ -x "$vco_root/build/bin/vcoperiods" ] || { vco_fail "$vco_root/build/bin/vcoperiods is missing; run make first"; return 1; }
     key=$(vco_table_key) || { vco_fail "no key for the band table"; return 1; }
     store=$vco_root/build/vco_tables/$key
-    shared_run "$store" "$(echo vco_table_fast_{0,7,8}.{sp,log,plan} vco_table_{0,7}.{sp,log,plan,schedule,points,err}) vco_points.txt" \
+    shared_run "$store" "$(echo vco_table_fast_{0,7,8}.{sp,log,log.cpu,plan} vco_table_{0,7}.{sp,log,log.cpu,plan,schedule,points,err}) vco_points.txt" \
         vco_table_make || return 1
     made_in=$(cat "$store/made_in")
     if [ "$made_in" = "$(pwd)" ]; then
+        vco_table_made=1
         echo "band_table_shared = 0"
     else
+        vco_table_made=0
         echo "band table: copied from the run in $made_in"
         echo "band_table_shared = 1"
     fi
@@ -273,7 +275,7 @@ vco_fast_mhz() {
     echo "$band $vctrl 0" > "$run.plan"
     vco_deck "$run" 90 10 "$run.plan" \
         "meas tran fast_period trig v(ckint) val=$half rise=1 td=50n targ v(ckint) val=$half rise=13 td=50n"
-    ngspice -b "$run.sp" > "$run.log" 2>&1 || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
+    timed "$run.log" ngspice -b "$run.sp" || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
     vco_check_log "$run.log" || return 1
     fast_mhz=$(awk '$1 == "fast_period" && $2 == "=" {printf "%.3f\n", 12e-6 / $3}' "$run.log" | tail -n 1)
     [ -n "$fast_mhz" ] || { vco_fail "band $band did not run at $vctrl V" "$run.log"; return 1; }
