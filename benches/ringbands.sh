@@ -9,6 +9,8 @@ cd "${SIGNOFF_DIR:?}"
 vco_swing=1.40
 vco_vctrl_points=(0.45 1.30)
 vco_settle_points=(45 18)
+# the ring alone on ideal sources has no regulator to settle, so its runs start from the operating point
+vco_warm_ns=0
 
 # the band bits keep the corner's supply, as the logic drives them
 vco_blocks() {

@@ -10,6 +10,16 @@ source "$vco_root/benches/shared_common.sh"
 # read 15.6 %/V against 19.3 %/V on the extracted ring.
 vco_vctrl_points=(0.45 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.30)
 vco_settle_points=(90 80 60 45 40 40 40 40 40)
+
+# Warm start. A DC operating point leaves the regulator and ring up to 0.7 % of frequency from
+# where they settle about 2 us later, so every run starts from the node voltages of a 2.5 us deck
+# of its own at its first band and control point, given as .ic lines. The warm deck takes 4 times
+# the run's time step. At tt, band 0 at 0.45 V read the same from its state as from a warm deck at
+# the run's own step to within 0.005 %, and that deck took 96 s of processor time against about
+# 130 s for 2 us more of the run at its own step, which is the other way to start warm.
+vco_warm_ns=2500
+vco_warm_step_factor=4
+# the first point's wait without a warm start (vco_warm_ns=0)
 vco_warmup_ns=100
 # four whole periods in a window down to 312 MHz, since band 15 at 0.45 V runs near 350 MHz at ss_hot
 vco_window_ns=16
@@ -62,10 +72,11 @@ vco_blocks() {
     echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
 }
 
-# vco_deck NAME STOP_NS MAX_STEP_PS PLAN CONTROL_LINES
+# vco_deck NAME STOP_NS MAX_STEP_PS PLAN CONTROL_LINES [IC_FILE]
 # PLAN holds 'band vctrl_v start_ns' lines: the band and control voltage applied from start_ns.
+# IC_FILE holds .ic lines that the deck starts from.
 vco_deck() {
-    local name=$1 stop=$2 step=$3 plan=$4 extra=$5 vdd=${SIGNOFF_VDD:?}
+    local name=$1 stop=$2 step=$3 plan=$4 extra=$5 ic=${6:-} vdd=${SIGNOFF_VDD:?}
     {
         echo "oscillator band table at ${SIGNOFF_CORNER:-the corner}${vco_temperature:+, $vco_temperature C}"
         echo ".include \"${SIGNOFF_HEADER:?}\""
@@ -96,6 +107,11 @@ vco_deck() {
                 }
             }' "$plan"
         echo "rctrl vctrlsource vctrl 10k"
+        if [ -n "$ic" ]; then
+            echo
+            echo "* warm state"
+            cat "$ic"
+        fi
         echo
         echo "* KLU runs these decks about 10 % faster; it breaks only .noise, which no deck here runs"
         echo ".options method=trap klu"
@@ -153,7 +169,8 @@ vco_schedule() {
         for index in "${order[@]}"; do
             vctrl=${vco_vctrl_points[index]}
             echo "$band $vctrl $start" >> "$run.plan"
-            if (( start == 0 )); then settle=$vco_warmup_ns; else settle=${vco_settle_points[index]}; fi
+            settle=${vco_settle_points[index]}
+            if (( start == 0 && vco_warm_ns == 0 )); then settle=$vco_warmup_ns; fi
             from=$(( start + settle ))
             start=$(( from + vco_window_ns ))
             echo "$band $vctrl ${from}e-9 ${start}e-9" >> "$run.schedule"
@@ -163,11 +180,32 @@ vco_schedule() {
     echo "$start"
 }
 
-# vco_run RUN STOP_NS MAX_STEP_PS OUTFILE runs the plan and schedule of vco_schedule and appends
-# 'band vctrl_v freq_mhz ring_current_ma' lines to OUTFILE
+# vco_warm RUN MAX_STEP_PS writes RUN.ic, the warm state at the first line of RUN.plan, from the
+# deck RUN_warm
+vco_warm() {
+    local run=$1 warm=${1}_warm step
+    step=$(awk -v step="$2" -v factor="$vco_warm_step_factor" 'BEGIN {printf "%.1f\n", step * factor}')
+    head -n 1 "$run.plan" | awk '{print $1, $2, 0}' > "$warm.plan"
+    rm -f "$warm.ic"
+    vco_deck "$warm" "$vco_warm_ns" "$step" "$warm.plan" "wrnodev $warm.ic"
+    timed "$warm.log" ngspice -b "$warm.sp" || { vco_fail "ngspice exited non-zero" "$warm.log"; return 1; }
+    vco_check_log "$warm.log" || return 1
+    awk -v stop="$vco_warm_ns" '/^\* Recorded at simulation time: / {found = ($NF * 1e9 > stop - 0.01)}
+        END {exit !found}' "$warm.ic" 2> /dev/null \
+        || { vco_fail "no warm state at $vco_warm_ns ns from $warm" "$warm.log"; return 1; }
+    grep '^\.ic v(' "$warm.ic" > "$run.ic"
+    grep -q '^\.ic v(xring\.' "$run.ic" || { vco_fail "no ring nodes in $warm.ic" "$warm.log"; return 1; }
+}
+
+# vco_run RUN STOP_NS MAX_STEP_PS OUTFILE runs the plan and schedule of vco_schedule, from a warm
+# state unless vco_warm_ns is 0, and appends 'band vctrl_v freq_mhz ring_current_ma' lines to OUTFILE
 vco_run() {
-    local run=$1 stop=$2 step=$3 outfile=$4 vdd=${SIGNOFF_VDD:?}
-    vco_deck "$run" "$stop" "$step" "$run.plan" "wrdata $run.txt v(ckint) i(viring)"
+    local run=$1 stop=$2 step=$3 outfile=$4 vdd=${SIGNOFF_VDD:?} ic=
+    if (( vco_warm_ns > 0 )); then
+        vco_warm "$run" "$step" || return 1
+        ic=$run.ic
+    fi
+    vco_deck "$run" "$stop" "$step" "$run.plan" "wrdata $run.txt v(ckint) i(viring)" "$ic"
     timed "$run.log" ngspice -b "$run.sp" || { vco_fail "ngspice exited non-zero" "$run.log"; return 1; }
     vco_check_log "$run.log" || return 1
     "$vco_root/build/bin/vcoperiods" "$run.txt" --schedule "$run.schedule" --vdd "${vco_swing:-$vdd}" --columns ckint,iring \
@@ -186,12 +224,31 @@ vco_wait() {
     return "$status"
 }
 
-# vco_table_run FIRST LAST STEP_PS sweeps bands FIRST to LAST into vco_table_FIRST.points
+# vco_repeat RUN START_NS adds band 0 at the lowest control point, read again from START_NS, to
+# RUN.plan and to RUN.repeat, and prints the run's new stop time in ns. That point is band 0's
+# first reading, the one that a cold start would leave furthest off, and it waits twice as long as
+# in the sweep, since the control falls from the top.
+vco_repeat() {
+    local run=$1 start=$2 vctrl=${vco_vctrl_points[0]} from
+    from=$(( start + 2 * vco_settle_points[0] ))
+    echo "0 $vctrl $start" >> "$run.plan"
+    echo "0 $vctrl ${from}e-9 $(( from + vco_window_ns ))e-9" > "$run.repeat"
+    echo "$(( from + vco_window_ns ))"
+}
+
+# vco_table_run FIRST LAST STEP_PS sweeps bands FIRST to LAST into vco_table_FIRST.points, and the
+# run from band 0 reads band 0 again at its end into vco_repeat.txt
 vco_table_run() {
     local first=$1 last=$2 step_ps=$3 run=vco_table_$1 stop
     : > "$run.points"
     stop=$(vco_schedule "$run" $(seq "$first" "$last"))
-    vco_run "$run" "$stop" "$step_ps" "$run.points"
+    if (( first == 0 )); then stop=$(vco_repeat "$run" "$stop"); fi
+    vco_run "$run" "$stop" "$step_ps" "$run.points" || return 1
+    if (( first == 0 )); then
+        "$vco_root/build/bin/vcoperiods" "$run.txt" --schedule "$run.repeat" --vdd "${vco_swing:-${SIGNOFF_VDD:?}}" \
+            --columns ckint,iring > vco_repeat.txt 2> "$run.repeat.err" \
+            || { vco_fail "no repeat of band 0 from $run" "$run.repeat.err"; return 1; }
+    fi
 }
 
 # The table's key: the corner's header, the cells that the decks use, the deck writers, ngspice's
@@ -204,26 +261,30 @@ vco_table_key() {
         cat "${SIGNOFF_HEADER:?}"
         cells_used "${SIGNOFF_NETLIST:?}" $cells
         declare -f cells_used spice_init_text shared_run $(compgen -A function vco_)
-        declare -p vco_vctrl_points vco_settle_points vco_warmup_ns vco_window_ns vco_temperature
+        declare -p vco_vctrl_points vco_settle_points vco_warm_ns vco_warm_step_factor vco_warmup_ns vco_window_ns \
+            vco_temperature
         echo "swing ${vco_swing:-} vdd ${SIGNOFF_VDD:?}"
         spice_init_text
         sha256sum < "$vco_root/build/bin/vcoperiods"
     } | sha256sum | cut -c1-16
 }
 
-# vco_table OUTFILE [POINTS] writes 'band vctrl_v freq_mhz' lines for every band, and POINTS with
-# the ring's supply current in mA as a fourth column. It runs in the caller's folder on
+# vco_table OUTFILE [POINTS [REPEAT]] writes 'band vctrl_v freq_mhz' lines for every band, POINTS
+# with the ring's supply current in mA as a fourth column, and REPEAT with band 0 read again at the
+# end of its run. It runs in the caller's folder on
 # SIGNOFF_HEADER and SIGNOFF_NETLIST (bias, ldo, ring, lshift, outbuf) and needs build/bin/vcoperiods.
 # The first bench to ask for a table makes it in its own folder and keeps it under
 # build/vco_tables; a bench that asks for the same table waits for that one and copies it, with
 # the runs' decks and logs, and says so. vco_table_made is 1 where the table was made, 0 where copied.
 vco_table() {
-    local outfile=${1:?vco_table needs an output file} points=${2:-} key store made_in
+    local outfile=${1:?vco_table needs an output file} points=${2:-} repeat=${3:-} key store made_in files
     [ -x "$vco_root/build/bin/vcoperiods" ] || { vco_fail "$vco_root/build/bin/vcoperiods is missing; run make first"; return 1; }
     key=$(vco_table_key) || { vco_fail "no key for the band table"; return 1; }
     store=$vco_root/build/vco_tables/$key
-    shared_run "$store" "$(echo vco_table_fast_{0,7,8}.{sp,log,log.cpu,plan} vco_table_{0,7}.{sp,log,log.cpu,plan,schedule,points,err}) vco_points.txt" \
-        vco_table_make || return 1
+    files=$(echo vco_table_fast_{0,7,8}.{sp,log,log.cpu,plan} vco_table_{0,7}.{sp,log,log.cpu,plan,schedule,points,err} \
+        vco_table_0.repeat vco_points.txt vco_repeat.txt)
+    if (( vco_warm_ns > 0 )); then files+=" $(echo vco_table_{0,7}_warm.{sp,log,log.cpu,plan,ic})"; fi
+    shared_run "$store" "$files" vco_table_make || return 1
     made_in=$(cat "$store/made_in")
     if [ "$made_in" = "$(pwd)" ]; then
         vco_table_made=1
@@ -235,6 +296,7 @@ vco_table() {
     fi
     sort -k1,1n -k2,2g vco_points.txt | awk '{printf "%d %s %s\n", $1, $2, $3}' > "$outfile"
     if [ -n "$points" ]; then sort -k1,1n -k2,2g vco_points.txt > "$points"; fi
+    if [ -n "$repeat" ]; then cp vco_repeat.txt "$repeat"; fi
 }
 
 # the band table's runs into vco_points.txt
@@ -253,10 +315,8 @@ vco_table_make() {
     steps+=("$(cat vco_table_fast_0.step)")
     steps+=("$(sort -g vco_table_fast_7.step vco_table_fast_8.step | head -n 1)")
 
-    # Two runs side by side, one ngspice each. The slow bands take the longer time step, so the
-    # second run holds nine bands and both take about as long. Each run reads slow for its first
-    # microsecond or so (band 4 as the first band of a run read 0.6 to 1.1 % below the same band
-    # after four others at ss_hot), so the runs are not cut shorter.
+    # Two runs side by side, one ngspice each, each after its own warm deck. The slow bands take the
+    # longer time step, so the second run holds nine bands and both take about as long.
     pids=()
     vco_table_run 0 6 "${steps[0]}" &
     pids+=($!)

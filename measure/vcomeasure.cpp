@@ -9,7 +9,7 @@
 namespace {
 
 const char *usage =
-    "usage: vcomeasure TABLE [--current] [--vmid V]\n"
+    "usage: vcomeasure TABLE [--current] [--vmid V] [--repeat FILE]\n"
     "TABLE holds one line a point, 'band vctrl_v freq_mhz', for bands 0 (fastest) to 15 on the same\n"
     "ascending control points from 0.45 to 1.30 V. With --current a fourth column, the ring's supply\n"
     "current in mA, must be present. Frequencies between points are linear. --vmid gives the corner's\n"
@@ -17,7 +17,8 @@ const char *usage =
     "it (VREF's spread under mismatch, vmid_tolerance_pct in vcotable.hpp): successive approximation\n"
     "from the most significant bit keeps a bit while the trial band is faster than the target, then\n"
     "the nearer of the last fast and first slow band is kept, so either one can end the search.\n"
-    "Targets run from 640 to 960 MHz in 0.1 MHz steps.\n"
+    "Targets run from 640 to 960 MHz in 0.1 MHz steps. --repeat gives band 0 read again at the end of\n"
+    "its run, one line 'band vctrl_v freq_mhz [ring_current_ma]' at a control point of TABLE.\n"
     "\n"
     "f_low_mhz              lowest frequency of any band at 0.45 V\n"
     "f_high_mhz             highest frequency of any band at 1.30 V\n"
@@ -48,7 +49,9 @@ const char *usage =
     "vco_fastest_search_mhz highest frequency of any band at the upper VMID, the fastest that the\n"
     "                       search meets\n"
     "ring_current_ma        highest supply current of the ring over the table (with --current)\n"
-    "ring_current_low_ma    lowest of the same\n";
+    "ring_current_low_ma    lowest of the same\n"
+    "band0_repeat_pct       band 0 read again less its reading in TABLE at the same point, absolute,\n"
+    "                       as a share of the reading in TABLE (with --repeat)\n";
 
 int run(int argc, char **argv) {
     // --current takes no value, so it is taken out before the options are read
@@ -66,9 +69,15 @@ int run(int argc, char **argv) {
         return 0;
     }
     measure::VcoSettings settings;
+    std::string repeat;
+    bool has_repeat = false;
     for (const auto &[option, value] : arguments.options) {
         if (option == "--vmid")
             settings.vmid_v = cli::parse_number(option, value);
+        else if (option == "--repeat") {
+            repeat = value;
+            has_repeat = true;
+        }
         else
             throw std::runtime_error("unknown option " + option);
     }
@@ -79,6 +88,7 @@ int run(int argc, char **argv) {
     if (need_current && table.current_ma[0].empty())
         throw std::runtime_error(arguments.path + " has no current column");
     measure::VcoFigures figures = measure::measure_vco(table, settings);
+    double repeat_pct = has_repeat ? measure::band0_repeat_pct(table, repeat) : 0;
 
     std::printf("f_low_mhz = %.3f\n", figures.f_low_mhz);
     std::printf("f_high_mhz = %.3f\n", figures.f_high_mhz);
@@ -97,6 +107,8 @@ int run(int argc, char **argv) {
         std::printf("ring_current_ma = %.4f\n", figures.ring_current_ma);
         std::printf("ring_current_low_ma = %.4f\n", figures.ring_current_low_ma);
     }
+    if (has_repeat)
+        std::printf("band0_repeat_pct = %.4f\n", repeat_pct);
     return 0;
 }
 

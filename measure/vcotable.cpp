@@ -290,4 +290,43 @@ VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings) {
     return figures;
 }
 
+double band0_repeat_pct(const VcoTable &table, std::istream &repeat, const std::string &name) {
+    std::vector<std::vector<double>> readings;
+    std::string line;
+    int line_number = 0;
+    while (std::getline(repeat, line)) {
+        ++line_number;
+        std::vector<double> values =
+            read_point_line(line, name, line_number, 3, 4, "band vctrl_v freq_mhz [ring_current_ma]");
+        if (!values.empty())
+            readings.push_back(values);
+    }
+    if (repeat.bad())
+        throw std::runtime_error(name + ": read failed");
+    if (readings.empty())
+        throw std::runtime_error(name + ": no repeat of band 0");
+    if (readings.size() > 1)
+        throw std::runtime_error(name + ": more than one repeat");
+    const std::vector<double> &again = readings.front();
+    if (again[0] != 0)
+        throw std::runtime_error(name + ": the repeat is of " + band_name(static_cast<int>(again[0])) + ", not band 0");
+
+    const std::vector<double> &points = table.vctrl_v;
+    auto point = std::find_if(points.begin(), points.end(), [&](double v) { return std::fabs(v - again[1]) < 1e-6; });
+    if (point == points.end()) {
+        std::ostringstream vctrl;
+        vctrl << again[1];
+        throw std::runtime_error(name + ": band 0 has no first reading at " + vctrl.str() + " V");
+    }
+    double first = table.freq_mhz[0].at(point - points.begin());
+    return 100 * std::fabs(again[2] - first) / first;
+}
+
+double band0_repeat_pct(const VcoTable &table, const std::string &path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot open " + path);
+    return band0_repeat_pct(table, input, path);
+}
+
 }  // namespace measure

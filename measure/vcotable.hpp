@@ -77,4 +77,10 @@ SearchResult search_bands(const std::array<double, band_count> &vmid_mhz, double
 
 VcoFigures measure_vco(const VcoTable &table, const VcoSettings &settings = VcoSettings());
 
+// Band 0 read again at the end of its run: REPEAT holds exactly one 'band vctrl_v freq_mhz
+// [ring_current_ma]' line, band 0 at a control point of TABLE. Returns the difference from the
+// table's reading there, absolute, in percent of the table's reading. Throws on anything else.
+double band0_repeat_pct(const VcoTable &table, std::istream &repeat, const std::string &name);
+double band0_repeat_pct(const VcoTable &table, const std::string &path);
+
 }  // namespace measure

@@ -285,6 +285,32 @@ int main() {
                       "a missing file fails");
     }
 
+    // band 0 read again: band 0 at 1.30 V is 1085 MHz in the table
+    {
+        std::istringstream input(Bank().text(true));
+        VcoTable table = measure::read_vco_table(input, "bank");
+        auto repeat = [&](const std::string &text) {
+            std::istringstream lines(text);
+            return measure::band0_repeat_pct(table, lines, "repeat");
+        };
+        check::near(repeat("0 1.30 1084.4575\n"), 0.05, 1e-9, "repeat 0.05 % slow");
+        check::near(repeat("0 1.30 1085.5425 0.44\n"), 0.05, 1e-9, "repeat 0.05 % fast, with current");
+        // in percent of the first reading, not of the repeat
+        check::near(repeat("0 1.3 868\n"), 20, 1e-9, "repeat 20 % slow");
+        check::near(repeat("\n0 0.45 915\n\n"), 0, 1e-9, "repeat at 0.45 V equal to the first");
+        check::near(repeat("0 0.875 1010\n"), 1, 1e-9, "repeat at VMID");
+        check::expect(throws([&] { repeat(""); }), "a missing repeat fails");
+        check::expect(throws([&] { repeat("\n\n"); }), "a blank repeat fails");
+        check::expect(throws([&] { repeat("1 1.30 1060\n"); }), "a repeat of band 1 fails");
+        check::expect(throws([&] { repeat("0 1.25 1080\n"); }), "a repeat off the table's points fails");
+        check::expect(throws([&] { repeat("0 1.30 1085\n0 1.30 1084\n"); }), "two repeats fail");
+        check::expect(throws([&] { repeat("0 1.30\n"); }), "a short repeat line fails");
+        check::expect(throws([&] { repeat("0 1.30 x\n"); }), "a garbled repeat fails");
+        check::expect(throws([&] { repeat("0 1.30 -1085\n"); }), "a negative repeat fails");
+        check::expect(throws([&] { measure::band0_repeat_pct(table, "tests/cases/no_such_repeat.txt"); }),
+                      "a missing repeat file fails");
+    }
+
     // the tool end to end
     {
         fs::path folder = fs::temp_directory_path() / ("test_vco_" + std::to_string(::getpid()));
@@ -317,6 +343,21 @@ int main() {
         check::expect(status != 0 && output.empty(), "vcomeasure fails on a missing table");
         output = run_tool("tests/cases/vco_garbled.txt", status);
         check::expect(status != 0 && output.empty(), "vcomeasure fails on a garbled table");
+
+        std::string good = (folder / "good.txt").string();
+        output = run_tool(good + " --repeat tests/cases/vco_repeat.txt", status);
+        check::expect(status == 0, "vcomeasure runs with a repeat");
+        check::near(check::figure(output, "band0_repeat_pct"), 0.05, 1e-4, "vcomeasure prints the repeat");
+        output = run_tool(good, status);
+        check::expect(output.find("band0_repeat_pct") == std::string::npos, "no repeat, no repeat figure");
+        output = run_tool(good + " --repeat tests/cases/vco_repeat_empty.txt", status);
+        check::expect(status != 0 && output.empty(), "vcomeasure fails on an empty repeat");
+        output = run_tool(good + " --repeat tests/cases/vco_repeat_garbled.txt", status);
+        check::expect(status != 0 && output.empty(), "vcomeasure fails on a garbled repeat");
+        output = run_tool(good + " --repeat " + (folder / "none.txt").string(), status);
+        check::expect(status != 0 && output.empty(), "vcomeasure fails on a missing repeat file");
+        output = run_tool(good + " --repeat", status);
+        check::expect(status != 0 && output.empty(), "--repeat without a value fails");
         fs::remove_all(folder);
     }
 
