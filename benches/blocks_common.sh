@@ -4,6 +4,7 @@
 
 blocks_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$blocks_root/benches/shared_common.sh"
+source "$blocks_root/scripts/bench_cpu.sh"
 
 blocks_fail() {
     echo "error: $1" >&2
@@ -129,7 +130,7 @@ blocks_pump() {
         echo ".endc"
         echo ".end"
     } > blocks_pump.sp
-    ngspice -b blocks_pump.sp > blocks_pump.log 2>&1 || { blocks_fail "ngspice exited non-zero" blocks_pump.log; return 1; }
+    timed_alone blocks_pump.log ngspice -b blocks_pump.sp || { blocks_fail "ngspice exited non-zero" blocks_pump.log; return 1; }
     blocks_check_log blocks_pump.log || return 1
 
     local value
@@ -169,7 +170,7 @@ blocks_filter() {
         echo ".endc"
         echo ".end"
     } > blocks_filter.sp
-    ngspice -b blocks_filter.sp > blocks_filter.log 2>&1 || { blocks_fail "ngspice exited non-zero" blocks_filter.log; return 1; }
+    timed_alone blocks_filter.log ngspice -b blocks_filter.sp || { blocks_fail "ngspice exited non-zero" blocks_filter.log; return 1; }
     blocks_check_log blocks_filter.log || return 1
     "$tool" fit-filter --response blocks_filter.txt >> "$outfile" 2> blocks_filter.err \
         || { blocks_fail "no filter fit" blocks_filter.err; return 1; }
@@ -196,11 +197,14 @@ blocks_key() {
     } | sha256sum | cut -c1-16
 }
 
-# blocks_run writes blocks.params, made here or copied from the bench that made it
+# blocks_run writes blocks.params, made here or copied from the bench that made it, and in
+# blocks.made_in the folder of the bench that made it
 blocks_run() {
-    local key
+    local key store
     key=$(blocks_key) || { blocks_fail "no key for the pump and filter runs"; return 1; }
-    shared_run "$blocks_root/build/block_runs/$key" \
-        "blocks.params blocks_cells.spice blocks_pump.sp blocks_pump.log blocks_filter.sp blocks_filter.log blocks_filter.txt" \
-        blocks_make
+    store=$blocks_root/build/block_runs/$key
+    shared_run "$store" \
+        "blocks.params blocks_cells.spice blocks_pump.sp blocks_pump.log blocks_pump.log.cpu blocks_filter.sp blocks_filter.log blocks_filter.log.cpu blocks_filter.txt" \
+        blocks_make || return 1
+    cp "$store/made_in" blocks.made_in
 }

@@ -3,6 +3,7 @@
 set -euo pipefail
 {
 root=$(pwd)
+source "$root/scripts/bench_cpu.sh"
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 folder=${SIGNOFF_DIR:?}
@@ -119,7 +120,7 @@ ${measures}
 .endc
 .end
 DECK
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ngspice exited non-zero" "$name.log"
+    timed_alone "$name.log" ngspice -b "$name.sp" || die "ngspice exited non-zero" "$name.log"
     check_log "$name.log"
     "$countcheck" "$name.txt" --columns ckint,ckdiv,p4,p3,p2,p1,p0 --vdd "$vdd" --from "${from_ns}e-9" --list yes \
         > "$name.count" 2> "$name.err" || die "count of $name failed" "$name.err"
@@ -156,8 +157,9 @@ echo "search_counted_cycles = $searched"
 echo "ckq_ratio = $(figure ckq_ratio search.log)"
 for name in count search; do
     echo "${name}_tran_points = $(awk -F'= *' '/^Transient timepoints/ {print $2}' "$name.log" | tail -n 1)"
-    echo "${name}_tran_cpu_s = $(awk -F'= *' '/^Transient analysis time/ {print $2}' "$name.log" | tail -n 1)"
+    run_cpu "$name" "$name.log"
 done
 grep -h '^whole\|^open' count.count search.count | head -n 20 >&2 || true
+bench_cpu
 exit
 }

@@ -3,6 +3,7 @@
 # Run by signoff as a command bench in SIGNOFF_DIR; both programs are built by make.
 set -euo pipefail
 root=$(pwd)
+source "$root/scripts/bench_cpu.sh"
 folder=${SIGNOFF_DIR:?}
 reset_test=$root/build/benches/logic_reset.vvp
 bench=$root/build/bin/logic_bench
@@ -39,3 +40,4 @@ grep -qE '^failures = [0-9]+$' bench.log || die "logic_bench printed no failures
 grep -qE '^cases = [0-9]+$' bench.log || die "logic_bench printed no cases"
 grep -qE '^startup_cycles = [0-9]+$' bench.log || die "logic_bench printed no startup_cycles"
 echo "reset_unknowns = $unknowns"
+bench_cpu

@@ -8,6 +8,7 @@ set -euo pipefail
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/loop_common.sh"
+source "$root/scripts/bench_cpu.sh"
 enable_at=$never_ns
 
 folder=${1:?run folder}
@@ -69,7 +70,7 @@ DECK
 
 # divided-clock phase before release
 deck "$pre_stop_ns" "$never_ns" "v(divra)" > pre.sp
-ngspice -b pre.sp > pre.log 2>&1 || die "ngspice exited non-zero" pre.log
+timed_alone pre.log ngspice -b pre.sp || die "ngspice exited non-zero" pre.log
 check_log pre.log
 mv run.txt pre.txt
 "$root/build/bin/phasealign" pre.txt $(phase_arguments 0.9) > phase.log || die "no phase before release" phase.log
@@ -78,11 +79,13 @@ enable_at=$(enable_ns phase.log)
 
 # settling run
 deck "$stop_ns" "$first" "v(refa) v(divra) v(vctrl)" > loop_behavioural.sp
-ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1 || die "ngspice exited non-zero" loop_behavioural.log
+timed_alone loop_behavioural.log ngspice -b loop_behavioural.sp || die "ngspice exited non-zero" loop_behavioural.log
 check_log loop_behavioural.log
 cat phase.log
 "$root/build/bin/loopmeasure" run.txt --fout "$fout" --cycles 100 --threshold 0.9 --columns ref,divr,vctrl
 echo "tran_points = $(tran_points loop_behavioural.log)"
-echo "tran_cpu_s = $(tran_seconds loop_behavioural.log)"
+run_cpu pre pre.log
+run_cpu run loop_behavioural.log
+bench_cpu
 exit
 }

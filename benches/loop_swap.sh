@@ -10,6 +10,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/loop_common.sh"
 source "$root/benches/blocks_common.sh"
+source "$root/scripts/bench_cpu.sh"
 enable_at=$never_ns
 
 stage=${1:?stage 1 or 2}
@@ -109,14 +110,18 @@ DECK
 }
 
 deck pre "$pre_stop_ns" "$never_ns" "v(divr)"
-run_deck "pre"
+timed_alone pre.log ngspice -b pre.sp || die "ngspice exited non-zero" pre.log
+check_log pre.log
 "$root/build/bin/phasealign" pre.txt $(phase_arguments 0.9) > phase.log 2> phase.err \
     || die "no divided-clock phase before release" phase.err
 enable_at=$(enable_ns phase.log)
 deck run "$stop_ns" "$(reference_first_ns phase.log)" "v(ref) v(divr) v(vctrl)"
-run_deck "run"
+timed_alone run.log ngspice -b run.sp || die "ngspice exited non-zero" run.log
+check_log run.log
 "$root/build/bin/loopmeasure" run.txt --fout "$fout" --cycles 100 --threshold 0.9 --columns ref,divr,vctrl
 echo "tran_points = $(tran_points run.log)"
-echo "tran_cpu_s = $(tran_seconds run.log)"
+run_cpu pre pre.log
+run_cpu run run.log
+bench_cpu
 exit
 }

@@ -6,6 +6,7 @@ set -euo pipefail
 {
 root=$(pwd)
 source "$root/benches/blocks_common.sh"
+source "$root/scripts/bench_cpu.sh"
 source "$root/benches/vco_common.sh"
 startup_functions=$root/benches/startup_common.sh
 [ -f "$startup_functions" ] || { echo "error: $startup_functions is missing, so there is no start-up trace" >&2; exit 1; }
@@ -46,5 +47,10 @@ if [ "${status:-0}" != 0 ]; then
     cat model.err >&2
     exit "$status"
 fi
-echo "bench_seconds = $(( $(date +%s) - started ))"
+
+# processor time of the shared runs and of the bench
+shared_cpu blocks blocks.made_in blocks_pump.log blocks_filter.log
+shared_cpu startup_en startup_en.made_in startup_en.log
+bench_cpu
+echo "bench_elapsed_s = $(( $(date +%s) - started ))"
 }

@@ -5,6 +5,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$root/benches/blocks_common.sh"
+source "$root/scripts/bench_cpu.sh"
 vdd=${SIGNOFF_VDD:?}
 cd "${SIGNOFF_DIR:?}"
 
@@ -142,7 +143,7 @@ hold_deck() {
         echo ".endc"
         echo ".end"
     } > "presethold_$start.sp"
-    ngspice -b "presethold_$start.sp" > "presethold_$start.log" 2>&1 || { blocks_fail "ngspice exited non-zero" "presethold_$start.log"; return 1; }
+    timed_alone "presethold_$start.log" ngspice -b "presethold_$start.sp" || { blocks_fail "ngspice exited non-zero" "presethold_$start.log"; return 1; }
     blocks_check_log "presethold_$start.log"
 }
 
@@ -173,3 +174,8 @@ else
     settle_us=$(blocks_value settle_us presethold_high.log)
     echo "preset_settle_us = $settle_us"
 fi
+
+# processor time of the two transients and of the bench
+run_cpu hold_power presethold_power.log
+run_cpu hold_high presethold_high.log
+bench_cpu

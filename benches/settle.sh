@@ -5,6 +5,7 @@ set -euo pipefail
 {
 root=$(pwd)
 source "$root/benches/startup_common.sh"
+source "$root/scripts/bench_cpu.sh"
 [ -x "$root/build/bin/startsettle" ] || { echo "error: build/bin/startsettle is missing; run make first" >&2; exit 1; }
 count_open=$(startup_count_open_us)
 cd "${SIGNOFF_DIR:?}"
@@ -26,13 +27,8 @@ awk -F' = ' -v open="$count_open" '$1 == "settle_us" {if ($2 + 0 > worst) worst 
     }' en.figures ramp.figures || { echo "error: a settling time is missing" >&2; exit 1; }
 
 # processor time of each run and of the bench
-for run in startup_en settle_ramp; do
-    awk -F'= *' -v run="$run" '/^Transient analysis time/ {t = $2; n++}
-        END {if (n == 1) printf "%s_tran_cpu_s = %.1f\n", run, t; else exit 1}' "$run.log" \
-        || { echo "error: no transient time in $run.log" >&2; exit 1; }
-done
-times > times.log
-awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
-    printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}' times.log
+shared_cpu startup_en startup_en.made_in startup_en.log
+run_cpu settle_ramp settle_ramp.log
+bench_cpu
 exit
 }

@@ -3,6 +3,7 @@
 
 startup_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$startup_root/benches/shared_common.sh"
+source "$startup_root/scripts/bench_cpu.sh"
 
 # the ring's filtered bias, the gate net of its fixed tail
 startup_ibf_probe='v(xring.ibf)'
@@ -142,7 +143,7 @@ startup_deck() {
 startup_run() {
     local name=$1 start=$2 trace=${3:-} from=0
     startup_deck "$name" "$start" || return 1
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || { startup_fail "ngspice exited non-zero" "$name.log"; return 1; }
+    timed_alone "$name.log" ngspice -b "$name.sp" || { startup_fail "ngspice exited non-zero" "$name.log"; return 1; }
     if grep -Eq '^(Error|ERROR|Fatal)|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN:|Unable to open|no such vector' "$name.log"; then
         startup_fail "ngspice failed in $name" "$name.log"
         return 1
@@ -171,14 +172,17 @@ startup_en_key() {
 }
 
 # startup_en_shared prints the settling figures of the run from EN and leaves its trace in
-# startup_en.trace. Its deck, log, figures and trace are kept under build/startup_runs, for the
-# other benches that ask for the same run.
+# startup_en.trace, and in startup_en.made_in the folder of the bench that ran it. Its deck, log,
+# processor time, figures and trace are kept under build/startup_runs, for the other benches that
+# ask for the same run.
 startup_en_shared() {
-    local key
+    local key store
     [ -x "$startup_root/build/bin/startsettle" ] || { startup_fail "build/bin/startsettle is missing; run make first"; return 1; }
     key=$(startup_en_key) || { startup_fail "no key for the run from EN"; return 1; }
-    shared_run "$startup_root/build/startup_runs/$key" "startup_en.sp startup_en.log startup_en.figures startup_en.trace" \
+    store=$startup_root/build/startup_runs/$key
+    shared_run "$store" "startup_en.sp startup_en.log startup_en.log.cpu startup_en.figures startup_en.trace" \
         startup_run startup_en en startup_en.trace > /dev/null || return 1
+    cp "$store/made_in" startup_en.made_in
     cat startup_en.figures
 }
 

@@ -7,6 +7,7 @@ set -euo pipefail
 root=$(pwd)
 source "$root/benches/loop_common.sh"
 source "$root/benches/blocks_common.sh"
+source "$root/scripts/bench_cpu.sh"
 
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
@@ -107,7 +108,7 @@ sweep() {
         echo ".endc"
         echo ".end"
     } > "$name.sp"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || die "ring sweep failed" "$name.log"
+    timed_alone "$name.log" ngspice -b "$name.sp" || die "ring sweep failed" "$name.log"
     check_log "$name.log"
 }
 
@@ -273,7 +274,7 @@ pump_deck idle_quiet quiet idle
 run_pair() {
     local pids=() name
     for name in "$@"; do
-        { ngspice -b "$name.sp" > "$name.log" 2>&1; } &
+        timed_alone "$name.log" ngspice -b "$name.sp" &
         pids+=($!)
     done
     local index=0
@@ -338,15 +339,15 @@ awk -v ring="$ring_pp" -v s="$sensitivity" -v kvco="$kvco" -v v="$vctrl_added" -
         printf "pump_jitter_pp_ps = %.3f\n", pump_open * s
         printf "jitter_pp_ps = %.3f\n", (ring + pump_open) * s
     }'
-# ngspice's transient time is cumulative within a deck, so the last line of each log counts
-for log in search_*.log sweep_*.log ring_*.log pump_*.log idle_*.log; do
-    awk -F'= *' '/^Transient analysis time/ {last = $2} END {if (last == "") exit 1; print last}' "$log" \
-        || die "no transient time in $log" "$log"
-done | awk '{sum += $1} END {printf "tran_cpu_s = %.1f\n", sum}'
-# times runs in this shell, since a pipe would give it a subshell with no children of its own
-times > times.log
-awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
-    printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}' times.log
-echo "bench_seconds = $(( $(date +%s) - started ))"
+
+# processor time of each run and of the bench
+run_cpu search search_*.log
+run_cpu sweep sweep_*.log
+for name in ring_ripple ring_quiet pump_ripple pump_quiet idle_ripple idle_quiet; do
+    run_cpu "$name" "$name.log"
+done
+shared_cpu blocks blocks.made_in blocks_pump.log blocks_filter.log
+bench_cpu
+echo "bench_elapsed_s = $(( $(date +%s) - started ))"
 exit
 }

@@ -1,0 +1,64 @@
+# processor time of a command bench and of its runs, for the benches that source this file
+
+source "$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/benches/shared_common.sh"
+
+# times_seconds FILE prints the seconds in the output of bash's times, the shell's own line and
+# its children's line summed, and fails on anything else
+times_seconds() {
+    awk 'function seconds(field, parts) {
+            if (field !~ /^[0-9]+m[0-9]+(\.[0-9]+)?s$/) return -1
+            split(field, parts, "m")
+            return parts[1] * 60 + substr(parts[2], 1, length(parts[2]) - 1)
+        }
+        {
+            user = seconds($1); kernel = seconds($2)
+            if (NF != 2 || user < 0 || kernel < 0) bad = 1
+            sum += user + kernel
+            lines++
+        }
+        END {
+            if (bad || lines != 2) exit 1
+            printf "%.1f\n", sum
+        }' "$1"
+}
+
+# timed_alone LOG COMMAND... is timed in a subshell of its own. The time keyword adds up every
+# child that its shell reaps meanwhile, so a run timed beside a background job of the same shell
+# would take that job's processor time as well.
+timed_alone() {
+    ( timed "$@" )
+}
+
+# bench_cpu prints bench_cpu_s, the processor time of the calling shell and of every child that it
+# has waited for. It must be called from the bench's main shell, since in a pipe or a command
+# substitution times reads a new subshell that has no children.
+bench_cpu() {
+    local seconds
+    times > times.log
+    seconds=$(times_seconds times.log) || { echo "error: no processor time in times.log" >&2; return 1; }
+    echo "bench_cpu_s = $seconds"
+}
+
+# run_cpu NAME LOG... prints NAME_cpu_s, the processor seconds of the runs timed into LOGs
+run_cpu() {
+    local name=$1 seconds
+    shift
+    seconds=$(cpu_seconds "$@") || return 1
+    echo "${name}_cpu_s = $seconds"
+}
+
+# shared_cpu NAME MADE_IN LOG... prints NAME_cpu_s for a run of shared_run that this folder made.
+# A run copied from another bench is named with the bench and corner that made it, in a line that
+# is no figure, so that no run is counted twice.
+shared_cpu() {
+    local name=$1 made_in seconds
+    made_in=$(cat "$2" 2> /dev/null) && [ -n "$made_in" ] \
+        || { echo "error: $2 does not say where the $name run was made" >&2; return 1; }
+    shift 2
+    seconds=$(cpu_seconds "$@") || return 1
+    if [ "$made_in" = "$(pwd)" ]; then
+        echo "${name}_cpu_s = $seconds"
+    else
+        echo "$name run copied from the $(basename "$(dirname "$made_in")") bench at $(basename "$made_in"), $seconds processor seconds there"
+    fi
+}
