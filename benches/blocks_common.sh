@@ -198,13 +198,12 @@ blocks_key() {
 }
 
 # blocks_run writes blocks.params, made here or copied from the bench that made it, and in
-# blocks.made_in the folder of the bench that made it
+# blocks.made_in where it was made
 blocks_run() {
     local key store
     key=$(blocks_key) || { blocks_fail "no key for the pump and filter runs"; return 1; }
     store=$blocks_root/build/block_runs/$key
-    shared_run "$store" \
+    shared_run_noted blocks "$store" \
         "blocks.params blocks_cells.spice blocks_pump.sp blocks_pump.log blocks_pump.log.cpu blocks_filter.sp blocks_filter.log blocks_filter.log.cpu blocks_filter.txt" \
-        blocks_make || return 1
-    cp "$store/made_in" blocks.made_in
+        blocks_make
 }

@@ -49,8 +49,8 @@ if [ "${status:-0}" != 0 ]; then
 fi
 
 # processor time of the shared runs and of the bench
-shared_cpu blocks blocks.made_in blocks_pump.log blocks_filter.log
-shared_cpu startup_en startup_en.made_in startup_en.log
+shared_cpu blocks blocks_pump.log blocks_filter.log
+shared_cpu startup_en startup_en.log
 bench_cpu
 echo "bench_elapsed_s = $(( $(date +%s) - started ))"
 }

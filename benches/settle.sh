@@ -10,9 +10,10 @@ source "$root/scripts/bench_cpu.sh"
 count_open=$(startup_count_open_us)
 cd "${SIGNOFF_DIR:?}"
 
-# The ramp runs beside the run from EN, which is shared with the model bench's trace at the
-# corner's own temperature and may be waited for.
-startup_run settle_ramp ramp > ramp.figures 2> ramp.err &
+# The ramp runs beside the run from EN at the lowest priority, since nothing waits for it. The run
+# from EN is shared with the model bench's trace at the corner's own temperature and may be waited
+# for, so it keeps the bench's priority.
+( renice -n 19 -p "$BASHPID" > /dev/null && startup_run settle_ramp ramp ) > ramp.figures 2> ramp.err &
 ramp_pid=$!
 startup_en_shared > en.figures
 wait "$ramp_pid" || { cat ramp.err >&2; exit 1; }
@@ -27,7 +28,7 @@ awk -F' = ' -v open="$count_open" '$1 == "settle_us" {if ($2 + 0 > worst) worst 
     }' en.figures ramp.figures || { echo "error: a settling time is missing" >&2; exit 1; }
 
 # processor time of each run and of the bench
-shared_cpu startup_en startup_en.made_in startup_en.log
+shared_cpu startup_en startup_en.log
 run_cpu settle_ramp settle_ramp.log
 bench_cpu
 exit

@@ -172,17 +172,15 @@ startup_en_key() {
 }
 
 # startup_en_shared prints the settling figures of the run from EN and leaves its trace in
-# startup_en.trace, and in startup_en.made_in the folder of the bench that ran it. Its deck, log,
-# processor time, figures and trace are kept under build/startup_runs, for the other benches that
-# ask for the same run.
+# startup_en.trace, and in startup_en.made_in where it ran. Its deck, log, processor time, figures
+# and trace are kept under build/startup_runs, for the other benches that ask for the same run.
 startup_en_shared() {
     local key store
     [ -x "$startup_root/build/bin/startsettle" ] || { startup_fail "build/bin/startsettle is missing; run make first"; return 1; }
     key=$(startup_en_key) || { startup_fail "no key for the run from EN"; return 1; }
     store=$startup_root/build/startup_runs/$key
-    shared_run "$store" "startup_en.sp startup_en.log startup_en.log.cpu startup_en.figures startup_en.trace" \
+    shared_run_noted startup_en "$store" "startup_en.sp startup_en.log startup_en.log.cpu startup_en.figures startup_en.trace" \
         startup_run startup_en en startup_en.trace > /dev/null || return 1
-    cp "$store/made_in" startup_en.made_in
     cat startup_en.figures
 }
 

@@ -65,6 +65,9 @@ supply_source() {
 # pump and filter at the corner for the loop's sensitivity, beside the ring search
 blocks_run > blocks_run.log 2>&1 &
 blocks_pid=$!
+# The model and loop benches may wait for the pump and filter runs, which keep the bench's
+# priority. Every later run of this bench takes the lowest, since nothing waits for it.
+renice -n 19 -p $$ > /dev/null
 
 # ring search -------------------------------------------------------------------------------
 # VCTRL and the band bits from sources, the ring loaded as in the core. The bias settles for some
@@ -346,7 +349,7 @@ run_cpu sweep sweep_*.log
 for name in ring_ripple ring_quiet pump_ripple pump_quiet idle_ripple idle_quiet; do
     run_cpu "$name" "$name.log"
 done
-shared_cpu blocks blocks.made_in blocks_pump.log blocks_filter.log
+shared_cpu blocks blocks_pump.log blocks_filter.log
 bench_cpu
 echo "bench_elapsed_s = $(( $(date +%s) - started ))"
 exit

@@ -47,16 +47,33 @@ run_cpu() {
     echo "${name}_cpu_s = $seconds"
 }
 
-# shared_cpu NAME MADE_IN LOG... prints NAME_cpu_s for a run of shared_run that this folder made.
-# A run copied from another bench is named with the bench and corner that made it, in a line that
-# is no figure, so that no run is counted twice.
+# shared_run_noted NAME STORE FILES COMMAND... is shared_run, which also writes NAME.made_in: 'here'
+# where COMMAND ran in this call, and otherwise the folder of the bench whose run was copied. The
+# folder alone cannot tell, since a bench run again in the same folder copies its earlier run.
+shared_run_noted() {
+    local name=$1 store=$2 files=$3
+    shift 3
+    rm -f "$name.ran"
+    shared_run "$store" "$files" shared_run_mark "$name.ran" "$@" || return 1
+    if [ -f "$name.ran" ]; then echo here; else cat "$store/made_in"; fi > "$name.made_in"
+}
+
+shared_run_mark() {
+    local mark=$1
+    shift
+    "$@" && touch "$mark"
+}
+
+# shared_cpu NAME LOG... prints NAME_cpu_s for a run of shared_run_noted that this bench made. A
+# run copied from another bench is named with the bench and corner that made it, in a line that is
+# no figure, so that no run is counted twice.
 shared_cpu() {
     local name=$1 made_in seconds
-    made_in=$(cat "$2" 2> /dev/null) && [ -n "$made_in" ] \
-        || { echo "error: $2 does not say where the $name run was made" >&2; return 1; }
-    shift 2
+    made_in=$(cat "$name.made_in" 2> /dev/null) && [ -n "$made_in" ] \
+        || { echo "error: $name.made_in does not say where the $name run was made" >&2; return 1; }
+    shift
     seconds=$(cpu_seconds "$@") || return 1
-    if [ "$made_in" = "$(pwd)" ]; then
+    if [ "$made_in" = here ]; then
         echo "${name}_cpu_s = $seconds"
     else
         echo "$name run copied from the $(basename "$(dirname "$made_in")") bench at $(basename "$made_in"), $seconds processor seconds there"

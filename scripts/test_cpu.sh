@@ -59,16 +59,27 @@ check "$(awk -v c="$(cat sleep.log.cpu)" 'BEGIN {print (c < 0.1)}')" 1 "a run ti
 # shared runs
 echo 1.25 > pump.log.cpu
 echo 2.25 > filter.log.cpu
-pwd > made_here.txt
-echo /project/build/signoff/haifrac/spec/model/tt > made_there.txt
-check "$(shared_cpu blocks made_here.txt pump.log filter.log)" "blocks_cpu_s = 3.5" "a run made here is a figure"
-check "$(shared_cpu blocks made_there.txt pump.log filter.log)" \
+made() { printf 'made here\n' > made.txt; }
+store=$work/store
+shared_run_noted blocks "$store" made.txt made 2> /dev/null
+check "$(shared_cpu blocks pump.log filter.log)" "blocks_cpu_s = 3.5" "a run made here is a figure"
+mkdir -p again
+(cd again && shared_run_noted blocks "$store" made.txt made 2> /dev/null)
+check "$(cat again/blocks.made_in)" "$work" "a copied run names the folder that made it"
+echo /project/build/signoff/haifrac/spec/model/tt > blocks.made_in
+check "$(shared_cpu blocks pump.log filter.log)" \
     "blocks run copied from the model bench at tt, 3.5 processor seconds there" "a copied run names its bench and corner"
-shared_cpu blocks made_nowhere.txt pump.log filter.log > /dev/null 2>&1
+shared_run_noted blocks "$store" made.txt made 2> /dev/null
+check "$(cat blocks.made_in)" "$work" "a run copied into the folder that made it is no run of this call"
+rm blocks.made_in
+shared_cpu blocks pump.log filter.log > /dev/null 2>&1
 check "$?" 1 "a run that names no folder fails"
-shared_cpu blocks made_here.txt pump.log absent.log > /dev/null 2>&1
+echo here > blocks.made_in
+shared_cpu blocks pump.log absent.log > /dev/null 2>&1
 check "$?" 1 "a run without its processor time fails"
-check "$(run_cpu pump pump.log)" "pump_cpu_s = 1.2" "one run's processor time"
+echo 1.5 > first.log.cpu
+echo 2.0 > second.log.cpu
+check "$(run_cpu sweep first.log second.log)" "sweep_cpu_s = 3.5" "the processor time of two runs"
 
 # report of the run folders
 mkdir -p project/signoff
