@@ -4,8 +4,10 @@ IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 # parallel jobs of the build that make test starts with
 JOBS ?= $(shell nproc)
+# corner of the single-corner targets
+CORNER ?= tt
 
-.PHONY: all setup unit test loop loop-behavioural signoff clean
+.PHONY: all setup unit test loop loop-split loop-behavioural signoff clean
 
 .DEFAULT_GOAL := all
 
@@ -38,11 +40,15 @@ setup:
 	@bash scripts/setup.sh
 
 unit: all
-	@status=0; for test in $(TESTS); do $$test || status=1; done; exit $$status
+	@status=0; for test in $(TESTS); do $$test || status=1; done; bash scripts/test_cpu.sh || status=1; exit $$status
 
 # transistor loop at typical
 loop: setup all
 	$(SIGNOFF) sim signoff/haifrac.toml loop --corner tt
+
+# the split run in place of the whole one, outside CI
+loop-split: setup all
+	LOOP_RUN=split $(SIGNOFF) sim signoff/haifrac.toml loop --corner $(CORNER)
 
 loop-behavioural: setup all
 	benches/loop_behavioural.sh build/loop_behavioural

@@ -130,7 +130,7 @@ blocks_pump() {
         echo ".endc"
         echo ".end"
     } > blocks_pump.sp
-    timed_alone blocks_pump.log ngspice -b blocks_pump.sp || { blocks_fail "ngspice exited non-zero" blocks_pump.log; return 1; }
+    timed blocks_pump.log ngspice -b blocks_pump.sp || { blocks_fail "ngspice exited non-zero" blocks_pump.log; return 1; }
     blocks_check_log blocks_pump.log || return 1
 
     local value
@@ -170,7 +170,7 @@ blocks_filter() {
         echo ".endc"
         echo ".end"
     } > blocks_filter.sp
-    timed_alone blocks_filter.log ngspice -b blocks_filter.sp || { blocks_fail "ngspice exited non-zero" blocks_filter.log; return 1; }
+    timed blocks_filter.log ngspice -b blocks_filter.sp || { blocks_fail "ngspice exited non-zero" blocks_filter.log; return 1; }
     blocks_check_log blocks_filter.log || return 1
     "$tool" fit-filter --response blocks_filter.txt >> "$outfile" 2> blocks_filter.err \
         || { blocks_fail "no filter fit" blocks_filter.err; return 1; }

@@ -120,7 +120,7 @@ ${measures}
 .endc
 .end
 DECK
-    timed_alone "$name.log" ngspice -b "$name.sp" || die "ngspice exited non-zero" "$name.log"
+    timed "$name.log" ngspice -b "$name.sp" || die "ngspice exited non-zero" "$name.log"
     check_log "$name.log"
     "$countcheck" "$name.txt" --columns ckint,ckdiv,p4,p3,p2,p1,p0 --vdd "$vdd" --from "${from_ns}e-9" --list yes \
         > "$name.count" 2> "$name.err" || die "count of $name failed" "$name.err"

@@ -399,8 +399,6 @@ awk -v from="$(next_edge_ns "$release_log")" -v half="$ref_period_ns" '$1 >= (fr
 cat agree.log
 
 # processor time of this bench and of every run that it waited for
-times > times.log
-awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
-    printf "cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}' times.log
+bench_cpu
 exit
 }

@@ -70,7 +70,7 @@ DECK
 
 # divided-clock phase before release
 deck "$pre_stop_ns" "$never_ns" "v(divra)" > pre.sp
-timed_alone pre.log ngspice -b pre.sp || die "ngspice exited non-zero" pre.log
+timed pre.log ngspice -b pre.sp || die "ngspice exited non-zero" pre.log
 check_log pre.log
 mv run.txt pre.txt
 "$root/build/bin/phasealign" pre.txt $(phase_arguments 0.9) > phase.log || die "no phase before release" phase.log
@@ -79,7 +79,7 @@ enable_at=$(enable_ns phase.log)
 
 # settling run
 deck "$stop_ns" "$first" "v(refa) v(divra) v(vctrl)" > loop_behavioural.sp
-timed_alone loop_behavioural.log ngspice -b loop_behavioural.sp || die "ngspice exited non-zero" loop_behavioural.log
+timed loop_behavioural.log ngspice -b loop_behavioural.sp || die "ngspice exited non-zero" loop_behavioural.log
 check_log loop_behavioural.log
 cat phase.log
 "$root/build/bin/loopmeasure" run.txt --fout "$fout" --cycles 100 --threshold 0.9 --columns ref,divr,vctrl

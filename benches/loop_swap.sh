@@ -110,13 +110,13 @@ DECK
 }
 
 deck pre "$pre_stop_ns" "$never_ns" "v(divr)"
-timed_alone pre.log ngspice -b pre.sp || die "ngspice exited non-zero" pre.log
+timed pre.log ngspice -b pre.sp || die "ngspice exited non-zero" pre.log
 check_log pre.log
 "$root/build/bin/phasealign" pre.txt $(phase_arguments 0.9) > phase.log 2> phase.err \
     || die "no divided-clock phase before release" phase.err
 enable_at=$(enable_ns phase.log)
 deck run "$stop_ns" "$(reference_first_ns phase.log)" "v(ref) v(divr) v(vctrl)"
-timed_alone run.log ngspice -b run.sp || die "ngspice exited non-zero" run.log
+timed run.log ngspice -b run.sp || die "ngspice exited non-zero" run.log
 check_log run.log
 "$root/build/bin/loopmeasure" run.txt --fout "$fout" --cycles 100 --threshold 0.9 --columns ref,divr,vctrl
 echo "tran_points = $(tran_points run.log)"

@@ -143,7 +143,7 @@ hold_deck() {
         echo ".endc"
         echo ".end"
     } > "presethold_$start.sp"
-    timed_alone "presethold_$start.log" ngspice -b "presethold_$start.sp" || { blocks_fail "ngspice exited non-zero" "presethold_$start.log"; return 1; }
+    timed "presethold_$start.log" ngspice -b "presethold_$start.sp" || { blocks_fail "ngspice exited non-zero" "presethold_$start.log"; return 1; }
     blocks_check_log "presethold_$start.log"
 }
 

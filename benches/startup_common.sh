@@ -143,7 +143,7 @@ startup_deck() {
 startup_run() {
     local name=$1 start=$2 trace=${3:-} from=0
     startup_deck "$name" "$start" || return 1
-    timed_alone "$name.log" ngspice -b "$name.sp" || { startup_fail "ngspice exited non-zero" "$name.log"; return 1; }
+    timed "$name.log" ngspice -b "$name.sp" || { startup_fail "ngspice exited non-zero" "$name.log"; return 1; }
     if grep -Eq '^(Error|ERROR|Fatal)|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN:|Unable to open|no such vector' "$name.log"; then
         startup_fail "ngspice failed in $name" "$name.log"
         return 1

@@ -111,7 +111,7 @@ sweep() {
         echo ".endc"
         echo ".end"
     } > "$name.sp"
-    timed_alone "$name.log" ngspice -b "$name.sp" || die "ring sweep failed" "$name.log"
+    timed "$name.log" ngspice -b "$name.sp" || die "ring sweep failed" "$name.log"
     check_log "$name.log"
 }
 
@@ -277,7 +277,7 @@ pump_deck idle_quiet quiet idle
 run_pair() {
     local pids=() name
     for name in "$@"; do
-        timed_alone "$name.log" ngspice -b "$name.sp" &
+        timed "$name.log" ngspice -b "$name.sp" &
         pids+=($!)
     done
     local index=0

@@ -5,6 +5,7 @@ set -euo pipefail
 {
 root=$(pwd)
 source "$root/benches/vco_common.sh"
+source "$root/scripts/bench_cpu.sh"
 tool=$root/build/bin/vcomeasure
 [ -x "$tool" ] || { echo "error: $tool is missing; run make first" >&2; exit 1; }
 cd "${SIGNOFF_DIR:?}"
@@ -37,9 +38,6 @@ else
 fi
 hold_cpu=$(cpu_seconds vco_hold_fast_{vmid,cold,hot}.log vco_hold_{vmid,sweep}_{cold,hot}{_warm,}.log)
 echo "hold_cpu_s = $hold_cpu"
-# times runs in this shell, since a pipe would give it a subshell with no children of its own
-times > times.log
-awk 'NR == 2 {split($1, user, "m"); split($2, kernel, "m");
-    printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}' times.log
+bench_cpu
 exit
 }

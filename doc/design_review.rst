@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 limits and the plan. They worked concrete cases by reading and arithmetic and reported twelve
 faults. The plan was corrected for each one, and no limit was eased. The first transistor loop was
 then reviewed with short runs on copies (findings 13 to 23), the amended plan was read again
-(findings 24 to 28), a second reading of the plan gave five more cases, and the drawn ring and
-the split loop run were reviewed with short runs on copies (findings 29 to 42). Faults found while
-the logic, the model and the benches were built are listed last, numbered D1 onwards. Each table gives the failing case,
+(findings 24 to 28), and a second reading of the plan gave five more cases. The drawn ring and the
+split loop run were reviewed with short runs on copies (findings 29 to 42), and findings 43 to 56
+came from the review of the power-up and supply work. Faults found while the logic, the model and
+the benches were built are listed last, numbered D1 onwards. Each table gives the failing case,
 its severity, the fix, and the test or run that covers it. A test marked pending is not built yet,
 or its row is not met, and stands in ``signoff/pending`` with its reason and figure.
 
@@ -102,10 +103,10 @@ by ``signoff run``.
    * - 9
      - The transistor loop takes 53 minutes a corner at a 5 ps mean step.
      - serious
-     - A 5 us run from the preset, the corners in parallel, and a projection from the first
-       100 ns that chooses the split run past 30 minutes.
-     - ``loop`` bench prints ``tran_points``, ``tran_cpu_s`` and ``projection_min`` at each
-       corner. The split run is pending.
+     - A 5 us run from the preset and the corners in parallel. A projection from the first
+       100 ns chose the split run past 30 minutes until the fixed rule of finding 47 replaced it.
+     - ``loop`` bench prints ``tran_points``, ``run_cpu_s`` and ``bench_cpu_s`` at each corner
+       (figures in the README).
    * - 10
      - Flicker noise was left out of the jitter budget.
      - serious
@@ -358,10 +359,10 @@ Review of the drawn ring and the split loop run
 
 The landed netlists, benches, logic, model and bring-up code were read again with short
 single-corner decks on copies (findings 29 to 37), and the amended plan was read once more
-(findings 38 to 42). Findings 29, 32, 33, 36, 37, 38 and 40 concern the lock rows, the ring's
-control lag and the calibration, and are not built yet. The ring's bias filter and straps of
-findings 31 and 35 were built, taken out for the gain they cost when hot, and built again with a
-cascoded return.
+(findings 38 to 42). Findings 32, 33, 36, 37, 38 and 40 concern the lock rows, the ring's
+control lag and the calibration, and are not built yet. Finding 29 was built with the fixed rule
+of finding 47. The ring's bias filter and straps of findings 31 and 35 were built, taken out for
+the gain they cost when hot, and built again with a cascoded return.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +378,9 @@ cascoded return.
        CKOUT at half frequency or a dead output branch still passed.
      - blocking
      - Every lock figure from a run in which every analog block is transistors.
-     - Not built yet. The lock rows still come from the split run, as the README says.
+     - Every corner runs the whole transistor loop (finding 47), and the split run is kept
+       outside CI (``LOOP_RUN=split``). Lock rows of the ``loop`` bench at every corner
+       (figures in the README).
    * - 30
      - The band search counted a ring whose regulated supply had not started: VREG was still
        0 V 4.5 us after EN while the first count opened at 3.16 us.
@@ -405,7 +408,8 @@ cascoded return.
      - Bench ``supply`` at every corner, row ``supply_jitter``: 9.13, 13.42 and 19.93 ps at tt,
        ss_hot and ff_cold (CI on 391be82, extracted ring), against 55.9, 34.8 and 74.1 ps
        without the filter, and 14.4 ps at ss, -40 C and 1.71 V (``signoff sim``).
-     - Bench ``ringbias`` at every corner and temperature, row ``ring_tail_ripple``: the fixed
+
+       Bench ``ringbias`` at every corner and temperature, row ``ring_tail_ripple``: the fixed
        tail's current ripple per volt of 5 MHz on VDD, a small-signal run of bias, regulator and
        extracted ring at the ring's metastable operating point, read by a unit of the tail on the
        filtered bias. It gave 7.57, 5.35 and 10.23 %/V at tt, ss_hot and ff_cold, 5.98 %/V at ss,
@@ -480,9 +484,97 @@ cascoded return.
    * - 42
      - The supply bench saw the ring open loop only.
      - moderate
-     - The ring's 5 MHz component scaled by the model's |1/(1+G)| at 5 MHz at the corner, and a
+     - The ring's 5 MHz component scaled by the model's ``|1/(1+G)|`` at 5 MHz at the corner, and a
        short run with the phase detector and pump active on the rippled supply.
      - Bench ``supply``, both parts printed.
+
+Review of the power-up and supply work
+--------------------------------------
+
+Findings 43, 44, 49 and 51 to 56 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - The transistor ring was released before its regulator had settled. At ss_hot the whole
+       transistor loop took its preset frequency from CKINT cycles 30 to 130, 37 to 160 ns after
+       the DC operating point, while VREG was still recovering (1.3887 V at 150 ns, 1.39997 V at
+       2.5 us). The ring then sped up by 0.56 % over the next 2 us and ended 0.70 % above its
+       early value. The band table was measured on a warmer ring, which gave the model's
+       printed -7444 ppm, and the drift alone reproduced 12.7 to 14.7 % against the 11.83 % of
+       ``model_agreement``.
+     - serious
+     - A warm start, in which bias, ldo, ring, lshift and outbuf run for 2.5 us at the chosen
+       band with VCTRL at the preset. Every deck of the whole core starts from their node
+       voltages (``warm_core.ic``), with VCP, VCTRL and the R1-C1 node at the preset.
+     - ``loop`` bench, row ``loop_ring_drift`` (CKINT rises 2 to 102 against 100 periods from
+       900 ns, within 0.05 %, with the phase detector off), and ``warm_mhz`` and
+       ``preset_against_warm_ppm`` printed. Row ``model_agreement`` at every corner from
+       warm-started runs (figures in the README). A ring deck at ss_hot from the warm state read
+       825.09 MHz against the 825.00 MHz at which the cold run ended, and drifted 0.014 % over
+       0.4 us against 0.30 % cold.
+   * - 46
+     - The band table's first bands were measured on a cold ring after 100 ns of warm-up. The
+       same ring read 0.70 % slow at 0.1 us, 0.45 % at 0.7 us and 0.08 % at 1.5 us against its
+       value at 2.4 us.
+     - moderate
+     - Every run of the table starts from the warm state of its own 2.5 us deck at its first
+       band and control point, which runs at 4 times the run's time step.
+     - ``vco`` bench, row ``vco_band0_repeat``: band 0 at 0.45 V read again at the end of the
+       run from band 0, within 0.05 % of its first reading (figures in the README).
+   * - 47
+     - The benches timed themselves by the wall clock. ngspice's transient analysis time, which
+       the loop bench printed and its projection was calibrated on, is elapsed time, and under
+       CI's load it measured the load rather than the run.
+     - moderate
+     - Processor time (user and system) of every run from ``timed``, and of every command bench
+       from bash's ``times`` (``bench_cpu_s``). A fixed rule in place of the projection: every
+       corner runs the whole transistor loop, and the split run only with ``LOOP_RUN=split``
+       outside CI. The runs that nothing waits for (the supply bench, the settle bench's supply
+       ramp, the vco bench's temperature hold and ``ringbands``) run at nice 19. The settle
+       bench stays at nice 5, because the model bench may wait for its run from EN.
+     - ``loop`` bench prints ``run_cpu_s`` and ``bench_cpu_s`` at each corner, ``.ci/run``
+       prints its wall time, and ``scripts/cpu_report.sh`` prints both after ``make test``
+       (figures in the README). ``scripts/test_cpu.sh`` (``make unit``) holds known answers of
+       the ``times`` parser, a timed run beside a background job, the shared-run lines and the
+       report.
+   * - 48
+     - The lock rows left the settled control voltage and the counted cycles ungated, and
+       ``lock_frequency`` was the slope of the raw phase error, which carries about 21 ppm rms
+       of the modulator's own phase.
+     - moderate
+     - The locked run saves VCTRL, and ``loopmeasure`` prints ``settled_vctrl_v`` (its
+       time-weighted mean over the final 100 reference cycles) and ``vctrl_span_mv``.
+       ``freq_error_ppm`` is the slope of the phase residual, with the raw slope beside it as
+       ``freq_error_raw_ppm``. The locked limits are unchanged, so ``lock_frequency`` reads the
+       residual's slope under its old about-text.
+     - Rows ``lock_vctrl`` (0.55 to 1.20 V) and ``lock_counted_cycles`` (at least 100) of the
+       ``loop`` bench at every corner (figures in the README). ``test_loopfigures``: under the
+       recorded lock-word pattern (``tests/cases/lock_words.txt``), which alone moves the raw
+       slope by 26 ppm, offsets of +40 and -40 ppm read within 0.05 ppm from the residual's
+       slope. ``test_lockmeasure``: the mean and span of VCTRL steps and ramps.
+       ``test_count``: 103 cycles counted exactly, and one wrong ratio as one error. A whole run
+       at tt that started cold read +1.66 ppm from the residual's slope against an output error
+       of 1.63 ppm, and -16.8 ppm from the raw slope.
+   * - 50
+     - The regulator bench had no load step. On a copy, a step gave a dip of 19.6 mV at
+       ff_cold, -40 C and 21.9 mV at tt, with no ringing.
+     - minor
+     - A load step of 1.1 to 1.3 mA and back with 2 ns edges in ``ldoload``, which prints
+       ``step_dip_mv``, ``step_rise_mv`` and ``step_settle_ns`` (to within 1 mV of the operating
+       point).
+     - Rows ``ldo_step_dip`` and ``ldo_step_rise`` (at most 28 mV, the 2 % of 1.40 V that
+       ``ldo_vreg`` allows) at every corner and at -40, 27 and 125 C (figures in the README).
+       At tt the dip was 19.5, 22.0 and 26.0 mV and the settling 1247, 1417 and 1712 ns at -40,
+       27 and 125 C (schematic, ``signoff sim``).
+
 Found during design
 -------------------
 

@@ -22,13 +22,6 @@ times_seconds() {
         }' "$1"
 }
 
-# timed_alone LOG COMMAND... is timed in a subshell of its own. The time keyword adds up every
-# child that its shell reaps meanwhile, so a run timed beside a background job of the same shell
-# would take that job's processor time as well.
-timed_alone() {
-    ( timed "$@" )
-}
-
 # bench_cpu prints bench_cpu_s, the processor time of the calling shell and of every child that it
 # has waited for. It must be called from the bench's main shell, since in a pipe or a command
 # substitution times reads a new subshell that has no children.

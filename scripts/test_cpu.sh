@@ -52,9 +52,9 @@ check "$(awk -v b="${bench#bench_cpu_s = }" -v c="$child" 'BEGIN {print (c > 0.1
 # A run timed beside a background job of the same shell that finishes meanwhile, here about 0.5 s
 # of processor time beside a sleep of 1.5 s, must not take that job's time.
 busy &
-timed_alone sleep.log sleep 1.5
+timed sleep.log sleep 1.5
 wait
-check "$(awk -v c="$(cat sleep.log.cpu)" 'BEGIN {print (c < 0.1)}')" 1 "a run timed alone takes no other child's time ($(cat sleep.log.cpu) s)"
+check "$(awk -v c="$(cat sleep.log.cpu)" 'BEGIN {print (c < 0.1)}')" 1 "a timed run takes no other child's time ($(cat sleep.log.cpu) s)"
 
 # shared runs
 echo 1.25 > pump.log.cpu
@@ -163,8 +163,8 @@ sed -i 's/^name = "alpha"/name = "loop"/' project/signoff/haifrac.toml
 cat > project/Makefile <<'EOF'
 test:
 	mkdir -p build/signoff/haifrac/spec/loop/tt build/signoff/haifrac/spec/loop/ss_hot build/signoff/haifrac/spec/beta/tt
-	printf 'cpu_s = 40\nbench_cpu_s = 41\n' > build/signoff/haifrac/spec/loop/tt/command.log
-	printf 'cpu_s = 50\nbench_cpu_s = 51\n' > build/signoff/haifrac/spec/loop/ss_hot/command.log
+	printf 'run_cpu_s = 40\nbench_cpu_s = 41\n' > build/signoff/haifrac/spec/loop/tt/command.log
+	printf 'run_cpu_s = 50\nbench_cpu_s = 51\n' > build/signoff/haifrac/spec/loop/ss_hot/command.log
 	printf 'bench_cpu_s = 2\n' > build/signoff/haifrac/spec/beta/tt/command.log
 	test "$(RESULT)" = pass
 EOF

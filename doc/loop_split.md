@@ -1,31 +1,12 @@
 # Split run of the loop bench
 
-The loop bench (`benches/loop.sh`) runs the whole transistor loop for 5 us where that fits in
-30 minutes of CPU a corner. Where it does not, a split run takes its place: a settling run with a
-behavioural oscillator and divider for the same 5 us, and ten reference cycles of the whole
-transistor loop started in lock. The choice is made at each corner from the projection of the
-pre-run, and the bench prints `split = 0` or `split = 1` with a line that names the run behind
-each figure.
-
-## Projection
-
-The projection counts work rather than seconds:
-
-    projection_min = MOSFETs x (time points of the first 100 ns x 50) x 9.98 us / 60e6
-
-| Quantity | Source |
-|---|---|
-| MOSFETs | ngspice's `inventory` of the pre-run deck, every BSIM4 instance (381 at tt) |
-| time points | ngspice's `rusage tranpoints` at the pre-run's stop at 100 ns, scaled to the 5 us run |
-| 9.98 us | CPU time per MOSFET and projected time point (`mosfet_step_us` in `benches/loop_common.sh`) |
-
-The constant was measured on a whole tt run of the bench: 1697 s of transient analysis in the
-locked run, over 381 MOSFETs and 446450 projected points (8929 in the first 100 ns). The locked
-run took 459630 points, 3 % more than projected, and the constant takes that in. An earlier tt
-run of the same circuit took 1457 s for 460081 points (8.52 us by the same count), so the CPU
-time of one point moves by some 15 % with the load of the machine, which no count can see. The
-higher figure is kept. With it, tt projects to 28.3 minutes and ff_cold to 31.0, so ff_cold takes
-the split run. Where the projection passes 30 minutes (`split_above_min`), the split run is made.
+The split run takes the place of the loop bench's locked run (`doc/loop.md`) when the bench runs
+with `LOOP_RUN=split` (`make loop-split CORNER=tt`). It is kept outside CI, where every corner
+runs the whole transistor loop. It is a settling run with a behavioural oscillator and divider for
+the same 5 us, and ten reference cycles of the whole transistor loop started in lock. The ring
+sweep, the warm state, the core's operating point, the pre-run and the drift run are those of the
+whole run, and the transistor cycles start from the same warm state. The bench prints
+`split = 1` and two `run:` lines that name the run behind each figure.
 
 ## Settling run
 
@@ -41,17 +22,22 @@ the ring's and the regulator's input sizes sink the bias currents that those blo
 
 The run has the whole run's timeline: modulator start at 20 ns, release with a 5 ns reference
 step after a behavioural pre-run that finds the divided clock's phase, and 5 us in all. It gives
-phase_error_ui, phase_mean_ui, freq_error_ppm, output_error_ppm (from the oscillator's edges),
-phase_residual_ui and agreement_pct. Its power and edge counts are not printed.
+phase_error_ui, phase_mean_ui, freq_error_ppm and freq_error_raw_ppm (the slopes of the residual
+and of the raw phase error, as in the whole run), output_error_ppm (from the oscillator's edges),
+phase_residual_ui and agreement_pct. Its power and edge counts are not printed. settled_vctrl_v
+is the settling run's VCTRL at the settled state that the transistor cycles start from, and
+vctrl_span_mv is not printed.
 
 ## Transistor cycles
 
 The whole core runs from its operating point with VCP, VCTRL and the R1-C1 node set (`.ic`) to
 the settling run's values 1 ns before the reference edge nearest 4.5 us, or before its divided
-edge where that comes first. A pre-run with the phase detector disabled gives the first CKDIV
-edge after 153 ns. From that edge, `benches/loop_replay.sv` plays the settling run's words from
-the divided cycle that began at the chosen edge (`p_replay.mem`), and the reference rises at
-the settled phase error before it, then every 20 ns for ten cycles. The phase detector is
+edge where that comes first. The ring and its regulator start from the warm state
+(`warm_core.ic`), and the rest of the core from the core's node sets, as in the whole run. A
+pre-run with the phase detector disabled gives the first CKDIV edge after 153 ns. From that
+edge, `benches/loop_replay.sv` plays the settling run's words from the divided cycle that began
+at the chosen edge (`p_replay.mem`), and the reference rises at the settled phase error before
+it, then every 20 ns for ten cycles. The phase detector is
 enabled 3 ns ahead of the first of the two edges. A 0 V source between VCP and the filter's
 input reads the pump current. It is placed on the filter's side because on the pump's side the
 operating point at ff_cold failed source stepping.
@@ -77,17 +63,19 @@ is compared with the centred run because the modulator's own phase over ten cycl
 same size as the offset.
 
 The whole run reads the pump current through the same source and prints correction_sign_errors
-as well. There, the pump charge of each of the final
-100 reference cycles is fitted against the phase error at its edge, and the slope
-(`pump_slope_fc_ui`) must have the sign of Kvco.
+as well. There, the pump charge of each of the final 100 reference cycles is fitted against the
+phase error at its edge, and the slope (`pump_slope_fc_ui`) must have the sign of Kvco.
 
-## Run time
+## Processor time
 
 | Figure | Run |
 |---|---|
-| settling_tran_points, settling_tran_cpu_s | settling run |
-| cycles_tran_points, cycles_tran_cpu_s | the cycles pre-run and the three cycles runs together |
+| settling_tran_points, settling_cpu_s | settling run |
+| cycles_tran_points, cycles_cpu_s | the cycles pre-run and the three cycles runs together |
 
+The seconds are processor seconds of the timed runs, as in the whole run, so the three cycles
+runs count in full although they run side by side. A deck run a second time counts only its
+second run. The split run prints bench_cpu_s as the whole run does, and no run_cpu_s.
 d_cosim's warnings are counted over the settling and cycles runs together.
 
 ## Operating point
@@ -114,24 +102,30 @@ alone started at the preset (`run_deck` in `benches/loop_common.sh`). C3 is unde
 filter's capacitance, so VCTRL follows VCP through R3 within about 10 ns and moves VCP by about
 0.1 mV. Once a deck has needed this, every later transistor-cycle deck of the bench starts that
 way from the outset. The bench prints the number of decks run twice as `op_retries` and of those
-started at the preset from the outset as `op_started_at_preset`. The decks of the whole core use ngspice's default linear solver, because with KLU the ff_cold
-operating point failed (Failures, Loop benches). The settling deck and the ring sweeps use KLU.
+started at the preset from the outset as `op_started_at_preset`. The decks of the whole core
+use ngspice's default linear solver, because with KLU the ff_cold operating point failed
+(Failures, Loop benches). The settling deck, the warm deck and the ring sweeps use KLU.
 The three offset decks (centred, late and early) run side by side, one ngspice each.
 
-## Results
+## Results of the cold-started runs
+
+Every run below predates the warm start. Each deck started from a DC operating point, and the
+pre-run read the core's frequency at the preset while VREG was still recovering. Their
+freq_error_ppm is the slope of the raw phase error, and the last row is ngspice's transient
+analysis time, which is elapsed time.
 
 The whole tt run is `signoff sim signoff/haifrac.toml loop --corner tt` on the schematic before
 the merge of the pump trim and the ring's bias share. The split runs ran the bench's split run on
 the same netlists and the same sweep results (band, preset, band table and block parameters) as
 a whole run at that corner, with the choice forced, in ngspice without the sign-off's
-initialisation file. The ff_cold whole-run column is the earlier
-sign-off run of the project's README, on older netlists.
+initialisation file. The ff_cold whole-run column is the earlier sign-off run of the project's
+README, on older netlists.
 
 | Figure | tt whole | tt split | ff_cold split | ff_cold whole, earlier |
 |---|---|---|---|---|
 | phase_error_ui | 1.687 | 1.740 | 1.716 | 1.718 |
 | phase_mean_ui | 0.028 | 0.063 | 0.041 | |
-| freq_error_ppm | -2.5 | 59.4 | 44.1 | 41.1 |
+| freq_error_ppm, raw slope | -2.5 | 59.4 | 44.1 | 41.1 |
 | output_error_ppm | 16.1 | 32.7 | 17.3 | 13.8 |
 | phase_residual_ui | 0.033 | 0.051 | 0.049 | 0.048 |
 | agreement_pct | 7.4 | 1.7 | 1.7 | 4.5 |
@@ -140,7 +134,7 @@ sign-off run of the project's README, on older netlists.
 | pump charge centred, late, early (fC) | | -33.7, -250.8, 181.3 | -38.8, -271.4, 193.6 | |
 | power_mw | 3.019 | 3.029 | 3.592 | 3.58 |
 | divider_delay_ps, oscillator_scale_ppm | | 68.3, -3133 | 54.1, 394 | |
-| transient CPU (s) | 1697 | 152 + 367 | 179 + 387 | 1835 |
+| elapsed transient time (s) | 1697 | 152 + 367 | 179 + 387 | 1835 |
 
 The settling run follows the whole run closely. At tt its phase error, taken in blocks of 20
 reference cycles against the whole run's, differs by 0.2 UI in the first 0.4 us and by under
