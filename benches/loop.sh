@@ -48,26 +48,6 @@ band_nodes() {
 # some 30 ns after the operating point, so 40 periods are counted from 70 ns. The ring starts by
 # itself; a kick of .ic on one of its nodes stopped the operating point at ff_cold. Steps of 14 ps
 # give 50 a cycle up to 1.43 GHz, above band 0 at VMID at ff_cold.
-# the oscillator and its supplies as in the core, with the instance names of the core, so that a
-# node of these decks is the core's node under xcore
-ring_blocks() {
-    local bit
-    echo ".include \"$header\""
-    echo ".include \"$netlist\""
-    echo "vdd vdd 0 {vdd}"
-    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
-    echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
-    echo "xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"
-    echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
-    echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
-    echo "cint ckint 0 10f"
-    echo "cout ckout 0 100f"
-    echo "* pump bias sink"
-    echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
-    echo "vctrl vctrl 0 0.875"
-    for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
-}
-
 sweep() {
     local name=$1 point band vctrl bit
     shift

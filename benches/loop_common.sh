@@ -213,3 +213,25 @@ crossing() {
 
 # ngspice's own step count
 tran_points() { awk -F'= *' '/^Transient timepoints/ {print $2}' "$1" | tail -n 1; }
+
+# ring_blocks [RING_LINE] prints the oscillator and its supplies as in the core, with the instance
+# names of the core, so that a node of these decks is the core's node under xcore: bias, ldo, the
+# ring (RING_LINE, or the core's own instance), lshift and outbuf into 100 fF, the pump's bias sink,
+# VCTRL at 0.875 V and the band bits low. The caller sets header and netlist.
+ring_blocks() {
+    local ring=${1:-"xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"} bit
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    echo "vdd vdd 0 {vdd}"
+    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
+    echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
+    echo "$ring"
+    echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
+    echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
+    echo "cint ckint 0 10f"
+    echo "cout ckout 0 100f"
+    echo "* pump bias sink"
+    echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+    echo "vctrl vctrl 0 0.875"
+    for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
+}

@@ -78,20 +78,7 @@ sweep() {
     shift
     {
         echo "ring sweep at ${SIGNOFF_CORNER:-the corner}"
-        echo ".include \"$header\""
-        echo ".include \"$netlist\""
-        echo "vdd vdd 0 {vdd}"
-        echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
-        echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
-        echo "$ring_line"
-        echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
-        echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
-        echo "cint ckint 0 10f"
-        echo "cout ckout 0 100f"
-        echo "* pump bias sink"
-        echo "xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"
-        echo "vctrl vctrl 0 0.875"
-        for bit in 3 2 1 0; do echo "vb$bit b$bit 0 0"; done
+        ring_blocks "$ring_line"
         echo ".options method=trap klu"
         echo ".control"
         echo "set num_threads=1"

@@ -262,6 +262,23 @@ which they were met.
   whose margin at ss_hot is 3.2 %/V. The standing current cannot exceed about 3.7x IB, where XMNF
   reaches zero width. Not fixed: below 8 ns the mirrors need less gate area as well as more current.
 
+- **Band 0 read again 0.33 % faster (vco_band0_repeat missed).** The band table now starts every run
+  from a 2.5 us warm state of its first band and point and reads band 0 again at the end of its
+  run. At tt band 0 at 0.45 V read 985.84 MHz first and 989.09 MHz again (0.33 %), at ss_hot
+  866.01 and 867.91 MHz (0.22 %), at ff_cold 1131.41 and 1135.78 MHz (0.39 %), against the 0.05 % of vco_band0_repeat (vco bench, `signoff sim`
+  at each corner, extracted ring). Read from decks outside CI at tt, started from the same warm
+  state: band 0 alone still drifts from 985.84 to 985.98, 986.11 and 986.39 MHz at 0.1, 0.5, 1.0
+  and 2.0 us (+0.055 % over 2 us), and the same with a warm deck at the table run's own time step,
+  so the step is not the cause; a switch to band 6 for 300 ns and back moved band 0 by only
+  +0.02 to +0.03 %; VREG, the tail's bias, the control mirror and the starved rail hold their
+  averages. What moves is the average of the bank's bottom plates behind switches that are off
+  (band 0 holds every bit off): 0.178 to 0.200 V over 2 us on the largest bit. Those plates have no
+  DC path while their NMOS switch is off, so they charge slowly through the switch's junction and
+  leakage, and the bit's series capacitance, and with it the frequency, moves over microseconds
+  after any change of band. Not mended here: a defined level on each off plate (a pull-up that the
+  bit's own switch signal turns on) is a change of the drawn ring cell, left for the ring's next
+  cell; vco_band0_repeat stands in `signoff/pending` with these figures.
+
 ## Phase detector, pump and filter
 
 - **Up current falling at the top of the window.** 46.7 uA at VCP = 1.30 V at ss_hot. The
@@ -626,6 +643,26 @@ which they were met.
   The pump and filter runs and the run from EN are made once and copied by every bench that asks
   (benches/shared_common.sh). The synthesizer takes 18 jobs, the band table's users first, with
   the settle, supply and ring-alone benches and the vco bench's temperature hold at nice 5.
+
+- **Loop started on a cold regulator.** Every deck of the whole core took its state from a DC
+  operating point, whose regulator and ring then recover for microseconds: at ss_hot the whole
+  transistor loop took its preset frequency 37 to 160 ns into the run, the ring sped up by 0.56 %
+  over the next 2 us, and the model, started from the band table's warmer ring, printed an
+  agreement of 11.83 % and a frequency error of -7444 ppm (CI on aab54e2). Fix: one 2.5 us deck a
+  corner of bias, regulator, extracted ring, level shifter and output buffer at the chosen band
+  and preset saves its node voltages, and every whole-core deck (pre-run, transistor runs, the
+  split run's cycles) starts from them under the core's instance prefix; the preset frequency and
+  the split run's oscillator come from the warm state, and the bench prints the ring's drift over
+  its first microsecond. At ss_hot (`signoff sim`, whole transistor loop) the drift read +0.043 %,
+  model_agreement 8.23 % and the model's start -670 ppm. The band sweep that finds the preset
+  still runs cold, so at ss_hot the preset read 6698 ppm from the warm ring (preset_error_ppm,
+  not a row); the warm ring's own frequency is what the loop and the model start from.
+- **Benches timed by elapsed time.** The benches printed ngspice's "Transient analysis time" as
+  their processor time, which is elapsed time and measures CI's load on 8 cores, and the loop bench
+  chose its whole transistor run by a projection of it, which at ss_hot read 27.1 minutes for a run
+  of 3328 s. Fix: every long run is timed by the shell's time in a subshell of its own (user and
+  system seconds), every bench prints its own processor seconds, the whole run is taken at every
+  corner by a fixed rule, and the benches that nothing waits for run at nice 19.
 
 ## Logic
 
