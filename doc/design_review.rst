@@ -528,7 +528,9 @@ Findings 43, 44, 49 and 51 to 56 are not built yet.
      - Every run of the table starts from the warm state of its own 2.5 us deck at its first
        band and control point, which runs at 4 times the run's time step.
      - ``vco`` bench, row ``vco_band0_repeat``: band 0 at 0.45 V read again at the end of the
-       run from band 0, within 0.05 % of its first reading (figures in the README).
+       run from band 0, within 0.05 % of its first reading. Missed: 0.33, 0.22 and 0.39 % at
+       tt, ss_hot and ff_cold (CI on 167e8bb), from the bank's off plates, which have no DC
+       path; the row stands in ``signoff/pending`` and the cause is in ``doc/failures.md``.
    * - 47
      - The benches timed themselves by the wall clock. ngspice's transient analysis time, which
        the loop bench printed and its projection was calibrated on, is elapsed time, and under

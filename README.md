@@ -30,50 +30,73 @@ same corner. Each names the run that made it. A figure in bold misses its limit 
 
 ### Lock on transistors
 
-The loop at 819.2 MHz, released from its own ring sweep with a 5 ns reference step. A corner
-whose whole transistor run projects over 30 minutes takes the split run (`doc/loop_split.md`): a 5
-us settling run with bias, pfd, cp and lpf as transistors around a behavioural oscillator fitted to
-the corner's ring sweep and a behavioural divider, then ten reference cycles of the whole
-transistor loop started in lock, centred and with the reference 0.5 UI late and early, side by
-side. With the ring's fingers merged (`doc/failures.md`) the projection fell under 30 minutes at
-ss_hot, so ss_hot ran the whole transistor loop, 5 us with every block as transistors, and its
-figures are from transistors alone; tt and ff_cold took the split run. The projection's constant
-was calibrated on an earlier netlist and read 27.1 minutes at ss_hot, where the run took 3328 s of
-transient time in CI, so it no longer tells the two apart at 30 minutes. Run: the loop bench in
-`bash .ci/run` on a clean clone of aab54e2, 2026-12-24, extracted ring. Every deck of the whole core
-starts its operating point from node sets of the core without its divider and of the divider
-alone, since the divider's TSPC nodes have no DC state of their own (`doc/failures.md`). A deck
-that still falls back to the transient operating point runs again with VCTRL alone started at
-the preset (`op_retries`).
+The loop at 819.2 MHz, released from its own ring sweep with a 5 ns reference step, as the whole
+transistor loop at every corner: every block between REF and CKOUT as transistors, the ring from
+its extracted layout, 5 us from release (`doc/loop.md`). Every deck of the whole core starts from a
+warm state: a 2.5 us deck of bias, regulator, ring, level shifter and output buffer at the chosen
+band and preset, whose node voltages become the core's initial conditions, so the regulator and
+ring start settled rather than from a DC operating point. The bench reads the ring's drift over
+the first microsecond of a run of the core with the phase detector off (row loop_ring_drift).
+Every corner takes the whole run by a fixed rule; the split run of `doc/loop_split.md`, with a
+behavioural oscillator in its settling run, is kept outside CI (`make loop-split`). Run: the loop
+bench in `bash .ci/run` on a clean clone of 167e8bb, 2026-12-25, extracted ring, warm start. The
+operating point of every deck starts from node sets of the core without its divider and of the
+divider alone, since the divider's TSPC nodes have no DC state of their own (`doc/failures.md`).
 
-| Figure | Run (tt, ff_cold; ss_hot) | tt | ss_hot | ff_cold | Limit (row) |
-|---|---|---|---|---|---|
-| PFD phase error, final 100 cycles | settling; whole | 1.708 UI | 1.594 UI | 1.717 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
-| Frequency error from the phase slope | settling; whole | 30.7 ppm | -49.8 ppm | 29.2 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
-| Oscillator against N.f times 50 MHz | settling; whole | 3.5 ppm | -31.7 ppm | 1.8 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
-| Phase residual after the modulator's own phase | settling; whole | 0.049 UI | 0.039 UI | 0.065 UI | at most 0.15 UI (lock_residual) |
-| Model against the run, phase-step response | settling; whole | 1.62 % | 11.83 % | 1.79 % | at most 20 % (model_agreement) |
-| Divided cycles miscounted | transistor cycles; whole | 0 of 30 | 0 of 248 | 0 of 30 | 0 (lock_count) |
-| Pump charge against the phase error, wrong sign | transistor cycles; whole | 0 | 0 | 0 | 0 (lock_correction) |
-| Supply power, locked | transistor cycles; whole | 4.16 mW | 3.68 mW | 4.76 mW | at most 25 mW at tt (power) |
-| Decks run again from the preset's VCTRL | all | 0 | 0 | 0 | none |
-| Band and preset | ring sweep | 5 at 0.810 V | 3 at 0.987 V | 9 at 0.834 V | 0.45 to 1.30 V |
-| Projection of the whole run | pre-run counts | 32.6 min | 27.1 min | 35.2 min | split above 30 minutes (plan) |
+| Figure | tt | ss_hot | ff_cold | Limit (row) |
+|---|---|---|---|---|
+| PFD phase error, final 100 cycles | 1.681 UI | 1.654 UI | 1.695 UI | at most 2.5 UI (lock_phase, lock_phase_tt) |
+| Frequency error, slope of the phase residual | 2.48 ppm | 1.98 ppm | 1.44 ppm | -100 to 100 ppm (lock_frequency, lock_frequency_tt) |
+| The same from the raw phase error's slope | -15.98 ppm | -16.48 ppm | -17.02 ppm | none |
+| Oscillator against N.f times 50 MHz | 2.42 ppm | 1.96 ppm | 1.13 ppm | -100 to 100 ppm (lock_output, lock_output_tt) |
+| Phase residual after the modulator's own phase | 0.031 UI | 0.019 UI | 0.040 UI | at most 0.15 UI (lock_residual) |
+| Settled VCTRL, and its span over the window | 0.808 V, 23.2 mV | 0.959 V, 16.6 mV | 0.833 V, 33.4 mV | 0.55 to 1.20 V (lock_vctrl) |
+| Divided cycles counted, miscounted | 248, 0 | 247, 0 | 248, 0 | at least 100 (lock_counted_cycles), 0 (lock_count) |
+| Pump charge against the phase error, wrong sign | 0 | 0 | 0 | 0 (lock_correction) |
+| Supply power, locked | 4.16 mW | 3.68 mW | 4.75 mW | at most 25 mW at tt (power) |
+| Ring's drift over the first microsecond | +0.012 % | +0.043 % | +0.012 % | -0.05 to 0.05 % (loop_ring_drift) |
+| Model against the run, phase-step response | 9.23 % | 8.23 % | 8.46 % | at most 20 % (model_agreement) |
+| Model's oscillator against the core's, at the preset | -1451 ppm | -670 ppm | 5 ppm | none |
+| Band and preset, ring sweep | 5 at 0.810 V | 3 at 0.987 V | 9 at 0.834 V | 0.45 to 1.30 V |
+| Warm state's frequency; core at the preset against it | 819.47 MHz; 265 ppm | 824.37 MHz; 381 ppm | 819.59 MHz; 116 ppm | none |
+| Core at the preset against 819.2 MHz (preset_error_ppm) | 589 ppm | 6698 ppm | 590 ppm | none |
+| Decks run again from the preset's VCTRL | 0 | 0 | 0 | none |
+| Processor time of the locked run; of the bench | 2283 s; 3370 s | 1971 s; 3106 s | 2537 s; 3741 s | none |
 
-The oscillator of the settling run is behavioural, so its output error at tt and ff_cold is that
-of the d_osc clock, not of CKOUT. At ss_hot the model's agreement with the whole run is 11.8 %,
-within its row but against 3.4 % with the split run's settling run (CI on 391be82); the model's
-start printed a frequency error of -7444 ppm there. Its cause has not been looked into yet.
+The frequency error is the slope of the phase residual, after the modulator's own phase; the
+slope of the raw phase error carries about 21 ppm rms of that phase over 100 cycles and is printed
+beside it. The lock rows read the final 100 reference cycles of the run released with the step;
+the plan's two runs side by side, 100 cycles with no step for the lock rows and the step run for
+model_agreement, are not built yet (`signoff/pending`, lock_on_transistors). The ring sweep that
+finds the preset still starts each deck from its operating point, so the core's frequency at the
+preset differs from 819.2 MHz by preset_error_ppm; the loop pulls in from there, and the model
+starts from the core's own frequency at the preset.
+
+Before the warm start (CI on aab54e2, every deck from a DC operating point; tt and ff_cold from the
+split run's behavioural settling run, ss_hot from the whole run) the same figures read:
+PFD phase error 1.708, 1.594 and 1.717 UI, frequency error 30.7, -49.8 and 29.2 ppm (raw slope),
+output error 3.5, -31.7 and 1.8 ppm, residual 0.049, 0.039 and 0.065 UI and model_agreement 1.62,
+11.83 and 1.79 % at tt, ss_hot and ff_cold. At ss_hot the cold regulator let the ring speed up by
+0.56 % over 2 us after the pre-run had read its frequency, which the model, started from that
+frequency, could not follow (`doc/failures.md`). The warm start brought model_agreement there from
+11.83 to 8.23 % and the model's start from -7444 to -670 ppm. At tt and ff_cold the figure rose from
+1.62 and 1.79 % to 9.23 and 8.46 %; the run that it is judged against there now holds the
+transistor ring, where it was the settling run's behavioural oscillator, which follows VCTRL at
+once. The remaining gap has not been taken apart. Two suspects are known: the model leaves out the ring's
+control lag (`signoff/pending`, control_lag), and at tt the band table's band 5 lies 1451 ppm off
+the core's own frequency at the preset, while the table's band 0 moves by 0.2 to 0.4 % within its
+run (vco_band0_repeat, `doc/failures.md`). How much of each figure either makes has not been
+measured.
 
 ### Loop model
 
-Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of aab54e2,
-2026-12-24 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
+Run: the model bench (`benches/model.sh`) in `bash .ci/run` on a clean clone of 167e8bb,
+2026-12-25 (model, with the pump at ICP 0, reset delay, filter and band table measured at the
 corner, extracted ring). One figure each for targets of 640, 800 and 960 MHz.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Open-loop unity-gain frequency | 1.043 / 1.046 / 1.020 MHz | 0.795 / 0.809 / 0.861 MHz | 1.261 / 1.196 / 1.191 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
+| Open-loop unity-gain frequency | 1.043 / 1.046 / 1.020 MHz | 0.796 / 0.811 / 0.863 MHz | 1.261 / 1.196 / 1.191 MHz | 0.7 to 1.3 MHz (loop_bandwidth) |
 | Phase margin | 60.7 / 60.7 / 60.7 deg | 61.8 / 61.7 / 61.6 deg | 59.4 / 59.3 / 59.3 deg | at least 55 deg (phase_margin) |
 | Lock time from the start write | 18.96 us each | 18.96 / 18.96 / 20.40 us | 18.96 us each | at most 25 us (lock_time) |
 | Band and Kvco at the lock point | 11, 248 / 6, 312 / 3, 364 MHz/V | 7, 189 / 3, 240 / 0, 309 MHz/V | 15, 300 / 10, 353 / 6, 422 MHz/V | none |
@@ -86,7 +109,7 @@ The filter is designed for the extracted ring's gain. Kvco/N at the lock points 
 23.4 MHz/V, and R1 is 10.5 kohm (Icp R1 of 0.525 V at the nominal
 50 uA), which centres that spread with ICP at its reset code. C1 stays 56 pF and C2 1.8 pF, whose
 pole sits near 8 MHz. The ICP trim is not set by the logic yet (no two-point count), so the
-crossover follows the ring's gain over corners and targets and spans 0.795 to 1.261 MHz. The
+crossover follows the ring's gain over corners and targets and spans 0.796 to 1.261 MHz. The
 oscillator and pump follow the start-up measured at the corner, and lock time counts from the start
 write. At ss_hot 640 MHz lies 3.0 counts from both band 6 and band 7 at VMID, so the search ends in
 either by the ring's phase at its windows. It ended in band 7 here, from the start-up trace and from a
@@ -129,30 +152,40 @@ the vco bench's frequencies at tt moved by at most 0.04 % (`doc/failures.md`). R
 
 ### Oscillator
 
-Run: the vco bench in `bash .ci/run` on a clean clone of aab54e2, 2026-12-24, extracted ring
-with bias, ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. For the
+Run: the vco bench in `bash .ci/run` on a clean clone of 167e8bb, 2026-12-25, extracted ring
+with bias, ldo, lshift and outbuf into 100 fF (schematic), every band at VCTRL 0.45 to 1.30 V. Every
+run of the band table starts from the warm state of a 2.5 us deck at its first band and control
+point, and the run from band 0 reads band 0 at 0.45 V again at its end. For the
 temperature hold every band runs at VMID at -40 and 125 C with the corner's process and supply,
 and the bands that the search picks for 640, 800 and 960 MHz at one temperature are swept at the
 other.
 
 | Figure | tt | ss_hot | ff_cold | Limit (row) |
 |---|---|---|---|---|
-| Band 15 at 0.45 V | 448.6 MHz | 375.2 MHz | 547.3 MHz | at most 640 MHz (range_low) |
-| Band 0 at 1.30 V | 1340.6 MHz | 1099.0 MHz | 1595.0 MHz | at least 960 MHz (range_high) |
-| Worst overlap of adjacent bands | 75.0 % | 64.3 % | 77.7 % | at least 10 % (band_overlap) |
-| Reach margin, worst target | 4.55 % | 1.22 % | 6.24 % | at least 0 (vco_reach_margin) |
-| Temperature hold, worst of 640, 800 and 960 MHz | 0.216 V | 0.166 V | 0.188 V | at least 0 (vco_temp_hold) |
-| Lowest tuning gain, 0.55 to 1.20 V | 30.9 %/V | 20.2 %/V | 36.6 %/V | at least 17 %/V (vco_gain) |
-| Kvco/N, lowest to highest | 15.8 to 22.1 MHz/V | 10.1 to 18.5 MHz/V | 18.3 to 24.4 MHz/V | none |
-| Band 0 at VMID | 1177.1 MHz | 1001.2 MHz | 1372.9 MHz | fastest search clock |
-| Ring supply current | 1.11 to 1.12 mA | 1.03 to 1.06 mA | 1.19 to 1.21 mA | none |
-| Band 7 at 0.875 V, 125 C against -40 C | +1.64 % | +5.04 % | -1.93 % | none |
+| Band 15 at 0.45 V | 448.6 MHz | 375.3 MHz | 547.3 MHz | at most 640 MHz (range_low) |
+| Band 0 at 1.30 V | 1341.1 MHz | 1101.4 MHz | 1594.6 MHz | at least 960 MHz (range_high) |
+| Worst overlap of adjacent bands | 75.0 % | 63.9 % | 77.7 % | at least 10 % (band_overlap) |
+| Reach margin, worst target | 4.55 % | 1.18 % | 6.24 % | at least 0 (vco_reach_margin) |
+| Temperature hold, worst of 640, 800 and 960 MHz | 0.215 V | 0.165 V | 0.188 V | at least 0 (vco_temp_hold) |
+| Lowest tuning gain, 0.55 to 1.20 V | 31.1 %/V | 20.5 %/V | 36.6 %/V | at least 17 %/V (vco_gain) |
+| Band 0 at 0.45 V read again at the end of its run | **0.33 %** | **0.22 %** | **0.39 %** | at most 0.05 % (vco_band0_repeat) |
+| Kvco/N, lowest to highest | 15.8 to 22.1 MHz/V | 10.3 to 18.3 MHz/V | 18.3 to 24.4 MHz/V | none |
+| Band 0 at VMID | 1178.6 MHz | 1004.2 MHz | 1373.2 MHz | fastest search clock |
+| Ring supply current | 1.10 to 1.12 mA | 1.03 to 1.06 mA | 1.19 to 1.21 mA | none |
+| Band 7 at 0.875 V, 125 C against -40 C | +1.69 % | +5.03 % | -1.86 % | none |
+| Processor time of the bench | 2020 s | 1724 s | 2615 s | none |
 
 Both ends of the range hold with at least 14 % to spare at every corner. A dummy load in the
 ring draws from VREG what the tuned tail does not, so the ring's supply current moves by at most 3.2 %
 over VCTRL. Without it the same bench read 13.6 %/V at ss_hot (CI on 78f73e8), for the cause
 given in `doc/failures.md`. The bank of four capacitor bits steps 3.3 to 8.0 % between adjacent
-bands at 0.875 V, not evenly, because the period is linear in the switched capacitance. The band
+bands at 0.875 V, not evenly, because the period is linear in the switched capacitance. Band 0
+reads 0.22 to 0.39 % faster at the end of its run than at its start, against the 0.05 % of
+vco_band0_repeat: the bank's bottom plates behind switches that are off have no DC path and
+charge over microseconds (`doc/failures.md`). A defined level on those plates is a change of the
+drawn cell that is not made yet, and the row stands in `signoff/pending`. Before the warm start
+(CI on aab54e2) its frequencies were within 0.3 % of these, and the reach margin at ss_hot
+read 1.22 %. The band
 table at a corner is made once, by the first of the vco, model and loop benches to ask for it,
 and the other two copy it (`band_table_shared`).
 
@@ -174,6 +207,7 @@ each corner at -40, 27 and 125 C. A figure in bold misses its limit.
 | Margin from settling to the search's first count | 2.59 to 4.19 us | at least 0 (startup_margin) | as above |
 | VREG at 2 mA | 1.3923 to 1.4012 V | 1.372 to 1.428 V (ldo_vreg) | schematic |
 | VREG at 1.0 and 1.25 mA, the ring's own load | 1.3927 to 1.4022 V | 1.372 to 1.428 V (ldo_vreg_ring_low, ldo_vreg_ring_high) | schematic |
+| VREG dip and rise at a load step of 1.1 to 1.3 mA and back, 2 ns edges; settling within 1 mV | 19.5 to 26.4 mV and 19.1 to 25.7 mV, highest at 125 C; 0.95 to 2.19 us | at most 28 mV (ldo_step_dip, ldo_step_rise), 2 % of the 1.40 V that ldo_vreg allows | schematic, CI on 167e8bb |
 | Regulator rejection at 5 MHz, 2 mA | 35.9 to 63.1 dB | at least 30 dB (ldo_psrr) | schematic |
 | Regulator rejection at 5 MHz, 1.25 mA | 30.8 to 43.0 dB | at least 30 dB (ldo_psrr_ring_high) | schematic |
 | Regulator rejection at 5 MHz, 1.0 mA | **29.0** to 41.3 dB, 29.02 dB at ss, -40 C | at least 30 dB (ldo_psrr_ring_low) | schematic |
@@ -210,16 +244,19 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
 configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
-.ci/run` on a clean clone of aab54e2 ended in `SIGNOFF OPEN haifrac` after 4656 s on 8 cores, with
-51 of 62 items passed, all four planted faults caught and every failed row on the pending list. The
+.ci/run` on a clean clone of 167e8bb ended in `SIGNOFF OPEN haifrac` after 4060 s on 8 cores, with
+56 of 68 items passed, all four planted faults caught and every failed row on the pending list. The
 result tables above give its figures where they name that run. Still open are the reference spur,
 random jitter, the logic's OpenROAD flow, the regulator's dropout at -40 C and its rejection at 1.0
-mA at ss, -40 C, and the budgets listed at the end of `signoff/pending`. Lock rows at tt and
-ff_cold still take the split run described above. CI's wall time is still over its aim of 30
-minutes. It fell from 7457 s (391be82) with the ring's fingers merged, the pump and start-up runs
-shared between benches and 18 jobs with the long benches that nothing waits for at a lower
-priority (`doc/failures.md`); the whole transistor run at ss_hot, 3328 s of transient time, and the
-settle bench's 15 runs now set most of it.
+mA at ss, -40 C, band 0's repeat within the band table's run, and the budgets listed at the end of
+`signoff/pending`. CI's wall time is under its limit of 80 minutes on 8 cores. It is set by the loop
+bench, which runs the whole transistor loop at every corner: its locked
+run took 2283, 1971 and 2537 processor seconds at tt, ss_hot and ff_cold, and the bench 3370, 3106
+and 3741. The benches that nothing waits for run at nice 19 and the settle bench at nice 5, so the
+loop's chain keeps its cores. Every bench reports its processor seconds (user and system time
+of its runs), and `.ci/run` prints them after its wall time (`scripts/cpu_report.sh`); 24099
+processor seconds in all in that run. ngspice's "Transient analysis time" is elapsed time and is
+not read (`doc/failures.md`).
 
 ### Start-up, presets, bandgap and supply ripple
 

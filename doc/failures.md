@@ -653,8 +653,9 @@ which they were met.
   and preset saves its node voltages, and every whole-core deck (pre-run, transistor runs, the
   split run's cycles) starts from them under the core's instance prefix; the preset frequency and
   the split run's oscillator come from the warm state, and the bench prints the ring's drift over
-  its first microsecond. At ss_hot (`signoff sim`, whole transistor loop) the drift read +0.043 %,
-  model_agreement 8.23 % and the model's start -670 ppm. The band sweep that finds the preset
+  its first microsecond. In CI on 167e8bb (whole transistor loop at every corner) the drift read
+  +0.012, +0.043 and +0.012 % at tt, ss_hot and ff_cold, model_agreement 9.23, 8.23 and 8.46 % and
+  the model's start -1451, -670 and 5 ppm. The band sweep that finds the preset
   still runs cold, so at ss_hot the preset read 6698 ppm from the warm ring (preset_error_ppm,
   not a row); the warm ring's own frequency is what the loop and the model start from.
 - **Benches timed by elapsed time.** The benches printed ngspice's "Transient analysis time" as
