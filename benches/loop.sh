@@ -130,8 +130,7 @@ kvco=$(echo "$table" | awk '$1 == 0.65 {v = $1; f = $2} $1 == 1.1 {printf "%.2f\
 # xcore. The band bits, VDD, VCTRL and CKOUT are the core's ports or the filter's, so they are
 # left to the core's own decks.
 warm_state() {
-    local bits bit index=3
-    bits=($(band_nodes "$band"))
+    local bit
     {
         echo "warm state at ${SIGNOFF_CORNER:-the corner}, band ${band}, preset ${preset_v} V"
         ring_blocks | sed -e "s/^vctrl vctrl 0 .*/vctrl vctrl 0 ${preset_v}/"
@@ -139,9 +138,8 @@ warm_state() {
         echo ".control"
         echo "set num_threads=1"
         echo "$optran"
-        for bit in "${bits[@]}"; do
-            if [ "$bit" = vdd ]; then echo "alter vb$index dc=$vdd"; fi
-            index=$(( index - 1 ))
+        for bit in 3 2 1 0; do
+            if (( (band >> bit) & 1 )); then echo "alter vb$bit dc=$vdd"; fi
         done
         echo "tran ${max_step_ps}p ${warm_ns}n 0 ${max_step_ps}p"
         echo "meas tran warm_period trig v(ckint) val=$half rise=1 td=$(( warm_ns - 200 ))n targ v(ckint) val=$half rise=101 td=$(( warm_ns - 200 ))n"
