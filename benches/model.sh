@@ -48,6 +48,31 @@ if [ "${status:-0}" != 0 ]; then
     exit "$status"
 fi
 
+# Random jitter at tt only, where its rows are judged. The runs take some 650 processor seconds.
+if [ "${SIGNOFF_CORNER:-}" = tt ]; then
+    source "$root/benches/loop_common.sh"
+    source "$root/benches/noise_common.sh"
+    header=$SIGNOFF_HEADER
+    netlist=$SIGNOFF_NETLIST
+    vdd=$SIGNOFF_VDD
+    half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
+    "$tool" noise-targets --params model.params > noise_targets.txt 2> noise_targets.err \
+        || { cat noise_targets.err >&2; echo "error: no lock points for the noise runs" >&2; exit 1; }
+    awk '{printf "noise_target_%s = %s MHz, band %s, VCTRL %s V\n", $1, $2, $3, $4}' noise_targets.txt | sed "s/^/# /"
+    noise_run noise_targets.txt
+    first=$(head -n 1 noise_targets.txt | awk '{print $1}')
+    cat "$first.isf_figures"
+    # rms sensitivity at the main kick against the smaller one
+    awk 'NR == FNR {main += $3 * $3; n++; next} {check += $3 * $3; m++}
+        END {if (!(n > 0 && m == n && check > 0)) exit 1; printf "rj_kick_linearity_pct = %.2f\n", 100 * (sqrt(main / check) - 1)}' \
+        "$first.isf" "${first}_check.isf" || { echo "error: the two kick sizes cannot be compared" >&2; exit 1; }
+    "$tool" noise --params model.params --inputs noise.inputs > noise.out 2> noise.err || { cat noise.err >&2; exit 1; }
+    cat noise.out
+    run_cpu noise $(ls *_warm.log *_kick*.log *_stage.log *_gain_rail.log *_gain_vreg.log noise_vreg.log noise_inband.log | grep -v '^vco_table' | sort -u)
+else
+    echo "note: the random-jitter runs are made at tt only, so there is no rj_ps at ${SIGNOFF_CORNER:-this corner}"
+fi
+
 # processor time of the shared runs and of the bench
 shared_cpu blocks blocks_pump.log blocks_filter.log
 shared_cpu startup_en startup_en.log

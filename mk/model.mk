@@ -2,7 +2,7 @@
 
 ALL += build/lib/libhaifracmodel.a build/bin/haifracmodel
 TESTS += build/tests/test_model_filter build/tests/test_model_parts build/tests/test_model_agreement build/tests/test_model_figures \
-         build/tests/test_model_startup
+         build/tests/test_model_startup build/tests/test_model_noise
 
 MODEL_FLAGS = -std=c++17 -O2 -Wall -Wextra -Imodel
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
@@ -51,6 +51,11 @@ build/tests/test_model_%: tests/test_model_%.cpp tests/check.hpp build/lib/libha
 # the start-up test runs the tool, so it is built first and its path compiled in
 build/tests/test_model_startup: build/bin/haifracmodel
 build/tests/test_model_startup: MODEL_FLAGS += -DHAIFRACMODEL='"$(abspath build/bin/haifracmodel)"'
+
+# the noise test reads its inputs from the cases folder and runs the tool
+build/tests/test_model_noise: build/bin/haifracmodel
+build/tests/test_model_noise: MODEL_FLAGS += -DCASES='"$(abspath tests/cases)"' -DHAIFRACMODEL='"$(abspath build/bin/haifracmodel)"'
+build/tests/test_model_noise: $(wildcard tests/cases/noise_*)
 
 # 1 ms of locked loop with the Verilated logic, CPU time printed
 .PHONY: model-benchmark

@@ -686,3 +686,20 @@ which they were met.
   Both targets now lock (VCTRL 0.77 V and 0.93 V). A target between an end band and its neighbour
   that neither can reach is left to the lock detector, which raised the error 3.2 and 4.5 us after
   release with the end steps widened to 20 % and 15 %.
+
+## Random jitter
+
+- **Tail noise sets the random jitter.** At tt the model bench (extracted ring) estimates 52.1 ps
+  rms from 10 kHz to 25 MHz at the lowest lock VCTRL (923 MHz, band 3, 0.787 V), 49.0 to 51.1 ps at
+  640, 819.2 and 960 MHz, against at most 40 ps. The tail and its bias chain give 51.7 ps of it and
+  every other source together 6.1 ps. The noise current into RAIL is 1.04 nA/rtHz at 10 kHz and
+  189 pA/rtHz at 1 MHz, mostly flicker, and the ring moves 0.68 to 1.02 MHz per uA of tail current,
+  so the free-running ring reads -22 to -26 dBc/Hz at 10 kHz, and the loop suppresses it only
+  below its 1 MHz crossover. Fix: none yet. The noise must be filtered at the
+  fixed tail's gate, or the tail's share of the ring's current made smaller.
+- **Kicked phase creeping.** In the first impulse-sensitivity runs every kick had the same sign,
+  and after each one the kicked run's lag kept changing by about 0.1 ps a cycle, since the charge
+  put in moves the rail and the regulator. A mean of the lags over the settled edges took part of
+  that creep as the kick's own shift. Fix: the kicks alternate in sign, and the shift is the step
+  between straight lines fitted through the lags before and after each kick. Kicks of 2 and 5 fC
+  then agree to 0.07 % in the rms of h.

@@ -109,7 +109,98 @@ to 0.00 %, against 65 % with its own sequence (`make unit`, design values). A lo
 reads 8.8 %, and the continuous linear loop with the half-period delay gives 9.6 % for the same
 definition, not 20 %.
 
+## Random jitter
+
+The random jitter is an estimate from simulated sensitivities and device noise. At tt the model
+bench runs the noise decks of `benches/noise_common.sh` on the corner's blocks, and
+`haifracmodel noise` carries each source through the linear loop of the Figures section. At the
+other corners the bench prints a note and no `rj_ps`.
+
+`haifracmodel noise-targets` takes four lock points from the band table: 640, 819.2 and 960 MHz,
+and the target from 640 to 960 MHz (in 0.1 MHz steps) whose lock VCTRL is lowest. Each gets the
+band that the search picks at VMID and the VCTRL where that band's curve meets the target.
+
+### Runs
+
+Every deck of a lock point holds bias, ldo, ring, lshift and outbuf as `ring_blocks` gives them,
+at the band and VCTRL of that point. Two lock points run side by side, one ngspice each.
+
+| Run | Deck | Result |
+|---|---|---|
+| warm | 1 us at 12.5 steps a cycle, node voltages saved | the state that the later runs start from |
+| quiet, kicked | from the warm state, trap at 200 steps a cycle; the kicked run adds 25 kicks of 5 fC into STAGE1, triangles of 10 ps a side, alternating in sign, 8 cycles and 1/25 of one apart | h(x) in rad/C at 25 phases |
+| stage noise | .noise with STAGE1 to 3, RAIL and VREG held by sources at the quiet run's voltages at each kick's phase | noise current into STAGE1, S_i(x, f) |
+| tail noise | .noise with the stage nodes held at 0 V, so that the stage devices are off, and RAIL held at its mean over the quiet run | noise current into RAIL of the fixed and tuned tails with their bias chain and the bias block |
+| gains | 30 cycles to settle and 60 counted at 50 steps a cycle, for +1 and -1 uA into RAIL, and for VREG held 5 mV above and below its level | Kt (Hz/A) and df/dVREG (Hz/V) |
+
+Once a corner, beside these, the bench runs the regulator's noise (.noise of VREG with bias, ldo and the
+ring at its operating point at each lock point), the pump's (both sources on, VCP held at each
+lock VCTRL, the corner's bias and the trim at reset), the reference's (the 50 ohm source into the
+pfd's REF input at VDD/2, integrated to 100 GHz and divided by the slope of the pump bench's 200 ps
+edge), and a second kicked run of 2 fC at the first lock point. The decks carry no `klu` where they
+run .noise.
+
+The kicked and quiet runs take rising edges of STAGE1 at the middle of its swing. Each kick also
+moves the rail and the regulator, so the ring's frequency creeps for tens of cycles after it. A
+straight line is fitted through the lags of the kicked edges over the quiet ones, from 3 cycles
+after one kick to a quarter cycle before the next, and the step between the lines on either side
+of a kick is its phase shift. The alternating sign keeps the creep of one kick from adding to the
+next. `rj_kick_linearity_pct` compares the rms of h at 5 fC with that at 2 fC.
+
+### Sources
+
+| Source | Output phase noise S_phi(f), one-sided |
+|---|---|
+| ring_stages | 3 [⟨h² S_w⟩ + ⟨h sqrt(S_i - S_w)⟩²] / (2 pi f)² through \|1/(1+G)\|², with S_w the density at the highest point up to 30 MHz and each kick weighted by its share of the cycle |
+| ring_tail | Kt² S_I(f) / f² through \|1/(1+G)\|² |
+| regulator | (df/dVREG)² S_V(f) / f² through \|1/(1+G)\|² |
+| pump | (d S_w + d² S_flicker) \|Z\|² Kvco² / f² through \|1/(1+G)\|², with d the share of the reference cycle in which the pump is on |
+| filter | 4kT R1 and 4kT R3 through their transfers to VCTRL with the pump open, then as the pump |
+| reference | 2 σ² / fref, white up to fref/2, through \|2 pi fout G/(1+G)\|² |
+
+The three stage nodes share one h(x), shifted by a third of the cycle, so the stage noise counts
+three times. The ring's sources are scaled from the ring's measured frequency to the target's. The
+pump's noise is weighted by its duty d because it reaches the filter only through the reset
+overlap and the phase error. d is (reset_delay_ps + the mean phase error) fref, with the phase
+error taken from the model over the last 5 us of a 60 us lock at the target, which also gives the
+ICP code of G. The thermal noise is at 27 C. The rms jitter is sqrt(∫ S_phi df) / (2 pi fout) from
+10 kHz to 25 MHz, and L(f) = S_phi / 2.
+
+`haifracmodel noise --params FILE --inputs FILE` reads the bench's `noise.inputs`:
+`reference_jitter_s` once, then for each lock point `target`, `target_mhz`, `band`, `vctrl_v`,
+`ring_mhz`, `kt_hz_a`, `kvreg_hz_v` and the files `isf` (`time_s phase_rad h_rad_per_c`),
+`stage_noise` (`kick f_hz density`), `tail_noise`, `vreg_noise` and `pump_noise` (`f_hz density`).
+Densities are in A or V per root Hz. A missing name, file or kick, a number that does not parse or a
+spectrum out of order fails the read.
+
+| Figure | Definition |
+|---|---|
+| rj_ps | the worst lock point's rms jitter, all sources |
+| rj_SOURCE_ps | each source at that lock point |
+| rj_NAME_ps, rj_NAME_SOURCE_ps | each lock point (640, 819p2, 960, lowest_vctrl) |
+| ring_l_NAME_10khz_dbc, _100khz_, _1000khz_ | the free-running ring's L(f), stages and tail with its chain |
+| rj_NAME_tail_gain_mhz_ua, rj_NAME_vreg_gain_mhz_v | Kt and df/dVREG |
+
+### Figures
+
+Model bench at tt, with the extracted ring and the schematic of the other blocks:
+
+| Lock point | Band, VCTRL | rj | Stages | Tail | Regulator | Pump | Filter | L at 10 kHz, 100 kHz, 1 MHz |
+|---|---|---|---|---|---|---|---|---|
+| 640 MHz | 11, 0.922 V | 51.1 ps | 3.3 ps | 50.8 ps | 4.2 ps | 1.1 ps | 1.5 ps | -26.0, -51.3, -80.8 dBc/Hz |
+| 819.2 MHz | 6, 0.945 V | 49.0 ps | 3.3 ps | 48.6 ps | 5.0 ps | 1.1 ps | 1.5 ps | -24.4, -49.7, -79.2 dBc/Hz |
+| 960 MHz | 3, 0.887 V | 50.6 ps | 3.3 ps | 50.2 ps | 5.4 ps | 0.9 ps | 1.5 ps | -22.7, -48.0, -77.6 dBc/Hz |
+| 923 MHz (lowest VCTRL) | 3, 0.787 V | 52.1 ps | 3.3 ps | 51.7 ps | 4.8 ps | 1.1 ps | 1.6 ps | -22.4, -47.7, -77.3 dBc/Hz |
+
+The reference adds 0.01 ps (32 fs on each edge). The tail's noise current into RAIL is 1.04 nA/rtHz
+at 10 kHz and 189 pA/rtHz at 1 MHz at every lock point, and the ring moves 0.68 to 1.02 MHz per uA of
+it. The 2 fC and 5 fC kicks agree to 0.07 %. The noise runs took 644 processor seconds (noise_cpu_s).
+
+Not counted: the phase detector's and the divider's own noise, and the modulator's quantization,
+which is deterministic and is judged as the fractional spur. The sources are summed as
+uncorrelated, although the bias block feeds both the regulator's reference and the ring's bias.
+
 ## Limits of the model
 
 The pump has no compliance limit, so VCP may leave the supply in the release transient (down to
--0.05 V for 960 MHz with the model bench's parameters at tt). The oscillator has no noise, so the model prints no random jitter.
+-0.05 V for 960 MHz with the model bench's parameters at tt). The event-driven model's oscillator has no noise. The random jitter is estimated apart from it, as above.
