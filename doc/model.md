@@ -145,7 +145,9 @@ moves the rail and the regulator, so the ring's frequency creeps for tens of cyc
 straight line is fitted through the lags of the kicked edges over the quiet ones, from 3 cycles
 after one kick to a quarter cycle before the next, and the step between the lines on either side
 of a kick is its phase shift. The alternating sign keeps the creep of one kick from adding to the
-next. `rj_kick_linearity_pct` compares the rms of h at 5 fC with that at 2 fC.
+next. `haifracmodel isf` makes this extraction from the two runs' waveforms, refuses kicks that
+leave a gap of more than 0.75 rad in the cycle, and writes each kick's bias point for the stage
+noise deck. `rj_kick_linearity_pct` compares the rms of h at 5 fC with that at 2 fC.
 
 ### Sources
 
