@@ -1,5 +1,6 @@
 #include <cmath>
 #include <complex>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -202,6 +203,52 @@ int main() {
         check::near(node_phase_noise(kicks, currents, f) / (0.5e2 / std::pow(2.0 * M_PI * f, 2)), 1.0, 2e-3,
                     "flicker without a mean in h");
         check::expect(throws([&] { node_phase_noise(kicks, {currents[0]}, f); }), "a spectrum missing for a kick fails");
+    }
+
+    // each source of one lock point, open loop, against its formula
+    {
+        Parameters p = filter();
+        NoiseTarget target;
+        target.target_hz = 800e6;
+        target.ring_hz = 790e6;
+        target.kt_hz_a = 7e11;
+        target.kvreg_hz_v = 2e8;
+        target.pump_duty = 0.05;
+        Spectrum flat;
+        flat.f_hz = {1e3, 1e6, 1e8};
+        flat.density = {4e-24, 4e-24, 4e-24};
+        for (int k = 0; k < 4; ++k) {
+            target.kicks.push_back({0.0, 2.0 * M_PI * (k + 0.5) / 4, 5e12, 0.0});
+            target.stage_noise.push_back(flat);
+        }
+        target.tail_noise = flat;
+        target.vreg_noise = flat;
+        target.pump_noise = flat;
+        const double kvco = 3e8, jitter = 1e-13, kelvin = 300.15, f = 2e5;
+        auto open = [](double) { return Complex(0.0, 0.0); };
+        auto sources = noise_sources(target, p, jitter, open, kvco, kelvin);
+        std::map<std::string, double> density;
+        for (const auto &source : sources)
+            density[source.name] = source.density(f);
+        const double scale = std::pow(800.0 / 790.0, 2), w = 2.0 * M_PI * f;
+        check::near(density["ring_stages"] / (scale * 3.0 * 25e24 * 4e-24 / (w * w)), 1.0, 1e-9, "three stages of noise");
+        check::near(density["ring_tail"] / (scale * 49e22 * 4e-24 / (f * f)), 1.0, 1e-9, "tail noise");
+        check::near(density["regulator"] / (scale * 4e16 * 4e-24 / (f * f)), 1.0, 1e-9, "regulator noise");
+        Complex s(0.0, w);
+        double z = std::norm(filter_impedance(p, s));
+        check::near(density["pump"] / (0.05 * 4e-24 * z * kvco * kvco / (f * f)), 1.0, 1e-9, "pump noise by its duty");
+        double thermal = 4.0 * 1.380649e-23 * kelvin;
+        double filter_vctrl = thermal * (p.r1_ohm * std::norm(r1_transfer(p, s)) + p.r3_ohm * std::norm(r3_transfer(p, s)));
+        check::near(density["filter"] / (filter_vctrl * kvco * kvco / (f * f)), 1.0, 1e-9, "filter noise");
+        check::expect(density["reference"] == 0.0, "no reference noise without a loop");
+        auto tight = [](double) { return Complex(1e9, 0.0); };
+        for (const auto &source : noise_sources(target, p, jitter, tight, kvco, kelvin))
+            if (source.name == "reference")
+                check::near(source.density(f) / (2.0 * jitter * jitter / 50e6 * std::pow(2.0 * M_PI * 800e6, 2)), 1.0, 1e-6,
+                            "reference noise in a tight loop");
+        check::expect(sources.size() == 6, "six sources");
+        target.pump_duty = 1.5;
+        check::expect(throws([&] { noise_sources(target, p, jitter, open, kvco, kelvin); }), "a duty above 1 fails");
     }
 
     // the worst of unequal values, in both orders
