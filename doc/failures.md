@@ -686,3 +686,62 @@ which they were met.
   Both targets now lock (VCTRL 0.77 V and 0.93 V). A target between an end band and its neighbour
   that neither can reach is left to the lock detector, which raised the error 3.2 and 4.5 us after
   release with the end steps widened to 20 % and 15 %.
+
+
+## Ring tail and bank plates
+
+Noise figures in this section are from the extracted ring with the schematic bias and regulator,
+band 8 with VCTRL held at VMID's level, small signal at -40, 27 and 125 C (ringtail bench at each
+corner), unless the schematic ring is named. Phase noise follows from these currents through the
+ring's measured sensitivity and is an estimate.
+
+- **Tail noise from the bias copy.** The copy that drives the tail's gate (XMNG, XMPG, XMPH and the
+  diode XMNH, each at 20 uA) sits after the IBC filter, and XMNF mirrored its noise 22 times. At
+  1 MHz the tail read 186 to 193 pA/rtHz at tt, 162 to 168 at ss_hot and 224 to 233 at ff_cold,
+  against 60 (ring_tail_noise). At tt and 27 C XMNH alone gave 107 pA/rtHz and XMNG 90. Fix: every
+  device that took its gate from IBF (XMNF, XMNK and the plate sinks) takes it from TAILG behind a
+  res_high_po and a 30 pF MIM, and FAST shorts the resistor during the start-up. The attempts below
+  set the resistor.
+- **VMID's noise in the first noise deck.** With VCTRL on VMID, as in the ripple bench, the
+  follower's noise (390 nV/rtHz at 1 MHz at tt) reached the tuned tail, which read 146 pA/rtHz on
+  its own. Fix: the deck holds VCTRL with a quiet source at VMID's level, since in the loop VCTRL
+  comes from the filter.
+- **Filter of 165 kohm and 18 pF.** Two 90 um legs and a 300 x 30 um MIM read 44 to 48 pA/rtHz at
+  tt and 52 to 56 at ff_cold on the schematic ring, the resistor's own noise the larger part of
+  what passed. Changed to half the resistance and 30 pF.
+- **Filter of 91 kohm and 30 pF (time constant about 3 us).** At 1 MHz the tail read 44.1 to
+  48.6 pA/rtHz at tt, 39.2 to 44.3 at ss_hot and 51.3 to 55.2 at ff_cold, of which 23 to 29 is the
+  tail devices' own noise. Two effects ruled it out. At the DC point the ring sits at its
+  metastable state with the rail at 0.08 V and XMNF in triode, and when a deck starts the ring the
+  rail rises to 0.29 V and XMNF's gate charge lifts TAILG by 2.4 mV, which decays with about
+  3.8 us (0.85 mV left at 4 us, tt). Band 0 read 0.97 % slower at 7.1 us than at 2.5 us (deck
+  outside CI), and vco_band0_repeat read -0.72 % at tt (vco bench). With the ring's FAST held high
+  for its first 0.5 us, as the bias holds it after EN, band 0 moved by only 0.011 % over the same
+  time. From EN (bias, regulator and ring at tt, deck outside CI) FAST fell 1.71 us after EN,
+  while IBF was still some millivolts from its final value, and TAILG was then 12.5 mV below its
+  value at 8 us at 4 us after EN and still 5 mV below IBF at 8 us.
+- **Filter of 16 kohm and 30 pF (time constant about 0.5 us).** vco_band0_repeat read +0.109 % at
+  tt. Each step of band and VCTRL in the table moves the rail, and with it TAILG through XMNF's
+  gate-drain capacitance, and the table reads band 0 again 180 ns after a step from band 6 at
+  1.3 V. A shorter time constant leaves more of that step at the read, while a longer one leaves
+  more of the start's kick.
+- **Filter of 20 kohm and 30 pF (time constant about 0.65 us), as built.** At 1 MHz the tail reads
+  60.7 to 62.5 pA/rtHz at tt, 50.0 to 52.9 at ss_hot and 78.9 to 80.4 at ff_cold, so
+  ring_tail_noise is missed at tt and ff_cold. The tail devices' own part is 23 to 29 pA/rtHz.
+  vco_band0_repeat reads +0.057 % at tt against 0.05 %, and the vco bench's other rows hold at tt.
+  From EN (deck outside CI, tt) FAST falls 1.71 us after EN while IBF is still moving, and TAILG
+  is 0.79 mV below its final value 3.95 us after EN (IBF 0.14 mV), about 0.5 % of the ring's
+  frequency, and within 0.2 % only after about 4.5 us. Not fixed: a filter at the tail's gate that
+  is slow enough for 60 pA/rtHz keeps every kick of a start or step for longer than the table's
+  reads and the start-up allow, and the largest sources (XMNH and XMNG) drive the gate itself, so
+  no filter at a node of low impedance removes them. The figures stand in `signoff/pending`. A
+  release of the bypass some 0.7 us after FAST falls would leave the start-up to the bias alone.
+- **Bias filter fault no longer caught by the ripple.** With the tail gate filter in place, the
+  planted fault that leaves out the IBC filter's capacitors reads 2.4 to 3.2 %/V of ripple at tt,
+  under the 12 %/V of ring_tail_ripple. The tail's noise catches it (82 to 86 pA/rtHz at ss_hot,
+  where the built ring reads 50.0 to 52.9), so the fault now names ring_tail_noise.
+- **Bank plates charging over microseconds.** A sink of about 0.2 uA on each plate (XML10 to XML33,
+  L = 2 um, gate on TAILG) holds the plates behind off switches. From the operating point they
+  settle within 0.2 us (bit 3 at 0.41 to 0.42 V, bit 0 at 0.33 to 0.34 V, tt). In a deck outside CI
+  at tt (band 0 at 0.45 V from the operating point, XMNF's gate on IBF to leave out the tail's
+  filter) band 0 moved by 0.013 % between 2.5 and 7.1 us, against 0.055 % over 2 us before.
