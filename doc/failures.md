@@ -686,3 +686,24 @@ which they were met.
   Both targets now lock (VCTRL 0.77 V and 0.93 V). A target between an end band and its neighbour
   that neither can reach is left to the lock detector, which raised the error 3.2 and 4.5 us after
   release with the end steps widened to 20 % and 15 %.
+
+## Start-up
+
+- **Settling judged against the run's own end.** The settle bench compared each node with its own
+  mean over the last 50 ns of a 4.6 us run. A node on a slow pole moves by only a small part of
+  its error over the last 0.6 us and so reads as settled. With a trial tail-gate filter of about
+  100 kohm and 9.8 pF on the ring's fixed tail, bypassed by FAST, the tail gate settles with a
+  time constant of 1.6 us at 27 C and 2.2 us at -40 C, and the frequency follows it. At tt and
+  -40 C the run from EN read 2.70 us against its own end and 3.73 us against the settled
+  frequency (settle bench, schematic with the trial filter). Fix: the run from EN goes on to 7 us
+  and gives the settled values. Each value's distance from its limit is taken from its move over
+  the last 0.5 us on a pole of 3.4 us, the bench fails when a distance exceeds half the 0.2 %
+  band, and each band is narrowed by that distance. Both starts are judged against these values,
+  the tail gate is probed, and a ring without the net TAILG fails the bench.
+- **Warm start from the operating point.** A cheaper reference, a run from the operating point
+  with EN high, left the tail gate 6 mV (0.9 %) above the value that it settles to with the ring
+  running. It fell with the tail's 1.6 us time constant, so a 2.5 us run ended 0.2 % off in the
+  gate and 1.2 % in frequency. A second run from its end with the gate at the limit extrapolated
+  from its last microsecond left VREG 0.22 % off, settling with a 0.5 us time constant. The run
+  from EN has neither offset, since FAST holds the gate on IBF until the filter's input has
+  settled.
