@@ -693,13 +693,15 @@ which they were met.
   mean over the last 50 ns of a 4.6 us run. A node on a slow pole moves by only a small part of
   its error over the last 0.6 us and so reads as settled. With a trial tail-gate filter of about
   100 kohm and 9.8 pF on the ring's fixed tail, bypassed by FAST, the tail gate settles with a
-  time constant of 1.6 us at 27 C and 2.2 us at -40 C, and the frequency follows it. At tt and
-  -40 C the run from EN read 2.70 us against its own end and 3.73 us against the settled
-  frequency (settle bench, schematic with the trial filter). Fix: the run from EN goes on to 7 us
-  and gives the settled values. Each value's distance from its limit is taken from its move over
-  the last 0.5 us on a pole of 3.4 us, the bench fails when a distance exceeds half the 0.2 %
-  band, and each band is narrowed by that distance. Both starts are judged against these values,
-  the tail gate is probed, and a ring without the net TAILG fails the bench.
+  time constant of 1.6 us at 27 C and 2.2 us at -40 C, and the frequency follows it. Fix: the run
+  from EN goes on to 7 us and gives the settled values. Each value's distance from its limit is
+  taken from its move over the last 0.5 us on a pole of 3.4 us, the bench fails when a distance
+  exceeds half the 0.2 % band, and each band is narrowed by that distance. Both starts are judged
+  against these values, the tail gate is probed, and a ring without the net TAILG fails the
+  bench. At tt the worse start now reads 3.73, 2.47 and 2.33 us at -40, 27 and 125 C, against
+  2.70, 2.47 and 2.33 us against the runs' own ends at 4.6 us (settle bench, schematic with the
+  trial filter). At -40 C the frequency settles last, its settled value lies within 0.063 % of
+  its limit, and 2.41 us remain before the search's first count.
 - **Warm start from the operating point.** A cheaper reference, a run from the operating point
   with EN high, left the tail gate 6 mV (0.9 %) above the value that it settles to with the ring
   running. It fell with the tail's 1.6 us time constant, so a 2.5 us run ended 0.2 % off in the
