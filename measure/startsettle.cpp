@@ -23,7 +23,7 @@ const char *usage =
     "mean over the edges of that time, at the end of the run and WINDOW and twice WINDOW before.\n"
     "Prints each value at the end and its largest distance from its limit in percent, from its\n"
     "last move on a pole of time constant TAU. Fails when a distance other than icp's exceeds\n"
-    "BOUND of the value, or when the last move is over 2e-5 of the value and 1.5 times the one\n"
+    "BOUND of the value, or when the last move is over 1e-4 of the value and 1.5 times the one\n"
     "before.\n"
     "Otherwise, WAVE is a start-up with EN rising at T (0 for a supply ramp), and FILE holds the\n"
     "settled values as --settled prints them. Each of vref, vmid, vreg, ibf, tailg and icp,\n"
@@ -140,11 +140,11 @@ std::map<std::string, double> read_reference(const std::string &path) {
 // A value on a pole of time constant TAU that moves by LATE over the last window is still
 // LATE * r / (1 - r) from its limit, with r = exp(-WINDOW / TAU), and less on a faster pole. The
 // moves are too small for a ratio of their own, since VMID and VREF wander by up to 7e-5 with the
-// ring running. A last move over 2e-5 of the value and half as large again as the one before
+// ring running. A last move over 1e-4 of the value and half as large again as the one before
 // fails, except for the pump's bias, which gates nothing.
 double settled_distance(const std::string &name, double first, double middle, double last, double ratio) {
     double early = std::fabs((middle - first) / last), late = std::fabs((last - middle) / last);
-    if (late > 2e-5 && late > 1.5 * early && name != "icp")
+    if (late > 1e-4 && late > 1.5 * early && name != "icp")
         throw std::runtime_error("the run has not settled: " + name + " moves by " + std::to_string(100 * early) +
                                  " % and then by " + std::to_string(100 * late) + " %");
     return late * ratio / (1 - ratio);

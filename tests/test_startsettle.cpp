@@ -295,7 +295,7 @@ int main() {
     std::string nearly = (folder / "nearly.txt").string();
     write_tail(nearly, 0.65, 0.65e-7, -0.5e-6, 1.5e-6);
     auto noise = figures(run_tool(nearly + settled_options, status));
-    check::expect(status == 0, "a faster move under 2e-5 of the value passes");
+    check::expect(status == 0, "a faster move under 1e-4 of the value passes");
     double last_move = (tail_mean(0.65, 0.65e-7, -0.5e-6, 1.5e-6) - tail_mean(0.65, 0.65e-7, -0.5e-6, 1e-6)) /
                        tail_mean(0.65, 0.65e-7, -0.5e-6, 1.5e-6);
     check::near(noise["settled_tailg_error_pct"], 100 * moves * last_move, 1e-6, "its distance from its last move");
