@@ -709,3 +709,13 @@ which they were met.
   from its last microsecond left VREG 0.22 % off, settling with a 0.5 us time constant. The run
   from EN has neither offset, since FAST holds the gate on IBF until the filter's input has
   settled.
+- **Tail gate released before the bias settles.** With the same trial filter the start-up misses
+  its 4 us at ss_hot below 125 C. FAST falls while the bias is still rising (IBF 20.6 % low
+  1.5 us after EN at -40 C), so the tail gate is released several percent low and relaxes with
+  its own pole of 1.8 us, and the frequency follows it with about eight times its error. At
+  -40 C the frequency is 3.6 % below its settled value 4 us after EN and settles 9.15 us after EN
+  (a 14 us run from EN), and the ramp's tail gate is still 0.25 % low at 4.6 us. At 27 C the run
+  from EN settles at 4.10 us and the ramp at 4.43 us (a 7 us ramp), against 2.48 and 2.88 us
+  against the runs' own ends at 4.6 us. At 125 C the worse start reads 2.77 us (settle bench at
+  ss_hot, schematic with the trial filter). No fix is made here. The bypass must be held until
+  the bias has settled, or the gate's pole made faster.
