@@ -761,3 +761,36 @@ ring's measured sensitivity and is an estimate.
   settle within 0.2 us (bit 3 at 0.41 to 0.42 V, bit 0 at 0.33 to 0.34 V, tt). In a deck outside CI
   at tt (band 0 at 0.45 V from the operating point, XMNF's gate on IBF to leave out the tail's
   filter) band 0 moved by 0.013 % between 2.5 and 7.1 us, against 0.055 % over 2 us before.
+
+## Start-up
+
+- **Settling judged against the run's own end.** The settle bench compared each node with its own
+  mean over the last 50 ns of a 4.6 us run. A node on a slow pole moves by only a small part of
+  its error over the last 0.6 us and so reads as settled. With a trial tail-gate filter of about
+  100 kohm and 9.8 pF on the ring's fixed tail, bypassed by FAST, the tail gate settles with a
+  time constant of 1.6 us at 27 C and 2.2 us at -40 C, and the frequency follows it. Fix: the run
+  from EN goes on to 7 us and gives the settled values. Each value's distance from its limit is
+  taken from its move over the last 0.5 us on a pole of 3.4 us, the bench fails when a distance
+  exceeds half the 0.2 % band, and each band is narrowed by that distance. Both starts are judged
+  against these values, the tail gate is probed, and a ring without the net TAILG fails the
+  bench. At tt the worse start now reads 3.73, 2.47 and 2.33 us at -40, 27 and 125 C, against
+  2.70, 2.47 and 2.33 us against the runs' own ends at 4.6 us (settle bench, schematic with the
+  trial filter). At -40 C the frequency settles last, its settled value lies within 0.063 % of
+  its limit, and 2.41 us remain before the search's first count.
+- **Warm start from the operating point.** A cheaper reference, a run from the operating point
+  with EN high, left the tail gate 6 mV (0.9 %) above the value that it settles to with the ring
+  running. It fell with the tail's 1.6 us time constant, so a 2.5 us run ended 0.2 % off in the
+  gate and 1.2 % in frequency. A second run from its end with the gate at the limit extrapolated
+  from its last microsecond left VREG 0.22 % off, settling with a 0.5 us time constant. The run
+  from EN has neither offset, since FAST holds the gate on IBF until the filter's input has
+  settled.
+- **Tail gate released before the bias settles.** With the same trial filter the start-up misses
+  its 4 us at ss_hot below 125 C. FAST falls while the bias is still rising (IBF 20.6 % low
+  1.5 us after EN at -40 C), so the tail gate is released several percent low and relaxes with
+  its own pole of 1.8 us, and the frequency follows it with about eight times its error. At
+  -40 C the frequency is 3.6 % below its settled value 4 us after EN and settles 9.15 us after EN
+  (a 14 us run from EN), and the ramp's tail gate is still 0.25 % low at 4.6 us. At 27 C the run
+  from EN settles at 4.10 us and the ramp at 4.43 us (a 7 us ramp), against 2.48 and 2.88 us
+  against the runs' own ends at 4.6 us. At 125 C the worse start reads 2.77 us (settle bench at
+  ss_hot, schematic with the trial filter). No fix is made here. The bypass must be held until
+  the bias has settled, or the gate's pole made faster.
