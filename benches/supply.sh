@@ -208,31 +208,8 @@ run_pair() {
 
 window="--from ${measure_from_ns}e-9 --cycles $measure_cycles --frequency $ripple_hz"
 
-# pump, once a corner ----------------------------------------------------------------------
-# at the lock word's VCTRL in the band that the search takes for it
 awk '/^\.subckt sky130_fd_sc_hd__inv_2 /,/^\.ends/' "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > supply_cells.spice
 grep -q '^\.ends' supply_cells.spice || die "sky130_fd_sc_hd__inv_2 not found in the kit"
-if [ "$plan" = lock ]; then pump_vctrl=$(case_field 1 5); else
-    pump_vctrl=$("$root/build/bin/supplyjitter" cases --table bands.txt --vmid "$vmid" --plan lock 2> cases_lock.err \
-        | awk '$1 == "case" && $2 == 1 {print $5}')
-    [ -n "$pump_vctrl" ] || die "no lock word case for the pump" cases_lock.err
-fi
-echo "pump_vctrl_v = $pump_vctrl"
-pump_deck pump_ripple ripple active "$pump_vctrl"
-pump_deck pump_quiet quiet active "$pump_vctrl"
-pump_deck idle_ripple ripple idle "$pump_vctrl"
-pump_deck idle_quiet quiet idle "$pump_vctrl"
-run_pair pump_ripple pump_quiet
-run_pair idle_ripple idle_quiet
-"$root/build/bin/supplyjitter" wave --ripple pump_ripple.txt --quiet pump_quiet.txt \
-    --idle-ripple idle_ripple.txt --idle-quiet idle_quiet.txt $window \
-    > measure_pump.log 2> measure_pump.err || die "no VCTRL measurement of the pump runs" measure_pump.err
-vctrl_pump=$(blocks_value tone_pp_uv measure_pump.log) || die "no VCTRL ripple in the pump runs" measure_pump.log
-vctrl_idle=$(blocks_value idle_tone_pp_uv measure_pump.log) || die "no VCTRL ripple in the idle pump runs" measure_pump.log
-vctrl_added=$(blocks_value added_tone_pp_uv measure_pump.log) || die "no VCTRL ripple added by the pump" measure_pump.log
-echo "pump_vctrl_ripple_pp_uv = $vctrl_pump"
-echo "pump_idle_vctrl_ripple_pp_uv = $vctrl_idle"
-echo "pump_added_vctrl_ripple_pp_uv = $vctrl_added"
 
 # cases -----------------------------------------------------------------------------------
 : > totals.txt
@@ -246,11 +223,23 @@ for (( n = 1; n <= cases; n++ )); do
     ring_deck "ring_quiet_$n" quiet "$band" "$vlock" "$target"
     run_pair "ring_ripple_$n" "ring_quiet_$n"
 
+    # The pump runs at each case's own VCTRL. At ff_cold the active pump added 176, 192 and 24 uV of
+    # tone to VCTRL at 0.789, 0.833 and 0.948 V, so one VCTRL a corner would not bound the others.
+    pump_deck "pump_ripple_$n" ripple active "$vlock"
+    pump_deck "pump_quiet_$n" quiet active "$vlock"
+    pump_deck "idle_ripple_$n" ripple idle "$vlock"
+    pump_deck "idle_quiet_$n" quiet idle "$vlock"
+    run_pair "pump_ripple_$n" "pump_quiet_$n"
+    run_pair "idle_ripple_$n" "idle_quiet_$n"
+
     "$root/build/bin/supplyjitter" edges --ripple "ring_ripple_$n.txt" --quiet "ring_quiet_$n.txt" --threshold "$half" \
         $window > "measure_ring_$n.log" 2> "measure_ring_$n.err" || die "no edge measurement in case $n" "measure_ring_$n.err"
     "$root/build/bin/supplyjitter" wave --ripple "ring_ripple_${n}_vctrl.txt" --quiet "ring_quiet_${n}_vctrl.txt" $window \
         > "measure_ring_vctrl_$n.log" 2> "measure_ring_vctrl_$n.err" \
         || die "no VCTRL measurement of the ring runs in case $n" "measure_ring_vctrl_$n.err"
+    "$root/build/bin/supplyjitter" wave --ripple "pump_ripple_$n.txt" --quiet "pump_quiet_$n.txt" \
+        --idle-ripple "idle_ripple_$n.txt" --idle-quiet "idle_quiet_$n.txt" $window \
+        > "measure_pump_$n.log" 2> "measure_pump_$n.err" || die "no VCTRL measurement of the pump runs in case $n" "measure_pump_$n.err"
     ratio=$(awk -v f="$target" -v ref="$fref_mhz" 'BEGIN {printf "%.9f\n", f / ref}')
     "$root/build/bin/haifracmodel" sensitivity --params blocks.params --kvco "${kvco}e6" --ratio "$ratio" \
         --frequency "$ripple_hz" > "sensitivity_$n.log" 2> "sensitivity_$n.err" \
@@ -262,6 +251,9 @@ for (( n = 1; n <= cases; n++ )); do
     edges=$(blocks_value edges "measure_ring_$n.log") || die "no edge count in case $n"
     period=$(blocks_value period_ps "measure_ring_$n.log") || die "no output period in case $n"
     vctrl_ring=$(blocks_value tone_pp_uv "measure_ring_vctrl_$n.log") || die "no VCTRL ripple in the ring runs of case $n"
+    vctrl_pump=$(blocks_value tone_pp_uv "measure_pump_$n.log") || die "no VCTRL ripple in the pump runs of case $n"
+    vctrl_idle=$(blocks_value idle_tone_pp_uv "measure_pump_$n.log") || die "no VCTRL ripple in the idle pump runs of case $n"
+    vctrl_added=$(blocks_value added_tone_pp_uv "measure_pump_$n.log") || die "no VCTRL ripple added by the pump in case $n"
 
     echo "case $n: $target MHz in band $band at $vlock V ($reason)"
     echo "case_${n}_target_mhz = $target"
@@ -274,6 +266,9 @@ for (( n = 1; n <= cases; n++ )); do
     echo "case_${n}_ring_tone_pp_ps = $ring_tone"
     echo "case_${n}_ring_open_pp_ps = $ring_pp"
     echo "case_${n}_ring_vctrl_ripple_pp_uv = $vctrl_ring"
+    echo "case_${n}_pump_vctrl_ripple_pp_uv = $vctrl_pump"
+    echo "case_${n}_pump_idle_vctrl_ripple_pp_uv = $vctrl_idle"
+    echo "case_${n}_pump_added_vctrl_ripple_pp_uv = $vctrl_added"
     # The ring runs hold the idle pump's VCTRL ripple already, so only what the active phase
     # detector and pump add counts here. VCTRL at the ripple frequency moves the output phase by
     # Kvco V / (2 pi f) cycles.
@@ -303,9 +298,9 @@ echo "lock_vctrl_v = $(case_field "$worst" 5)"
 for (( n = 1; n <= cases; n++ )); do
     run_cpu "ring_ripple_$n" "ring_ripple_$n.log"
     run_cpu "ring_quiet_$n" "ring_quiet_$n.log"
-done
-for name in pump_ripple pump_quiet idle_ripple idle_quiet; do
-    run_cpu "$name" "$name.log"
+    for name in pump_ripple pump_quiet idle_ripple idle_quiet; do
+        run_cpu "${name}_$n" "${name}_$n.log"
+    done
 done
 run_cpu vmid vco_vmid.log
 if (( vco_table_made )); then

@@ -21,8 +21,8 @@ done
     echo "lowest lock VCTRL at which it can (band_lowest), and any other band at the target nearest its frequency at"
     echo "VMID (not_searched). Each figure is the jitter added by 10 mV peak of 5 MHz on VDD against the run without"
     echo "ripple, peak to peak through the loop's sensitivity at 5 MHz, with the extracted ring and every other block"
-    echo "as a schematic. The pump part comes from one pair of pump runs at the lock word's VCTRL. The row"
-    echo "supply_jitter allows at most 25 ps."
+    echo "as a schematic, and the pump part comes from pump runs at the same VCTRL. The row supply_jitter allows"
+    echo "at most 25 ps."
     for corner in "${corners[@]}"; do
         log=$folder/$corner/spec/supply/$corner/command.log
         commit=$(cat "$folder/$corner.commit" 2> /dev/null) || { echo "error: no $folder/$corner.commit" >&2; exit 1; }
@@ -58,8 +58,8 @@ done
                         value(prefix "vctrl_v"), value(prefix "quiet_freq_mhz"), value(prefix "ring_jitter_pp_ps"),
                         value(prefix "pump_jitter_pp_ps"), value(prefix "jitter_pp_ps"), reason[n]
                 }
-                printf "\nThe worst is band %d at %.2f ps, which %s the row. The pump runs were at %s V.", value("band"),
-                    value("jitter_pp_ps"), value("jitter_pp_ps") <= 25 ? "meets" : "misses", value("pump_vctrl_v")
+                printf "\nThe worst is band %d at %.2f ps, which %s the row.", value("band"), value("jitter_pp_ps"),
+                    value("jitter_pp_ps") <= 25 ? "meets" : "misses"
                 if ("bench_cpu_without_table_s" in figure)
                     printf " The bench took %s processor seconds, %s of them without the band table.\n", value("bench_cpu_s"),
                         value("bench_cpu_without_table_s")
