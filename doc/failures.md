@@ -686,3 +686,25 @@ which they were met.
   Both targets now lock (VCTRL 0.77 V and 0.93 V). A target between an end band and its neighbour
   that neither can reach is left to the lock detector, which raised the error 3.2 and 4.5 us after
   release with the end steps widened to 20 % and 15 %.
+
+## Supply bench
+
+- **One lock word.** The supply bench ran 819.2 MHz alone, in the band that its own ring search
+  picked. At ff_cold that search ends between bands 9 and 10, which lie 17.0 and 17.3 MHz from the
+  target at VMID, and the ring's part rises as the lock VCTRL falls, so the row was judged at one
+  point of its range. Fix: the bench reads the corner's shared band table and runs the lock word
+  in every band that the search can end in (both where their distances from the target differ by
+  less than one count of 6.25 MHz), and the targets of the lowest and the highest lock VCTRL over
+  640 to 960 MHz, and takes the worst. At ff_cold (`signoff sim` on bc6ba7e, extracted ring) the
+  ring's open-loop part read 18.70, 17.33, 15.65 and 15.10 ps at 0.789, 0.833, 0.926 and 0.948 V,
+  and 640 MHz in band 15 at 0.789 V read 25.75 ps, which misses the 25 ps row. The lock word read
+  24.09 ps in band 9 and 19.67 ps in band 10.
+- **Pump part at one VCTRL.** The pump's part was read at the lock point only. At ff_cold the
+  active pump added 192, 67, 176 and 24 uV of 5 MHz tone to VCTRL at 0.833, 0.926, 0.789 and
+  0.948 V, so a pump part taken at one VCTRL a corner can be too low elsewhere. Fix: the pump's
+  four runs are made at each case's own VCTRL, some 53 processor seconds a case.
+- **Supply bench cost.** With four cases, each a ring pair of 55 to 75 processor seconds a run and
+  four pump runs of 10 to 17 s, the bench took 753 processor seconds at ff_cold with the band table
+  copied, against 325 to 358 s for the bench of one target with its own ring search and sweeps. The
+  band search and sweeps (74 to 86 s) are gone, the runs are 40 ns shorter, and the quiet runs
+  take the ripple's breakpoints at VDD, so that both runs of a pair keep the same time grid.
