@@ -73,7 +73,7 @@ blocks_run > blocks_run.log 2>&1 &
 blocks_pid=$!
 
 # band table and the cases --------------------------------------------------------------------
-vco_table bands.txt
+vco_table bands.txt || die "no band table"
 # Every later run of this bench takes the lowest priority, since nothing waits for it. The pump and
 # filter runs and the band table keep the bench's, since the model and loop benches may wait for them.
 renice -n 19 -p $$ > /dev/null
