@@ -698,13 +698,16 @@ which they were met.
   640 to 960 MHz, and takes the worst. At ff_cold (`signoff sim` on bc6ba7e, extracted ring) the
   ring's open-loop part read 18.70, 17.33, 15.65 and 15.10 ps at 0.789, 0.833, 0.926 and 0.948 V,
   and 640 MHz in band 15 at 0.789 V read 25.75 ps, which misses the 25 ps row. The lock word read
-  24.09 ps in band 9 and 19.67 ps in band 10.
+  24.09 ps in band 9 and 19.67 ps in band 10. At tt (on 429ca37) the lock word ties between bands 6
+  and 5, and the worst is 919.9 MHz in band 3 at 0.779 V with 11.89 ps.
 - **Pump part at one VCTRL.** The pump's part was read at the lock point only. At ff_cold the
   active pump added 192, 67, 176 and 24 uV of 5 MHz tone to VCTRL at 0.833, 0.926, 0.789 and
   0.948 V, so a pump part taken at one VCTRL a corner can be too low elsewhere. Fix: the pump's
   four runs are made at each case's own VCTRL, some 53 processor seconds a case.
-- **Supply bench cost.** With four cases, each a ring pair of 55 to 75 processor seconds a run and
-  four pump runs of 10 to 17 s, the bench took 753 processor seconds at ff_cold with the band table
-  copied, against 325 to 358 s for the bench of one target with its own ring search and sweeps. The
-  band search and sweeps (74 to 86 s) are gone, the runs are 40 ns shorter, and the quiet runs
-  take the ripple's breakpoints at VDD, so that both runs of a pair keep the same time grid.
+- **Supply bench over its processor time.** With four cases, each a ring pair of 55 to 80
+  processor seconds a run and four pump runs of 10 to 17 s, the bench took 753 processor seconds at
+  ff_cold and 784 s at tt with the band table copied, against 325 to 358 s for the bench of one
+  target with its own ring search and sweeps. The band search and sweeps (74 to 86 s) are gone, the
+  runs are 40 ns shorter, and the quiet runs take the ripple's breakpoints at VDD, so that both runs
+  of a pair keep the same time grid. The eight ring runs of 200 steps a cycle set the cost, and no
+  cheaper way that keeps every case and each case's own pump part was found.
