@@ -31,3 +31,24 @@ Run: `SUPPLY_RUN=sweep signoff sim signoff/haifrac.toml supply --corner tt` on 1
 | 13 | 640.0 | 1.1554 | 639.06 | 6.86 | 0.62 | 7.47 | not_searched |
 
 The worst is band 1 at 15.77 ps, which meets the row. The bench took 2206.4 processor seconds with the band table copied.
+
+## ff_cold
+
+Run: `SUPPLY_RUN=sweep signoff sim signoff/haifrac.toml supply --corner ff_cold` on 429ca37.
+
+| Band | Target (MHz) | VCTRL (V) | Output (MHz) | Ring (ps) | Pump (ps) | Total (ps) | Run at |
+|---:|---:|---:|---:|---:|---:|---:|---|
+| 4 | 960.0 | 0.6479 | 959.80 | 25.41 | 1.45 | 26.85 | not_searched |
+| 5 | 960.0 | 0.7502 | 958.34 | 22.43 | 2.33 | 24.76 | not_searched |
+| 6 | 939.4 | 0.8134 | 939.33 | 20.84 | 3.30 | 24.14 | band_lowest |
+| 7 | 891.9 | 0.7987 | 893.21 | 21.34 | 3.21 | 24.55 | band_lowest |
+| 8 | 847.9 | 0.8165 | 847.02 | 21.05 | 3.34 | 24.39 | band_lowest |
+| 9 | 813.5 | 0.8176 | 813.72 | 21.19 | 3.36 | 24.55 | band_lowest |
+| 10 | 782.0 | 0.8204 | 781.35 | 21.19 | 3.36 | 24.55 | band_lowest |
+| 11 | 750.3 | 0.8128 | 750.71 | 21.59 | 3.37 | 24.95 | band_lowest |
+| 12 | 720.3 | 0.8218 | 719.92 | 21.33 | 3.38 | 24.71 | band_lowest |
+| 13 | 695.6 | 0.8243 | 696.19 | 21.78 | 3.40 | 25.18 | band_lowest |
+| 14 | 672.7 | 0.8249 | 672.55 | 21.47 | 3.40 | 24.87 | band_lowest |
+| 15 | 640.0 | 0.7885 | 640.77 | 22.59 | 3.16 | 25.75 | band_lowest |
+
+The worst is band 4 at 26.85 ps, which misses the row. The bench took 2324.4 processor seconds with the band table copied.
