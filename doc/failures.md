@@ -699,7 +699,10 @@ which they were met.
   ring's open-loop part read 18.70, 17.33, 15.65 and 15.10 ps at 0.789, 0.833, 0.926 and 0.948 V,
   and 640 MHz in band 15 at 0.789 V read 25.75 ps, which misses the 25 ps row. The lock word read
   24.09 ps in band 9 and 19.67 ps in band 10. At tt (on 429ca37) the lock word ties between bands 6
-  and 5, and the worst is 919.9 MHz in band 3 at 0.779 V with 11.89 ps.
+  and 5, and the worst is 919.9 MHz in band 3 at 0.779 V with 11.89 ps. The sweep over every band
+  at ff_cold (Supply ripple over every band, section ff_cold) reads 24.14 to 25.75 ps in the bands
+  that the search ends in, over 25 ps in band 13 at 0.824 V (25.18 ps) as well as in band 15, so
+  the row is missed at ff_cold over much of the range and not at one target alone.
 - **Pump part at one VCTRL.** The pump's part was read at the lock point only. At ff_cold the
   active pump added 192, 67, 176 and 24 uV of 5 MHz tone to VCTRL at 0.833, 0.926, 0.789 and
   0.948 V, so a pump part taken at one VCTRL a corner can be too low elsewhere. Fix: the pump's
