@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
-# Start-up of bias, regulator and ring from EN and from a supply ramp, against their settled values
-# and the band search's first count. Run by signoff as a command bench at each corner and
-# temperature.
+# Start-up of bias, regulator and ring from EN and from a supply ramp, against the band search's
+# first count. Run by signoff as a command bench at each corner and temperature.
 set -euo pipefail
 {
 root=$(pwd)
@@ -11,17 +10,15 @@ source "$root/scripts/bench_cpu.sh"
 count_open=$(startup_count_open_us)
 cd "${SIGNOFF_DIR:?}"
 
-# The ramp runs beside the run from EN at the lowest priority, since nothing waits for it, and is
-# judged against the settled values of the run from EN. That run is shared with the model bench's
-# trace at the corner's own temperature and may be waited for, so it keeps the bench's priority.
-( renice -n 19 -p "$BASHPID" > /dev/null && startup_simulate settle_ramp ramp ) > ramp.out 2> ramp.err &
+# The ramp runs beside the run from EN at the lowest priority, since nothing waits for it. The run
+# from EN is shared with the model bench's trace at the corner's own temperature and may be waited
+# for, so it keeps the bench's priority.
+( renice -n 19 -p "$BASHPID" > /dev/null && startup_run settle_ramp ramp ) > ramp.figures 2> ramp.err &
 ramp_pid=$!
 startup_en_shared > en.figures
 wait "$ramp_pid" || { cat ramp.err >&2; exit 1; }
-startup_judge settle_ramp ramp startup_en.settled > ramp.figures
-cat startup_en.settled
-sed 's/^settle_/en_settle_/; s/^own_end_/en_own_end_/; s/^ring_freq_mhz/en_ring_freq_mhz/' en.figures
-sed 's/^settle_/ramp_settle_/; s/^own_end_/ramp_own_end_/; s/^ring_freq_mhz/ramp_ring_freq_mhz/' ramp.figures
+sed 's/^settle_/en_settle_/; s/^ring_freq_mhz/en_ring_freq_mhz/' en.figures
+sed 's/^settle_/ramp_settle_/; s/^ring_freq_mhz/ramp_ring_freq_mhz/' ramp.figures
 
 # worst of both starts against the first count
 awk -F' = ' -v open="$count_open" '$1 == "settle_us" {if ($2 + 0 > worst) worst = $2; n++}

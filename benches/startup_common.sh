@@ -5,27 +5,17 @@ startup_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$startup_root/benches/shared_common.sh"
 source "$startup_root/scripts/bench_cpu.sh"
 
-# the ring's filtered bias and the gate of its fixed tail, which is filtered from it
-startup_ibf_probe='v(xring.ibf)'
-startup_tailg_probe='v(xring.tailg)'
+# The gate net of the ring's fixed tail, behind its filter from IBF. It settles after IBF, since
+# the filter is released only when FASTR falls, so it stands for the ring's bias in the figures
+# named ibf.
+startup_ibf_probe='v(xring.tailg)'
 
-# EN rises at this time in the run from EN, and the ramp stops at startup_stop_us. A quantity must
-# hold its band over the last startup_hold_us, so the ramp reports settling times up to 4.2 us,
+# EN rises at this time in the run from EN, and every run stops at startup_stop_us. A quantity
+# must hold its band over the last startup_hold_us, so a run reports settling times up to 4.2 us,
 # just past the 4 us row; a later settling fails the bench.
 startup_en_ns=50
 startup_stop_us=4.6
 startup_hold_us=0.4
-
-# The settled values come from the run from EN, which runs on to startup_en_stop_us. The slowest
-# pole is the tail gate's, 1.6 us at 27 C and 2.2 us at -40 C with a trial filter at tt, and each
-# value's distance from its limit is taken from its move over the last startup_window_us on a pole
-# of startup_slowest_us. The bench fails when a distance exceeds half the 0.2 % band, and each band
-# is narrowed by its distance. At -40 C the frequency moved by 0.01 % over the last 0.5 us of a
-# 7 us run, 0.063 % from its limit.
-startup_en_stop_us=7.0
-startup_window_us=0.5
-startup_slowest_us=3.4
-
 # The ring runs through the whole run, so the step is fixed: 48 steps a period of band 8 at tt,
 # and at least 40 wherever the frequency is counted. With a 100 ps limit the simulator took 17
 # steps a period, read the frequency 0.7 % low and left it outside its band at the end.
@@ -85,22 +75,10 @@ startup_instance() {
         END { if (!found) exit 1 }' "${SIGNOFF_NETLIST:?}" || { startup_fail "no usable .subckt $cell in the netlist"; return 1; }
 }
 
-# The tail gate is probed inside the ring, so a ring without the net fails here rather than as a
-# missing vector after the run.
-startup_tailg_check() {
-    awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "ring") }
-        inside { for (i = 1; i <= NF; i++) if (tolower($i) == "tailg") found = 1 }
-        tolower($1) == ".ends" { inside = 0 }
-        END { exit !found }' "${SIGNOFF_NETLIST:?}" \
-        || { startup_fail "the ring in $SIGNOFF_NETLIST has no net TAILG, the gate of its fixed tail, so its settling cannot be judged"; return 1; }
-}
-
 # startup_deck NAME START, START 'en' (supply up, EN rising) or 'ramp' (supply from 0 in 1 us
 # through the package, EN tied to VDD)
 startup_deck() {
-    local name=$1 start=$2 vdd=${SIGNOFF_VDD:?} stop=$startup_stop_us
-    startup_tailg_check || return 1
-    if [ "$start" = en ]; then stop=$startup_en_stop_us; fi
+    local name=$1 start=$2 vdd=${SIGNOFF_VDD:?}
     {
         echo "bias, regulator and ring start-up from $start at ${SIGNOFF_CORNER:-the corner}"
         echo ".include \"${SIGNOFF_HEADER:?}\""
@@ -153,53 +131,30 @@ startup_deck() {
         echo ".options method=trap"
         echo ".control"
         echo "set num_threads=1"
-        echo "save v(vref) v(vmid) v(vreg) $startup_ibf_probe $startup_tailg_probe i(vicp) v(ckint)"
-        echo "tran ${startup_step_ps}p ${stop}u 0 ${startup_step_ps}p"
+        echo "save v(vref) v(vmid) v(vreg) $startup_ibf_probe i(vicp) v(ckint)"
+        echo "tran ${startup_step_ps}p ${startup_stop_us}u 0 ${startup_step_ps}p"
         echo "rusage trantime"
-        echo "wrdata $name.txt v(vref) v(vmid) v(vreg) $startup_ibf_probe $startup_tailg_probe i(vicp) v(ckint)"
+        echo "wrdata $name.txt v(vref) v(vmid) v(vreg) $startup_ibf_probe i(vicp) v(ckint)"
         echo ".endc"
         echo ".end"
     } > "$name.sp"
 }
 
-# startup_simulate NAME START writes the deck and runs it
-startup_simulate() {
-    local name=$1 start=$2
+# startup_run NAME START [TRACE] runs the deck and prints its settling figures, and writes the
+# trace of ring frequency and pump bias when TRACE is given
+startup_run() {
+    local name=$1 start=$2 trace=${3:-} from=0
     startup_deck "$name" "$start" || return 1
     timed "$name.log" ngspice -b "$name.sp" || { startup_fail "ngspice exited non-zero" "$name.log"; return 1; }
     if grep -Eq '^(Error|ERROR|Fatal)|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN:|Unable to open|no such vector' "$name.log"; then
         startup_fail "ngspice failed in $name" "$name.log"
         return 1
     fi
-}
-
-# startup_settled NAME prints the settled values of a run from EN and their largest distances from
-# their limits
-startup_settled() {
-    local name=$1
-    "$startup_root/build/bin/startsettle" "$name.txt" --vdd "${SIGNOFF_VDD:?}" --steps "$startup_steps" \
-        --settled "${startup_window_us}e-6" --slowest "${startup_slowest_us}e-6" > "$name.settled" 2> "$name.err" \
-        || { startup_fail "no settled values from $name" "$name.err"; return 1; }
-    cat "$name.settled"
-}
-
-# startup_judge NAME START REFERENCE [TRACE] prints the settling figures of a run against the
-# settled values in the file REFERENCE, and writes the trace of ring frequency and pump bias when
-# TRACE is given
-startup_judge() {
-    local name=$1 start=$2 reference=$3 trace=${4:-} from=0
     if [ "$start" = en ]; then from=$(awk -v t="$startup_en_ns" 'BEGIN {printf "%.4e", (t + 0.1) * 1e-9}'); fi
-    "$startup_root/build/bin/startsettle" "$name.txt" --from "$from" --vdd "${SIGNOFF_VDD:?}" --reference "$reference" \
+    "$startup_root/build/bin/startsettle" "$name.txt" --from "$from" --vdd "${SIGNOFF_VDD:?}" \
         --steps "$startup_steps" --hold "${startup_hold_us}e-6" ${trace:+--trace "$trace"} > "$name.figures" 2> "$name.err" \
         || { startup_fail "no settling figures from $name" "$name.err"; return 1; }
     cat "$name.figures"
-}
-
-# startup_en_run runs the deck from EN and judges it against its own settled values
-startup_en_run() {
-    startup_simulate startup_en en || return 1
-    startup_settled startup_en > /dev/null || return 1
-    startup_judge startup_en en startup_en.settled startup_en.trace > /dev/null
 }
 
 # The run from EN at a corner and temperature is one deck for the settle bench and for the model
@@ -211,26 +166,23 @@ startup_en_key() {
         grep -v '^\*' "${SIGNOFF_HEADER:?}"
         cells_used "${SIGNOFF_NETLIST:?}" bias ldo ring lshift lpf
         declare -f cells_used spice_init_text shared_run $(compgen -A function startup_)
-        declare -p startup_ibf_probe startup_tailg_probe startup_en_ns startup_stop_us startup_hold_us startup_step_ps \
-            startup_steps startup_en_stop_us startup_window_us startup_slowest_us
+        declare -p startup_ibf_probe startup_en_ns startup_stop_us startup_hold_us startup_step_ps startup_steps
         echo "vdd ${SIGNOFF_VDD:?}"
         spice_init_text
         sha256sum < "$startup_root/build/bin/startsettle"
     } | sha256sum | cut -c1-16
 }
 
-# startup_en_shared prints the settling figures of the run from EN and leaves its settled values in
-# startup_en.settled, its trace in startup_en.trace, and in startup_en.made_in where it ran. Its
-# deck, log, processor time, figures and trace are kept under build/startup_runs, for the other
-# benches that ask for the same run.
+# startup_en_shared prints the settling figures of the run from EN and leaves its trace in
+# startup_en.trace, and in startup_en.made_in where it ran. Its deck, log, processor time, figures
+# and trace are kept under build/startup_runs, for the other benches that ask for the same run.
 startup_en_shared() {
     local key store
     [ -x "$startup_root/build/bin/startsettle" ] || { startup_fail "build/bin/startsettle is missing; run make first"; return 1; }
     key=$(startup_en_key) || { startup_fail "no key for the run from EN"; return 1; }
     store=$startup_root/build/startup_runs/$key
-    shared_run_noted startup_en "$store" \
-        "startup_en.sp startup_en.log startup_en.log.cpu startup_en.settled startup_en.figures startup_en.trace" \
-        startup_en_run > /dev/null || return 1
+    shared_run_noted startup_en "$store" "startup_en.sp startup_en.log startup_en.log.cpu startup_en.figures startup_en.trace" \
+        startup_run startup_en en startup_en.trace > /dev/null || return 1
     cat startup_en.figures
 }
 

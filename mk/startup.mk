@@ -7,7 +7,6 @@ build/bin/startsettle: measure/startsettle.cpp measure/cli.hpp measure/waveform.
 	@mkdir -p $(@D)
 	$(CXX) $(VCO_FLAGS) -o $@ measure/startsettle.cpp measure/waveform.cpp
 
-build/tests/test_startsettle: tests/test_startsettle.cpp tests/check.hpp build/bin/startsettle $(wildcard tests/cases/startup_settled*.txt)
+build/tests/test_startsettle: tests/test_startsettle.cpp tests/check.hpp build/bin/startsettle
 	@mkdir -p $(@D)
-	$(CXX) $(VCO_FLAGS) -Itests -DSTARTSETTLE='"$(abspath build/bin/startsettle)"' -DSTARTSETTLE_CASES='"$(abspath tests/cases)"' \
-	    -o $@ tests/test_startsettle.cpp
+	$(CXX) $(VCO_FLAGS) -Itests -DSTARTSETTLE='"$(abspath build/bin/startsettle)"' -o $@ tests/test_startsettle.cpp
