@@ -33,7 +33,7 @@ same corner. Each names the run that made it. A figure in bold misses its limit 
 The loop at 819.2 MHz, released from its own ring sweep with a 5 ns reference step, as the whole
 transistor loop at every corner: every block between REF and CKOUT as transistors, the ring from
 its extracted layout, 5 us from release (`doc/loop.md`). Every deck of the whole core starts from a
-warm state: a 2.5 us deck of bias, regulator, ring, level shifter and output buffer at the chosen
+warm state: a 5 us deck from EN of bias, regulator, ring, level shifter and output buffer at the chosen
 band and preset, whose node voltages become the core's initial conditions, so the regulator and
 ring start settled rather than from a DC operating point. The bench reads the ring's drift over
 the first microsecond of a run of the core with the phase detector off (row loop_ring_drift).

@@ -20,12 +20,15 @@ word is 819.2 MHz (N = 16, X = 402652).
    0.43 % (tt), 0.42 to 1.60 % (ss_hot) and 0.17 to 0.25 % (ff_cold) below the band table. The
    preset is only where the loop starts, and the core's own frequency there is measured again in
    the pre-run.
-2. **Warm state.** bias, ldo, ring, lshift and outbuf into 100 fF run alone for 2.5 us
-   (`warm_ns`) at the chosen band, with VCTRL held at the preset (`warm.sp`). The deck uses the
-   core's own instance names, KLU and a maximum step of 24 ps. The 100 CKINT periods from 2.3 us
-   give `warm_mhz`, and the node voltages at the end are written by `wrnodev`. Every node becomes
-   a line `.ic v(xcore.NODE)` of `warm_core.ic`, except VDD, VCTRL, CKOUT and the band bits,
-   which are ports of the core or the filter's output. The bench fails if fewer than 100 nodes
+2. **Warm state.** bias, ldo, ring, lshift and outbuf into 100 fF start up from EN, which rises
+   at 50 ns through 1 kohm, and run for 5 us (`warm_ns`) at the chosen band, with VCTRL held at
+   the preset (`warm.sp`). A start from EN holds the ring's tail gate on IBF until FASTR falls,
+   as in the chip, where a start from an operating point leaves the gate to follow IBF through
+   its filter for microseconds. The deck uses the core's own instance names, KLU and a maximum
+   step of 24 ps. The 100 CKINT periods from 4.8 us give `warm_mhz`, and the node voltages at the
+   end are written by `wrnodev`. Every node becomes a line `.ic v(xcore.NODE)` of
+   `warm_core.ic`, except VDD, VCTRL, CKOUT, EN's source and the band bits, which are ports of
+   the core, the bench's or the filter's output. The bench fails if fewer than 100 nodes
    are left, or if VREG or the ring's nodes are missing.
 3. **Core operating point.** The whole core's operating point is solved in two parts, the core
    without its divider and the divider alone with its clock at the level that the core gives it,
@@ -149,7 +152,7 @@ The bench takes the blocks at the corner as the model bench does: the pump, phas
 filter (`blocks_pump` and `blocks_filter` of `benches/blocks_common.sh`), measured beside the
 ring sweep, and the band table (`vco_table` of `benches/vco_common.sh`), which the vco and model
 benches share. Only this last step waits for the table, so the transistor runs go on while it is
-made. Every run of the table starts from the warm state of a 2.5 us deck of its own at its first
+made. Every run of the table starts from the warm state of a 5 us deck of its own, started from EN, at its first
 band and control point, and the run from band 0 reads band 0 at 0.45 V again at its end (row
 vco_band0_repeat of the vco bench, at most 0.05 %). The table's first bands were read on a cold
 ring before that (design review, finding 46). The measurement tools write two files from the
