@@ -125,20 +125,15 @@ kvco=$(echo "$table" | awk '$1 == 0.65 {v = $1; f = $2} $1 == 1.1 {printf "%.2f\
 
 # warm state ------------------------------------------------------------------------------
 # A DC operating point leaves the regulator and ring some 0.7 % of frequency from where they
-# settle. So the oscillator and its supplies start up from EN at the band and preset first, as the
-# chip does, and every deck of the whole core starts from their node voltages under xcore. A start
-# from an operating point puts the ring's tail gate at IBF's value with the ring stopped, and its
-# filter then takes microseconds to follow IBF, while a start from EN holds the gate on IBF until
-# FASTR falls. The band bits, VDD, VCTRL and CKOUT are the core's ports or the filter's, so they are
+# settle, and they take about 2 us to get there. So the oscillator and its supplies run at the
+# band and preset first, and every deck of the whole core starts from their node voltages under
+# xcore. The band bits, VDD, VCTRL and CKOUT are the core's ports or the filter's, so they are
 # left to the core's own decks.
 warm_state() {
     local bit
     {
         echo "warm state at ${SIGNOFF_CORNER:-the corner}, band ${band}, preset ${preset_v} V"
-        ring_blocks | sed -e "s/^vctrl vctrl 0 .*/vctrl vctrl 0 ${preset_v}/" \
-            -e "s/^xbias vdd 0 vdd /xbias vdd 0 en /" -e "s/^xldo vdd 0 vdd /xldo vdd 0 en /"
-        echo "vensource ensource 0 pwl(0 0 ${warm_en_ns}n 0 $(awk -v t="$warm_en_ns" 'BEGIN {printf "%.1f", t + 0.2}')n $vdd)"
-        echo "ren ensource en 1k"
+        ring_blocks | sed -e "s/^vctrl vctrl 0 .*/vctrl vctrl 0 ${preset_v}/"
         echo ".options klu"
         echo ".control"
         echo "set num_threads=1"
@@ -161,7 +156,7 @@ warm_state() {
             node = tolower($2)
             sub(/^v\(/, "", node)
             sub(/\)$/, "", node)
-            if (node ~ /^(vdd|vctrl|ckout|b[0-3]|en|ensource)$/) next
+            if (node ~ /^(vdd|vctrl|ckout|b[0-3])$/) next
             printf ".ic v(xcore.%s) = %s\n", node, $4
             n++
         }

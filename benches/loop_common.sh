@@ -25,11 +25,9 @@ edge_ps=200
 # 50 steps a cycle of the output
 max_step_ps=24
 
-# The oscillator and its supplies start up from EN (at warm_en_ns) and run this long at the band
-# and preset before the whole core starts from their node voltages, about 1 us past the start-up's
-# 4 us, and the ring's drift is read over this much of the pre-run.
-warm_en_ns=50
-warm_ns=5000
+# The oscillator and its supplies run this long at the band and preset before the whole core
+# starts from their node voltages, and the ring's drift is read over this much of the pre-run.
+warm_ns=2500
 drift_stop_ns=1050
 
 # reference with 200 ps edges, low until first_ns, then rising every 20 ns

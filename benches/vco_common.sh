@@ -12,13 +12,12 @@ vco_vctrl_points=(0.45 0.55 0.65 0.75 0.875 1.00 1.10 1.20 1.30)
 vco_settle_points=(90 80 60 45 40 40 40 40 40)
 
 # Warm start. A DC operating point leaves the regulator and ring up to 0.7 % of frequency from
-# where they settle, and the ring's filtered tail gate follows IBF only slowly from there, so every
-# run starts from the node voltages of a deck of its own at its first band and control point that
-# starts up from EN, as the chip does, and runs 5 us, given as .ic lines. The warm deck takes 4 times
-# the run's time step. At tt, before the tail gate's filter, band 0 at 0.45 V read the same from a
-# 2.5 us warm deck at 4 times the step as from one at the run's own step to within 0.005 %.
-vco_warm_en_ns=50
-vco_warm_ns=5000
+# where they settle about 2 us later, so every run starts from the node voltages of a 2.5 us deck
+# of its own at its first band and control point, given as .ic lines. The warm deck takes 4 times
+# the run's time step. At tt, band 0 at 0.45 V read the same from its state as from a warm deck at
+# the run's own step to within 0.005 %, and that deck took 96 s of processor time against about
+# 130 s for 2 us more of the run at its own step, which is the other way to start warm.
+vco_warm_ns=2500
 vco_warm_step_factor=4
 # the first point's wait without a warm start (vco_warm_ns=0)
 vco_warmup_ns=100
@@ -55,17 +54,11 @@ vco_check_log() {
 # blocks around the ring, which a bench may define again; they drive ckint and read the ring's
 # supply through viring
 vco_blocks() {
-    local enable=vdd
     echo "vdd vdd 0 {vdd}"
-    if [ "${vco_from_en:-0}" = 1 ]; then
-        enable=en
-        echo "vensource ensource 0 pwl(0 0 ${vco_warm_en_ns}n 0 $(awk -v t="$vco_warm_en_ns" 'BEGIN {printf "%.1f", t + 0.2}')n ${SIGNOFF_VDD:?})"
-        echo "ren ensource en 1k"
-    fi
     echo
     echo "* blocks as in the core"
-    echo "xbias vdd 0 $enable ib_cp ib_ring ib_amp vref vmid fast fastr bias"
-    echo "xldo vdd 0 $enable fast vref ib_amp vreg ldo"
+    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast fastr bias"
+    echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
     echo "* a 0 V source reads the regulator's output current"
     echo "viring vreg vreg_ring 0"
     echo "xring vreg_ring 0 vctrl ib_ring fastr b3 b2 b1 b0 ckr ring"
@@ -194,13 +187,13 @@ vco_warm() {
     step=$(awk -v step="$2" -v factor="$vco_warm_step_factor" 'BEGIN {printf "%.1f\n", step * factor}')
     head -n 1 "$run.plan" | awk '{print $1, $2, 0}' > "$warm.plan"
     rm -f "$warm.ic"
-    vco_from_en=1 vco_deck "$warm" "$vco_warm_ns" "$step" "$warm.plan" "wrnodev $warm.ic"
+    vco_deck "$warm" "$vco_warm_ns" "$step" "$warm.plan" "wrnodev $warm.ic"
     timed "$warm.log" ngspice -b "$warm.sp" || { vco_fail "ngspice exited non-zero" "$warm.log"; return 1; }
     vco_check_log "$warm.log" || return 1
     awk -v stop="$vco_warm_ns" '/^\* Recorded at simulation time: / {found = ($NF * 1e9 > stop - 0.01)}
         END {exit !found}' "$warm.ic" 2> /dev/null \
         || { vco_fail "no warm state at $vco_warm_ns ns from $warm" "$warm.log"; return 1; }
-    grep '^\.ic v(' "$warm.ic" | grep -v '^\.ic v(en\(source\)\?)' > "$run.ic"
+    grep '^\.ic v(' "$warm.ic" > "$run.ic"
     grep -q '^\.ic v(xring\.' "$run.ic" || { vco_fail "no ring nodes in $warm.ic" "$warm.log"; return 1; }
 }
 
@@ -268,7 +261,7 @@ vco_table_key() {
         cat "${SIGNOFF_HEADER:?}"
         cells_used "${SIGNOFF_NETLIST:?}" $cells
         declare -f cells_used spice_init_text shared_run $(compgen -A function vco_)
-        declare -p vco_vctrl_points vco_settle_points vco_warm_ns vco_warm_en_ns vco_warm_step_factor vco_warmup_ns vco_window_ns \
+        declare -p vco_vctrl_points vco_settle_points vco_warm_ns vco_warm_step_factor vco_warmup_ns vco_window_ns \
             vco_temperature
         echo "swing ${vco_swing:-} vdd ${SIGNOFF_VDD:?}"
         spice_init_text
