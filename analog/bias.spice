@@ -1,4 +1,4 @@
-.subckt bias VDD VSS EN IB_CP IB_RING IB_AMP VREF VMID FAST FASTR
+.subckt bias VDD VSS EN IB_CP IB_RING IB_AMP VREF VMID FAST
 
 
 * enable
@@ -107,28 +107,9 @@ XM52 TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 p
 XM53 TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM54 FASTB TIMERB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM55 FASTB TIMERB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives the bypass gates and boosts of bias and ldo
+* drives the bypass gates of bias, ldo and ring, about 0.5 pF
 XM56 FAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM57 FAST FASTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ring bypass delay
-* FASTR keeps the ring's filters bypassed until DELAY, held low while FAST is high, has been
-* charged by XM71. IBF and VREG are still rising when FAST falls at ss and -40 C, and a tail gate
-* released then starts tens of millivolts low and settles only on its own 0.7 us pole. FASTR falls
-* 0.29 to 0.52 us after FAST. In the steady state DELAY sits at VDD and no device here conducts.
-* 0.4 of the beta current, as XM49, so that the delay tracks the timer's
-XM71 DELAY VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM72 DELAY FAST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 0.8 pF, a quarter of the timer's capacitor
-XC8 DELAY VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* long, as XM52 and XM53
-XM73 DELAYB DELAY VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM74 DELAYB DELAY VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM75 FASTRB DELAYB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM76 FASTRB DELAYB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives the ring's filter bypass gates, about 0.2 pF
-XM77 FASTR FASTRB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM78 FASTR FASTRB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * string follower. The amplifier compares 0.8 of the bandgap with 0.8 of the string top,
 * because at the full 1.23 V its pair runs out of headroom in the slow corner at -40 C.
@@ -214,7 +195,4 @@ C5 MIDTAP VSS 2f
 C6 TIMER VSS 2f
 C7 FASTB VSS 5f
 C8 FAST VSS 20f
-C9 DELAY VSS 2f
-C10 FASTRB VSS 5f
-C11 FASTR VSS 20f
 .ends bias

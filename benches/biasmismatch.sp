@@ -3,7 +3,7 @@ bias operating point under mismatch
 vdd vdd 0 {vdd}
 ren vdd en 1k
 
-xb vdd 0 en ibcp ibring ibamp vref vmid fast fastr bias
+xb vdd 0 en ibcp ibring ibamp vref vmid fast bias
 xl vdd 0 en fast vref ibamp vreg ldo
 
 * receiving diodes of the pump and the ring, 2 mA on vreg

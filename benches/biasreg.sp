@@ -5,7 +5,7 @@ vdd vdd 0 {vdd} ac 1
 vbm vdd vddb 0
 ren vdd en 1k
 
-xb vddb 0 en ibcp ibring ibamp vref vmid fast fastr bias
+xb vddb 0 en ibcp ibring ibamp vref vmid fast bias
 xl vdd 0 en fast vref ibamp vreg ldo
 
 * receiving diodes of the pump and the ring

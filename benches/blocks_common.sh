@@ -66,7 +66,7 @@ blocks_pump() {
         echo ".include \"blocks_cells.spice\""
         echo "vdd vdd 0 {vdd}"
         echo
-        echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast fastr bias"
+        echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
         echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
         echo "* ring bias sink"
         echo "xmring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58"

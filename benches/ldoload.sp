@@ -4,7 +4,7 @@ regulator at the ring's load and at 2 mA: output, supply rejection, dropout and 
 vdd vdd 0 {vdd} ac 1
 ren vdd en 1k
 
-xb vdd 0 en ibcp ibring ibamp vref vmid fast fastr bias
+xb vdd 0 en ibcp ibring ibamp vref vmid fast bias
 xl vdd 0 en fast vref ibamp vreg ldo
 
 * receiving diodes of the pump and the ring, and the filter's preset capacitance on vmid

@@ -219,11 +219,11 @@ tran_points() { awk -F'= *' '/^Transient timepoints/ {print $2}' "$1" | tail -n 
 # ring (RING_LINE, or the core's own instance), lshift and outbuf into 100 fF, the pump's bias sink,
 # VCTRL at 0.875 V and the band bits low. The caller sets header and netlist.
 ring_blocks() {
-    local ring=${1:-"xring vreg 0 vctrl ib_ring fastr b3 b2 b1 b0 ckr ring"} bit
+    local ring=${1:-"xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"} bit
     echo ".include \"$header\""
     echo ".include \"$netlist\""
     echo "vdd vdd 0 {vdd}"
-    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast fastr bias"
+    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
     echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
     echo "$ring"
     echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"

@@ -44,7 +44,7 @@ oscillator() {
     else
         echo "* transistor oscillator chain"
         echo "xldo vdd 0 vdd fast vref ibamp vreg ldo"
-        echo "xring vreg 0 vctrl ibring fastr ${bits} ckr ring"
+        echo "xring vreg 0 vctrl ibring fast ${bits} ckr ring"
         echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
         echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
         echo "cout ckout 0 100f"
@@ -77,7 +77,7 @@ rref refsource ref 50
 venable enablesource 0 pwl(0 0 ${enable_at}n 0 $(awk -v t="$enable_at" 'BEGIN {printf "%.4f", t + 0.2}')n ${vdd})
 xenable enablesource 0 0 vdd vdd pfden sky130_fd_sc_hd__buf_2
 
-xbias vdd 0 vdd ibcp ibring ibamp vref vmid fast fastr bias
+xbias vdd 0 vdd ibcp ibring ibamp vref vmid fast bias
 xpfd vdd 0 pfden ref divr up upb dn dnb pfd
 xcp vdd 0 ibcp ${trim} up upb dn dnb vcp cp
 xlpf vdd 0 vcp vctrl 0 vmid lpf

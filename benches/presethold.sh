@@ -100,7 +100,7 @@ hold_deck() {
         fi
         echo "vpfden pfden 0 0"
         echo
-        echo "xbias vdd vss biasen ibcp ibring ibamp vref vmid fast fastr bias"
+        echo "xbias vdd vss biasen ibcp ibring ibamp vref vmid fast bias"
         echo "* loads of the other bias outputs, diode nmos as in the ring and regulator"
         echo "xmlr ibring ibring vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"
         echo "xmla ibamp ibamp vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"

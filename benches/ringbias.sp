@@ -2,9 +2,9 @@ ring bias supply rejection: ripple of the fixed tail's current from VDD
 
 * blocks as in the core, the ring in band 8 at VMID
 vdd vdd 0 {vdd} ac 1
-xbias vdd 0 vdd ibcp ibring ibamp vref vmid fast fastr bias
+xbias vdd 0 vdd ibcp ibring ibamp vref vmid fast bias
 xldo vdd 0 vdd fast vref ibamp vreg ldo
-xring vreg 0 vmid ibring fastr b3 b2 b1 b0 ckr ring
+xring vreg 0 vmid ibring fast b3 b2 b1 b0 ckr ring
 xlshift vdd 0 vreg ckr ckint ckbuf lshift
 xoutbuf vdd 0 vdd ckbuf ckout outbuf
 cint ckint 0 20f

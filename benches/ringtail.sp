@@ -3,9 +3,9 @@ ring tail noise: noise current of the fixed and tuned tails into the starved rai
 * Blocks as in the core, the ring in band 8 at VMID's level. VCTRL is held there by a quiet source,
 * since in the loop it comes from the filter and VMID's own noise is not the ring's.
 vdd vdd 0 {vdd} ac 1
-xbias vdd 0 vdd ibcp ibring ibamp vref vmid fast fastr bias
+xbias vdd 0 vdd ibcp ibring ibamp vref vmid fast bias
 xldo vdd 0 vdd fast vref ibamp vreg ldo
-xring vreg 0 vctrl ibring fastr b3 b2 b1 b0 ckr ring
+xring vreg 0 vctrl ibring fast b3 b2 b1 b0 ckr ring
 xlshift vdd 0 vreg ckr ckint ckbuf lshift
 xoutbuf vdd 0 vdd ckbuf ckout outbuf
 cint ckint 0 20f

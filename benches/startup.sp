@@ -5,7 +5,7 @@ vsup sup 0 pwl(0 0 100u {vdd})
 rsup sup vdd 1
 ren vdd en 1k
 
-xb vdd 0 en ibcp ibring ibamp vref vmid fast fastr bias
+xb vdd 0 en ibcp ibring ibamp vref vmid fast bias
 xl vdd 0 en fast vref ibamp vreg ldo
 
 * receiving diodes of the pump and the ring

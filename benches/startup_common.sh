@@ -105,9 +105,9 @@ startup_deck() {
         echo "rpreset vdd preset 1k"
         echo
         echo "* blocks as in the core"
-        echo "xbias vdd 0 en ib_cp ib_ring ib_amp vref vmid fast fastr bias"
+        echo "xbias vdd 0 en ib_cp ib_ring ib_amp vref vmid fast bias"
         echo "xldo vdd 0 en fast vref ib_amp vreg ldo"
-        startup_instance xring ring VREG=vreg VSS=0 VCTRL=vctrl IB=ib_ring FAST=fastr \
+        startup_instance xring ring VREG=vreg VSS=0 VCTRL=vctrl IB=ib_ring FAST=fast \
             BAND3=b3 BAND2=b2 BAND1=b1 BAND0=b0 CKR=ckr || return 1
         echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
         startup_instance xlpf lpf VDD=vdd VSS=0 VCP=vcp VCTRL=vctrl PRESET=preset VMID=vmid || return 1

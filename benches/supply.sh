@@ -44,7 +44,7 @@ stop_ns=$(( measure_from_ns + measure_cycles * ripple_period_ns + 2 ))
 pump_step_ps=20
 
 # instances shared by every deck of this bench
-ring_line="xring vreg 0 vctrl ib_ring fastr b3 b2 b1 b0 ckr ring"
+ring_line="xring vreg 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"
 lpf_line="xlpf vdd 0 vcp vctrl 0 vmid lpf"
 
 # band bits through 1 kohm from the supply, as the register block drives them
@@ -110,7 +110,7 @@ ring on the ${kind} supply at ${SIGNOFF_CORNER:-the corner}, band ${band}, VCTRL
 .include "${netlist}"
 $(supply_source "$kind")
 
-xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast fastr bias
+xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias
 xldo vdd 0 vdd fast vref ib_amp vreg ldo
 $(band_ties "$band")
 ${ring_line}
@@ -160,7 +160,7 @@ pump ${mode} on the ${kind} supply at ${SIGNOFF_CORNER:-the corner}, VCTRL ${vlo
 .include "supply_cells.spice"
 $(supply_source "$kind")
 
-xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast fastr bias
+xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias
 xldo vdd 0 vdd fast vref ib_amp vreg ldo
 * ring bias sink and the regulator's own capacitor
 xmring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -57,11 +57,11 @@ vco_blocks() {
     echo "vdd vdd 0 {vdd}"
     echo
     echo "* blocks as in the core"
-    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast fastr bias"
+    echo "xbias vdd 0 vdd ib_cp ib_ring ib_amp vref vmid fast bias"
     echo "xldo vdd 0 vdd fast vref ib_amp vreg ldo"
     echo "* a 0 V source reads the regulator's output current"
     echo "viring vreg vreg_ring 0"
-    echo "xring vreg_ring 0 vctrl ib_ring fastr b3 b2 b1 b0 ckr ring"
+    echo "xring vreg_ring 0 vctrl ib_ring fast b3 b2 b1 b0 ckr ring"
     echo "xlshift vdd 0 vreg ckr ckint ckbuf lshift"
     echo "xoutbuf vdd 0 vdd ckbuf ckout outbuf"
     echo

@@ -794,22 +794,6 @@ ring's measured sensitivity and is an estimate.
   against the runs' own ends at 4.6 us. At 125 C the worse start reads 2.77 us (settle bench at
   ss_hot, schematic with the trial filter). No fix is made here. The bypass must be held until
   the bias has settled, or the gate's pole made faster.
-- **Ring bypass released with the bias's own.** With the present tail-gate filter (about
-  20 kohm and 30 pF) FAST still released the ring's filters while IBF and VREG were rising at
-  ss_hot below 125 C. Fix: the bias gives the ring a flag of its own, FASTR, which a second timer
-  (0.8 pF from 0.4 of the beta current, reset while FAST is high) holds 0.29 to 0.52 us past FAST.
-  FASTR falls 1.50 to 2.84 us after EN, latest at ss_hot and -40 C (bias and regulator alone,
-  schematic, three corners at -40, 27 and 125 C). FAST keeps the bias's and the regulator's
-  bypasses and boosts. At ss_hot and -40 C the tail gate 4 us after EN is now 4.6 mV below its
-  value at 7 us instead of 26 mV, and the frequency 5.1 % low instead of 26 % (settle bench's run
-  from EN, schematic with the extracted ring). This is not enough there. IBF settles only at
-  3.1 us, since it follows VREG, which dips to 1.18 V 2 us after EN and then recovers slowly
-  (1.375 V at 4 us, 1.392 V and still rising at 7 us), so the 7 us run gives no settled values
-  (VREG may be 0.22 % from its limit). At 27 C the frequency still drifts up 0.6 % from 3 to 7 us
-  while the tail gate is flat, and the run again gives no settled values. At 125 C the run from
-  EN settles at 4.09 us and the ramp's frequency lies 0.14 % outside its narrowed band at 4.6 us,
-  after a drift of 0.17 % from 3 to 7 us with VREG and the tail gate flat. The row stays open at
-  ss_hot until the regulator's recovery and the slow drift of the frequency are found.
 
 ## Supply bench
 
