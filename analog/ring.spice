@@ -3,9 +3,9 @@
 * bias and its filter
 * IB carries the supply ripple of the bias mirrors, which the tail gates would pass on 22 times.
 * About 165 kohm into the MIM puts a pole near 250 kHz on IBC. IBC drives only the copy XMNG and its
-* cascode XMNGQ, whose current returns through a PMOS mirror to the diode XMNH. With the tail gates
-* on the filter node itself, their gate-drain charge held IBF 20 mV off for microseconds after the
-* ring started from its operating point (the same charge kicks TAILG below). FAST shorts
+* cascode XMNGQ, whose current returns through a PMOS mirror to the diode XMNH, so the tail gates
+* stay on a low impedance. With the tail gates on the filter node itself, their gate-drain charge
+* held IBF 20 mV off for microseconds after the ring started from its operating point. FAST shorts
 * the resistors during the start-up, and the switch is small so that it leaves little charge on IBC
 * when it opens.
 * Each pair of the copy is cascoded by a lower-threshold device on its own gate, so that both drains
@@ -33,28 +33,12 @@ XMPHQ IBF IBP YH YH sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=1 ad=23.2 as=23.2 pd
 * the unit of the fixed tail
 XMNH IBF IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* tail gate filter
-* The copy's noise at IBF reached the fixed tail 22 times over and set the ring's phase noise, so
-* every device mirrored from IBF takes its gate from TAILG behind a second filter: about 20 kohm
-* and 33 pF with the gates, a time constant near 0.65 us. A slower filter passed less noise, but
-* XMNF's gate charge kicks TAILG by 2.4 mV when the ring starts from its DC point, and that kick
-* and the bias's own settling after FAST must be gone within the 2.5 us warm start and the 4 us
-* start-up. The capacitor takes a row of its own, since the resistor's noise falls only as the
-* capacitor grows.
-XRT1 IBF IBT VSS sky130_fd_pr__res_high_po w=0.35 l=9
-XRT2 IBT TAILG VSS sky130_fd_pr__res_high_po w=0.35 l=9
-* 30 pF, top plate on VSS
-XCT VSS TAILG sky130_fd_pr__cap_mim_m3_1 w=300 l=50
-* FAST shorts the filter during the start-up, as XMSB does for IBC. Wide enough that TAILG follows
-* IBF within 50 ns, and its charge moves TAILG by less than 0.1 mV when it opens.
-XMST TAILG FAST IBF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* fixed tail, mirrored from IBF through its filter
+* fixed tail, mirrored from IBF
 * 22x, sets the band centre with the tuned tail at VMID
 * At the top of the window at ss_hot the rail falls to about 0.11 V and this device leaves
 * saturation. Twice the width kept it there, but on the drawn ring alone bands 14 and 15 then met at
 * 1.30 V (bit 0's step fell to 0.5 %).
-XMNF RAIL TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
+XMNF RAIL IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
 
 * tuned tail
 * The control device is degenerated so that its current is nearly linear in VCTRL, and it is low-vt so
@@ -76,7 +60,7 @@ XMNT RAIL CTLN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=480 nf=1 ad=139.2 as=139.2 
 * load draws what the tuned tail does not, and the supply current stays near its top value at every
 * VCTRL. XMNK sinks twice IB, XMPC3 returns half the control current, and XMPZ mirrors the rest 14x,
 * as the supply carries about 7 times the control current.
-XMNK LOADBAL TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNK LOADBAL IBF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPC3 LOADBAL CTLP VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPY LOADBAL LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPZ VSS LOADBAL VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=140 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
@@ -103,50 +87,34 @@ XCF3 STAGE3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * its capacitor by 1.0 to 2.5 fF of wiring and off switch drain, which weighs most on the small bits.
 * Switch widths scale with their capacitors, so every bit has the same on time constant, and are kept
 * small because their off drains stay in series with the bank in band 0.
-* A plate behind an off switch had no DC path, and its level followed the junction's rectification
-* for microseconds after every change of band. Each plate has a sink of about 0.2 uA from TAILG (L=2
-* for a small current and a high output resistance beside the plate's reactance), so an off plate
-* settles within a few hundred nanoseconds. An on switch shorts its sink.
 XC10 STAGE1 BANK10 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
 XMS10 BANK10 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XML10 BANK10 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC11 STAGE1 BANK11 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
 XMS11 BANK11 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
-XML11 BANK11 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC12 STAGE1 BANK12 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
 XMS12 BANK12 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-XML12 BANK12 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC13 STAGE1 BANK13 sky130_fd_pr__cap_mim_m3_1 w=6.77 l=6.77
 XMS13 BANK13 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.4 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38
-XML13 BANK13 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bank, stage 2
 XC20 STAGE2 BANK20 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
 XMS20 BANK20 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XML20 BANK20 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC21 STAGE2 BANK21 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
 XMS21 BANK21 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
-XML21 BANK21 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC22 STAGE2 BANK22 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
 XMS22 BANK22 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-XML22 BANK22 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC23 STAGE2 BANK23 sky130_fd_pr__cap_mim_m3_1 w=6.77 l=6.77
 XMS23 BANK23 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.4 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38
-XML23 BANK23 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bank, stage 3
 XC30 STAGE3 BANK30 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
 XMS30 BANK30 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XML30 BANK30 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC31 STAGE3 BANK31 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
 XMS31 BANK31 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
-XML31 BANK31 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC32 STAGE3 BANK32 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
 XMS32 BANK32 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-XML32 BANK32 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC33 STAGE3 BANK33 sky130_fd_pr__cap_mim_m3_1 w=6.77 l=6.77
 XMS33 BANK33 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.4 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38
-XML33 BANK33 TAILG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tap
 * A replica of a stage on the same rail, so that CKR switches at the middle of the ring swing.

@@ -19,7 +19,7 @@ xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 
 * A unit of the fixed tail on the ring's filtered bias, its drain held near the rail's level, reads
 * the tail's current ripple without loading the ring. The ring's operating point is its metastable
 * one, which leaves the bias path where it runs.
-xmunit unit xring.tailg 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmunit unit xring.ibf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vunit unit 0 0.3
 
 .control

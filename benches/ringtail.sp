@@ -23,7 +23,7 @@ xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 
 * its current carries the gate-borne noise and the replicas' own. The second pair has its gates on
 * quiet sources at the same levels and carries the devices' own noise alone. Every drain sits at the
 * rail's operating level, and neither pair loads the ring's nets.
-efixed gfixed 0 xring.tailg 0 1
+efixed gfixed 0 xring.ibf 0 1
 etuned gtuned 0 xring.ctln 0 1
 xmfixed dfull gfixed 0 0 sky130_fd_pr__nfet_01v8 L=1 W=440 nf=1 ad=127.6 as=127.6 pd=880.58 ps=880.58
 xmtuned dfull gtuned 0 0 sky130_fd_pr__nfet_01v8 L=1 W=480 nf=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
@@ -53,12 +53,12 @@ tran 20p 200n 0 20p
 meas tran rail_v avg v(xring.rail) from=150n to=200n > /dev/null
 set rail_level = "$&rail_v"
 op
-let tailg_v = v(xring.tailg)
+let gate_v = v(xring.ibf)
 let ctln_v = v(xring.ctln)
 echo "tail_rail_v = $rail_level"
-echo "tail_gate_v = $&tailg_v"
+echo "tail_gate_v = $&gate_v"
 alter vrail dc = $rail_level
-alter vgfixed dc = $&tailg_v
+alter vgfixed dc = $&gate_v
 alter vgtuned dc = $&ctln_v
 op
 let full_ua = 1e6 * i(vfull)

@@ -5,10 +5,8 @@ startup_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$startup_root/benches/shared_common.sh"
 source "$startup_root/scripts/bench_cpu.sh"
 
-# The gate net of the ring's fixed tail, behind its filter from IBF. It settles after IBF, since
-# the filter is released only when FASTR falls, so it stands for the ring's bias in the figures
-# named ibf.
-startup_ibf_probe='v(xring.tailg)'
+# the ring's filtered bias, the gate net of its fixed tail
+startup_ibf_probe='v(xring.ibf)'
 
 # EN rises at this time in the run from EN, and every run stops at startup_stop_us. A quantity
 # must hold its band over the last startup_hold_us, so a run reports settling times up to 4.2 us,

@@ -67,34 +67,24 @@ FILTER_OFFSET = 2.6
 # stages rather than three.
 # Each cascode pfet sits in a well of its own on its source, so an nfet stands between it and every
 # other pfet.
-# Each plate sink follows its band switch and sits under the switch's capacitor, which is wider than
-# the switch.
-ORDER = ["XMNB", "XMNBQ", "XMPGQ", "XMNG", "XMPG", "XMPH", "XMNGQ", "XMPHQ", "XMSB", "XMNH", "XMST", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMPC3", "XMPY", "XMPZ", "XMNK", "XMNC"]
+ORDER = ["XMNB", "XMNBQ", "XMPGQ", "XMNG", "XMPG", "XMPH", "XMNGQ", "XMPHQ", "XMSB", "XMNH", "XMNF", "XMNT", "XMND", "XMPC2", "XMPC", "XMPC3", "XMPY", "XMPZ", "XMNK", "XMNC"]
 for stage in "123":
     cells = ["XMP" + stage, "XMN" + stage] + ["XMS%s%d" % (stage, bit) for bit in range(4)]
-    for switch in (cells[::-1] if stage == "1" else cells):
-        ORDER.append(switch)
-        if switch.startswith("XMS"):
-            ORDER.append("XML" + switch[3:])
+    ORDER += cells[::-1] if stage == "1" else cells
 ORDER += ["XMPTAP", "XMNTAP"]
 
 # The stage nodes run above the devices next to the capacitors, everything else below the rail. Stage
 # 1's track is short and goes between the other two, which keeps their long runs apart.
 UPPER = ["STAGE2", "STAGE1", "STAGE3"]
 # VSS is strapped on metal4 over the tracks above VREG, and VREG over its own track and those below it
-# as far as BAND3. TAILG runs between static bias tracks, away from the rail and DEGEN, which follow
-# the ring and VCTRL and would kick the filtered gate.
-LOWER = ["RAIL", "DEGEN", "IBF", "SB", "TAILG", "IB", "IBC", "SG", "IBP", "YG", "YH", "CTLN", "CTLP", "VREG", "LOADBAL", "FAST", "VCTRL",
+# as far as BAND3.
+LOWER = ["RAIL", "DEGEN", "IBF", "SB", "IB", "IBC", "SG", "IBP", "YG", "YH", "CTLN", "CTLP", "VREG", "LOADBAL", "FAST", "VCTRL",
          "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
 WIDE = {"VREG": 0.8, "RAIL": 0.8}
 PORTS = ["VREG", "IB", "FAST", "VCTRL", "BAND0", "BAND1", "BAND2", "BAND3", "CKR"]
 
 # the filter capacitors sit above the two tail devices, which have the room
 FILTER_OWNERS = {"XCB1": "XMNF", "XCB2": "XMNT"}
-# The tail gate's capacitor is a row of its own above the others. Its plate rises from the bypass
-# switch, which has no capacitor beside it, and its top plate meets XCB1's.
-GATE_CAP = {"XCT": "XMST"}
-GATE_FILTER = ["XRT1", "XRT2"]
 STAGES = {"1": ["XMP1", "XMN1"], "2": ["XMP2", "XMN2"], "3": ["XMP3", "XMN3"]}
 # a stage pfet's source takes three columns to its track, which fit within the cell as it is
 SOURCE_COLUMNS = 3
@@ -191,8 +181,6 @@ class Mos:
         self.height = self.finger + BAR_GAP + BAR + GATE_GAP + GATE_BAR
         self.columns = []
         self.cap = None
-        self.shadow = None
-        self.sink = None
 
     def place(self, x, top):
         self.x = x
@@ -200,16 +188,11 @@ class Mos:
         drain = self.diff_bottom + self.finger + BAR_GAP
         self.bars = {"S": SOURCE_BAR, "D": (drain, drain + BAR), "G": (top - GATE_BAR, top), "RAIL": RAIL}
 
-    def own_width(self):
-        return snap(max(self.taps * self.well_tap + self.diff_width + 2 * CELL_MARGIN,
-                        len(self.columns) * COLUMN_PITCH + 0.5))
-
     def width(self):
-        need = self.own_width()
-        if self.cap and not self.sink:
+        need = max(self.taps * self.well_tap + self.diff_width + 2 * CELL_MARGIN,
+                   len(self.columns) * COLUMN_PITCH + 0.5)
+        if self.cap:
             need = max(need, self.cap.width + CAP_GAP)
-        if self.shadow:
-            need = max(need, self.shadow.cap.width + CAP_GAP - self.shadow.own_width())
         return snap(need)
 
     def column_x(self, index):
@@ -271,7 +254,6 @@ class Mos:
         for index, (net, terminal, target) in enumerate(self.columns):
             if terminal in reach:
                 reach[terminal].append(self.column_x(index))
-        self.drains = reach["D"]
         for terminal, xs in reach.items():
             low, high = self.bars[terminal]
             if terminal == "G":
@@ -289,7 +271,7 @@ class Mim:
         self.width = device["params"]["w"]
         self.length = device["params"]["l"]
 
-    def draw(self, art, x, y, plate_x, plate_low, track_y, drop=None):
+    def draw(self, art, x, y, plate_x, plate_low, track_y):
         x1, y1 = x + self.width, y + self.length
         art.box("capm", x, y, x1, y1)
         art.box("m3", x - MIM_ENCLOSURE, y - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, y1 + MIM_ENCLOSURE)
@@ -305,8 +287,7 @@ class Mim:
         art.box("m3", plate_x - 0.25, plate_low, plate_x + 0.25, y)
 
         # top plate drop to its stage track, or for a filter capacitor to the VSS strap
-        if drop is None:
-            drop = x1 - 0.35
+        drop = x1 - 0.35
         art.box("m4", drop - 0.2, track_y, drop + 0.2, y + 0.5)
         if not self.filter:
             art.via3(drop, track_y)
@@ -433,18 +414,9 @@ def main(netlist, gds):
     resistor = devices["XRD"]
     degen = resistor["nodes"][0]
     filters = [devices["XRF1"], devices["XRF2"]]
-    gate_filters = [devices[name] for name in GATE_FILTER]
     sheet = sheet_resistances()
 
-    for name in ORDER:
-        if name.startswith("XML"):
-            switch = mos["XMS" + name[3:]]
-            mos[name].shadow = switch
-            switch.sink = mos[name]
-
     # each capacitor sits above its band switch, or the fixed load above the stage's pfet
-    gate_caps = [cap for cap in caps if cap.name in GATE_CAP]
-    caps = [cap for cap in caps if cap.name not in GATE_CAP]
     for cap in caps:
         if cap.filter:
             owner = mos[FILTER_OWNERS[cap.name]]
@@ -469,12 +441,7 @@ def main(netlist, gds):
             m.columns.append(("VSS", "RAIL", "plate"))
         if m.cap and m.cap.filter:
             m.columns.append((m.cap.bottom, "TRACK", "plate"))
-        for cap in gate_caps:
-            if GATE_CAP[cap.name] == m.name:
-                m.columns.append((cap.bottom, "TRACK", "plate"))
         for terminal, net in (("D", m.drain), ("S", m.source), ("G", m.gate)):
-            if m.shadow and net == m.shadow.cap.bottom:
-                continue
             if net != "VSS":
                 plate = m.cap and not m.cap.filter and net == m.cap.bottom
                 m.columns.append((net, terminal, "plate" if plate else "track"))
@@ -530,21 +497,11 @@ def main(netlist, gds):
                 art.via2(cx, y_to)
             else:
                 bank_via(art, cx, y_to)
-        if m.shadow:
-            # the sink's drain bar runs on to its switch's, which every drain bar's height allows
-            art.box("m1", m.shadow.column_x(0) - 0.2, m.bars["D"][0], max(m.drains) + 0.2, m.bars["D"][1])
         if m.cap and m.cap.filter:
             m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0), plate_low, rail_y)
         elif m.cap:
             track = tracks[m.cap.top]
             track["xs"].append(m.cap.draw(art, m.x + 0.3, cap_bottom, m.column_x(0), plate_low, track["y"]))
-
-    # the tail gate's capacitor, its top plate dropping to the VSS strap at the cell's left edge
-    gate_row = cap_bottom + max(cap.length for cap in caps) + CAP_CLEAR
-    for cap in gate_caps:
-        owner = mos[GATE_CAP[cap.name]]
-        plate = next(i for i, c in enumerate(owner.columns) if c[0] == cap.bottom and c[2] == "plate")
-        cap.draw(art, 0.3, gate_row, owner.column_x(plate), plate_low, rail_y, drop=0.65)
 
     # resistor under the lower channel, its far end strapped up to the rail
     owner = next(m for m in mos.values() if m.source == degen)
@@ -554,27 +511,25 @@ def main(netlist, gds):
     left = min(0.0, far - RES_HEAD)
 
     # The bias filter folds once, starting under the first tail device where the lower channel has no
-    # columns. Each end rises on metal2 to its track, and the two far heads meet on metal1. The tail
-    # gate's filter folds the same way in the two rows below, its risers beside the first filter's.
+    # columns. Each end rises on metal2 to its track, and the two far heads meet on metal1.
     tail = mos[FILTER_OWNERS["XCB1"]]
-    first = tail.column_x(len(tail.columns)) + 0.5
-    for index, pair in enumerate((filters, gate_filters)):
-        rows = [res_y - 2 * index * FILTER_ROW, res_y - (2 * index + 1) * FILTER_ROW]
-        starts = [first + 2 * index * FILTER_OFFSET, first + (2 * index + 1) * FILTER_OFFSET]
-        ends = []
-        for device, row, start in zip(pair, rows, starts):
-            right = start - RES_HEAD / 2 + device["params"]["l"] + 2 * RES_HEAD
-            if row == res_y and right + RES_RPM > far - RES_HEAD / 2 - 1.0 and start < near:
-                raise SystemExit("the bias filter runs into the degeneration resistor")
-            head, end = draw_resistor(art, device, right, row)
-            net = device["nodes"][0] if device is pair[0] else device["nodes"][1]
-            art.via1(head, row)
-            art.box("m2", head - COLUMN / 2, row - 0.2, head + COLUMN / 2, tracks[net]["y"] + 0.2)
-            art.via2(head, tracks[net]["y"])
-            tracks[net]["xs"].append(head)
-            ends.append(end)
-        art.box("m1", ends[0] - 0.2, rows[0] - 0.2, ends[1] + 0.3, rows[0] + 0.2)
-        art.box("m1", ends[1] - 0.3, rows[1] - 0.2, ends[1] + 0.3, rows[0] + 0.2)
+    rows = [res_y, res_y - FILTER_ROW]
+    starts = [tail.column_x(len(tail.columns)) + 0.5]
+    starts.append(starts[0] + FILTER_OFFSET)
+    ends = []
+    for device, row, start in zip(filters, rows, starts):
+        right = start - RES_HEAD / 2 + device["params"]["l"] + 2 * RES_HEAD
+        if right + RES_RPM > far - RES_HEAD / 2 - 1.0 and start < near:
+            raise SystemExit("the bias filter runs into the degeneration resistor")
+        head, end = draw_resistor(art, device, right, row)
+        net = device["nodes"][0] if device is filters[0] else device["nodes"][1]
+        art.via1(head, row)
+        art.box("m2", head - COLUMN / 2, row - 0.2, head + COLUMN / 2, tracks[net]["y"] + 0.2)
+        art.via2(head, tracks[net]["y"])
+        tracks[net]["xs"].append(head)
+        ends.append(end)
+    art.box("m1", ends[0] - 0.2, rows[0] - 0.2, ends[1] + 0.3, rows[0] + 0.2)
+    art.box("m1", ends[1] - 0.3, rows[1] - 0.2, ends[1] + 0.3, rows[0] + 0.2)
 
     # substrate tap under the rail, the only one
     art.box("tap", left + 0.3, 0.08, row_right - 0.3, 0.52)

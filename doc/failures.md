@@ -761,6 +761,19 @@ ring's measured sensitivity and is an estimate.
   settle within 0.2 us (bit 3 at 0.41 to 0.42 V, bit 0 at 0.33 to 0.34 V, tt). In a deck outside CI
   at tt (band 0 at 0.45 V from the operating point, XMNF's gate on IBF to leave out the tail's
   filter) band 0 moved by 0.013 % between 2.5 and 7.1 us, against 0.055 % over 2 us before.
+- **Filter taken out again.** The 20 kohm filter brought the random jitter to 25.5 ps rms at tt
+  (model bench's noise steps, extracted ring, an estimate), against 52.1 ps without it. With its
+  bypass released by FASTR, a second timer of the bias falling 0.4 to 0.5 us after FAST, and the
+  loop's and band table's warm decks started from EN, the start-up at ss_hot and -40 C failed even
+  against each run's own end: VREG fell to 1.18 V 2 us after EN, sagged to 1.29 V at 2.8 us and
+  was still 1.384 V at 4.6 us (settle bench at ss_hot, extracted ring), where the ring without the
+  filter settles within 3.55 us at every corner and temperature. At tt the ring's frequency also
+  rose by 0.38 % from 3 to 7 us after EN with VREG, IBF and TAILG within 3, 0.3 and 0.3 mV of
+  their final values, with or without the plate sinks (deck outside CI). The cause of the sag was
+  not found in the time, so the ring is back to its cell without TAILG and the plate sinks, the
+  bias without FASTR and the warm decks from the operating point. ring_tail_noise (186 to 233
+  pA/rtHz at 1 MHz), random_jitter and vco_band0_repeat stand in `signoff/pending`, and the
+  planted fault of the bias filter's capacitors names ring_tail_ripple again.
 
 ## Start-up
 
@@ -794,6 +807,14 @@ ring's measured sensitivity and is an estimate.
   against the runs' own ends at 4.6 us. At 125 C the worse start reads 2.77 us (settle bench at
   ss_hot, schematic with the trial filter). No fix is made here. The bypass must be held until
   the bias has settled, or the gate's pole made faster.
+- **Judgement against settled values not kept.** With the 20 kohm tail filter and FASTR, the
+  start-up judged against the value at 7 us of the run from EN missed 4 us at tt (VREG 4.35 us at
+  -40 C from the regulator's slow recovery, the frequency 4.05 and 4.18 us at 27 and 125 C from a
+  slow rise of 0.4 % from 3 to 7 us) and at ss_hot at every temperature, and only ff_cold met it
+  (3.35 to 3.82 us). FASTR fell 1.91 to 2.84 us after EN over tt and ss_hot, and at ss_hot and
+  -40 C it cut the tail gate's error at 4 us from 26 mV to 4.6 mV. With the filter taken out the
+  settle bench judges each run against its own end again, as before, and the judgement against
+  settled values stands in `signoff/pending` with these figures.
 
 ## Supply bench
 
