@@ -492,7 +492,8 @@ Review of the power-up and supply work
 --------------------------------------
 
 Finding 49 needs the reference-spur bench and finding 56 the end-band count, and neither is built
-yet. The start-up against settled values of finding 53 is not met.
+yet. The fixes of findings 43 and 53 were built and taken out again, because together they
+broke the start-up at ss_hot and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -505,35 +506,31 @@ yet. The start-up against settled values of finding 53 is not met.
      - Test or run
    * - 43
      - The ring's fixed tail mirrored the noise of its 20 uA bias chain after the IB filter 22
-       times. At tt the tail's noise current was 186 to 193 pA/rtHz at 1 MHz and about 1.1 nA/rtHz
-       at 10 kHz, so the free-running ring read about -80 dBc/Hz at 1 MHz, and the random jitter
-       was estimated at 49.0 to 52.1 ps rms over the four lock points against 40 ps, 51.7 ps of it
+       times. At tt the tail's noise current is 186 to 193 pA/rtHz at 1 MHz and about 1.1 nA/rtHz
+       at 10 kHz, so the free-running ring reads about -80 dBc/Hz at 1 MHz, and the random jitter
+       is estimated at 49.0 to 52.1 ps rms over the four lock points against 40 ps, 51.7 ps of it
        from the tail.
      - blocking
-     - A second filter at the fixed tail's own gate (TAILG): two res_high_po of 9.9 kohm and a
-       30 pF MIM, a pole near 240 kHz, bypassed by FASTR during the start-up. XMNK and the bank
-       plates' sinks also take their gate from TAILG. The random-jitter estimate is built in the
-       model bench (finding 54).
+     - Not fixed. A second filter at the fixed tail's own gate (two res_high_po of 9.9 kohm and a
+       30 pF MIM, a pole near 240 kHz, bypassed during the start-up) brought the estimate to
+       25.5 ps and the tail to 50.0 to 80.4 pA/rtHz, but the start-up at ss_hot and -40 C then
+       missed 4 us, so it was taken out (``doc/failures.md``). The random-jitter estimate is
+       built in the model bench (finding 54).
      - Row ``ring_tail_noise`` (``ringtail``) at every corner and at -40, 27 and 125 C, and
-       ``random_jitter`` from the model bench at tt: 25.5 ps at the worst lock point, 24.9 ps
-       of it from the tail (``signoff sim model`` at tt, noise steps on the extracted ring). The
-       tail's row is missed at tt (60.7 to 62.5 pA/rtHz) and ff_cold (78.9 to 80.4 pA/rtHz)
-       against 60 and stands in ``signoff/pending``. A planted fault leaves the new capacitor out
-       (``ring_tail_gate_cap``, 190 to 199 pA/rtHz at tt).
+       ``random_jitter`` from the model bench at tt, both missed and in ``signoff/pending``.
    * - 44
      - The supply row was judged at 819.2 MHz only. The ring's share rises as the lock VCTRL
-       falls, and at ff_cold 640 MHz in band 15 at 0.789 V read 25.75 ps against 25 ps on the
-       ring before its tail filter.
+       falls, and at ff_cold 640 MHz in band 15 at 0.789 V reads 25.75 ps against 25 ps.
      - serious
      - The supply bench takes the corner's shared band table and runs the lock word in every band
        the search can end in (a tie is two bands whose distances differ by less than one count),
        and the targets of the lowest and the highest lock VCTRL over 640 to 960 MHz, each with
-       its own pump part. The row is the worst case. The tail filter of finding 43 also filters
-       the ripple of the chain's PMOS mirrors on VREG (``ring_tail_ripple`` fell from 7.2 to 7.6
-       %/V to 1.1 to 1.7 %/V at tt).
+       its own pump part. The row is the worst case. The margin at ff_cold was to come from the
+       tail filter of finding 43, which is not in.
      - Bench ``supply`` at every corner, each case printed with its band, VCTRL, ring and pump
-       parts. ``make supply-sweep`` runs every band outside CI (``doc/supply_sweep.md``).
-       ``test_supplycases`` holds the choice of cases and the worst.
+       parts, missed at ff_cold and in ``signoff/pending``. ``make supply-sweep`` runs every band
+       outside CI (``doc/supply_sweep.md``). ``test_supplycases`` holds the choice of cases and
+       the worst.
    * - 45
      - The transistor ring was released before its regulator had settled. At ss_hot the whole
        transistor loop took its preset frequency from CKINT cycles 30 to 130, 37 to 160 ns after
@@ -618,10 +615,10 @@ yet. The start-up against settled values of finding 53 is not met.
      - The tail's supply rejection was judged at 5 MHz only, and its peak from 10 kHz to 25 MHz
        was three times the 5 MHz figure.
      - minor
-     - The tail filter of finding 43.
-     - ``ringbias`` prints ``tail_ripple_peak_pct_v`` beside the 5 MHz row: at tt 1.09 to 1.67
-       %/V at 5 MHz and a peak of 12.6 to 15.9 %/V, against 7.2 to 7.6 and 22.9 to 28.1 %/V
-       before the filter (extracted ring).
+     - None in the circuit. With the tail filter of finding 43 the ripple read 1.09 to 1.67 %/V at
+       5 MHz and peaked at 12.6 to 15.9 %/V at tt, against 7.2 to 7.6 and 22.9 to 28.1 %/V
+       without it (extracted ring), but the filter is out.
+     - ``ringbias`` prints ``tail_ripple_peak_pct_v`` beside the 5 MHz row.
    * - 52
      - A tail-noise limit of 40 pA/rtHz left nothing for the tail's own devices, which give about
        23 to 29 pA/rtHz at 1 MHz.
@@ -629,33 +626,27 @@ yet. The start-up against settled values of finding 53 is not met.
      - The limit is 60 pA/rtHz at 1 MHz. The tail is read at full scale on noiseless copies of
        both tail gates driving full-size replicas, and the gate-borne part and the devices' own
        are printed apart.
-     - ``ringtail`` at every corner: own part 23.1 to 28.6 pA/rtHz, gate-borne part 44.3 to
-       75.2 pA/rtHz. Four filters were tried (``doc/failures.md``). Filters slow enough to meet
-       the row at every corner (91 kohm, 51.3 to 55.2 pA/rtHz at ff_cold) took 3 to 4 us to
-       follow IBF and kicked the ring's frequency by up to 0.72 %, so the row is missed at tt
-       and ff_cold and stands in ``signoff/pending``.
+     - ``ringtail`` at every corner, missed (``signoff/pending``). Four filters at the tail's gate
+       were tried (``doc/failures.md``). Those slow enough for the row at every corner (91 kohm,
+       51.3 to 55.2 pA/rtHz at ff_cold) took 3 to 4 us to follow IBF and moved the ring's
+       frequency by up to 0.72 % after a start, and faster ones missed the row at tt or ff_cold.
    * - 53
-     - A slow pole at the tail's gate slowed the start-up where the start-up row could not see
-       it, because each node was compared with its own value at the end of the run.
+     - A slow pole at the tail's gate slows the start-up where the start-up row cannot see it,
+       because each node is compared with its own value at the end of the run.
      - serious
-     - FAST fell while IBF was still rising at ss, -40 C, so the bias gives FASTR, which falls
-       about 0.45 us after FAST (2.42 us after EN at ss_hot) and releases the ring's filters,
-       and the start-up row probes the fixed tail's gate behind its filter. The loop's and the
-       band table's warm decks start up from EN and run 5 us. Judged against the value at 7 us
-       of a run from EN, with each band narrowed by how far that value can still be from its
-       limit, the start-up missed 4 us at tt (VREG 4.35 us at -40 C, the frequency 4.05 to 4.18
-       us at 27 and 125 C) and at ss_hot. The ring's frequency still rises by about 0.4 % from 3
-       to 7 us after EN at tt with VREG, IBF and the tail gate within 3 mV, 0.3 mV and 0.3 mV of
-       their final values, and the bank plates' sinks are not the cause (a run without them
-       drifted the same). That judgement is not met and stands in ``signoff/pending``.
-     - Rows ``startup_settle`` and ``startup_margin`` at every corner and at -40, 27 and 125 C,
-       each node against its own run's end. Pending: the start-up against settled values.
+     - Tried with the tail filter: a run from EN to 7 us gave settled values, with each band
+       narrowed by how far that value could still be from its limit, and a second timer of the
+       bias (FASTR) released the ring's filters 0.4 to 0.5 us after FAST. The start-up then
+       missed 4 us at tt below 125 C and at ss_hot (VREG sagged to 1.29 V at 2.8 us and was 1.384
+       V at 4.6 us at ss_hot, -40 C), so both were taken out with the filter.
+     - Rows ``startup_settle`` and ``startup_margin`` as before, each node against its own run's
+       end. Pending: the start-up against settled values (``startup_settled_values``).
    * - 54
      - The random-jitter row reads the model bench, so a separate jitter bench would never reach
        it, and a single target misses the tail's growing share at low VCTRL.
      - serious
      - At tt the model bench runs the noise steps at the lock points of 640, 819.2 and 960 MHz and
-       at the lowest lock VCTRL of the band table: 30 charge kicks of alternating sign in one
+       at the lowest lock VCTRL of the band table: 25 charge kicks of alternating sign in one
        transient against the same run without them, .noise of the stage devices at the kicks'
        phases and of the tail into RAIL, the ring's gains to tail current and VREG, and the pump,
        filter, regulator and reference through the model's loop. ``rj_ps`` is the worst target.
@@ -668,9 +659,8 @@ yet. The start-up against settled values of finding 53 is not met.
      - One shared band table a corner, runs of one ripple cycle after 120 ns, each quiet run on the
        ripple's breakpoints and beside its ripple twin. Each case's pump part is read at its own
        VCTRL, because the pump's tone at ff_cold was 24 to 192 uV over the cases.
-     - The bench prints its processor seconds. At 750 to 780 s a corner against 325 to 358 s for
-       one target, it costs more than the bench it replaced (``doc/failures.md``); CI's wall time
-       is given in the README.
+     - The bench prints its processor seconds: 750 to 780 s a corner against 325 to 358 s for one
+       target (``supply_bench_cost`` in ``signoff/pending``). CI's wall time is in the README.
    * - 56
      - The end-band and gain counts had no preset source and no time in the lock budget.
      - serious

@@ -185,7 +185,8 @@ spectrum out of order fails the read.
 
 ### Figures
 
-Model bench at tt, with the extracted ring and the schematic of the other blocks:
+Model bench at tt (`signoff sim model --corner tt` on 5f5efd6), with the extracted ring and the
+schematic of the other blocks:
 
 | Lock point | Band, VCTRL | rj | Stages | Tail | Regulator | Pump | Filter | L at 10 kHz, 100 kHz, 1 MHz |
 |---|---|---|---|---|---|---|---|---|
