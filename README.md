@@ -118,8 +118,33 @@ startup_band row takes as a tie. The planted
 fault (pump sources at half width) moves loop_bandwidth out of its limit and is caught in the
 same CI run. BANDTOL resets to
 6 counts, so 640 MHz at ff_cold, about 4.4 counts beyond band 15 at VMID, is released and locks
-at 0.783 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`). Random
-jitter is not estimated yet.
+at 0.783 V. 1 ms of locked loop takes 0.064 s of processor time (`make model-benchmark`).
+
+### Random jitter
+
+Random jitter is an estimate from simulated sensitivities and device noise, never the jitter of a
+noiseless run. At tt the model bench runs the ring from a warm state at four lock points, 25
+charge kicks into a stage node against the same run without them for the impulse sensitivity,
+.noise of the stage devices at the kicks' phases and of the tails into the starved rail, the
+ring's gains to tail current and to VREG, and the regulator's, pump's, filter's and reference's
+noise, and carries each through the model's loop from 10 kHz to 25 MHz (`doc/model.md`). Run: the
+model bench in `bash .ci/run` on a clean clone of 88f810d (extracted ring, schematic elsewhere).
+
+| Lock point | Band, VCTRL | Total | Stages | Tail | Regulator | Pump | Filter | Free-running L at 10 kHz, 100 kHz, 1 MHz |
+|---|---|---|---|---|---|---|---|---|
+| 640 MHz | 11, 0.922 V | 51.1 ps | 3.3 ps | 50.8 ps | 4.2 ps | 1.1 ps | 1.5 ps | -26.0, -51.3, -80.8 dBc/Hz |
+| 819.2 MHz | 6, 0.945 V | 49.0 ps | 3.3 ps | 48.6 ps | 5.0 ps | 1.1 ps | 1.5 ps | -24.4, -49.7, -79.2 dBc/Hz |
+| 960 MHz | 3, 0.887 V | 50.6 ps | 3.3 ps | 50.2 ps | 5.4 ps | 0.9 ps | 1.5 ps | -22.7, -48.0, -77.6 dBc/Hz |
+| 923 MHz, lowest lock VCTRL | 3, 0.787 V | **52.1 ps** | 3.3 ps | 51.7 ps | 4.8 ps | 1.1 ps | 1.6 ps | -22.4, -47.7, -77.3 dBc/Hz |
+
+The row random_jitter allows 40 ps and the stretch row 30 ps, so both are missed. The reference
+adds 0.01 ps. Nearly all of it is the fixed tail's noise current, 189 pA/rtHz at 1 MHz and about
+1.04 nA/rtHz at 10 kHz into the rail, which the tail mirrors 22 times from its 20 uA bias copy
+(ringtail bench: 186 to 233 pA/rtHz at 1 MHz over the corners, against 60). A filter of 20 kohm and
+30 pF at the tail's gate cut the estimate to 25.5 ps (25.1 to 25.5 ps over the four points, the
+tail 24.3 to 24.9 ps, deck runs of the same steps outside CI) and the tail to 50.0 to 80.4
+pA/rtHz, but with it the start-up at ss_hot and -40 C missed 4 us, so it is not in the ring
+(`doc/failures.md`).
 
 ### Ring layout
 
@@ -212,7 +237,9 @@ each corner at -40, 27 and 125 C. A figure in bold misses its limit.
 | Regulator rejection at 5 MHz, 1.25 mA | 30.8 to 43.0 dB | at least 30 dB (ldo_psrr_ring_high) | schematic |
 | Regulator rejection at 5 MHz, 1.0 mA | **29.0** to 41.3 dB, 29.02 dB at ss, -40 C | at least 30 dB (ldo_psrr_ring_low) | schematic |
 | Dropout at 1.25 mA and at 2 mA, VREG down 1 % | 49.6 to **221.6** mV and 66.7 to **222.3** mV, over 200 mV at -40 C at every corner | at most 200 mV (ldo_dropout_ring, ldo_dropout_2ma) | schematic |
-| Jitter from 10 mV peak of 5 MHz on VDD | 9.13 ps at tt, 13.42 ps at ss_hot, 19.93 ps at ff_cold | at most 25 ps (supply_jitter) | extracted ring, schematic elsewhere |
+| Jitter from 10 mV peak of 5 MHz on VDD, lock word in both bands of a tie | 9.45 and 11.36 ps at tt (bands 6 and 5), 13.09 ps at ss_hot (band 3), 24.09 and 19.67 ps at ff_cold (bands 9 and 10); the bench timed out at its 60 minutes in CI before its other two cases | at most 25 ps (supply_jitter) | extracted ring, schematic elsewhere, CI on 88f810d |
+| Same, lowest lock VCTRL over 640 to 960 MHz | 11.89 ps at tt (919.9 MHz, band 3, 0.779 V), **25.75 ps** at ff_cold (640 MHz, band 15, 0.789 V) | at most 25 ps (supply_jitter) | extracted ring, `signoff sim supply` at tt and ff_cold |
+| Ring's tail noise current into the rail at 1 MHz, fixed and tuned tails | **186 to 193** pA/rtHz at tt, **162 to 168** at ss_hot, **224 to 233** at ff_cold; the tail devices' own part 23 to 29 | at most 60 pA/rtHz (ring_tail_noise) | extracted ring, small signal |
 | Ring's fixed tail current against VDD at 5 MHz, small signal | 7.57 %/V at tt, 5.35 %/V at ss_hot, 10.23 %/V at ff_cold (`signoff sim ringbias` at each corner) | at most 12 %/V (ring_tail_ripple) | extracted ring, schematic elsewhere |
 | VMID ripple and output impedance to 5 MHz, filter released | 0.0013 to 0.024 mV, 1166 to 1526 ohm | at most 5 mV and 2 kohm (vmid_ripple, vmid_rout) | schematic |
 | Filter transimpedance error at 1 MHz / 50 MHz, tt | 0.094 / -0.276 dB | within 1 dB (lpf_z_1meg, lpf_z_50meg) | schematic |
@@ -243,19 +270,23 @@ two configurations against their locked limits: `signoff/ring.toml` (the drawn r
 `signoff/haifrac.limits.toml`), where the ring is simulated from its extracted layout. Its last line is the
 verdict. Only `SIGNOFF PASS` is signed off: every row of the specification is met at every corner.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The ring's
-configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet: `bash
-.ci/run` on a clean clone of 167e8bb ended in `SIGNOFF OPEN haifrac` after 4060 s on 8 cores, with
-56 of 68 items passed, all four planted faults caught and every failed row on the pending list. The
-result tables above give its figures where they name that run. Still open are the reference spur,
-random jitter, the logic's OpenROAD flow, the regulator's dropout at -40 C and its rejection at 1.0
-mA at ss, -40 C, band 0's repeat within the band table's run, and the budgets listed at the end of
-`signoff/pending`. CI's wall time is under its limit of 80 minutes on 8 cores. It is set by the loop
-bench, which runs the whole transistor loop at every corner: its locked
-run took 2283, 1971 and 2537 processor seconds at tt, ss_hot and ff_cold, and the bench 3370, 3106
-and 3741. The benches that nothing waits for run at nice 19 and the settle bench at nice 5, so the
-loop's chain keeps its cores. Every bench reports its processor seconds (user and system time
-of its runs), and `.ci/run` prints them after its wall time (`scripts/cpu_report.sh`); 24099
-processor seconds in all in that run. ngspice's "Transient analysis time" is elapsed time and is
+configuration is signed off (`SIGNOFF PASS ring`). The synthesizer is not signed off yet. `bash
+.ci/run` on a clean clone of 88f810d ended in `SIGNOFF OPEN haifrac` after 4619 s on 8 cores, with
+55 of 69 items passed, all four planted faults caught and every failed row on the pending list,
+but it exited non-zero: the supply bench was stopped at its 60 minutes after two of its four cases
+at every corner, so its processor time was missing from the report of `scripts/cpu_report.sh`.
+Its limit is now 90 minutes, which that run's timing leaves room for (the loop ended 65 minutes
+after the start, and the supply bench's two remaining cases take some 400 processor seconds a
+corner), and CI has not been run again since. The result tables above give that run's figures
+where they name it. Still open are the reference spur, random jitter and the ring's tail noise,
+the supply row at ff_cold, the logic's OpenROAD flow, the regulator's dropout at -40 C and its
+rejection at 1.0 mA at ss, -40 C, band 0's repeat within the band table's run, and the budgets
+listed at the end of `signoff/pending`. CI's wall time is set by the loop bench, which runs the
+whole transistor loop at every corner: its locked run took 2710, 2189 and 2874 processor seconds
+at tt, ss_hot and ff_cold, and the bench 3760, 3117 and 4046. The benches that nothing waits for
+run at nice 19 and the settle bench at nice 5, so the loop's chain keeps its cores. Every bench
+reports its processor seconds (user and system time of its runs), and `.ci/run` prints them after
+its wall time (`scripts/cpu_report.sh`). ngspice's "Transient analysis time" is elapsed time and is
 not read (`doc/failures.md`).
 
 ### Start-up, presets, bandgap and supply ripple
@@ -281,16 +312,20 @@ IB_RING carries the supply ripple of the bias mirrors, which the ring's fixed ta
 times. The ring filters it with about 165 kohm and 3.6 pF (a pole near 250 kHz) and returns a copy
 of the filtered current to a diode on the tail's gates through a mirror cascoded on each pair's
 gate. The copy moves by at most 0.7 % from -40 to 125 C and sits 0.3 to 1 % under IB (schematic, DC). FAST shorts the
-filter's resistors during the start-up. The supply bench reads 9.31, 13.25 and 24.15 ps at tt,
-ss_hot and ff_cold, under its 25 ps (CI on aab54e2, extracted ring with its fingers merged). At
-ff_cold 819.2 MHz lies between bands 9 and 10 at VMID, 17.0 and 17.3 MHz away, and the search
-took band 9, which locks at 0.829 V; with Magic's netlist as written it took band 10, at 0.920 V,
-and read 19.93 ps (`signoff sim` at ff_cold on aab54e2 with that netlist). Band 9's lower lock
-point raises both the ring's part (20.8 against 18.6 ps) and the pump's (3.3 against 1.3 ps), so
-ff_cold holds only 0.85 ps of margin in band 9. 14.4 ps at ss, -40 C and
-1.71 V, where the regulator's rejection at 1.0 mA is lowest (`signoff sim` at ss_hot with the
-temperature at -40 C, after the lock-point fix in `doc/failures.md`). Without the filter it read
-55.9, 34.8 and 74.1 ps (9d8ab7d).
+filter's resistors during the start-up. Without the filter the supply bench read 55.9, 34.8 and
+74.1 ps (9d8ab7d).
+
+The supply bench takes the corner's shared band table and runs the lock word in every band that
+the search can end in, both bands where their distances from the target differ by less than one
+count, and the targets of the lowest and the highest lock VCTRL over 640 to 960 MHz, each with its
+own pump runs, and the worst case is the row. The ring's part rises as the lock VCTRL falls, so at
+ff_cold 640 MHz in band 15 at 0.789 V reads 25.75 ps (ring 22.59, pump 3.16 ps), over the 25 ps,
+and the lock word reads 24.09 ps in band 9 and 19.67 ps in band 10 (`signoff sim supply` at
+ff_cold; the same two lock-word figures in CI on 88f810d). `make supply-sweep` runs every band
+outside CI, and `doc/supply_sweep.md` holds its results at tt and ff_cold, where bands 13 and 15
+are over 25 ps. The bench takes 750 to 780 processor seconds a corner, and in CI on 88f810d it ran
+at the lowest priority while the loop ran and timed out at its 60 minutes after two of its four
+cases at every corner.
 
 ## Use
 
