@@ -207,8 +207,9 @@ given in `doc/failures.md`. The bank of four capacitor bits steps 3.3 to 8.0 % b
 bands at 0.875 V, not evenly, because the period is linear in the switched capacitance. Band 0
 reads 0.22 to 0.39 % faster at the end of its run than at its start, against the 0.05 % of
 vco_band0_repeat: the bank's bottom plates behind switches that are off have no DC path and
-charge over microseconds (`doc/failures.md`). A defined level on those plates is a change of the
-drawn cell that is not made yet, and the row stands in `signoff/pending`. Before the warm start
+charge over microseconds (`doc/failures.md`). A weak sink on each plate, drawn
+with the tail gate filter, read 0.057 % at tt and was taken out with that filter, and the row
+stands in `signoff/pending`. Before the warm start
 (CI on aab54e2) its frequencies were within 0.3 % of these, and the reach margin at ss_hot
 read 1.22 %. The band
 table at a corner is made once, by the first of the vco, model and loop benches to ask for it,

@@ -843,8 +843,8 @@ ring's measured sensitivity and is an estimate.
   runs are 40 ns shorter, and the quiet runs take the ripple's breakpoints at VDD, so that both runs
   of a pair keep the same time grid. The eight ring runs of 200 steps a cycle set the cost, and no
   cheaper way that keeps every case and each case's own pump part was found.
-- **Supply bench stopped by its time limit.** In CI on 88f810d the bench made the band table at
-  ff_cold itself and then ran its cases at nice 19 beside the loop's transistor runs, and signoff
+- **Supply bench stopped by its time limit.** In CI on 88f810d the bench ran its cases at nice 19
+  beside the loop's transistor runs, and signoff
   stopped it at its 60 minutes during its third case at every corner, so supply_jitter had no
   value and `scripts/cpu_report.sh` failed the run for the missing processor time. The loop ended
   65 minutes after the start, and the two remaining cases take some 400 processor seconds a
