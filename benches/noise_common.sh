@@ -58,8 +58,7 @@ noise_warm() {
         echo ".endc"
         echo ".end"
     } > "${name}_warm.sp"
-    timed "${name}_warm.log" ngspice -b "${name}_warm.sp" || die "ngspice exited non-zero" "${name}_warm.log"
-    check_log "${name}_warm.log"
+    run_deck "${name}_warm"
     awk '$1 == "warm_period" && $2 == "=" {printf "%.4f\n", $3 * 1e10}' "${name}_warm.log" | tail -n 1 > "$name.period_ps"
     [ -s "$name.period_ps" ] || die "the ring did not run in the warm state" "${name}_warm.log"
     awk '/^\.ic v\(/ && tolower($2) !~ /^v\((vdd|vctrl|b[0-3])\)$/' "${name}_warm.ic" > "$name.ic"
@@ -101,8 +100,7 @@ noise_kick() {
         echo ".endc"
         echo ".end"
     } > "$run.sp"
-    timed "$run.log" ngspice -b "$run.sp" || die "ngspice exited non-zero" "$run.log"
-    check_log "$run.log"
+    run_deck "$run"
     [ -s "$run.txt" ] || die "no waveform from $run" "$run.log"
 }
 
@@ -141,8 +139,7 @@ noise_gains() {
         echo ".endc"
         echo ".end"
     } > "$run.sp"
-    timed "$run.log" ngspice -b "$run.sp" || die "ngspice exited non-zero" "$run.log"
-    check_log "$run.log"
+    run_deck "$run"
     for sign in plus minus; do
         grep -q "^${kind}_${sign}_mhz = [0-9]" "$run.log" || die "no ${kind} frequency in $run.log" "$run.log"
     done
@@ -208,8 +205,7 @@ noise_stage() {
         echo ".endc"
         echo ".end"
     } > "$run.sp"
-    timed "$run.log" ngspice -b "$run.sp" || die "ngspice exited non-zero" "$run.log"
-    check_log "$run.log"
+    run_deck "$run"
     : > "$run.txt"
     while read -r kick _; do
         noise_spectrum_file "${run}_$kick"
@@ -241,8 +237,7 @@ noise_regulator() {
         echo ".endc"
         echo ".end"
     } > "$run.sp"
-    timed "$run.log" ngspice -b "$run.sp" || die "ngspice exited non-zero" "$run.log"
-    check_log "$run.log"
+    run_deck "$run"
     while read -r name _; do noise_spectrum_file "${name}_vreg"; done < "$list"
 }
 
@@ -289,8 +284,7 @@ noise_inband() {
         echo ".endc"
         echo ".end"
     } > "$run.sp"
-    timed "$run.log" ngspice -b "$run.sp" || die "ngspice exited non-zero" "$run.log"
-    check_log "$run.log"
+    run_deck "$run"
     while read -r name _; do noise_spectrum_file "${name}_pump"; done < "$list"
     grep '^reference_noise_v = [0-9]' "$run.log" > noise_reference.txt || die "no reference noise in $run.log" "$run.log"
 }

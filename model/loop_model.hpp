@@ -38,6 +38,9 @@ struct Parameters {
 // a whole finite number, or an error that names where it was read
 double parse_number(const std::string &text, const std::string &where);
 
+// text without its leading and trailing blanks
+std::string trim(const std::string &text);
+
 // Start-up of the analog from EN rising, one sample a line: "time_us ring_freq_rel icp_rel", with
 // the ring's frequency over its settled band-table frequency (0 while it gives no edges) and the
 // pump's bias current over its settled value. Lines starting with # are comments. Times are at

@@ -14,14 +14,6 @@ namespace haifrac {
 
 namespace {
 
-std::string trim(const std::string &text) {
-    auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    auto last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
-
 // numeric rows of a file, each of exactly columns fields
 std::vector<std::vector<double>> read_rows(const std::string &path, std::size_t columns) {
     std::ifstream file(path);

@@ -11,14 +11,6 @@ namespace haifrac {
 
 namespace {
 
-std::string trim(const std::string &text) {
-    auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    auto last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
-
 std::size_t segment(const std::vector<double> &points, double v) {
     auto upper = std::upper_bound(points.begin(), points.end(), v);
     std::size_t index = static_cast<std::size_t>(upper - points.begin());
@@ -28,6 +20,14 @@ std::size_t segment(const std::vector<double> &points, double v) {
 }
 
 }  // namespace
+
+std::string trim(const std::string &text) {
+    auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
 
 double parse_number(const std::string &text, const std::string &where) {
     std::size_t used = 0;
